@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# Generates doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the osc and loop
+# runs of a sign-off at tt (the run folders can be given as arguments).
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+osc=${1:-$root/build/signoff/rovringclock/spec/osc/tt}
+loop=${2:-$root/build/signoff/rovringclock/spec/loop/tt}
+meas=$root/build/bin/loopmeas
+out=$root/doc/plots
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp"; do
+  [ -s "$file" ] || { echo "missing $file" >&2; exit 1; }
+done
+command -v gnuplot >/dev/null || { echo "gnuplot is missing" >&2; exit 1; }
+make -s -C "$root" tools
+
+# tuning curves, one line per band
+sort -k1,1n -k2,2g "$osc/table.txt" | awk '
+  $1 != band { if (NR > 1) printf "\n\n"; band = $1 }
+  { print $2, $4 }' > "$work/tuning.dat"
+
+gnuplot <<EOF
+set terminal pngcairo size 640,420 font ",10"
+set output "$out/tuning_tt.png"
+set title "Ring tuning at tt, bands 0 to 15 (schematic, osc bench)"
+set xlabel "vi (V)"
+set ylabel "frequency (MHz)"
+set grid
+set key off
+set yrange [200:1300]
+set arrow from graph 0, first 500 to graph 1, first 500 nohead dt 2
+set arrow from graph 0, first 800 to graph 1, first 800 nohead dt 2
+plot for [b=0:15] "$work/tuning.dat" index b using 1:2 with linespoints pt 7 ps 0.5
+EOF
+
+# lock transient: phase error at the PFD per reference edge, and the control voltages
+first=$(awk '/^ven / { gsub(/n/, "", $6); print $6 * 1e-9 }' "$loop/main.sp")
+"$meas" phases "$loop/main.txt" --ref "v(xcore.refo)" --fb "v(fb)" --from "$first" > "$work/phase.dat"
+awk 'NR > 1 && NR % 50 == 0 { print $1, $6, $7 }' "$loop/main.txt" > "$work/control.dat"
+
+gnuplot <<EOF
+set terminal pngcairo size 640,520 font ",10"
+set output "$out/lock_tt.png"
+set multiplot layout 2,1 title "800 MHz lock from a 200 ps reference step at tt (transistors, loop bench)"
+set grid
+set key off
+set ylabel "phase error (ps)"
+set xrange [0:*]
+plot "$work/phase.dat" using (\$1 * 1e6):2 with linespoints pt 7 ps 0.4
+set xlabel "time (us)"
+set ylabel "control voltage (V)"
+set key top right
+plot "$work/control.dat" using (\$1 * 1e6):2 title "vp" with lines, \
+     "" using (\$1 * 1e6):3 title "vi" with lines
+unset multiplot
+EOF
+echo "wrote $out/tuning_tt.png and $out/lock_tt.png"

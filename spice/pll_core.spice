@@ -1,0 +1,54 @@
+* rovringclock analog core
+.subckt pll_core vdd vss ref refl fb early late b0 b1 b2 b3 pp0 pp1 pp2 pp3 pp4 pi0 pi1 pi2 pi3 pi4
++ s0 s1 en hold cal k0 k1 k2 k3 k4 dclk dout clk_out
+
+* reference path and phase detection
+xrefbuf vdd vss ref refo refl refbuf
+xpfd vdd vss refo fb en up upb dn dnb pfd
+xlockwin vdd vss refo fb up dn early late lockwin
+
+* pumps and loop filter
+xbias vdd vss vbn vbp vcn vcp vmid cp_bias
+xcp_prop vdd vss up upb dn dnb pp0 pp1 pp2 pp3 pp4 vbn vbp vcn vcp vp cp_prop
+xcp_int vdd vss up upb dn dnb pi0 pi1 pi2 pi3 pi4 vbn vbp vcn vcp vi cp_int
+xfilter vdd vss vp vi vmid hold loopfilter
+
+* oscillator and feedback divider
+xring vdd vss vp vi b0 b1 b2 b3 ck ckb ringosc
+xdiv2 vdd vss ck ck2 div2
+xdiv58 vdd vss ck2 s0 s1 fb div58
+
+* output and duty-cycle monitor
+xoutbuf vdd vss ckb clk_out mon monb outbuf
+xdcm_filter vdd vss mon monb vmid cal fp fn dcm_filter
+xdcm_dac vdd vss k0 k1 k2 k3 k4 rp rn dcm_dac
+xdcm_comp vdd vss dclk fp fn rp rn dout dcm_comp
+
+xwires vss refo fb up upb dn dnb vbn vbp vcn vcp vmid vp vi ck ckb ck2 mon monb fp fn rp rn pll_wires
+.ends pll_core
+
+* estimated routing between the blocks, dropped net by net as blocks are drawn
+.subckt pll_wires vss refo fb up upb dn dnb vbn vbp vcn vcp vmid vp vi ck ckb ck2 mon monb fp fn rp rn
+cw_refo refo vss 15f $ to pfd and lockwin
+cw_fb fb vss 15f $ to pfd, lockwin and the logic
+cw_up up vss 10f $ both pumps and lockwin
+cw_upb upb vss 10f
+cw_dn dn vss 10f
+cw_dnb dnb vss 10f
+cw_vbn vbn vss 10f $ bias lines to both pumps
+cw_vbp vbp vss 10f
+cw_vcn vcn vss 10f
+cw_vcp vcp vss 10f
+cw_vmid vmid vss 30f $ filter, hold switch and monitor
+cw_vp vp vss 20f $ six varactor rows
+cw_vi vi vss 20f
+cw_ck ck vss 5f $ tap to div2
+cw_ckb ckb vss 5f $ tap to outbuf
+cw_ck2 ck2 vss 5f
+cw_mon mon vss 5f
+cw_monb monb vss 5f
+cw_fp fp vss 5f
+cw_fn fn vss 5f
+cw_rp rp vss 5f
+cw_rn rn vss 5f
+.ends pll_wires

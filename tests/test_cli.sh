@@ -1,0 +1,288 @@
+#!/usr/bin/env bash
+# Command-line tests of loopmeas on the cases in tests/cases
+set -u
+
+binary=${1:-}
+cases=$(cd "$(dirname "$0")/cases" && pwd)
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+failures=0
+
+if [ -z "$binary" ] || [ ! -x "$binary" ]; then
+    echo "FAIL setup: loopmeas binary '$binary' is missing or not executable"
+    exit 1
+fi
+
+pass() { echo "PASS $1"; }
+
+fail() {
+    echo "FAIL $1: $2"
+    failures=$((failures + 1))
+}
+
+# run NAME ARGUMENTS: keeps stdout and stderr under NAME and the status in $status
+run() {
+    local name=$1
+    shift
+    "$binary" "$@" >"$scratch/$name.out" 2>"$scratch/$name.err"
+    status=$?
+}
+
+# expect_figures NAME "figure value tolerance"...: exactly these figures, each in range
+expect_figures() {
+    local name=$1
+    shift
+    local out="$scratch/$name.out"
+    if [ "$status" -ne 0 ]; then
+        fail "$name" "exit $status: $(head -n 1 "$scratch/$name.err")"
+        return
+    fi
+    local lines
+    lines=$(wc -l <"$out")
+    if [ "$lines" -ne $# ]; then
+        fail "$name" "$lines lines printed, expected $#"
+        return
+    fi
+    local spec figure expected tolerance
+    for spec in "$@"; do
+        read -r figure expected tolerance <<<"$spec"
+        if ! awk -v key="$figure" -v want="$expected" -v tol="$tolerance" '
+            $1 == key { seen++; got = $3; ok = (NF == 3 && $2 == "=" && got ~ /^-?[0-9.]+(e[-+][0-9]+)?$/) }
+            END {
+                if (seen != 1 || !ok) exit 1
+                diff = got - want
+                if (diff < 0) diff = -diff
+                exit !(diff <= tol)
+            }' "$out"; then
+            fail "$name" "$figure: expected $expected within $tolerance, output: $(tr '\n' ';' <"$out")"
+            return
+        fi
+    done
+    pass "$name"
+}
+
+# expect_lines NAME COUNT "line value tolerance"...: plain numbers, one a line
+expect_lines() {
+    local name=$1
+    local count=$2
+    shift 2
+    local out="$scratch/$name.out"
+    if [ "$status" -ne 0 ]; then
+        fail "$name" "exit $status: $(head -n 1 "$scratch/$name.err")"
+        return
+    fi
+    if [ "$(wc -l <"$out")" -ne "$count" ]; then
+        fail "$name" "$(wc -l <"$out") lines printed, expected $count"
+        return
+    fi
+    local spec line expected tolerance
+    for spec in "$@"; do
+        read -r line expected tolerance <<<"$spec"
+        if ! awk -v row="$line" -v want="$expected" -v tol="$tolerance" '
+            NR == row { got = $1; ok = (NF == 1 && got ~ /^-?[0-9.]+(e[-+][0-9]+)?$/) }
+            END { diff = got - want; if (diff < 0) diff = -diff; exit !(ok && diff <= tol) }' "$out"; then
+            fail "$name" "line $line: expected $expected within $tolerance, got '$(sed -n "${line}p" "$out")'"
+            return
+        fi
+    done
+    pass "$name"
+}
+
+# expect_failure NAME FRAGMENT: a clean non-zero exit, nothing on stdout, one line on stderr
+expect_failure() {
+    local name=$1
+    local fragment=$2
+    local err="$scratch/$name.err"
+    if [ "$status" -eq 0 ]; then
+        fail "$name" "exit 0, expected a failure"
+    elif [ "$status" -gt 2 ]; then
+        fail "$name" "exit $status, expected 1 or 2"
+    elif [ -s "$scratch/$name.out" ]; then
+        fail "$name" "printed '$(head -n 1 "$scratch/$name.out")' on stdout"
+    elif [ "$(wc -l <"$err")" -ne 1 ]; then
+        fail "$name" "$(wc -l <"$err") lines on stderr, expected 1"
+    elif ! grep -qF -- "$fragment" "$err"; then
+        fail "$name" "stderr '$(cat "$err")' lacks '$fragment'"
+    else
+        pass "$name"
+    fi
+}
+
+clock="$cases/clock.txt"
+loop="$cases/loop.txt"
+bands="$cases/bands.txt"
+loop_columns=(--ref 'v(ref)' --fb 'v(fb)' --out 'v(out)' --supply 'i(vdd)')
+
+# freq
+run freq_clock freq "$clock" 'v(ck)' --from 0 --to 41n
+expect_figures freq_clock "freq_mhz 250 1e-6"
+
+run freq_half_swing freq "$clock" 'v(ckh)' --from 0 --to 4.1e-8
+expect_figures freq_half_swing "freq_mhz 250 1e-6"
+
+run freq_threshold freq "$clock" 'v(ck)' --from 4.5n --to 30n --threshold 0.45
+expect_figures freq_threshold "freq_mhz 250 1e-6"
+
+run freq_too_few_edges freq "$clock" 'v(ck)' --from 0 --to 4n
+expect_failure freq_too_few_edges "1 rising edges"
+
+run freq_window_outside freq "$clock" 'v(ck)' --from 0 --to 50n
+expect_failure freq_window_outside "outside the data"
+
+run freq_missing_column freq "$clock" 'v(x)' --from 0 --to 41n
+expect_failure freq_missing_column "no column 'v(x)'"
+
+run freq_missing_option freq "$clock" 'v(ck)' --from 0
+expect_failure freq_missing_option "missing option --to"
+
+run freq_unknown_option freq "$clock" 'v(ck)' --from 0 --to 41n --window 3
+expect_failure freq_unknown_option "unknown option --window"
+
+run freq_bad_value freq "$clock" 'v(ck)' --from 0 --to 41x
+expect_failure freq_bad_value "'41x' is not a number"
+
+# edges
+run edges_rise edges "$clock" 'v(ck)'
+expect_lines edges_rise 10 "1 1e-9 1e-18" "2 5e-9 1e-18" "10 37e-9 1e-18"
+
+run edges_fall edges "$clock" 'v(ck)' --fall
+expect_lines edges_fall 10 "1 2.5e-9 1e-18" "2 6.5e-9 1e-18" "10 38.5e-9 1e-18"
+
+run edges_threshold edges "$clock" 'v(ck)' --threshold 0.45
+expect_lines edges_threshold 10 "1 0.975e-9 1e-18" "2 4.975e-9 1e-18"
+
+run edges_none edges "$clock" 'v(ck)' --threshold 2.0
+expect_failure edges_none "no edges"
+
+# loop
+run loop_step loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6
+expect_figures loop_step "start_error_ps 200 1e-3" "peak_error_ps 21 1e-3" "settling_ns 100 1e-4" \
+    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "ref_spur_dbc -44.036 0.05" "power_mw 9 1e-5" \
+    "mean_phase_ps 30 1e-3" "cycles 26 0"
+
+run loop_from_last loop "$loop" "${loop_columns[@]}" --vdd 'v(vdd)' --fref 50meg --from 50n --last 10
+expect_figures loop_from_last "start_error_ps 22 1e-3" "peak_error_ps 1.6 1e-3" "settling_ns 40 1e-4" \
+    "lock_wander_ps 0.6 1e-3" "static_phase_ps 30.4 1e-3" "ref_spur_dbc -44.036 0.05" "power_mw 8.75 1e-5" \
+    "mean_phase_ps 30.4 1e-3" "cycles 23 0"
+
+run loop_supply loop "$loop" "${loop_columns[@]}" --vdd 1.7 --fref 50e6
+expect_figures loop_supply "start_error_ps 200 1e-3" "peak_error_ps 21 1e-3" "settling_ns 100 1e-4" \
+    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "ref_spur_dbc -44.036 0.05" "power_mw 8.5 1e-5" \
+    "mean_phase_ps 30 1e-3" "cycles 26 0"
+
+run loop_missing_feedback loop "$loop" --ref 'v(ref)' --fb 'v(fbgap)' --out 'v(out)' --supply 'i(vdd)' \
+    --vdd 1.8 --fref 50e6
+expect_failure loop_missing_feedback "no feedback edge within half a reference period"
+
+run loop_wrong_fref loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50
+expect_failure loop_wrong_fref "does not match --fref"
+
+run loop_too_few_cycles loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --last 30
+expect_failure loop_too_few_cycles "needs 31"
+
+run loop_missing_supply loop "$loop" --ref 'v(ref)' --fb 'v(fb)' --out 'v(out)' --supply 'i(vx)' \
+    --vdd 1.8 --fref 50e6
+expect_failure loop_missing_supply "no column 'i(vx)'"
+
+run loop_bad_vdd loop "$loop" "${loop_columns[@]}" --vdd 'v(vx)' --fref 50e6
+expect_failure loop_bad_vdd "neither a number nor a column"
+
+run loop_from_outside loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --from 600n
+expect_failure loop_from_outside "outside the data"
+
+run loop_bad_last loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --last 2.5
+expect_failure loop_bad_last "--last"
+
+# phases
+
+# expect_phases NAME COUNT "line time error"...: the listed lines of the phase table, in range
+expect_phases() {
+    local name=$1 count=$2
+    shift 2
+    local out="$scratch/$name.out"
+    if [ "$status" -ne 0 ]; then
+        fail "$name" "exit $status: $(head -n 1 "$scratch/$name.err")"
+        return
+    fi
+    if [ "$(wc -l <"$out")" -ne "$count" ]; then
+        fail "$name" "$(wc -l <"$out") lines, expected $count"
+        return
+    fi
+    local spec line time error
+    for spec in "$@"; do
+        read -r line time error <<<"$spec"
+        if ! sed -n "${line}p" "$out" | awk -v t="$time" -v e="$error" \
+            '{ exit !(NF == 2 && ($1 - t) ^ 2 < 1e-24 && ($2 - e) ^ 2 < 1e-4) }'; then
+            fail "$name" "line $line is '$(sed -n "${line}p" "$out")', expected $time $error"
+            return
+        fi
+    done
+    pass "$name"
+}
+
+run phases_step phases "$loop" --ref 'v(ref)' --fb 'v(fb)'
+expect_phases phases_step 26 "1 2e-9 200" "2 22e-9 120" "5 82e-9 9" "26 502e-9 30"
+
+run phases_from phases "$loop" --ref 'v(ref)' --fb 'v(fb)' --from 50n
+expect_phases phases_from 23 "1 62e-9 22"
+
+run phases_missing_column phases "$loop" --ref 'v(ref)' --fb 'v(nothing)'
+expect_failure phases_missing_column "no column 'v(nothing)'"
+
+# bands
+run bands_table bands "$bands" --vmid 0.9
+expect_figures bands_table "f_low_mhz 189 1e-6" "f_high_mhz 999 1e-6" "overlap_min_pct -1.11111 1e-4" \
+    "c0_over_cu 4.5 1e-5" "c15_over_c0 4.33333 1e-5" "reach_min_steps 0.495 1e-5"
+
+run bands_missing_band bands "$cases/bands_missing.txt" --vmid 0.9
+expect_failure bands_missing_band "band 7 has no points"
+
+run bands_garbled bands "$cases/bands_garbled.txt" --vmid 0.9
+expect_failure bands_garbled "line 16"
+
+run bands_wrong_vmid bands "$bands" --vmid 0.8
+expect_failure bands_wrong_vmid "no point at vi = vp = Vmid"
+
+run bands_missing_file bands "$cases/nonexistent.txt" --vmid 0.9
+expect_failure bands_missing_file "cannot open"
+
+# broken tables
+run table_missing freq "$cases/nonexistent.txt" 'v(a)' --from 0 --to 1n
+expect_failure table_missing "cannot open"
+
+run table_directory freq "$cases" 'v(a)' --from 0 --to 1n
+expect_failure table_directory "directory"
+
+run table_empty freq "$cases/empty.txt" 'v(a)' --from 0 --to 1n
+expect_failure table_empty "empty file"
+
+run table_header_only freq "$cases/header_only.txt" 'v(a)' --from 0 --to 1n
+expect_failure table_header_only "fewer than two data rows"
+
+run table_no_time freq "$cases/no_time.txt" 'v(a)' --from 0 --to 1n
+expect_failure table_no_time "must begin with 'time'"
+
+run table_short_row freq "$cases/short_row.txt" 'v(a)' --from 0 --to 1n
+expect_failure table_short_row "line 3"
+
+run table_bad_number freq "$cases/bad_number.txt" 'v(a)' --from 0 --to 1n
+expect_failure table_bad_number "line 4"
+
+run table_time_repeats freq "$cases/time_repeats.txt" 'v(a)' --from 0 --to 1n
+expect_failure table_time_repeats "line 4"
+
+# usage
+run help --help
+if [ "$status" -eq 0 ] && grep -q "loopmeas loop FILE" "$scratch/help.out"; then
+    pass help
+else
+    fail help "exit $status or no usage text"
+fi
+
+run no_command
+expect_failure no_command "no command"
+
+run unknown_command spectrum "$clock"
+expect_failure unknown_command "unknown command 'spectrum'"
+
+[ "$failures" -eq 0 ]

@@ -1,0 +1,830 @@
+// Known-answer tests of the waveform measurements
+#include "../tools/meas.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+
+struct Failure {
+    std::string message;
+};
+
+void check(bool condition, const std::string& message)
+{
+    if (!condition)
+        throw Failure{message};
+}
+
+void check_near(double actual, double expected, double tolerance, const std::string& what)
+{
+    if (!(std::fabs(actual - expected) <= tolerance)) {
+        char text[200];
+        std::snprintf(text, sizeof text, "%s is %.12g, expected %.12g within %.3g", what.c_str(), actual, expected,
+                      tolerance);
+        throw Failure{text};
+    }
+}
+
+void check_throws(const std::function<void()>& body, const std::string& fragment, const std::string& what)
+{
+    try {
+        body();
+    } catch (const meas::Error& error) {
+        const std::string message = error.what();
+        check(message.find(fragment) != std::string::npos,
+              what + ": message '" + message + "' lacks '" + fragment + "'");
+        return;
+    }
+    throw Failure{what + ": no error"};
+}
+
+meas::Waveform parse(const std::string& text)
+{
+    std::istringstream input(text);
+    return meas::read_waveform(input, "table");
+}
+
+// Piecewise-linear traces
+
+struct Trace {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+// Clock with linear ramps centred on each edge time, low before the first.
+// Two extra samples inside every segment make the steps non-uniform
+// without moving any crossing.
+Trace clock_trace(const std::vector<double>& rises, const std::vector<double>& falls, double transition,
+                  double high, double stop)
+{
+    std::vector<std::pair<double, int>> edges;
+    for (double t : rises)
+        edges.push_back({t, 1});
+    for (double t : falls)
+        edges.push_back({t, -1});
+    std::sort(edges.begin(), edges.end());
+
+    std::vector<std::pair<double, double>> corners{{0.0, 0.0}};
+    double level = 0;
+    for (const auto& [t, direction] : edges) {
+        const double next = direction > 0 ? high : 0.0;
+        corners.push_back({t - transition / 2, level});
+        corners.push_back({t + transition / 2, next});
+        level = next;
+    }
+    corners.push_back({stop, level});
+
+    Trace trace;
+    for (std::size_t i = 0; i + 1 < corners.size(); ++i) {
+        const auto [t0, v0] = corners[i];
+        const auto [t1, v1] = corners[i + 1];
+        for (double fraction : {0.0, 0.3, 0.75}) {
+            trace.time.push_back(t0 + fraction * (t1 - t0));
+            trace.value.push_back(v0 + fraction * (v1 - v0));
+        }
+    }
+    trace.time.push_back(corners.back().first);
+    trace.value.push_back(corners.back().second);
+    return trace;
+}
+
+std::vector<double> spaced(double first, double step, int count)
+{
+    std::vector<double> times;
+    for (int k = 0; k < count; ++k)
+        times.push_back(first + k * step);
+    return times;
+}
+
+// Waveform tables
+
+void test_parse_table()
+{
+    const meas::Waveform wave = parse(
+        " time                v(a)                i(vdd)              \n"
+        " 0.000000000000e+00  0.000000000000e+00  0.000000000000e+00 \n"
+        "\n"
+        " 5.000000000000e-13  1.200000000000e-03 -2.100000000000e-04 \n"
+        " 1.500000000000e-12  1.8 -2.1E-4\n");
+    check(wave.names.size() == 3, "three columns");
+    check(wave.time().size() == 3, "three rows");
+    check_near(wave.time()[1], 0.5 * ps, 0, "second time");
+    check_near(wave.column("v(a)")[1], 1.2e-3, 0, "v(a)");
+    check_near(wave.column("i(vdd)")[2], -2.1e-4, 0, "i(vdd)");
+    check(wave.has_column("v(a)") && !wave.has_column("V(a)"), "names are exact");
+}
+
+void test_parse_missing_column()
+{
+    const meas::Waveform wave = parse("time v(a)\n0 0\n1e-9 1\n");
+    check_throws([&] { wave.column("v(b)"); }, "v(b)", "unknown column");
+    check_throws([&] { wave.column("v(A)"); }, "v(A)", "column named in another case");
+}
+
+void test_parse_missing_file()
+{
+    check_throws([] { meas::load_waveform("/nonexistent/table.txt"); }, "cannot open", "missing file");
+    check_throws([] { meas::load_waveform("/"); }, "directory", "directory");
+}
+
+void test_parse_empty()
+{
+    check_throws([] { parse(""); }, "empty", "empty text");
+    check_throws([] { parse("\n  \n\t\n"); }, "empty", "blank lines");
+    check_throws([] { parse("time v(a)\n"); }, "fewer than two", "header only");
+    check_throws([] { parse("time v(a)\n0 1\n"); }, "fewer than two", "one row");
+}
+
+void test_parse_header()
+{
+    check_throws([] { parse("v(a) time\n0 0\n1 1\n"); }, "'time'", "time not first");
+    check_throws([] { parse("0 0\n1 1\n"); }, "'time'", "no header");
+    check_throws([] { parse("time v(a) v(a)\n0 0 0\n1 1 1\n"); }, "twice", "repeated column");
+}
+
+void test_parse_field_count()
+{
+    check_throws([] { parse("time v(a)\n0 0\n1e-9\n2e-9 1\n"); }, "line 3", "short row");
+    check_throws([] { parse("time v(a)\n0 0\n1e-9 1 2\n"); }, "line 3", "long row");
+}
+
+void test_parse_bad_number()
+{
+    check_throws([] { parse("time v(a)\n0 0\n1e-9 abc\n"); }, "line 3", "word");
+    check_throws([] { parse("time v(a)\n0 0\n\n1e-9 1.2e-3x\n"); }, "line 4", "trailing letter");
+    check_throws([] { parse("time v(a)\n0 nan\n1e-9 0\n"); }, "line 2", "nan");
+    check_throws([] { parse("time v(a)\n0 0\n1e-9 inf\n"); }, "line 3", "inf");
+    check_throws([] { parse("time v(a)\n0 0\n0x1p-3 0\n"); }, "line 3", "hex");
+}
+
+void test_parse_time_order()
+{
+    check_throws([] { parse("time v(a)\n0 0\n1e-9 1\n1e-9 0\n"); }, "line 4", "repeated time");
+    check_throws([] { parse("time v(a)\n0 0\n2e-9 1\n1e-9 0\n"); }, "line 4", "time going back");
+}
+
+void test_parse_quantity()
+{
+    check_near(meas::parse_quantity("2.5u", "t"), 2.5e-6, 1e-21, "2.5u");
+    check_near(meas::parse_quantity("50MEG", "f"), 5e7, 0, "50MEG");
+    check_near(meas::parse_quantity("1m", "t"), 1e-3, 0, "1m");
+    check_near(meas::parse_quantity("-3n", "t"), -3e-9, 1e-24, "-3n");
+    check_near(meas::parse_quantity("1.8", "v"), 1.8, 0, "1.8");
+    check_throws([] { meas::parse_quantity("10x", "t"); }, "10x", "unknown suffix");
+    check_throws([] { meas::parse_quantity("", "t"); }, "not a number", "empty");
+    check_throws([] { meas::parse_quantity("n", "t"); }, "not a number", "suffix alone");
+}
+
+// Edges
+
+void test_edges_rise_and_fall()
+{
+    const Trace clock = clock_trace({1 * ns, 5 * ns, 9 * ns}, {3 * ns, 7 * ns}, 100 * ps, 1.8, 12 * ns);
+    const std::vector<double> rises = meas::edge_times(clock.time, clock.value, 0.9, meas::Slope::rise);
+    const std::vector<double> falls = meas::edge_times(clock.time, clock.value, 0.9, meas::Slope::fall);
+    check(rises.size() == 3, "three rising edges");
+    check(falls.size() == 2, "two falling edges");
+    for (int k = 0; k < 3; ++k)
+        check_near(rises[k], (1 + 4 * k) * ns, 1e-18, "rise " + std::to_string(k));
+    for (int k = 0; k < 2; ++k)
+        check_near(falls[k], (3 + 4 * k) * ns, 1e-18, "fall " + std::to_string(k));
+}
+
+void test_edges_interpolated()
+{
+    // At a quarter of the swing the ramp crosses 25 ps before its centre
+    const Trace clock = clock_trace({1 * ns, 5 * ns}, {3 * ns}, 100 * ps, 1.8, 8 * ns);
+    const std::vector<double> rises = meas::edge_times(clock.time, clock.value, 0.45, meas::Slope::rise);
+    const std::vector<double> falls = meas::edge_times(clock.time, clock.value, 0.45, meas::Slope::fall);
+    check(rises.size() == 2 && falls.size() == 1, "edge count");
+    check_near(rises[0], 1 * ns - 25 * ps, 1e-18, "rise at 0.45 V");
+    check_near(rises[1], 5 * ns - 25 * ps, 1e-18, "second rise at 0.45 V");
+    check_near(falls[0], 3 * ns + 25 * ps, 1e-18, "fall at 0.45 V");
+}
+
+void test_edges_hysteresis()
+{
+    const std::vector<double> time = spaced(0, 1 * ns, 11);
+    const std::vector<double> value{0.0, 0.85, 0.95, 0.88, 0.92, 1.8, 0.95, 0.85, 0.92, 0.0, 0.0};
+    const std::vector<double> rises = meas::edge_times(time, value, 0.9, meas::Slope::rise);
+    const std::vector<double> falls = meas::edge_times(time, value, 0.9, meas::Slope::fall);
+    check(rises.size() == 1, "one rise through the noise, found " + std::to_string(rises.size()));
+    check(falls.size() == 1, "one fall through the noise, found " + std::to_string(falls.size()));
+    check_near(rises[0], 1.5 * ns, 1e-18, "first crossing kept");
+    check_near(falls[0], 6.5 * ns, 1e-18, "fall crossing");
+
+    const std::vector<double> bare = meas::edge_times(time, value, 0.9, meas::Slope::rise, 0.0);
+    check(bare.size() == 3, "without hysteresis the noise gives three rises");
+}
+
+void test_edges_need_other_side()
+{
+    // Starting high must not count as a rise
+    const std::vector<double> time = spaced(0, 1 * ns, 6);
+    const std::vector<double> value{1.8, 1.8, 0.0, 0.0, 1.8, 1.8};
+    const std::vector<double> rises = meas::edge_times(time, value, 0.9, meas::Slope::rise);
+    const std::vector<double> falls = meas::edge_times(time, value, 0.9, meas::Slope::fall);
+    check(rises.size() == 1 && falls.size() == 1, "one edge each way");
+    check_near(rises[0], 3.5 * ns, 1e-18, "rise");
+    check_near(falls[0], 1.5 * ns, 1e-18, "fall");
+    check(meas::edge_times(time, value, 2.0, meas::Slope::rise).empty(), "threshold above the signal");
+}
+
+void test_edges_bad_input()
+{
+    const std::vector<double> time = spaced(0, 1 * ns, 4);
+    check_throws([&] { meas::edge_times(time, {0, 1, 0}, 0.5, meas::Slope::rise); }, "length", "length");
+    check_throws([&] { meas::edge_times({0}, {0}, 0.5, meas::Slope::rise); }, "two samples", "one sample");
+    check_throws([&] { meas::edge_times(time, {0, 1, 0, 1}, 0.5, meas::Slope::rise, 1.0); }, "hysteresis",
+                 "hysteresis");
+}
+
+// Frequency
+
+void test_frequency_clock()
+{
+    const Trace clock = clock_trace(spaced(1 * ns, 4 * ns, 10), spaced(2.5 * ns, 4 * ns, 10), 100 * ps, 1.8,
+                                    41 * ns);
+    const std::vector<double> rises = meas::edge_times(clock.time, clock.value, 0.9, meas::Slope::rise);
+    check_near(meas::frequency(rises, 0, 41 * ns), 250e6, 1e-3, "250 MHz clock");
+    const std::vector<double> falls = meas::edge_times(clock.time, clock.value, 0.9, meas::Slope::fall);
+    check_near(meas::frequency(falls, 0, 41 * ns), 250e6, 1e-3, "250 MHz clock from its falls");
+}
+
+void test_frequency_window()
+{
+    const std::vector<double> edges{0, 1 * ns, 3 * ns, 4 * ns};
+    check_near(meas::frequency(edges, 0.5 * ns, 3.5 * ns), 500e6, 1e-3, "two edges inside");
+    check_near(meas::frequency(edges, 0, 4 * ns), 750e6, 1e-3, "all four edges");
+    check_near(meas::frequency(edges, 0, 3.5 * ns), 2 / (3 * ns), 1e-3, "first three edges");
+    check_throws([&] { meas::frequency(edges, 1.5 * ns, 2.5 * ns); }, "0 rising edges", "no edge");
+    check_throws([&] { meas::frequency(edges, 0.5 * ns, 2 * ns); }, "1 rising edges", "one edge");
+}
+
+void test_window_check()
+{
+    const std::vector<double> time = spaced(0, 1 * ns, 41);
+    meas::check_window(time, 0, 40 * ns);
+    meas::check_window(time, 3.3 * ns, 7.7 * ns);
+    check_throws([&] { meas::check_window(time, -1 * ns, 10 * ns); }, "outside", "start before data");
+    check_throws([&] { meas::check_window(time, 0, 41 * ns); }, "outside", "stop after data");
+    check_throws([&] { meas::check_window(time, 10 * ns, 10 * ns); }, "empty", "empty window");
+    check_throws([&] { meas::check_window(time, 20 * ns, 10 * ns); }, "empty", "reversed window");
+}
+
+// Phase error
+
+void test_phase_sign()
+{
+    const std::vector<double> reference = spaced(5 * ns, 20 * ns, 6);
+    const std::vector<double> late = spaced(5 * ns + 100 * ps, 20 * ns, 6);
+    const std::vector<double> early = spaced(5 * ns - 150 * ps, 20 * ns, 6);
+    for (const meas::PhaseSample& sample : meas::phase_errors(reference, late, 0, 200 * ns))
+        check_near(sample.error, 100 * ps, 1e-18, "late feedback");
+    for (const meas::PhaseSample& sample : meas::phase_errors(reference, early, 0, 200 * ns))
+        check_near(sample.error, -150 * ps, 1e-18, "early feedback");
+}
+
+void test_phase_nearest()
+{
+    const std::vector<double> reference = spaced(20 * ns, 20 * ns, 5);
+    std::vector<double> after_near;
+    std::vector<double> before_near;
+    for (double t : reference) {
+        after_near.push_back(t - 8 * ns);
+        after_near.push_back(t + 3 * ns);
+        before_near.push_back(t - 3 * ns);
+        before_near.push_back(t + 8 * ns);
+    }
+    std::sort(after_near.begin(), after_near.end());
+    std::sort(before_near.begin(), before_near.end());
+    for (const meas::PhaseSample& sample : meas::phase_errors(reference, after_near, 0, 200 * ns))
+        check_near(sample.error, 3 * ns, 1e-18, "nearest after");
+    for (const meas::PhaseSample& sample : meas::phase_errors(reference, before_near, 0, 200 * ns))
+        check_near(sample.error, -3 * ns, 1e-18, "nearest before");
+}
+
+void test_phase_half_period()
+{
+    // Half of the 20 ns reference period decides what is near
+    const std::vector<double> reference = spaced(20 * ns, 20 * ns, 5);
+    const std::vector<double> feedback = spaced(29 * ns, 20 * ns, 5);
+    for (const meas::PhaseSample& sample : meas::phase_errors(reference, feedback, 0, 200 * ns))
+        check_near(sample.error, 9 * ns, 1e-18, "9 ns late");
+    const std::vector<double> too_late = spaced(31 * ns, 20 * ns, 5);
+    check_throws([&] { meas::phase_errors(reference, too_late, 0, 200 * ns); }, "2e-08 s", "first edge unpaired");
+}
+
+void test_phase_missing_feedback()
+{
+    const std::vector<double> reference = spaced(20 * ns, 20 * ns, 6);
+    std::vector<double> feedback = spaced(20 * ns + 100 * ps, 20 * ns, 6);
+    feedback.erase(feedback.begin() + 3);
+    check_throws([&] { meas::phase_errors(reference, feedback, 0, 200 * ns); }, "8e-08 s", "missing edge");
+    check_throws([&] { meas::phase_errors(reference, {}, 0, 200 * ns); }, "no feedback edge", "no feedback");
+    check_throws([&] { meas::phase_errors({20 * ns}, feedback, 0, 200 * ns); }, "period", "one reference edge");
+}
+
+void test_phase_window()
+{
+    const std::vector<double> reference = spaced(20 * ns, 20 * ns, 5);
+    const std::vector<double> feedback = spaced(20 * ns + 100 * ps, 20 * ns, 5);
+    const std::vector<meas::PhaseSample> samples = meas::phase_errors(reference, feedback, 30 * ns, 70 * ns);
+    check(samples.size() == 2, "two reference edges inside");
+    check_near(samples[0].time, 40 * ns, 0, "first reference edge");
+    check_near(samples[1].time, 60 * ns, 0, "last reference edge");
+    check_throws([&] { meas::phase_errors(reference, feedback, 41 * ns, 59 * ns); }, "no reference edge",
+                 "empty window");
+
+    std::vector<double> late_start = feedback;
+    late_start.erase(late_start.begin(), late_start.begin() + 2);
+    check_near(meas::first_paired_edge(reference, late_start, 0), 60 * ns, 0, "first paired edge");
+    check_near(meas::first_paired_edge(reference, feedback, 50 * ns), 60 * ns, 0, "first paired edge after a start");
+}
+
+// Lock figures
+
+std::vector<meas::PhaseSample> step_samples(const std::vector<double>& deviations_ps, double offset_ps, double sign)
+{
+    std::vector<meas::PhaseSample> samples;
+    for (std::size_t k = 0; k < deviations_ps.size(); ++k)
+        samples.push_back({1 * ns + 20 * ns * k, sign * (offset_ps + deviations_ps[k]) * ps});
+    return samples;
+}
+
+// Deviation from a 30 ps static error, in ps: the last 20 sum to zero,
+// the overshoot reaches -21 and the last edge outside 10 ps is index 5.
+const std::vector<double> step_response{170, 90, 30, -8, -21, -16, -9, -3, 1, 2, 1, 0, 1,
+                                        1,   1,  1,  1,  1,   1,   1,  0, 0, 0, 0, 0, 0};
+
+void test_lock_step()
+{
+    const meas::LockFigures figures = meas::lock_figures(step_samples(step_response, 30, 1));
+    check(figures.cycles == 26, "cycles");
+    check_near(figures.start_error, 200 * ps, 1e-17, "start error");
+    check_near(figures.mean_phase, 30 * ps, 1e-17, "mean");
+    check_near(figures.static_phase, 30 * ps, 1e-17, "static phase");
+    check_near(figures.wander, 9 * ps, 1e-17, "wander, worst first in the window");
+    check_near(figures.peak_error, 21 * ps, 1e-17, "peak error");
+    check_near(figures.settling_time, 100 * ns, 1e-18, "settling");
+}
+
+void test_lock_step_negative()
+{
+    const meas::LockFigures figures = meas::lock_figures(step_samples(step_response, 30, -1));
+    check_near(figures.start_error, -200 * ps, 1e-17, "start error");
+    check_near(figures.mean_phase, -30 * ps, 1e-17, "mean");
+    check_near(figures.static_phase, 30 * ps, 1e-17, "static phase");
+    check_near(figures.wander, 9 * ps, 1e-17, "wander");
+    check_near(figures.peak_error, 21 * ps, 1e-17, "peak error");
+    check_near(figures.settling_time, 100 * ns, 1e-18, "settling");
+}
+
+void test_lock_worst_last()
+{
+    // The same errors with the largest final deviation moved to the end
+    std::vector<double> deviations = step_response;
+    deviations.erase(deviations.begin() + 6);
+    deviations.push_back(-9);
+    deviations[4] = -16;
+    deviations[5] = -21;
+    const meas::LockFigures figures = meas::lock_figures(step_samples(deviations, 30, 1));
+    check_near(figures.mean_phase, 30 * ps, 1e-17, "mean");
+    check_near(figures.wander, 9 * ps, 1e-17, "wander, worst last in the window");
+    check_near(figures.peak_error, 21 * ps, 1e-17, "peak error, worst later");
+    check_near(figures.settling_time, 100 * ns, 1e-18, "settling");
+}
+
+void test_lock_no_overshoot()
+{
+    std::vector<double> deviations{170, 80, 40, 20, 10, 5};
+    deviations.resize(26, 0.0);
+    const meas::LockFigures figures = meas::lock_figures(step_samples(deviations, 30, 1));
+    check_near(figures.peak_error, 0, 1e-17, "no overshoot");
+    check_near(figures.settling_time, 60 * ns, 1e-18, "settling at the 20 ps edge");
+    check_near(figures.wander, 0, 1e-17, "flat tail");
+}
+
+void test_lock_band_and_window()
+{
+    const std::vector<meas::PhaseSample> samples = step_samples(step_response, 30, 1);
+    check_near(meas::lock_figures(samples, 20, 20 * ps).settling_time, 80 * ns, 1e-18, "20 ps band");
+
+    const meas::LockFigures last_ten = meas::lock_figures(samples, 10);
+    check_near(last_ten.mean_phase, 30.4 * ps, 1e-17, "mean of the last 10");
+    check_near(last_ten.wander, 0.6 * ps, 1e-17, "wander of the last 10");
+
+    check_throws([&] { meas::lock_figures(samples, 27); }, "26 phase errors", "too few errors");
+    check_throws([&] { meas::lock_figures({}, 20); }, "0 phase errors", "no errors");
+    check_throws([&] { meas::lock_figures(samples, 0); }, "at least one", "empty window");
+}
+
+// Reference spur
+
+// Output edges at 800 MHz with a sinusoidal time error, over a 20-period
+// window of the 50 MHz reference that starts between two edges.
+std::vector<double> modulated_edges(double amplitude, double modulation_hz, double phase, double period = 1.25 * ns)
+{
+    std::vector<double> edges;
+    for (int n = -20; n < 360; ++n) {
+        const double nominal = 100.3 * ns + n * period;
+        edges.push_back(nominal + amplitude * std::sin(2 * pi * modulation_hz * nominal + phase));
+    }
+    return edges;
+}
+
+const double spur_start = 100 * ns;
+const double spur_stop = 500 * ns;
+const double fref = 50e6;
+
+void test_spur_known()
+{
+    // Peak time error A at f0 gives beta = 2 pi f0 A, sidebands beta/2
+    const double expected = 20 * std::log10(pi * 800e6 * 5 * ps);
+    const meas::SpurFigures figures =
+        meas::reference_spur(modulated_edges(5 * ps, fref, 0.4), spur_start, spur_stop, fref);
+    check(figures.edges == 320, "320 edges in the window, found " + std::to_string(figures.edges));
+    check_near(figures.period, 1.25 * ns, 1e-14, "mean period");
+    check_near(figures.amplitude, 5 * ps, 0.05 * ps, "amplitude");
+    check_near(figures.dbc, expected, 0.05, "5 ps spur");
+}
+
+void test_spur_phase()
+{
+    const double expected = 20 * std::log10(pi * 800e6 * 5 * ps);
+    const double sine = meas::reference_spur(modulated_edges(5 * ps, fref, 0), spur_start, spur_stop, fref).dbc;
+    const double cosine =
+        meas::reference_spur(modulated_edges(5 * ps, fref, pi / 2), spur_start, spur_stop, fref).dbc;
+    check_near(sine, expected, 0.05, "sine phase");
+    check_near(cosine, expected, 0.05, "cosine phase");
+}
+
+void test_spur_double()
+{
+    const double single = meas::reference_spur(modulated_edges(5 * ps, fref, 1.0), spur_start, spur_stop, fref).dbc;
+    const double twice = meas::reference_spur(modulated_edges(10 * ps, fref, 1.0), spur_start, spur_stop, fref).dbc;
+    check_near(twice - single, 20 * std::log10(2.0), 0.05, "twice the amplitude");
+}
+
+void test_spur_other_frequency()
+{
+    // 20 reference periods hold 40 periods of 2 fref and 14 of 0.7 fref
+    const double harmonic =
+        meas::reference_spur(modulated_edges(5 * ps, 2 * fref, 0.4), spur_start, spur_stop, fref).dbc;
+    const double below =
+        meas::reference_spur(modulated_edges(5 * ps, 0.7 * fref, 0.4), spur_start, spur_stop, fref).dbc;
+    check(harmonic < -80, "2 fref leaks into fref: " + std::to_string(harmonic) + " dBc");
+    check(below < -80, "0.7 fref leaks into fref: " + std::to_string(below) + " dBc");
+}
+
+void test_spur_drift()
+{
+    const meas::SpurFigures offset =
+        meas::reference_spur(modulated_edges(0, fref, 0, 1.2501 * ns), spur_start, spur_stop, fref);
+    check(offset.dbc < -150, "frequency offset gives a spur: " + std::to_string(offset.dbc) + " dBc");
+    check_near(offset.period, 1.2501 * ns, 1e-16, "offset period");
+}
+
+void test_spur_bad_input()
+{
+    const std::vector<double> edges = modulated_edges(5 * ps, fref, 0);
+    check_throws([&] { meas::reference_spur(edges, 100 * ns, 103 * ns, fref); }, "3 output edges", "three edges");
+    check_throws([&] { meas::reference_spur(edges, spur_start, spur_stop, 0); }, "positive", "zero fref");
+    check_throws([&] { meas::reference_spur(edges, spur_start, spur_stop, 450e6); }, "too sparse", "fref near f0");
+}
+
+// Supply power
+
+void test_power_constant()
+{
+    const std::vector<double> time{0, 0.3 * ns, 1.0 * ns, 1.1 * ns, 2.5 * ns, 4 * ns};
+    const std::vector<double> current(time.size(), -5e-3);
+    check_near(meas::average_power(time, current, 1.8, 0.2 * ns, 3.7 * ns), 9e-3, 1e-15, "9 mW");
+    const std::vector<double> reverse(time.size(), 5e-3);
+    check_near(meas::average_power(time, reverse, 1.8, 0.2 * ns, 3.7 * ns), -9e-3, 1e-15, "returned power");
+}
+
+void test_power_ramp()
+{
+    const std::vector<double> time{0, 0.3 * ns, 1.0 * ns, 1.1 * ns, 2.5 * ns, 4 * ns};
+    std::vector<double> current;
+    for (double t : time)
+        current.push_back(-1e6 * t);
+    check_near(meas::average_power(time, current, 1.8, 0.5 * ns, 3.5 * ns), 3.6e-3, 1e-15, "ramp between samples");
+}
+
+void test_power_step()
+{
+    // Dense samples before the step and sparse ones after it, so that a
+    // plain mean of the samples misses badly
+    std::vector<double> time = spaced(0, 0.1 * ns, 21);
+    std::vector<double> current(time.size(), -2e-3);
+    for (double t : {2.0001 * ns, 3 * ns, 4 * ns}) {
+        time.push_back(t);
+        current.push_back(-8e-3);
+    }
+    const double charge = 2e-3 * 2 * ns + 5e-3 * 0.0001 * ns + 8e-3 * 1.9999 * ns;
+    check_near(meas::average_power(time, current, 1.8, 0, 4 * ns), 1.8 * charge / (4 * ns), 1e-15, "step in current");
+}
+
+void test_power_voltage_column()
+{
+    const std::vector<double> time{0, 0.3 * ns, 1.0 * ns, 1.1 * ns, 2.5 * ns, 4 * ns};
+    const std::vector<double> current(time.size(), -5e-3);
+    std::vector<double> voltage;
+    for (double t : time)
+        voltage.push_back(1.7 + 0.1 * t / (4 * ns));
+    check_near(meas::average_power(time, current, voltage, 0, 4 * ns), 1.75 * 5e-3, 1e-15, "supply column");
+}
+
+void test_power_bad_input()
+{
+    const std::vector<double> time{0, 1 * ns, 2 * ns};
+    const std::vector<double> current(3, -1e-3);
+    check_throws([&] { meas::average_power(time, current, 1.8, 0, 3 * ns); }, "outside", "window past the data");
+    check_throws([&] { meas::average_power(time, {0, 0}, 1.8, 0, 1 * ns); }, "length", "short current");
+    check_throws([&] { meas::average_power(time, current, std::nan(""), 0, 1 * ns); }, "not a number", "nan supply");
+}
+
+// Band table
+
+const double vmid = 0.9;
+
+struct BandRange {
+    double low;
+    double middle;
+    double high;
+};
+
+// Mid-band frequencies 860 - 25 b MHz, each tuning 15 MHz either way
+std::vector<BandRange> linear_bands()
+{
+    std::vector<BandRange> ranges;
+    for (int b = 0; b < meas::band_count; ++b) {
+        const double middle = 860 - 25 * b;
+        ranges.push_back({middle - 15, middle, middle + 15});
+    }
+    return ranges;
+}
+
+std::vector<meas::BandPoint> band_points(const std::vector<BandRange>& ranges)
+{
+    std::vector<meas::BandPoint> points;
+    for (int b = 0; b < static_cast<int>(ranges.size()); ++b) {
+        points.push_back({b, 0.35, vmid, ranges[b].high});
+        points.push_back({b, vmid, vmid, ranges[b].middle});
+        points.push_back({b, 1.4, vmid, ranges[b].low});
+    }
+    return points;
+}
+
+void test_bands_linear()
+{
+    const meas::BandFigures figures = meas::band_figures(band_points(linear_bands()), vmid);
+    check_near(figures.f_low_mhz, 470, 1e-9, "f_low");
+    check_near(figures.f_high_mhz, 875, 1e-9, "f_high");
+    check_near(figures.overlap_min_pct, 100.0 / 6, 1e-9, "overlap");
+    check_near(figures.reach_min_steps, 0.6, 1e-9, "reach");
+}
+
+void test_bands_capacitance_fit()
+{
+    // 1/f = a (C0 + b Cu) with C0 = 4.5 Cu
+    std::vector<BandRange> ranges;
+    for (int b = 0; b < meas::band_count; ++b) {
+        const double middle = 4050 / (4.5 + b);
+        ranges.push_back({middle * 0.91, middle, middle * 1.11});
+    }
+    const meas::BandFigures figures = meas::band_figures(band_points(ranges), vmid);
+    check_near(figures.c0_over_cu, 4.5, 1e-9, "C0/Cu");
+    check_near(figures.c15_over_c0, 1 + 15 / 4.5, 1e-9, "C15/C0");
+    check_near(figures.f_high_mhz, 900 * 1.11, 1e-9, "f_high");
+    check_near(figures.f_low_mhz, 4050 / 19.5 * 0.91, 1e-9, "f_low");
+
+    std::vector<BandRange> reversed(ranges.rbegin(), ranges.rend());
+    check_throws([&] { meas::band_figures(band_points(reversed), vmid); }, "does not rise", "reversed bank");
+}
+
+void test_bands_overlap_worst_first()
+{
+    // Pair (1, 2) is the first pair to reach 800 MHz, pair (14, 15) the last
+    std::vector<BandRange> ranges = linear_bands();
+    ranges[1].low = 823.75;
+    ranges[14].low = 497.5;
+    check_near(meas::band_figures(band_points(ranges), vmid).overlap_min_pct, 100 * 1.25 / 26.25, 1e-9,
+               "worst pair first");
+}
+
+void test_bands_overlap_worst_last()
+{
+    std::vector<BandRange> ranges = linear_bands();
+    ranges[1].low = 822.5;
+    ranges[14].low = 498.75;
+    check_near(meas::band_figures(band_points(ranges), vmid).overlap_min_pct, 100 * 1.25 / 26.25, 1e-9,
+               "worst pair last");
+}
+
+void test_bands_overlap_span()
+{
+    // A gap above 800 MHz does not count, a gap inside the span does
+    std::vector<BandRange> ranges = linear_bands();
+    ranges[0].low = 852;
+    check_near(meas::band_figures(band_points(ranges), vmid).overlap_min_pct, 100.0 / 6, 1e-9, "gap above span");
+    ranges[8].low = 655;
+    check_near(meas::band_figures(band_points(ranges), vmid).overlap_min_pct, -25, 1e-9, "gap inside span");
+
+    std::vector<BandRange> high = linear_bands();
+    for (BandRange& range : high) {
+        range.low += 500;
+        range.middle += 500;
+        range.high += 500;
+    }
+    check_throws([&] { meas::band_figures(band_points(high), vmid); }, "no adjacent band pair", "span missed");
+}
+
+void test_bands_reach_worst_first()
+{
+    std::vector<BandRange> ranges = linear_bands();
+    ranges[0].low = 850;
+    ranges[15].high = 497.5;
+    check_near(meas::band_figures(band_points(ranges), vmid).reach_min_steps, 0.4, 1e-9, "worst band first");
+}
+
+void test_bands_reach_worst_last()
+{
+    std::vector<BandRange> ranges = linear_bands();
+    ranges[0].low = 847.5;
+    ranges[15].high = 495;
+    check_near(meas::band_figures(band_points(ranges), vmid).reach_min_steps, 0.4, 1e-9, "worst band last");
+}
+
+void test_bands_reach_direction()
+{
+    // Band 6 moves up so that band 7 steps 35 MHz up and 25 MHz down, and a
+    // reach measured the wrong way round gives another answer
+    std::vector<BandRange> ranges = linear_bands();
+    ranges[6] = {705, 720, 735};
+    ranges[7].high = ranges[7].middle + 7;
+    ranges[7].low = ranges[7].middle - 10;
+    check_near(meas::band_figures(band_points(ranges), vmid).reach_min_steps, 0.2, 1e-9, "upward reach");
+    ranges[7].high = ranges[7].middle + 10;
+    ranges[7].low = ranges[7].middle - 5;
+    check_near(meas::band_figures(band_points(ranges), vmid).reach_min_steps, 0.2, 1e-9, "downward reach");
+}
+
+void test_bands_vp_points()
+{
+    // A vp point widens the band's range but not its reach
+    std::vector<BandRange> ranges = linear_bands();
+    ranges[0].low = 850;
+    std::vector<meas::BandPoint> points = band_points(ranges);
+    points.push_back({0, vmid, 1.3, 890});
+    points.push_back({0, vmid, 0.5, 820});
+    points.push_back({15, vmid, 0.5, 455});
+    const meas::BandFigures figures = meas::band_figures(points, vmid);
+    check_near(figures.f_high_mhz, 890, 1e-9, "f_high from a vp point");
+    check_near(figures.f_low_mhz, 455, 1e-9, "f_low from a vp point");
+    check_near(figures.reach_min_steps, 0.4, 1e-9, "reach from vi points only");
+}
+
+void test_bands_table_text()
+{
+    std::ostringstream text;
+    text << "# band vi vp f_mhz\n\n";
+    for (const meas::BandPoint& point : band_points(linear_bands()))
+        text << "  " << point.band << " " << point.vi << " " << point.vp << " " << point.frequency_mhz << "\n";
+    std::istringstream input(text.str());
+    const std::vector<meas::BandPoint> points = meas::read_band_table(input, "bands");
+    check(points.size() == 48, "48 points");
+    check_near(meas::band_figures(points, vmid).overlap_min_pct, 100.0 / 6, 1e-9, "overlap from text");
+}
+
+void test_bands_garbled()
+{
+    auto read = [](const std::string& text) {
+        std::istringstream input(text);
+        return meas::read_band_table(input, "bands");
+    };
+    check_throws([&] { read("0 0.35 0.9 860\n0 0.9 0.9\n"); }, "line 2", "three fields");
+    check_throws([&] { read("# head\n0 0.35 0.9 abc\n"); }, "line 2", "word");
+    check_throws([&] { read("16 0.35 0.9 860\n"); }, "line 1", "band 16");
+    check_throws([&] { read("2.5 0.35 0.9 860\n"); }, "line 1", "fractional band");
+    check_throws([&] { read("-1 0.35 0.9 860\n"); }, "line 1", "negative band");
+    check_throws([&] { read("0 0.35 0.9 -860\n"); }, "line 1", "negative frequency");
+    check_throws([&] { read("0 0.35 0.9 860 # note\n"); }, "line 1", "trailing comment");
+    check_throws([&] { read("# only comments\n\n"); }, "no band points", "empty table");
+}
+
+void test_bands_incomplete()
+{
+    std::vector<meas::BandPoint> points = band_points(linear_bands());
+
+    std::vector<meas::BandPoint> missing;
+    for (const meas::BandPoint& point : points)
+        if (point.band != 7)
+            missing.push_back(point);
+    check_throws([&] { meas::band_figures(missing, vmid); }, "band 7 has no points", "missing band");
+
+    std::vector<meas::BandPoint> no_middle = points;
+    no_middle[3 * 4 + 1].vi = 1.0;
+    check_throws([&] { meas::band_figures(no_middle, vmid); }, "band 4 has no point at vi = vp = Vmid",
+                 "no Vmid point");
+    check_throws([&] { meas::band_figures(points, 0.8); }, "band 0", "wrong Vmid");
+
+    std::vector<meas::BandPoint> two_points = points;
+    two_points.erase(two_points.begin() + 3 * 9);
+    check_throws([&] { meas::band_figures(two_points, vmid); }, "band 9 has 2 vi points", "two vi points");
+
+    std::vector<meas::BandPoint> repeated = points;
+    repeated.push_back(points[5]);
+    check_throws([&] { meas::band_figures(repeated, vmid); }, "same vi and vp", "repeated point");
+}
+
+}  // namespace
+
+int main()
+{
+    const std::vector<std::pair<const char*, void (*)()>> tests{
+        {"parse_table", test_parse_table},
+        {"parse_missing_column", test_parse_missing_column},
+        {"parse_missing_file", test_parse_missing_file},
+        {"parse_empty", test_parse_empty},
+        {"parse_header", test_parse_header},
+        {"parse_field_count", test_parse_field_count},
+        {"parse_bad_number", test_parse_bad_number},
+        {"parse_time_order", test_parse_time_order},
+        {"parse_quantity", test_parse_quantity},
+        {"edges_rise_and_fall", test_edges_rise_and_fall},
+        {"edges_interpolated", test_edges_interpolated},
+        {"edges_hysteresis", test_edges_hysteresis},
+        {"edges_need_other_side", test_edges_need_other_side},
+        {"edges_bad_input", test_edges_bad_input},
+        {"frequency_clock", test_frequency_clock},
+        {"frequency_window", test_frequency_window},
+        {"window_check", test_window_check},
+        {"phase_sign", test_phase_sign},
+        {"phase_nearest", test_phase_nearest},
+        {"phase_half_period", test_phase_half_period},
+        {"phase_missing_feedback", test_phase_missing_feedback},
+        {"phase_window", test_phase_window},
+        {"lock_step", test_lock_step},
+        {"lock_step_negative", test_lock_step_negative},
+        {"lock_worst_last", test_lock_worst_last},
+        {"lock_no_overshoot", test_lock_no_overshoot},
+        {"lock_band_and_window", test_lock_band_and_window},
+        {"spur_known", test_spur_known},
+        {"spur_phase", test_spur_phase},
+        {"spur_double", test_spur_double},
+        {"spur_other_frequency", test_spur_other_frequency},
+        {"spur_drift", test_spur_drift},
+        {"spur_bad_input", test_spur_bad_input},
+        {"power_constant", test_power_constant},
+        {"power_ramp", test_power_ramp},
+        {"power_step", test_power_step},
+        {"power_voltage_column", test_power_voltage_column},
+        {"power_bad_input", test_power_bad_input},
+        {"bands_linear", test_bands_linear},
+        {"bands_capacitance_fit", test_bands_capacitance_fit},
+        {"bands_overlap_worst_first", test_bands_overlap_worst_first},
+        {"bands_overlap_worst_last", test_bands_overlap_worst_last},
+        {"bands_overlap_span", test_bands_overlap_span},
+        {"bands_reach_worst_first", test_bands_reach_worst_first},
+        {"bands_reach_worst_last", test_bands_reach_worst_last},
+        {"bands_reach_direction", test_bands_reach_direction},
+        {"bands_vp_points", test_bands_vp_points},
+        {"bands_table_text", test_bands_table_text},
+        {"bands_garbled", test_bands_garbled},
+        {"bands_incomplete", test_bands_incomplete},
+    };
+
+    int failed = 0;
+    for (const auto& [name, body] : tests) {
+        std::string problem;
+        try {
+            body();
+        } catch (const Failure& failure) {
+            problem = failure.message;
+        } catch (const std::exception& error) {
+            problem = std::string("unexpected error: ") + error.what();
+        }
+        if (problem.empty()) {
+            std::printf("PASS %s\n", name);
+        } else {
+            std::printf("FAIL %s: %s\n", name, problem.c_str());
+            ++failed;
+        }
+    }
+    std::fprintf(stderr, "%zu tests, %d failed\n", tests.size(), failed);
+    return failed == 0 ? 0 : 1;
+}

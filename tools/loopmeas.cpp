@@ -1,0 +1,326 @@
+// loopmeas: figures from ngspice wrdata tables and oscillator band tables
+#include "meas.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace {
+
+const char* const help_text =
+    "usage: loopmeas COMMAND ARGUMENTS\n"
+    "\n"
+    "Reads an ngspice wrdata table (wr_singlescale, wr_vecnames) and prints each\n"
+    "figure as 'name = number'. Columns are named exactly as in the header.\n"
+    "Option values take SPICE scale suffixes (for example 2.5u or 50meg).\n"
+    "\n"
+    "  loopmeas freq FILE COLUMN --from T0 --to T1 [--threshold V]\n"
+    "      freq_mhz from the rising edges between T0 and T1 (seconds)\n"
+    "\n"
+    "  loopmeas edges FILE COLUMN [--threshold V] [--fall]\n"
+    "      edge times in seconds, one a line\n"
+    "\n"
+    "  loopmeas phases FILE --ref COL --fb COL [--threshold V] [--from T]\n"
+    "      one line per reference edge: its time in seconds and the phase error\n"
+    "      t_fb - t_ref in ps, for plots\n"
+    "\n"
+    "  loopmeas loop FILE --ref COL --fb COL --out COL --supply COL --vdd V\n"
+    "                --fref HZ [--threshold V] [--from T] [--last K]\n"
+    "      start_error_ps, peak_error_ps, settling_ns, lock_wander_ps,\n"
+    "      static_phase_ps, ref_spur_dbc, power_mw, mean_phase_ps, cycles\n"
+    "      Phase error is t_fb - t_ref at each reference edge from T on (default:\n"
+    "      the first reference edge with a feedback edge inside half a period)\n"
+    "      up to half a period before the end of the data. The last K reference\n"
+    "      periods (default 20) give static phase, wander, spur and power. Peak\n"
+    "      error is the overshoot about the final mean, and settling ends at\n"
+    "      the last edge more than 10 ps from it. --vdd takes a number in volts\n"
+    "      or a voltage column. The supply column is the current of the supply\n"
+    "      source as ngspice reports it (negative when the circuit draws power).\n"
+    "\n"
+    "  loopmeas bands FILE --vmid V\n"
+    "      f_low_mhz, f_high_mhz, overlap_min_pct, c0_over_cu, c15_over_c0,\n"
+    "      reach_min_steps from lines 'band vi vp f_mhz' (16 bands, 0 to 15).\n"
+    "      vi points have vp at Vmid, one of them vi at Vmid, and points with\n"
+    "      vp away from Vmid count in a band's range but not in its reach.\n"
+    "\n"
+    "The default threshold is half the column's maximum, with a hysteresis of\n"
+    "10% of the distance from the threshold to each extreme of the signal.\n"
+    "Any missing or malformed input exits non-zero with one line on stderr.\n";
+
+struct Usage : meas::Error {
+    using meas::Error::Error;
+};
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+    std::set<std::string> switches;
+
+    bool has(const std::string& name) const { return options.count(name) != 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        const auto found = options.find(name);
+        if (found == options.end())
+            throw Usage("missing option " + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const { return meas::parse_quantity(text(name), name); }
+};
+
+Arguments parse_arguments(int argc, char** argv, std::size_t positional_count, const std::set<std::string>& valued,
+                          const std::set<std::string>& switches)
+{
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        const std::string word = argv[i];
+        if (word.size() > 2 && word.compare(0, 2, "--") == 0) {
+            if (switches.count(word)) {
+                arguments.switches.insert(word);
+            } else if (valued.count(word)) {
+                if (i + 1 >= argc)
+                    throw Usage("option " + word + " needs a value");
+                if (!arguments.options.emplace(word, argv[++i]).second)
+                    throw Usage("option " + word + " given twice");
+            } else {
+                throw Usage("unknown option " + word);
+            }
+        } else {
+            arguments.positional.push_back(word);
+        }
+    }
+    if (arguments.positional.size() != positional_count)
+        throw Usage("expected " + std::to_string(positional_count) + " arguments before the options, found " +
+                    std::to_string(arguments.positional.size()));
+    return arguments;
+}
+
+std::string format_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+void print_figures(const Figures& figures)
+{
+    for (const auto& [name, value] : figures)
+        std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+double threshold_for(const Arguments& arguments, const std::vector<double>& values)
+{
+    if (arguments.has("--threshold"))
+        return arguments.number("--threshold");
+    return meas::column_max(values) / 2;
+}
+
+// freq
+
+int run_freq(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(argc, argv, 2, {"--from", "--to", "--threshold"}, {});
+    const double start = arguments.number("--from");
+    const double stop = arguments.number("--to");
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<double>& values = wave.column(arguments.positional[1]);
+
+    meas::check_window(wave.time(), start, stop);
+    const double threshold = threshold_for(arguments, values);
+    const std::vector<double> edges = meas::edge_times(wave.time(), values, threshold, meas::Slope::rise);
+    print_figures({{"freq_mhz", meas::frequency(edges, start, stop) / 1e6}});
+    return 0;
+}
+
+// edges
+
+int run_edges(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(argc, argv, 2, {"--threshold"}, {"--fall"});
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<double>& values = wave.column(arguments.positional[1]);
+
+    const double threshold = threshold_for(arguments, values);
+    const meas::Slope slope = arguments.switches.count("--fall") ? meas::Slope::fall : meas::Slope::rise;
+    const std::vector<double> edges = meas::edge_times(wave.time(), values, threshold, slope);
+    if (edges.empty())
+        throw meas::Error("no edges in column '" + arguments.positional[1] + "'");
+    for (double t : edges)
+        std::printf("%.12g\n", t);
+    return 0;
+}
+
+// loop
+
+int run_loop(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(
+        argc, argv, 1,
+        {"--ref", "--fb", "--out", "--supply", "--vdd", "--fref", "--threshold", "--from", "--last"}, {});
+    const double reference_hz = arguments.number("--fref");
+    if (!(reference_hz > 0))
+        throw Usage("--fref must be positive");
+    std::size_t last = 20;
+    if (arguments.has("--last")) {
+        const double value = arguments.number("--last");
+        if (value != std::floor(value) || value < 2 || value > 1e6)
+            throw Usage("--last must be a whole number of at least 2");
+        last = static_cast<std::size_t>(value);
+    }
+
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<double>& time = wave.time();
+    const std::vector<double>& reference = wave.column(arguments.text("--ref"));
+    const std::vector<double>& feedback = wave.column(arguments.text("--fb"));
+    const std::vector<double>& output = wave.column(arguments.text("--out"));
+    const std::vector<double>& current = wave.column(arguments.text("--supply"));
+    const std::string& supply = arguments.text("--vdd");
+
+    // edges
+    const std::vector<double> reference_edges =
+        meas::edge_times(time, reference, threshold_for(arguments, reference), meas::Slope::rise);
+    const std::vector<double> feedback_edges =
+        meas::edge_times(time, feedback, threshold_for(arguments, feedback), meas::Slope::rise);
+    const std::vector<double> output_edges =
+        meas::edge_times(time, output, threshold_for(arguments, output), meas::Slope::rise);
+
+    // Check --fref against the data because a wrong unit would move the spur bin unnoticed
+    const double period = meas::mean_period(reference_edges);
+    if (std::fabs(period * reference_hz - 1) > 0.01)
+        throw meas::Error("reference column runs at " + format_number(1 / period) +
+                          " Hz, which does not match --fref");
+
+    // phase errors
+    double start = time.front();
+    if (arguments.has("--from")) {
+        start = arguments.number("--from");
+        if (!(start >= time.front() && start < time.back()))
+            throw meas::Error("--from " + format_number(start) + " s lies outside the data (" +
+                              format_number(time.front()) + " to " + format_number(time.back()) + " s)");
+    } else {
+        start = meas::first_paired_edge(reference_edges, feedback_edges, start);
+    }
+    const double stop = time.back() - period / 2;
+    if (!(start < stop))
+        throw meas::Error("no reference edge at least half a period before the end of the data");
+    const std::vector<meas::PhaseSample> samples = meas::phase_errors(reference_edges, feedback_edges, start, stop);
+    if (samples.size() < last + 1)
+        throw meas::Error(std::to_string(samples.size()) + " reference edges, the final window of " +
+                          std::to_string(last) + " periods needs " + std::to_string(last + 1));
+    const meas::LockFigures lock = meas::lock_figures(samples, last);
+
+    // final window
+    const double window_start = samples[samples.size() - 1 - last].time;
+    const double window_stop = samples.back().time;
+    const meas::SpurFigures spur = meas::reference_spur(output_edges, window_start, window_stop, reference_hz);
+    const double power =
+        wave.has_column(supply)
+            ? meas::average_power(time, current, wave.column(supply), window_start, window_stop)
+            : meas::average_power(time, current, meas::parse_quantity(supply, "--vdd, neither a number nor a column"),
+                                  window_start, window_stop);
+
+    print_figures({
+        {"start_error_ps", std::fabs(lock.start_error) * 1e12},
+        {"peak_error_ps", lock.peak_error * 1e12},
+        {"settling_ns", lock.settling_time * 1e9},
+        {"lock_wander_ps", lock.wander * 1e12},
+        {"static_phase_ps", lock.static_phase * 1e12},
+        {"ref_spur_dbc", spur.dbc},
+        {"power_mw", power * 1e3},
+        {"mean_phase_ps", lock.mean_phase * 1e12},
+        {"cycles", static_cast<double>(lock.cycles)},
+    });
+    return 0;
+}
+
+// phases
+
+int run_phases(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(argc, argv, 1, {"--ref", "--fb", "--threshold", "--from"}, {});
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<double>& time = wave.time();
+    const std::vector<double>& reference = wave.column(arguments.text("--ref"));
+    const std::vector<double>& feedback = wave.column(arguments.text("--fb"));
+    const std::vector<double> reference_edges =
+        meas::edge_times(time, reference, threshold_for(arguments, reference), meas::Slope::rise);
+    const std::vector<double> feedback_edges =
+        meas::edge_times(time, feedback, threshold_for(arguments, feedback), meas::Slope::rise);
+
+    double start = time.front();
+    if (arguments.has("--from"))
+        start = arguments.number("--from");
+    start = meas::first_paired_edge(reference_edges, feedback_edges, start);
+    const double stop = time.back() - meas::mean_period(reference_edges) / 2;
+    for (const meas::PhaseSample& sample : meas::phase_errors(reference_edges, feedback_edges, start, stop))
+        std::printf("%.12g %.6g\n", sample.time, sample.error * 1e12);
+    return 0;
+}
+
+// bands
+
+int run_bands(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(argc, argv, 1, {"--vmid"}, {});
+    const double vmid = arguments.number("--vmid");
+    const std::string& path = arguments.positional[0];
+    std::ifstream input(path);
+    if (!input)
+        throw meas::Error(path + ": cannot open");
+
+    const meas::BandFigures figures = meas::band_figures(meas::read_band_table(input, path), vmid);
+    print_figures({
+        {"f_low_mhz", figures.f_low_mhz},
+        {"f_high_mhz", figures.f_high_mhz},
+        {"overlap_min_pct", figures.overlap_min_pct},
+        {"c0_over_cu", figures.c0_over_cu},
+        {"c15_over_c0", figures.c15_over_c0},
+        {"reach_min_steps", figures.reach_min_steps},
+    });
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fputs("loopmeas: no command given (see loopmeas --help)\n", stderr);
+        return 2;
+    }
+    for (int i = 1; i < argc; ++i) {
+        if (std::string(argv[i]) == "--help" || std::string(argv[i]) == "-h") {
+            std::fputs(help_text, stdout);
+            return 0;
+        }
+    }
+
+    const std::string command = argv[1];
+    try {
+        if (command == "freq")
+            return run_freq(argc, argv);
+        if (command == "edges")
+            return run_edges(argc, argv);
+        if (command == "phases")
+            return run_phases(argc, argv);
+        if (command == "loop")
+            return run_loop(argc, argv);
+        if (command == "bands")
+            return run_bands(argc, argv);
+        throw Usage("unknown command '" + command + "'");
+    } catch (const Usage& error) {
+        std::fprintf(stderr, "loopmeas: %s (see loopmeas --help)\n", error.what());
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loopmeas: %s\n", error.what());
+        return 1;
+    }
+}

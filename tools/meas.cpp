@@ -1,0 +1,590 @@
+// Waveform measurements for the PLL benches
+#include "meas.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <complex>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <limits>
+#include <sstream>
+
+namespace meas {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::vector<std::string> split(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> tokens;
+    std::string token;
+    while (stream >> token)
+        tokens.push_back(token);
+    return tokens;
+}
+
+bool is_blank(const std::string& line)
+{
+    return line.find_first_not_of(" \t\r\n") == std::string::npos;
+}
+
+bool to_number(const std::string& text, double& value)
+{
+    // strtod also takes hex, inf and nan, none of which a table should hold
+    if (text.empty() || text.find_first_not_of("0123456789+-.eE") != std::string::npos)
+        return false;
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    value = std::strtod(begin, &end);
+    return end == begin + text.size() && std::isfinite(value);
+}
+
+std::string format_number(double value)
+{
+    std::ostringstream text;
+    text.precision(9);
+    text << value;
+    return text.str();
+}
+
+std::string format_time(double seconds)
+{
+    return format_number(seconds) + " s";
+}
+
+}  // namespace
+
+// Waveform tables
+
+const std::vector<double>& Waveform::column(const std::string& name) const
+{
+    for (std::size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name)
+            return columns[i];
+    throw Error("no column '" + name + "'");
+}
+
+bool Waveform::has_column(const std::string& name) const
+{
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+double parse_number(const std::string& text, const std::string& what)
+{
+    double value = 0;
+    if (!to_number(text, value))
+        throw Error(what + ": '" + text + "' is not a number");
+    return value;
+}
+
+double parse_quantity(const std::string& text, const std::string& what)
+{
+    static const std::pair<const char*, double> suffixes[] = {
+        {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6},  {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15},
+    };
+    std::string lower = text;
+    std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+    double value = 0;
+    if (to_number(lower, value))
+        return value;
+    for (const auto& [suffix, scale] : suffixes) {
+        const std::size_t length = std::char_traits<char>::length(suffix);
+        if (lower.size() > length && lower.compare(lower.size() - length, length, suffix) == 0 &&
+            to_number(lower.substr(0, lower.size() - length), value))
+            return value * scale;
+    }
+    throw Error(what + ": '" + text + "' is not a number");
+}
+
+Waveform read_waveform(std::istream& input, const std::string& source)
+{
+    Waveform wave;
+    std::string line;
+    std::size_t line_number = 0;
+
+    // header
+    while (std::getline(input, line)) {
+        ++line_number;
+        if (!is_blank(line))
+            break;
+    }
+    if (is_blank(line))
+        throw Error(source + ": empty file");
+    wave.names = split(line);
+    if (wave.names.front() != "time")
+        throw Error(source + ": line " + std::to_string(line_number) + ": header must begin with 'time', found '" +
+                    wave.names.front() + "'");
+    for (std::size_t i = 0; i < wave.names.size(); ++i)
+        for (std::size_t j = 0; j < i; ++j)
+            if (wave.names[i] == wave.names[j])
+                throw Error(source + ": column '" + wave.names[i] + "' appears twice in the header");
+    wave.columns.resize(wave.names.size());
+
+    // rows
+    while (std::getline(input, line)) {
+        ++line_number;
+        if (is_blank(line))
+            continue;
+        const std::vector<std::string> fields = split(line);
+        const std::string where = source + ": line " + std::to_string(line_number);
+        if (fields.size() != wave.names.size())
+            throw Error(where + ": " + std::to_string(fields.size()) + " fields, the header has " +
+                        std::to_string(wave.names.size()));
+        for (std::size_t i = 0; i < fields.size(); ++i) {
+            double value = 0;
+            if (!to_number(fields[i], value))
+                throw Error(where + ": field '" + fields[i] + "' is not a number");
+            wave.columns[i].push_back(value);
+        }
+        const std::vector<double>& time = wave.columns.front();
+        if (time.size() > 1 && !(time.back() > time[time.size() - 2]))
+            throw Error(where + ": time does not increase");
+    }
+    if (input.bad())
+        throw Error(source + ": read error");
+    if (wave.columns.front().size() < 2)
+        throw Error(source + ": fewer than two data rows");
+    return wave;
+}
+
+Waveform load_waveform(const std::string& path)
+{
+    std::error_code status;
+    if (std::filesystem::is_directory(path, status))
+        throw Error(path + ": is a directory");
+    std::ifstream input(path);
+    if (!input)
+        throw Error(path + ": cannot open");
+    return read_waveform(input, path);
+}
+
+double column_max(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw Error("empty column");
+    return *std::max_element(values.begin(), values.end());
+}
+
+void check_window(const std::vector<double>& time, double start, double stop)
+{
+    if (time.size() < 2)
+        throw Error("fewer than two samples");
+    if (!std::isfinite(start) || !std::isfinite(stop) || !(start < stop))
+        throw Error("window " + format_time(start) + " to " + format_time(stop) + " is empty");
+
+    // Allow rounding of the end times as printed in the table
+    const double slack = 1e-9 * (time.back() - time.front());
+    if (start < time.front() - slack || stop > time.back() + slack)
+        throw Error("window " + format_time(start) + " to " + format_time(stop) + " lies outside the data (" +
+                    format_time(time.front()) + " to " + format_time(time.back()) + ")");
+}
+
+// Edges
+
+std::vector<double> edge_times(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                               Slope slope, double hysteresis)
+{
+    if (time.size() != value.size())
+        throw Error("time and value differ in length");
+    if (time.size() < 2)
+        throw Error("fewer than two samples");
+    if (!std::isfinite(threshold))
+        throw Error("threshold is not a number");
+    if (!(hysteresis >= 0 && hysteresis < 1))
+        throw Error("hysteresis must lie in [0, 1)");
+
+    // A falling edge is found as a rising edge of the mirrored signal
+    const double sign = slope == Slope::rise ? 1.0 : -1.0;
+    const double level = sign * threshold;
+    double low = sign * value.front();
+    for (double v : value)
+        low = std::min(low, sign * v);
+    const double arm = level - hysteresis * (level - low);
+
+    std::vector<double> edges;
+    if (!(low < level))
+        return edges;
+
+    bool armed = sign * value.front() <= arm;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const double before = sign * value[i - 1];
+        const double after = sign * value[i];
+        if (armed && after >= level) {
+            double t = time[i - 1];
+            if (after != before)
+                t += (level - before) * (time[i] - time[i - 1]) / (after - before);
+            edges.push_back(t);
+            armed = false;
+        }
+        if (after <= arm)
+            armed = true;
+    }
+    return edges;
+}
+
+std::vector<double> edges_between(const std::vector<double>& edges, double start, double stop)
+{
+    std::vector<double> inside;
+    for (double t : edges)
+        if (t >= start && t <= stop)
+            inside.push_back(t);
+    return inside;
+}
+
+double frequency(const std::vector<double>& edges, double start, double stop)
+{
+    const std::vector<double> inside = edges_between(edges, start, stop);
+    if (inside.size() < 2)
+        throw Error(std::to_string(inside.size()) + " rising edges inside the window, frequency needs two");
+    return (inside.size() - 1) / (inside.back() - inside.front());
+}
+
+double mean_period(const std::vector<double>& edges)
+{
+    if (edges.size() < 2)
+        throw Error(std::to_string(edges.size()) + " edges, a period needs two");
+    return (edges.back() - edges.front()) / (edges.size() - 1);
+}
+
+// Phase error
+
+namespace {
+
+// Nearest feedback edge, as an error t_fb - t_ref
+bool nearest_error(const std::vector<double>& feedback, double reference, double half_period, double& error)
+{
+    if (feedback.empty())
+        return false;
+    const auto after = std::lower_bound(feedback.begin(), feedback.end(), reference);
+    double best = std::numeric_limits<double>::infinity();
+    if (after != feedback.end())
+        best = *after - reference;
+    if (after != feedback.begin() && reference - *(after - 1) < std::fabs(best))
+        best = *(after - 1) - reference;
+    error = best;
+    return std::fabs(best) <= half_period;
+}
+
+}  // namespace
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& reference, const std::vector<double>& feedback,
+                                      double start, double stop)
+{
+    const double half_period = mean_period(reference) / 2;
+    std::vector<PhaseSample> samples;
+    for (double t : reference) {
+        if (t < start || t > stop)
+            continue;
+        double error = 0;
+        if (!nearest_error(feedback, t, half_period, error))
+            throw Error("no feedback edge within half a reference period of the reference edge at " +
+                        format_time(t));
+        samples.push_back({t, error});
+    }
+    if (samples.empty())
+        throw Error("no reference edge inside the window");
+    return samples;
+}
+
+double first_paired_edge(const std::vector<double>& reference, const std::vector<double>& feedback, double start)
+{
+    const double half_period = mean_period(reference) / 2;
+    for (double t : reference) {
+        double error = 0;
+        if (t >= start && nearest_error(feedback, t, half_period, error))
+            return t;
+    }
+    throw Error("no reference edge has a feedback edge within half a period");
+}
+
+// Lock figures
+
+LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t last, double band)
+{
+    if (last < 1)
+        throw Error("the final window needs at least one reference edge");
+    if (samples.size() < last)
+        throw Error(std::to_string(samples.size()) + " phase errors, the final window needs " +
+                    std::to_string(last));
+
+    LockFigures figures{};
+    figures.cycles = samples.size();
+    figures.start_error = samples.front().error;
+
+    // final window
+    const std::size_t first_final = samples.size() - last;
+    double sum = 0;
+    for (std::size_t i = first_final; i < samples.size(); ++i)
+        sum += samples[i].error;
+    figures.mean_phase = sum / last;
+    figures.static_phase = std::fabs(figures.mean_phase);
+    for (std::size_t i = first_final; i < samples.size(); ++i)
+        figures.wander = std::max(figures.wander, std::fabs(samples[i].error - figures.mean_phase));
+
+    // Overshoot is taken about the final mean rather than zero, because a
+    // static phase error would otherwise hide it.
+    const double direction = figures.start_error - figures.mean_phase;
+    for (const PhaseSample& sample : samples) {
+        const double deviation = sample.error - figures.mean_phase;
+        if (direction > 0)
+            figures.peak_error = std::max(figures.peak_error, -deviation);
+        else if (direction < 0)
+            figures.peak_error = std::max(figures.peak_error, deviation);
+    }
+
+    // settling
+    for (const PhaseSample& sample : samples)
+        if (std::fabs(sample.error - figures.mean_phase) > band)
+            figures.settling_time = sample.time - samples.front().time;
+    return figures;
+}
+
+// Reference spur
+
+SpurFigures reference_spur(const std::vector<double>& edges, double start, double stop, double reference_hz)
+{
+    if (!(reference_hz > 0) || !std::isfinite(reference_hz))
+        throw Error("reference frequency must be positive");
+
+    std::vector<double> offset;
+    for (double t : edges)
+        if (t >= start && t < stop)
+            offset.push_back(t - start);
+    const std::size_t count = offset.size();
+    if (count < 4)
+        throw Error(std::to_string(count) + " output edges inside the spur window, at least four are needed");
+
+    // line fit t_n = t0 + n T
+    const double middle = (count - 1) / 2.0;
+    double mean_time = 0;
+    for (double t : offset)
+        mean_time += t;
+    mean_time /= count;
+    double spread = 0;
+    double covariance = 0;
+    for (std::size_t n = 0; n < count; ++n) {
+        spread += (n - middle) * (n - middle);
+        covariance += (n - middle) * (offset[n] - mean_time);
+    }
+    const double period = covariance / spread;
+    if (!(period > 0))
+        throw Error("output edges do not advance");
+    const double carrier = 1 / period;
+    if (carrier <= 2 * reference_hz)
+        throw Error("output edges are too sparse to resolve the reference frequency");
+
+    // DFT of the residual at fref
+    std::complex<double> sum = 0;
+    for (std::size_t n = 0; n < count; ++n) {
+        const double residual = offset[n] - (mean_time + (n - middle) * period);
+        sum += residual * std::polar(1.0, -2 * pi * reference_hz * offset[n]);
+    }
+    SpurFigures figures{};
+    figures.edges = count;
+    figures.period = period;
+    figures.amplitude = 2 * std::abs(sum) / count;
+
+    // Floor the ratio so that a clean clock still prints a finite figure
+    const double floor_dbc = -300;
+    const double ratio = pi * carrier * figures.amplitude;
+    figures.dbc = ratio > 0 ? std::max(floor_dbc, 20 * std::log10(ratio)) : floor_dbc;
+    return figures;
+}
+
+// Supply power
+
+double average_power(const std::vector<double>& time, const std::vector<double>& current,
+                     const std::vector<double>& voltage, double start, double stop)
+{
+    if (current.size() != time.size() || voltage.size() != time.size())
+        throw Error("time, current and voltage differ in length");
+    check_window(time, start, stop);
+    start = std::max(start, time.front());
+    stop = std::min(stop, time.back());
+
+    double energy = 0;
+    for (std::size_t k = 0; k + 1 < time.size(); ++k) {
+        const double left = std::max(start, time[k]);
+        const double right = std::min(stop, time[k + 1]);
+        if (!(left < right))
+            continue;
+        const double power_left = -voltage[k] * current[k];
+        const double power_right = -voltage[k + 1] * current[k + 1];
+        const double slope = (power_right - power_left) / (time[k + 1] - time[k]);
+        const double at_left = power_left + slope * (left - time[k]);
+        const double at_right = power_left + slope * (right - time[k]);
+        energy += 0.5 * (at_left + at_right) * (right - left);
+    }
+    return energy / (stop - start);
+}
+
+double average_power(const std::vector<double>& time, const std::vector<double>& current, double voltage,
+                     double start, double stop)
+{
+    if (!std::isfinite(voltage))
+        throw Error("supply voltage is not a number");
+    return average_power(time, current, std::vector<double>(time.size(), voltage), start, stop);
+}
+
+// Band table
+
+std::vector<BandPoint> read_band_table(std::istream& input, const std::string& source)
+{
+    std::vector<BandPoint> points;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(input, line)) {
+        ++line_number;
+        const std::size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '#')
+            continue;
+        const std::string where = source + ": line " + std::to_string(line_number);
+        const std::vector<std::string> fields = split(line);
+        if (fields.size() != 4)
+            throw Error(where + ": " + std::to_string(fields.size()) + " fields, expected 'band vi vp f_mhz'");
+        double values[4];
+        for (int i = 0; i < 4; ++i)
+            if (!to_number(fields[i], values[i]))
+                throw Error(where + ": field '" + fields[i] + "' is not a number");
+        if (values[0] != std::floor(values[0]) || values[0] < 0 || values[0] >= band_count)
+            throw Error(where + ": band '" + fields[0] + "' is not one of 0 to 15");
+        if (!(values[3] > 0))
+            throw Error(where + ": frequency must be positive");
+        points.push_back({static_cast<int>(values[0]), values[1], values[2], values[3]});
+    }
+    if (input.bad())
+        throw Error(source + ": read error");
+    if (points.empty())
+        throw Error(source + ": no band points");
+    return points;
+}
+
+BandFigures band_figures(const std::vector<BandPoint>& points, double vmid, double span_low_mhz,
+                         double span_high_mhz)
+{
+    // Match bench voltages to 0.1 mV because they are printed with few digits
+    const double tolerance = 1e-4;
+    auto same = [tolerance](double a, double b) { return std::fabs(a - b) <= tolerance; };
+
+    struct Band {
+        double low = std::numeric_limits<double>::infinity();
+        double high = -std::numeric_limits<double>::infinity();
+        double vi_low = std::numeric_limits<double>::infinity();
+        double vi_high = -std::numeric_limits<double>::infinity();
+        double middle = 0;
+        int vmid_points = 0;
+        std::vector<BandPoint> members;
+    };
+    Band bands[band_count];
+
+    // group and check
+    for (const BandPoint& point : points) {
+        if (point.band < 0 || point.band >= band_count)
+            throw Error("band " + std::to_string(point.band) + " is not one of 0 to 15");
+        Band& band = bands[point.band];
+        for (const BandPoint& other : band.members)
+            if (same(other.vi, point.vi) && same(other.vp, point.vp))
+                throw Error("band " + std::to_string(point.band) + " has two points at the same vi and vp");
+        band.members.push_back(point);
+        band.low = std::min(band.low, point.frequency_mhz);
+        band.high = std::max(band.high, point.frequency_mhz);
+        if (same(point.vp, vmid)) {
+            band.vi_low = std::min(band.vi_low, point.frequency_mhz);
+            band.vi_high = std::max(band.vi_high, point.frequency_mhz);
+            if (same(point.vi, vmid)) {
+                band.middle = point.frequency_mhz;
+                ++band.vmid_points;
+            }
+        }
+    }
+    for (int b = 0; b < band_count; ++b) {
+        const Band& band = bands[b];
+        const std::string name = "band " + std::to_string(b);
+        if (band.members.empty())
+            throw Error(name + " has no points");
+        if (band.vmid_points != 1)
+            throw Error(name + " has no point at vi = vp = Vmid");
+        int vi_points = 0;
+        for (const BandPoint& point : band.members)
+            if (same(point.vp, vmid))
+                ++vi_points;
+        if (vi_points < 3)
+            throw Error(name + " has " + std::to_string(vi_points) +
+                        " vi points at vp = Vmid, at least three are needed");
+        if (!(band.high > band.low))
+            throw Error(name + " does not tune");
+    }
+
+    BandFigures figures{};
+    figures.f_low_mhz = bands[0].low;
+    figures.f_high_mhz = bands[0].high;
+    for (const Band& band : bands) {
+        figures.f_low_mhz = std::min(figures.f_low_mhz, band.low);
+        figures.f_high_mhz = std::max(figures.f_high_mhz, band.high);
+    }
+
+    // A pair counts when the hull of its two ranges meets the span, which
+    // also catches a gap that straddles one end of the span.
+    bool any_pair = false;
+    for (int b = 0; b + 1 < band_count; ++b) {
+        const Band& one = bands[b];
+        const Band& two = bands[b + 1];
+        if (std::min(one.low, two.low) > span_high_mhz || std::max(one.high, two.high) < span_low_mhz)
+            continue;
+        const double shared = std::min(one.high, two.high) - std::max(one.low, two.low);
+        const double narrower = std::min(one.high - one.low, two.high - two.low);
+        const double overlap = 100 * shared / narrower;
+        figures.overlap_min_pct = any_pair ? std::min(figures.overlap_min_pct, overlap) : overlap;
+        any_pair = true;
+    }
+    if (!any_pair)
+        throw Error("no adjacent band pair reaches the span of " + format_number(span_low_mhz) + " to " +
+                    format_number(span_high_mhz) + " MHz");
+
+    // fit 1/f = a (C0 + b Cu)
+    const double mean_band = (band_count - 1) / 2.0;
+    double mean_inverse = 0;
+    for (const Band& band : bands)
+        mean_inverse += 1 / band.middle;
+    mean_inverse /= band_count;
+    double spread = 0;
+    double covariance = 0;
+    for (int b = 0; b < band_count; ++b) {
+        spread += (b - mean_band) * (b - mean_band);
+        covariance += (b - mean_band) * (1 / bands[b].middle - mean_inverse);
+    }
+    const double slope = covariance / spread;
+    const double intercept = mean_inverse - slope * mean_band;
+    if (!(slope > 0))
+        throw Error("1/f at Vmid does not rise with the band number");
+    if (!(intercept > 0))
+        throw Error("the band fit gives no positive C0");
+    figures.c0_over_cu = intercept / slope;
+    figures.c15_over_c0 = 1 + (band_count - 1) / figures.c0_over_cu;
+
+    // Reach uses the vi points only, because vp returns to Vmid in lock and
+    // the integral path alone must hold the band's offset.
+    bool any_reach = false;
+    for (int b = 0; b < band_count; ++b) {
+        for (int neighbour : {b - 1, b + 1}) {
+            if (neighbour < 0 || neighbour >= band_count)
+                continue;
+            const double step = bands[neighbour].middle - bands[b].middle;
+            if (step == 0)
+                throw Error("bands " + std::to_string(b) + " and " + std::to_string(neighbour) +
+                            " share one frequency at Vmid");
+            const double reach = step > 0 ? bands[b].vi_high - bands[b].middle : bands[b].middle - bands[b].vi_low;
+            const double steps = reach / std::fabs(step);
+            figures.reach_min_steps = any_reach ? std::min(figures.reach_min_steps, steps) : steps;
+            any_reach = true;
+        }
+    }
+    return figures;
+}
+
+}  // namespace meas

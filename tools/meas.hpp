@@ -1,0 +1,116 @@
+// Waveform measurements for the PLL benches
+#pragma once
+
+#include <cstddef>
+#include <istream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace meas {
+
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// ngspice wrdata table, column 0 is time
+struct Waveform {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& time() const { return columns.front(); }
+    const std::vector<double>& column(const std::string& name) const;
+    bool has_column(const std::string& name) const;
+};
+
+Waveform read_waveform(std::istream& input, const std::string& source);
+Waveform load_waveform(const std::string& path);
+
+double parse_number(const std::string& text, const std::string& what);
+
+// A number with an optional SPICE scale suffix (f p n u m k meg g t)
+double parse_quantity(const std::string& text, const std::string& what);
+double column_max(const std::vector<double>& values);
+
+// Window checks
+void check_window(const std::vector<double>& time, double start, double stop);
+
+// Edges
+enum class Slope { rise, fall };
+
+// The hysteresis band is the given fraction of the distance from the
+// threshold to each rail, with the rails taken as the signal's own extremes.
+std::vector<double> edge_times(const std::vector<double>& time, const std::vector<double>& value,
+                               double threshold, Slope slope, double hysteresis = 0.1);
+
+std::vector<double> edges_between(const std::vector<double>& edges, double start, double stop);
+
+double frequency(const std::vector<double>& edges, double start, double stop);
+double mean_period(const std::vector<double>& edges);
+
+// Phase error at each reference edge
+struct PhaseSample {
+    double time;
+    double error;
+};
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& reference, const std::vector<double>& feedback,
+                                      double start, double stop);
+
+// First reference edge at or after start with a feedback edge inside half a period
+double first_paired_edge(const std::vector<double>& reference, const std::vector<double>& feedback, double start);
+
+// Step response and lock figures
+struct LockFigures {
+    double start_error;
+    double peak_error;
+    double settling_time;
+    double wander;
+    double static_phase;
+    double mean_phase;
+    std::size_t cycles;
+};
+
+LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t last = 20, double band = 10e-12);
+
+// Reference spur from output edge times
+struct SpurFigures {
+    double amplitude;
+    double period;
+    double dbc;
+    std::size_t edges;
+};
+
+SpurFigures reference_spur(const std::vector<double>& edges, double start, double stop, double reference_hz);
+
+// Supply power
+double average_power(const std::vector<double>& time, const std::vector<double>& current,
+                     const std::vector<double>& voltage, double start, double stop);
+double average_power(const std::vector<double>& time, const std::vector<double>& current, double voltage,
+                     double start, double stop);
+
+// Oscillator band table
+struct BandPoint {
+    int band;
+    double vi;
+    double vp;
+    double frequency_mhz;
+};
+
+struct BandFigures {
+    double f_low_mhz;
+    double f_high_mhz;
+    double overlap_min_pct;
+    double c0_over_cu;
+    double c15_over_c0;
+    double reach_min_steps;
+};
+
+constexpr int band_count = 16;
+
+std::vector<BandPoint> read_band_table(std::istream& input, const std::string& source);
+BandFigures band_figures(const std::vector<BandPoint>& points, double vmid, double span_low_mhz = 500,
+                         double span_high_mhz = 800);
+
+}  // namespace meas

@@ -3,6 +3,7 @@
 set -euo pipefail
 
 root=$(pwd)
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 dir=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}

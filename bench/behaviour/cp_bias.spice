@@ -1,8 +1,8 @@
-* behavioural cp_bias
+* behavioural cp_bias: ideal vmid and the bias lines at their tt operating point
 .subckt cp_bias vdd vss vbn vbp vcn vcp vmid
 emid vmid vss vdd vss 0.5
-rbn vbn vss 1meg
-rbp vbp vss 1meg
-rcn vcn vss 1meg
-rcp vcp vss 1meg
+vbn vbn vss 0.6638
+vbp vbp vss 0.7159
+vcn vcn vss 0.9913
+vcp vcp vss 0.4253
 .ends cp_bias

@@ -44,6 +44,29 @@ The static phase error and the overshoot come mostly from the pumps' switching c
 
 Every row of the specification that needs the model, the logic, the monitor bench or the offset bench is not measured yet and stands on the pending list.
 
+## How the loop was closed
+
+The loop was first closed with every block behavioural (`bench/behaviour/`, never included by `pll_core`): a d_osc oscillator whose band frequencies and gains were set near those of the transistor ring at tt, XSPICE flip-flops for the PFD and dividers, and ideal pumps and filter. Each transistor block was then swapped alone into that loop at tt, and every one of them locked. The XSPICE bridges sample edges at the solver's time points, so in these runs the start error is off by up to 30 ps and the wander includes up to 15 ps of sampling noise.
+
+| Block on transistors | Start error (ps) | Wander (ps) | Static phase (ps) |
+|---|---|---|---|
+| refbuf | 205.9 | 7.6 | 1.8 |
+| pfd | 172.4 | 13.8 | 0.4 |
+| lockwin | 185.7 | 12.7 | 0.6 |
+| cp_bias | 191.7 | 9.5 | 3.2 |
+| cp_prop | 181.9 | 13.6 | 0.3 |
+| cp_int | 187.4 | 8.3 | 98.5 |
+| loopfilter | 181.2 | 14.4 | 2.2 |
+| ringosc | 202.1 | 23.2 | 18.4 |
+| div2 | 181.6 | 10.2 | 0.2 |
+| div58 | 193.2 | 7.0 | 0.1 |
+| outbuf | 198.0 | 14.5 | 0.3 |
+| dcm_filter | 190.2 | 12.7 | 1.6 |
+| dcm_dac | 188.7 | 15.1 | 1.0 |
+| dcm_comp | 171.1 | 15.1 | 2.6 |
+
+The groups were then swapped in together: the ring (wander 22.6 ps), then the reference path, the PFD, the lock window and the monitor (14.1 ps), then the dividers (2.3 ps), then the pumps, bias and filter, which left no behavioural block (2.5 ps, static phase 76 ps, power 8.94 mW). No swap lost lock. The 98 ps of static phase with only cp_int on transistors was the first sign of the pumps' switching charge.
+
 ## Tools and commands
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A, combined models), g++ and make, and `signoff`, the project's sign-off command. gnuplot is only needed to redraw the plots. Only a `signoff` run that ends in `SIGNOFF PASS` is signed off. Until the open items below are built, a full run ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list.

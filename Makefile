@@ -6,11 +6,11 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli signoff loop osc bench loop-behaviour plots clean
+.PHONY: all tools test unit cli signoff loop osc model-bench drift logic-bench bench loop-behaviour plots clean
 
 all: tools
 
-tools: $(BIN)/loopmeas
+tools: $(BIN)/loopmeas $(BIN)/params $(BIN)/trackmeas
 
 $(BIN)/loopmeas: tools/loopmeas.cpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
@@ -20,8 +20,86 @@ $(BIN)/test_meas: tests/test_meas.cpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_meas.cpp tools/meas.cpp
 
-# unit and command-line tests of the measurements
-test: unit cli
+# block measurements of the model bench and their tests
+.PHONY: params test-params
+
+params: $(BIN)/params
+
+$(BIN)/params: tools/params.cpp tools/params.hpp tools/meas.cpp tools/meas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tools/params.cpp tools/meas.cpp
+
+$(BIN)/test_params: tests/test_params.cpp tools/params.cpp tools/params.hpp tools/meas.cpp tools/meas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -DPARAMS_LIBRARY -o $@ tests/test_params.cpp tools/params.cpp tools/meas.cpp
+
+test-params: $(BIN)/test_params
+	$(BIN)/test_params
+
+# band tracking figures of the oscillator bench, and their tests
+.PHONY: track test-track
+
+track: $(BIN)/trackmeas
+
+$(BIN)/trackmeas: tools/track.cpp tools/track.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tools/track.cpp
+
+$(BIN)/test_track: tests/test_track.cpp tools/track.cpp tools/track.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -DTRACK_LIBRARY -o $@ tests/test_track.cpp tools/track.cpp
+
+test-track: $(BIN)/test_track $(BIN)/trackmeas
+	$(BIN)/test_track
+	bash tests/test_track_cli.sh $(BIN)/trackmeas
+
+# loop model around the Verilated controller, and its tests
+.PHONY: model test-model
+
+MODEL_OBJ := build/model/obj
+MODEL_SOURCES := model/params.cpp model/blocks.cpp model/loop.cpp model/response.cpp model/analyses.cpp
+MODEL_HEADERS := $(wildcard model/*.hpp)
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+
+model: $(BIN)/pllmodel
+
+$(MODEL_OBJ)/libVpll_ctrl.a: $(wildcard rtl/*.sv)
+	verilator --cc --build -O2 -Mdir $(MODEL_OBJ) --top-module pll_ctrl rtl/*.sv
+
+$(BIN)/pllmodel: model/main.cpp model/controller.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) tools/meas.cpp tools/meas.hpp \
+		$(MODEL_OBJ)/libVpll_ctrl.a
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -isystem $(MODEL_OBJ) -isystem $(VERILATOR_ROOT_DIR)/include \
+		-isystem $(VERILATOR_ROOT_DIR)/include/vltstd -o $@ model/main.cpp model/controller.cpp $(MODEL_SOURCES) \
+		tools/meas.cpp $(MODEL_OBJ)/libVpll_ctrl.a $(MODEL_OBJ)/libverilated.a -pthread
+
+$(BIN)/test_model: tests/test_model.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) tools/meas.cpp tools/meas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tests/test_model.cpp $(MODEL_SOURCES) tools/meas.cpp
+
+test-model: $(BIN)/test_model
+	$(BIN)/test_model
+
+# self-checking logic bench, the Verilated controller around the loop model
+.PHONY: logic
+
+LOGIC_OBJ := build/logic/obj
+LOGIC_SOURCES := bench/logic/logic_bench.cpp model/controller.cpp model/params.cpp model/blocks.cpp model/loop.cpp
+
+logic: $(BIN)/logic_bench
+
+$(LOGIC_OBJ)/libVpll_ctrl.a: $(wildcard rtl/*.sv)
+	@mkdir -p $(LOGIC_OBJ)
+	verilator --cc --build --build-jobs 1 -O2 -Mdir $(LOGIC_OBJ) --top-module pll_ctrl rtl/*.sv
+
+$(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.a
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -isystem $(LOGIC_OBJ) -isystem $(VERILATOR_ROOT_DIR)/include \
+		-isystem $(VERILATOR_ROOT_DIR)/include/vltstd -o $@ $(LOGIC_SOURCES) \
+		$(LOGIC_OBJ)/libVpll_ctrl.a $(LOGIC_OBJ)/libverilated.a -pthread
+
+# unit and command-line tests of the measurements and the model, and the controller's lint
+test: unit cli test-params test-track test-model rtl-lint
 
 unit: $(BIN)/test_meas
 	$(BIN)/test_meas
@@ -40,6 +118,16 @@ loop: tools
 osc: tools
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
+# loop model at one corner: bandwidth, peaking and lock time, then the drift case
+model-bench: tools
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+drift: tools
+	signoff sim $(CONFIG) drift --corner $(CORNER)
+
+logic-bench:
+	signoff sim $(CONFIG) logic
+
 # one block deck, for example: make bench BENCH=cp_int CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -48,6 +136,15 @@ bench:
 # make loop-behaviour BEHAVIOURAL="ringosc pfd" CORNER=tt
 loop-behaviour: tools
 	bash bench/loop_behaviour.sh $(CORNER) $(BEHAVIOURAL)
+
+# controller: lint (any warning fails) and the Icarus reset test
+.PHONY: rtl-lint reset
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
+
+reset:
+	bash bench/reset.sh
 
 plots:
 	bash doc/plots/make_plots.sh

@@ -155,43 +155,106 @@ run edges_none edges "$clock" 'v(ck)' --threshold 2.0
 expect_failure edges_none "no edges"
 
 # loop
-run loop_step loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6
+run loop_step loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --spur-last 16
 expect_figures loop_step "start_error_ps 200 1e-3" "peak_error_ps 21 1e-3" "settling_ns 100 1e-4" \
-    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "ref_spur_dbc -44.036 0.05" "power_mw 9 1e-5" \
-    "mean_phase_ps 30 1e-3" "cycles 26 0"
+    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" "ref_spur_dbc -44.036 0.05" \
+    "spur_fref16_dbc -51.996 0.05" "power_mw 9 1e-5" "mean_phase_ps 30 1e-3" "cycles 26 0"
 
-run loop_from_last loop "$loop" "${loop_columns[@]}" --vdd 'v(vdd)' --fref 50meg --from 50n --last 10
+run loop_from_last loop "$loop" "${loop_columns[@]}" --vdd 'v(vdd)' --fref 50meg --from 50n --last 10 \
+    --spur-last 16
 expect_figures loop_from_last "start_error_ps 22 1e-3" "peak_error_ps 1.6 1e-3" "settling_ns 40 1e-4" \
-    "lock_wander_ps 0.6 1e-3" "static_phase_ps 30.4 1e-3" "ref_spur_dbc -44.036 0.05" "power_mw 8.75 1e-5" \
-    "mean_phase_ps 30.4 1e-3" "cycles 23 0"
+    "lock_wander_ps 0.6 1e-3" "static_phase_ps 30.4 1e-3" "window_halves_ps 0.8 1e-3" \
+    "ref_spur_dbc -44.036 0.05" "spur_fref16_dbc -51.996 0.05" "power_mw 8.75 1e-5" "mean_phase_ps 30.4 1e-3" \
+    "cycles 23 0"
 
-run loop_supply loop "$loop" "${loop_columns[@]}" --vdd 1.7 --fref 50e6
+run loop_supply loop "$loop" "${loop_columns[@]}" --vdd 1.7 --fref 50e6 --spur-last 16
 expect_figures loop_supply "start_error_ps 200 1e-3" "peak_error_ps 21 1e-3" "settling_ns 100 1e-4" \
-    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "ref_spur_dbc -44.036 0.05" "power_mw 8.5 1e-5" \
-    "mean_phase_ps 30 1e-3" "cycles 26 0"
+    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" "ref_spur_dbc -44.036 0.05" \
+    "spur_fref16_dbc -51.996 0.05" "power_mw 8.5 1e-5" "mean_phase_ps 30 1e-3" "cycles 26 0"
+
+# default windows: 20 periods for the phase figures and 32 for the spurs
+run loop_long loop "$cases/loop_long.txt" "${loop_columns[@]}" --vdd 1.8 --fref 50e6
+expect_figures loop_long "start_error_ps 200 1e-3" "peak_error_ps 22.5 1e-3" "settling_ns 120 1e-4" \
+    "lock_wander_ps 1.5 1e-3" "static_phase_ps 31.5 1e-3" "window_halves_ps 3 1e-3" "ref_spur_dbc -48.473 0.05" \
+    "spur_fref16_dbc -45.974 0.05" "power_mw 9 1e-5" "mean_phase_ps 31.5 1e-3" "cycles 41 0"
+
+run loop_short loop "$cases/loop_short.txt" "${loop_columns[@]}" --vdd 1.8 --fref 50e6
+expect_failure loop_short "need 33"
+
+run loop_long_no_output loop "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --out 'v(fbgap)' \
+    --supply 'i(vdd)' --vdd 1.8 --fref 50e6
+expect_failure loop_long_no_output "no column 'v(fbgap)'"
+
+run loop_bad_spur_last loop "$cases/loop_long.txt" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --spur-last 20
+expect_failure loop_bad_spur_last "--spur-last"
 
 run loop_missing_feedback loop "$loop" --ref 'v(ref)' --fb 'v(fbgap)' --out 'v(out)' --supply 'i(vdd)' \
-    --vdd 1.8 --fref 50e6
+    --vdd 1.8 --fref 50e6 --spur-last 16
 expect_failure loop_missing_feedback "no feedback edge within half a reference period"
 
-run loop_wrong_fref loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50
+run loop_wrong_fref loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50 --spur-last 16
 expect_failure loop_wrong_fref "does not match --fref"
 
-run loop_too_few_cycles loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --last 30
-expect_failure loop_too_few_cycles "needs 31"
+run loop_too_few_cycles loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --last 30 --spur-last 16
+expect_failure loop_too_few_cycles "need 31"
 
 run loop_missing_supply loop "$loop" --ref 'v(ref)' --fb 'v(fb)' --out 'v(out)' --supply 'i(vx)' \
-    --vdd 1.8 --fref 50e6
+    --vdd 1.8 --fref 50e6 --spur-last 16
 expect_failure loop_missing_supply "no column 'i(vx)'"
 
-run loop_bad_vdd loop "$loop" "${loop_columns[@]}" --vdd 'v(vx)' --fref 50e6
+run loop_bad_vdd loop "$loop" "${loop_columns[@]}" --vdd 'v(vx)' --fref 50e6 --spur-last 16
 expect_failure loop_bad_vdd "neither a number nor a column"
 
-run loop_from_outside loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --from 600n
+run loop_from_outside loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --from 600n --spur-last 16
 expect_failure loop_from_outside "outside the data"
 
-run loop_bad_last loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --last 2.5
+run loop_bad_last loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --last 2.5 --spur-last 16
 expect_failure loop_bad_last "--last"
+
+# average of a column: ten periods at 37.5% of 1.8 V, less the half ramp that a
+# rise at 41 ns would have had
+run average_clock average "$clock" 'v(ck)' --from 1n --to 41n
+expect_figures average_clock "average 0.6744375 1e-6"
+
+run average_outside average "$clock" 'v(ck)' --from 1n --to 50n
+expect_failure average_outside "outside the data"
+
+run average_missing_column average "$clock" 'v(nothing)' --from 1n --to 41n
+expect_failure average_missing_column "no column 'v(nothing)'"
+
+# window ahead of a step
+run window_long window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 590n
+expect_figures window_long "mean_phase_ps 32.7 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0"
+
+run window_outside window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 900n
+expect_failure window_outside "outside the data"
+
+run window_missing_feedback window "$loop" --ref 'v(ref)' --fb 'v(fbgap)' --from 0 --to 500n
+expect_failure window_missing_feedback "no feedback edge"
+
+# lock point from block records
+run lockpoint_up lockpoint "$cases/lock_params.txt" --code 8 --fref 50e6
+expect_figures lockpoint_up "static_phase_pred_ps 6 1e-6" "qi_zero_fc -0.03 1e-9" "qp_lock_fc 5.75 1e-6" \
+    "vmid_v 0.9 0" "vp_lock_v 0.908769 1e-6"
+
+run lockpoint_down lockpoint "$cases/lock_params.txt" --code 9 --fref 50meg
+expect_figures lockpoint_down "static_phase_pred_ps -15.5556 1e-4" "qi_zero_fc 0.07 1e-9" \
+    "qp_lock_fc 3.25778 1e-5" "vmid_v 0.9 0" "vp_lock_v 0.904968 1e-6"
+
+run lockpoint_missing lockpoint "$cases/lock_params_missing.txt" --code 8 --fref 50e6
+expect_failure lockpoint_missing "no record 'qsw_i 8'"
+
+run lockpoint_garbled lockpoint "$cases/lock_params_garbled.txt" --code 8 --fref 50e6
+expect_failure lockpoint_garbled "'4e-6x' is not a number"
+
+run lockpoint_no_code lockpoint "$cases/lock_params.txt" --code 7 --fref 50e6
+expect_failure lockpoint_no_code "no record 'ip_up 7'"
+
+run lockpoint_bad_code lockpoint "$cases/lock_params.txt" --code 8.5 --fref 50e6
+expect_failure lockpoint_bad_code "--code"
+
+run lockpoint_missing_file lockpoint "$cases/nonexistent.txt" --code 8 --fref 50e6
+expect_failure lockpoint_missing_file "cannot open"
 
 # phases
 

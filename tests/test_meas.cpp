@@ -430,6 +430,29 @@ void test_lock_band_and_window()
     check_throws([&] { meas::lock_figures(samples, 0); }, "at least one", "empty window");
 }
 
+void test_lock_window_halves()
+{
+    // The last 20 deviations of step_response sum to -4 ps in the first ten and +4 ps in the second
+    const meas::LockFigures figures = meas::lock_figures(step_samples(step_response, 30, 1));
+    check_near(figures.window_halves, -0.8 * ps, 1e-17, "halves of the step response");
+
+    std::vector<double> rising(26, 0.0);
+    for (std::size_t k = 6; k < 16; ++k)
+        rising[k] = 3;
+    check_near(meas::lock_figures(step_samples(rising, 30, 1)).window_halves, 3 * ps, 1e-17, "first half high");
+    std::vector<double> falling(26, 0.0);
+    for (std::size_t k = 16; k < 26; ++k)
+        falling[k] = 3;
+    check_near(meas::lock_figures(step_samples(falling, 30, 1)).window_halves, -3 * ps, 1e-17, "second half high");
+
+    // an odd window leaves its middle edge out
+    std::vector<double> middle(26, 0.0);
+    middle[15] = 50;
+    check_near(meas::lock_figures(step_samples(middle, 30, 1), 21).window_halves, 0, 1e-17, "middle edge");
+    check_near(meas::lock_figures(step_samples(middle, 30, 1), 20).window_halves, 5 * ps, 1e-17,
+               "the same edge in the first half");
+}
+
 // Reference spur
 
 // Output edges at 800 MHz with a sinusoidal time error, over a 20-period
@@ -453,7 +476,7 @@ void test_spur_known()
     // Peak time error A at f0 gives beta = 2 pi f0 A, sidebands beta/2
     const double expected = 20 * std::log10(pi * 800e6 * 5 * ps);
     const meas::SpurFigures figures =
-        meas::reference_spur(modulated_edges(5 * ps, fref, 0.4), spur_start, spur_stop, fref);
+        meas::edge_spurs(modulated_edges(5 * ps, fref, 0.4), spur_start, spur_stop, {fref})[0];
     check(figures.edges == 320, "320 edges in the window, found " + std::to_string(figures.edges));
     check_near(figures.period, 1.25 * ns, 1e-14, "mean period");
     check_near(figures.amplitude, 5 * ps, 0.05 * ps, "amplitude");
@@ -463,17 +486,17 @@ void test_spur_known()
 void test_spur_phase()
 {
     const double expected = 20 * std::log10(pi * 800e6 * 5 * ps);
-    const double sine = meas::reference_spur(modulated_edges(5 * ps, fref, 0), spur_start, spur_stop, fref).dbc;
+    const double sine = meas::edge_spurs(modulated_edges(5 * ps, fref, 0), spur_start, spur_stop, {fref})[0].dbc;
     const double cosine =
-        meas::reference_spur(modulated_edges(5 * ps, fref, pi / 2), spur_start, spur_stop, fref).dbc;
+        meas::edge_spurs(modulated_edges(5 * ps, fref, pi / 2), spur_start, spur_stop, {fref})[0].dbc;
     check_near(sine, expected, 0.05, "sine phase");
     check_near(cosine, expected, 0.05, "cosine phase");
 }
 
 void test_spur_double()
 {
-    const double single = meas::reference_spur(modulated_edges(5 * ps, fref, 1.0), spur_start, spur_stop, fref).dbc;
-    const double twice = meas::reference_spur(modulated_edges(10 * ps, fref, 1.0), spur_start, spur_stop, fref).dbc;
+    const double single = meas::edge_spurs(modulated_edges(5 * ps, fref, 1.0), spur_start, spur_stop, {fref})[0].dbc;
+    const double twice = meas::edge_spurs(modulated_edges(10 * ps, fref, 1.0), spur_start, spur_stop, {fref})[0].dbc;
     check_near(twice - single, 20 * std::log10(2.0), 0.05, "twice the amplitude");
 }
 
@@ -481,9 +504,9 @@ void test_spur_other_frequency()
 {
     // 20 reference periods hold 40 periods of 2 fref and 14 of 0.7 fref
     const double harmonic =
-        meas::reference_spur(modulated_edges(5 * ps, 2 * fref, 0.4), spur_start, spur_stop, fref).dbc;
+        meas::edge_spurs(modulated_edges(5 * ps, 2 * fref, 0.4), spur_start, spur_stop, {fref})[0].dbc;
     const double below =
-        meas::reference_spur(modulated_edges(5 * ps, 0.7 * fref, 0.4), spur_start, spur_stop, fref).dbc;
+        meas::edge_spurs(modulated_edges(5 * ps, 0.7 * fref, 0.4), spur_start, spur_stop, {fref})[0].dbc;
     check(harmonic < -80, "2 fref leaks into fref: " + std::to_string(harmonic) + " dBc");
     check(below < -80, "0.7 fref leaks into fref: " + std::to_string(below) + " dBc");
 }
@@ -491,7 +514,7 @@ void test_spur_other_frequency()
 void test_spur_drift()
 {
     const meas::SpurFigures offset =
-        meas::reference_spur(modulated_edges(0, fref, 0, 1.2501 * ns), spur_start, spur_stop, fref);
+        meas::edge_spurs(modulated_edges(0, fref, 0, 1.2501 * ns), spur_start, spur_stop, {fref})[0];
     check(offset.dbc < -150, "frequency offset gives a spur: " + std::to_string(offset.dbc) + " dBc");
     check_near(offset.period, 1.2501 * ns, 1e-16, "offset period");
 }
@@ -499,9 +522,183 @@ void test_spur_drift()
 void test_spur_bad_input()
 {
     const std::vector<double> edges = modulated_edges(5 * ps, fref, 0);
-    check_throws([&] { meas::reference_spur(edges, 100 * ns, 103 * ns, fref); }, "3 output edges", "three edges");
-    check_throws([&] { meas::reference_spur(edges, spur_start, spur_stop, 0); }, "positive", "zero fref");
-    check_throws([&] { meas::reference_spur(edges, spur_start, spur_stop, 450e6); }, "too sparse", "fref near f0");
+    check_throws([&] { meas::edge_spurs(edges, 100 * ns, 105 * ns, {200e6}); }, "4 output edges", "four edges");
+    check_throws([&] { meas::edge_spurs(edges, spur_start, spur_stop, {0}); }, "positive", "zero fref");
+    check_throws([&] { meas::edge_spurs(edges, spur_start, spur_stop, {}); }, "no spur", "no frequency");
+    check_throws([&] { meas::edge_spurs(edges, spur_start, spur_stop, {450e6}); }, "too sparse", "fref near f0");
+    check_throws([&] { meas::edge_spurs(edges, spur_stop, spur_start, {fref}); }, "empty", "reversed window");
+}
+
+// Spurs at fref and fref/16 over the 32-period window
+
+struct Tone {
+    double amplitude;
+    double frequency;
+    double phase;
+};
+
+std::vector<double> tone_edges(const std::vector<Tone>& tones)
+{
+    std::vector<double> edges;
+    for (int n = -20; n < 620; ++n) {
+        const double nominal = 100.3 * ns + n * 1.25 * ns;
+        double error = 0;
+        for (const Tone& tone : tones)
+            error += tone.amplitude * std::sin(2 * pi * tone.frequency * nominal + tone.phase);
+        edges.push_back(nominal + error);
+    }
+    return edges;
+}
+
+const double long_stop = spur_start + 32 / fref;
+
+double spur_dbc(double amplitude)
+{
+    return 20 * std::log10(pi * 800e6 * amplitude);
+}
+
+void test_spur_two_tones()
+{
+    const std::vector<meas::SpurFigures> spurs =
+        meas::edge_spurs(tone_edges({{5 * ps, fref, 0.4}, {2 * ps, fref / 16, 1.1}}), spur_start, long_stop,
+                         {fref, fref / 16});
+    check(spurs.size() == 2, "two spurs");
+    check(spurs[0].edges == 512, "512 edges in the window, found " + std::to_string(spurs[0].edges));
+    check_near(spurs[0].amplitude, 5 * ps, 0.02 * ps, "fref amplitude");
+    check_near(spurs[1].amplitude, 2 * ps, 0.02 * ps, "fref/16 amplitude");
+    check_near(spurs[0].dbc, spur_dbc(5 * ps), 0.05, "fref spur");
+    check_near(spurs[1].dbc, spur_dbc(2 * ps), 0.1, "fref/16 spur");
+}
+
+void test_spur_two_tones_swapped()
+{
+    const std::vector<meas::SpurFigures> spurs =
+        meas::edge_spurs(tone_edges({{2 * ps, fref, 2.0}, {5 * ps, fref / 16, 0.3}}), spur_start, long_stop,
+                         {fref, fref / 16});
+    check_near(spurs[0].amplitude, 2 * ps, 0.02 * ps, "fref amplitude");
+    check_near(spurs[1].amplitude, 5 * ps, 0.02 * ps, "fref/16 amplitude");
+}
+
+void test_spur_slow_tone_phase()
+{
+    // Two periods in the window: a sine there looks partly like a line, which
+    // a line fit followed by a plain DFT reads about 15% low.
+    for (double phase : {0.0, pi / 2, pi, 3 * pi / 2}) {
+        const meas::SpurFigures spur =
+            meas::edge_spurs(tone_edges({{3 * ps, fref / 16, phase}}), spur_start, long_stop, {fref / 16})[0];
+        check_near(spur.amplitude, 3 * ps, 0.02 * ps, "fref/16 amplitude at phase " + std::to_string(phase));
+    }
+}
+
+void test_spur_slow_tone_double()
+{
+    const double single =
+        meas::edge_spurs(tone_edges({{2 * ps, fref / 16, 0.7}}), spur_start, long_stop, {fref, fref / 16})[1].dbc;
+    const double twice =
+        meas::edge_spurs(tone_edges({{4 * ps, fref / 16, 0.7}}), spur_start, long_stop, {fref, fref / 16})[1].dbc;
+    check_near(twice - single, 20 * std::log10(2.0), 0.05, "twice the fref/16 amplitude");
+    const double absent =
+        meas::edge_spurs(tone_edges({{4 * ps, fref / 16, 0.7}}), spur_start, long_stop, {fref, fref / 16})[0].dbc;
+    check(absent < -100, "fref/16 leaks into fref: " + std::to_string(absent) + " dBc");
+}
+
+void test_spur_window_periods()
+{
+    const std::vector<double> edges = tone_edges({{2 * ps, fref / 16, 0.7}});
+    check_throws([&] { meas::edge_spurs(edges, spur_start, spur_stop, {fref, fref / 16}); }, "1.25 periods",
+                 "20 reference periods hold 1.25 periods of fref/16");
+    check_throws([&] { meas::edge_spurs(edges, spur_start, spur_start + 10 / fref, {fref / 16}); }, "whole number",
+                 "half a period");
+}
+
+// Time average
+
+void test_average_known()
+{
+    // 2 V rising to 3 V from 1 to 2 ns, then flat: 2.75 V on average from 1 to 3 ns
+    const std::vector<double> time{0, 0.5 * ns, 2 * ns, 4 * ns};
+    const std::vector<double> value{1, 1.5, 3, 3};
+    check_near(meas::time_average(time, value, 1 * ns, 3 * ns), 2.75, 1e-12, "ramp and flat");
+    check_near(meas::time_average(time, value, 0, 2 * ns), 2, 1e-12, "ramp alone");
+    check_near(meas::time_average(time, value, 2.5 * ns, 3.5 * ns), 3, 1e-12, "flat part");
+    check_throws([&] { meas::time_average(time, value, 3 * ns, 5 * ns); }, "outside the data", "past the end");
+    check_throws([&] { meas::time_average(time, value, 3 * ns, 1 * ns); }, "empty", "reversed");
+    check_throws([&] { meas::time_average(time, {1, 2}, 0, 1 * ns); }, "differ in length", "short column");
+}
+
+// Parameter records and the lock point
+
+const char* const lock_records =
+    "# round numbers\n"
+    "corner tt\n"
+    "vmid 0.9\n"
+    "zmid 500\n"
+    "rp 30000   # strip\n"
+    "\n"
+    "ip_up 8 125e-6\nip_dn 8 100e-6\nii_up 8 5e-6\nii_dn 8 4e-6\nqsw_p 8 5e-15\nqsw_i 8 -0.05e-15\n"
+    "ileak_vi 1e-9\n"
+    "ip_up 9 140e-6\nip_dn 9 112e-6\nii_up 9 5.6e-6\nii_dn 9 4.5e-6\nqsw_p 9 5e-15\nqsw_i 9 0.05e-15\n";
+
+std::vector<meas::Record> records_from(const std::string& text)
+{
+    std::istringstream input(text);
+    return meas::read_records(input, "records");
+}
+
+void test_records_read()
+{
+    const std::vector<meas::Record> records = records_from(lock_records);
+    check(records.size() == 17, "17 records, found " + std::to_string(records.size()));
+    check(records[0].name == "corner" && records[0].fields.size() == 1 && records[0].fields[0] == "tt", "corner");
+    check(records[3].name == "rp" && records[3].fields.size() == 1 && records[3].line == 5, "comment after rp");
+    check(records[4].name == "ip_up" && records[4].fields.size() == 2 && records[4].line == 7, "blank line skipped");
+    check_throws([] { records_from("# nothing\n\n"); }, "no records", "comments only");
+}
+
+void test_lock_point_up()
+{
+    // -0.05 fC + 1 nA x 20 ns = -0.03 fC, cancelled by 6 ps of the 5 uA up pulse
+    const meas::LockPoint point = meas::lock_point(records_from(lock_records), 8, 50e6);
+    check_near(point.integral_charge, -0.03e-15, 1e-24, "integral charge");
+    check_near(point.static_phase, 6 * ps, 1e-18, "static phase");
+    check_near(point.proportional_charge, 5.75e-15, 1e-21, "125 uA x 6 ps + 5 fC");
+    check_near(point.vmid, 0.9, 0, "vmid");
+    check_near(point.vp, 0.9 + 30500 * 50e6 * 5.75e-15, 1e-9, "vp through rp and zmid");
+}
+
+void test_lock_point_down()
+{
+    // +0.07 fC is cancelled by the 4.5 uA down pulse, not the 5.6 uA up pulse
+    const meas::LockPoint point = meas::lock_point(records_from(lock_records), 9, 50e6);
+    check_near(point.integral_charge, 0.07e-15, 1e-24, "integral charge");
+    check_near(point.static_phase, -0.07e-15 / 4.5e-6, 1e-18, "static phase");
+    check_near(point.proportional_charge, 112e-6 * point.static_phase + 5e-15, 1e-21, "down current in vp");
+    check_near(point.vp, 0.9 + 30500 * 50e6 * point.proportional_charge, 1e-9, "vp");
+}
+
+void test_lock_point_bad_records()
+{
+    const std::string text = lock_records;
+    check_throws([&] { meas::lock_point(records_from(text), 7, 50e6); }, "no record 'ip_up 7'", "missing code");
+    check_throws([&] { meas::lock_point(records_from(text), 40, 50e6); }, "not one of 0 to 31", "code range");
+    check_throws([&] { meas::lock_point(records_from(text), 8, 0); }, "positive", "zero fref");
+    check_throws([&] { meas::lock_point(records_from(text + "qsw_i 8 1e-16\n"), 8, 50e6); }, "appears twice",
+                 "repeated record");
+    check_throws([&] { meas::lock_point(records_from(text + "ileak_vi 2e-9\n"), 8, 50e6); }, "appears twice",
+                 "repeated leakage");
+    check_throws([&] { meas::lock_point(records_from("vmid 0.9\n"), 8, 50e6); }, "no record 'zmid'", "no zmid");
+
+    std::string garbled = text;
+    garbled.replace(garbled.find("ii_dn 8 4e-6"), 12, "ii_dn 8 4e-6x");
+    check_throws([&] { meas::lock_point(records_from(garbled), 8, 50e6); }, "'4e-6x' is not a number", "garbled");
+
+    std::string negative = text;
+    negative.replace(negative.find("ii_up 8 5e-6"), 12, "ii_up 8 -5e-6");
+    check_throws([&] { meas::lock_point(records_from(negative), 8, 50e6); }, "must be positive", "negative current");
+
+    std::string short_row = text;
+    short_row.replace(short_row.find("qsw_p 8 5e-15"), 13, "qsw_p 5e-15");
+    check_throws([&] { meas::lock_point(records_from(short_row), 8, 50e6); }, "needs 2 fields", "code missing");
 }
 
 // Supply power
@@ -783,12 +980,23 @@ int main()
         {"lock_worst_last", test_lock_worst_last},
         {"lock_no_overshoot", test_lock_no_overshoot},
         {"lock_band_and_window", test_lock_band_and_window},
+        {"lock_window_halves", test_lock_window_halves},
         {"spur_known", test_spur_known},
         {"spur_phase", test_spur_phase},
         {"spur_double", test_spur_double},
         {"spur_other_frequency", test_spur_other_frequency},
         {"spur_drift", test_spur_drift},
         {"spur_bad_input", test_spur_bad_input},
+        {"spur_two_tones", test_spur_two_tones},
+        {"spur_two_tones_swapped", test_spur_two_tones_swapped},
+        {"spur_slow_tone_phase", test_spur_slow_tone_phase},
+        {"spur_slow_tone_double", test_spur_slow_tone_double},
+        {"spur_window_periods", test_spur_window_periods},
+        {"average_known", test_average_known},
+        {"records_read", test_records_read},
+        {"lock_point_up", test_lock_point_up},
+        {"lock_point_down", test_lock_point_down},
+        {"lock_point_bad_records", test_lock_point_bad_records},
         {"power_constant", test_power_constant},
         {"power_ramp", test_power_ramp},
         {"power_step", test_power_step},

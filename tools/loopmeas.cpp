@@ -1,6 +1,7 @@
 // loopmeas: figures from ngspice wrdata tables and oscillator band tables
 #include "meas.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -30,17 +31,35 @@ const char* const help_text =
     "      t_fb - t_ref in ps, for plots\n"
     "\n"
     "  loopmeas loop FILE --ref COL --fb COL --out COL --supply COL --vdd V\n"
-    "                --fref HZ [--threshold V] [--from T] [--last K]\n"
+    "                --fref HZ [--threshold V] [--from T] [--last K] [--spur-last S]\n"
     "      start_error_ps, peak_error_ps, settling_ns, lock_wander_ps,\n"
-    "      static_phase_ps, ref_spur_dbc, power_mw, mean_phase_ps, cycles\n"
+    "      static_phase_ps, window_halves_ps, ref_spur_dbc, spur_fref16_dbc,\n"
+    "      power_mw, mean_phase_ps, cycles\n"
     "      Phase error is t_fb - t_ref at each reference edge from T on (default:\n"
     "      the first reference edge with a feedback edge inside half a period)\n"
     "      up to half a period before the end of the data. The last K reference\n"
-    "      periods (default 20) give static phase, wander, spur and power. Peak\n"
-    "      error is the overshoot about the final mean, and settling ends at\n"
-    "      the last edge more than 10 ps from it. --vdd takes a number in volts\n"
-    "      or a voltage column. The supply column is the current of the supply\n"
-    "      source as ngspice reports it (negative when the circuit draws power).\n"
+    "      periods (default 20) give static phase, wander and power, and\n"
+    "      window_halves_ps is the difference between the mean errors of their\n"
+    "      first and second halves. The last S periods (default 32, a multiple\n"
+    "      of 16) give the spurs at fref and fref/16. Peak error is the\n"
+    "      overshoot about the final mean, and settling ends at the last edge\n"
+    "      more than 10 ps from it. --vdd takes a number in volts or a voltage\n"
+    "      column. The supply column is the current of the supply source as\n"
+    "      ngspice reports it (negative when the circuit draws power).\n"
+    "\n"
+    "  loopmeas average FILE COLUMN --from T0 --to T1\n"
+    "      average, the time average of the column from T0 to T1\n"
+    "\n"
+    "  loopmeas window FILE --ref COL --fb COL --from T0 --to T1 [--threshold V]\n"
+    "      mean_phase_ps, lock_wander_ps and cycles of the reference edges from\n"
+    "      T0 to T1, for the locked interval ahead of a step\n"
+    "\n"
+    "  loopmeas lockpoint FILE --code C --fref HZ\n"
+    "      static_phase_pred_ps, qi_zero_fc, qp_lock_fc, vmid_v and vp_lock_v from\n"
+    "      the block records (vmid, zmid, rp, ip_up, ip_dn, ii_up, ii_dn, qsw_p,\n"
+    "      qsw_i at code C, ileak_vi). The integral pump's net charge per cycle,\n"
+    "      qi_zero_fc at zero phase error with the leakage, is cancelled by the\n"
+    "      phase error, and vp_lock_v = vmid + (rp + zmid) fref qp_lock_fc.\n"
     "\n"
     "  loopmeas bands FILE --vmid V\n"
     "      f_low_mhz, f_high_mhz, overlap_min_pct, c0_over_cu, c15_over_c0,\n"
@@ -164,7 +183,8 @@ int run_loop(int argc, char** argv)
 {
     const Arguments arguments = parse_arguments(
         argc, argv, 1,
-        {"--ref", "--fb", "--out", "--supply", "--vdd", "--fref", "--threshold", "--from", "--last"}, {});
+        {"--ref", "--fb", "--out", "--supply", "--vdd", "--fref", "--threshold", "--from", "--last", "--spur-last"},
+        {});
     const double reference_hz = arguments.number("--fref");
     if (!(reference_hz > 0))
         throw Usage("--fref must be positive");
@@ -174,6 +194,13 @@ int run_loop(int argc, char** argv)
         if (value != std::floor(value) || value < 2 || value > 1e6)
             throw Usage("--last must be a whole number of at least 2");
         last = static_cast<std::size_t>(value);
+    }
+    std::size_t spur_last = 32;
+    if (arguments.has("--spur-last")) {
+        const double value = arguments.number("--spur-last");
+        if (value != std::floor(value) || value < 16 || value > 1e6 || std::fmod(value, 16) != 0)
+            throw Usage("--spur-last must be a whole multiple of 16");
+        spur_last = static_cast<std::size_t>(value);
     }
 
     const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
@@ -212,15 +239,19 @@ int run_loop(int argc, char** argv)
     if (!(start < stop))
         throw meas::Error("no reference edge at least half a period before the end of the data");
     const std::vector<meas::PhaseSample> samples = meas::phase_errors(reference_edges, feedback_edges, start, stop);
-    if (samples.size() < last + 1)
-        throw meas::Error(std::to_string(samples.size()) + " reference edges, the final window of " +
-                          std::to_string(last) + " periods needs " + std::to_string(last + 1));
+    const std::size_t needed = std::max(last, spur_last) + 1;
+    if (samples.size() < needed)
+        throw meas::Error(std::to_string(samples.size()) + " reference edges, the final windows of " +
+                          std::to_string(last) + " and " + std::to_string(spur_last) + " periods need " +
+                          std::to_string(needed));
     const meas::LockFigures lock = meas::lock_figures(samples, last);
 
-    // final window
+    // final windows
     const double window_start = samples[samples.size() - 1 - last].time;
     const double window_stop = samples.back().time;
-    const meas::SpurFigures spur = meas::reference_spur(output_edges, window_start, window_stop, reference_hz);
+    const double spur_start = samples[samples.size() - 1 - spur_last].time;
+    const std::vector<meas::SpurFigures> spurs =
+        meas::edge_spurs(output_edges, spur_start, window_stop, {reference_hz, reference_hz / 16});
     const double power =
         wave.has_column(supply)
             ? meas::average_power(time, current, wave.column(supply), window_start, window_stop)
@@ -233,7 +264,9 @@ int run_loop(int argc, char** argv)
         {"settling_ns", lock.settling_time * 1e9},
         {"lock_wander_ps", lock.wander * 1e12},
         {"static_phase_ps", lock.static_phase * 1e12},
-        {"ref_spur_dbc", spur.dbc},
+        {"window_halves_ps", std::fabs(lock.window_halves) * 1e12},
+        {"ref_spur_dbc", spurs[0].dbc},
+        {"spur_fref16_dbc", spurs[1].dbc},
         {"power_mw", power * 1e3},
         {"mean_phase_ps", lock.mean_phase * 1e12},
         {"cycles", static_cast<double>(lock.cycles)},
@@ -262,6 +295,77 @@ int run_phases(int argc, char** argv)
     const double stop = time.back() - meas::mean_period(reference_edges) / 2;
     for (const meas::PhaseSample& sample : meas::phase_errors(reference_edges, feedback_edges, start, stop))
         std::printf("%.12g %.6g\n", sample.time, sample.error * 1e12);
+    return 0;
+}
+
+// average
+
+int run_average(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(argc, argv, 2, {"--from", "--to"}, {});
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<double>& values = wave.column(arguments.positional[1]);
+    print_figures({{"average", meas::time_average(wave.time(), values, arguments.number("--from"),
+                                                   arguments.number("--to"))}});
+    return 0;
+}
+
+// window
+
+int run_window(int argc, char** argv)
+{
+    const Arguments arguments =
+        parse_arguments(argc, argv, 1, {"--ref", "--fb", "--from", "--to", "--threshold"}, {});
+    const double start = arguments.number("--from");
+    const double stop = arguments.number("--to");
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<double>& time = wave.time();
+    meas::check_window(time, start, stop);
+    const std::vector<double>& reference = wave.column(arguments.text("--ref"));
+    const std::vector<double>& feedback = wave.column(arguments.text("--fb"));
+    const std::vector<double> reference_edges =
+        meas::edge_times(time, reference, threshold_for(arguments, reference), meas::Slope::rise);
+    const std::vector<double> feedback_edges =
+        meas::edge_times(time, feedback, threshold_for(arguments, feedback), meas::Slope::rise);
+
+    const std::vector<meas::PhaseSample> samples = meas::phase_errors(reference_edges, feedback_edges, start, stop);
+    const meas::LockFigures lock = meas::lock_figures(samples, samples.size());
+    print_figures({
+        {"mean_phase_ps", lock.mean_phase * 1e12},
+        {"lock_wander_ps", lock.wander * 1e12},
+        {"cycles", static_cast<double>(lock.cycles)},
+    });
+    return 0;
+}
+
+// lockpoint
+
+int run_lockpoint(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(argc, argv, 1, {"--code", "--fref"}, {});
+    const double code = arguments.number("--code");
+    if (code != std::floor(code) || code < 0 || code > 31)
+        throw Usage("--code must be a whole number from 0 to 31");
+    const std::string& path = arguments.positional[0];
+    std::ifstream input(path);
+    if (!input)
+        throw meas::Error(path + ": cannot open");
+
+    meas::LockPoint lock{};
+    try {
+        lock = meas::lock_point(meas::read_records(input, path), static_cast<int>(code), arguments.number("--fref"));
+    } catch (const Usage&) {
+        throw;
+    } catch (const meas::Error& error) {
+        throw meas::Error(path + ": " + error.what());
+    }
+    print_figures({
+        {"static_phase_pred_ps", lock.static_phase * 1e12},
+        {"qi_zero_fc", lock.integral_charge * 1e15},
+        {"qp_lock_fc", lock.proportional_charge * 1e15},
+        {"vmid_v", lock.vmid},
+        {"vp_lock_v", lock.vp},
+    });
     return 0;
 }
 
@@ -315,6 +419,12 @@ int main(int argc, char** argv)
             return run_loop(argc, argv);
         if (command == "bands")
             return run_bands(argc, argv);
+        if (command == "average")
+            return run_average(argc, argv);
+        if (command == "window")
+            return run_window(argc, argv);
+        if (command == "lockpoint")
+            return run_lockpoint(argc, argv);
         throw Usage("unknown command '" + command + "'");
     } catch (const Usage& error) {
         std::fprintf(stderr, "loopmeas: %s (see loopmeas --help)\n", error.what());

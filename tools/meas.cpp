@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <complex>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -326,6 +325,18 @@ LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t la
     for (std::size_t i = first_final; i < samples.size(); ++i)
         figures.wander = std::max(figures.wander, std::fabs(samples[i].error - figures.mean_phase));
 
+    // halves of the final window, the middle edge left out when the count is odd
+    const std::size_t half = last / 2;
+    if (half > 0) {
+        double early = 0;
+        double late = 0;
+        for (std::size_t i = 0; i < half; ++i) {
+            early += samples[first_final + i].error;
+            late += samples[samples.size() - half + i].error;
+        }
+        figures.window_halves = (early - late) / half;
+    }
+
     // Overshoot is taken about the final mean rather than zero, because a
     // static phase error would otherwise hide it.
     const double direction = figures.start_error - figures.mean_phase;
@@ -344,20 +355,69 @@ LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t la
     return figures;
 }
 
-// Reference spur
+// Spurs
 
-SpurFigures reference_spur(const std::vector<double>& edges, double start, double stop, double reference_hz)
+namespace {
+
+// Normal equations by Gaussian elimination with partial pivoting
+std::vector<double> solve(std::vector<std::vector<double>> matrix, std::vector<double> right)
 {
-    if (!(reference_hz > 0) || !std::isfinite(reference_hz))
-        throw Error("reference frequency must be positive");
+    const std::size_t size = right.size();
+    for (std::size_t column = 0; column < size; ++column) {
+        std::size_t pivot = column;
+        for (std::size_t row = column + 1; row < size; ++row)
+            if (std::fabs(matrix[row][column]) > std::fabs(matrix[pivot][column]))
+                pivot = row;
+        if (!(std::fabs(matrix[pivot][column]) > 1e-12 * std::fabs(matrix[0][0])))
+            throw Error("spur fit is singular");
+        std::swap(matrix[column], matrix[pivot]);
+        std::swap(right[column], right[pivot]);
+        for (std::size_t row = column + 1; row < size; ++row) {
+            const double factor = matrix[row][column] / matrix[column][column];
+            for (std::size_t k = column; k < size; ++k)
+                matrix[row][k] -= factor * matrix[column][k];
+            right[row] -= factor * right[column];
+        }
+    }
+    std::vector<double> solution(size);
+    for (std::size_t row = size; row-- > 0;) {
+        double sum = right[row];
+        for (std::size_t k = row + 1; k < size; ++k)
+            sum -= matrix[row][k] * solution[k];
+        solution[row] = sum / matrix[row][row];
+    }
+    return solution;
+}
+
+}  // namespace
+
+std::vector<SpurFigures> edge_spurs(const std::vector<double>& edges, double start, double stop,
+                                    const std::vector<double>& spur_hz)
+{
+    if (spur_hz.empty())
+        throw Error("no spur frequency given");
+    if (!(stop > start))
+        throw Error("spur window " + format_time(start) + " to " + format_time(stop) + " is empty");
+
+    // A fraction of a period would leak the other spurs into the bin
+    for (double frequency : spur_hz) {
+        if (!(frequency > 0) || !std::isfinite(frequency))
+            throw Error("spur frequency must be positive");
+        const double periods = (stop - start) * frequency;
+        if (periods < 0.98 || std::fabs(periods - std::round(periods)) > 0.02)
+            throw Error("spur window holds " + format_number(periods) + " periods of " + format_number(frequency) +
+                        " Hz, a whole number is needed");
+    }
 
     std::vector<double> offset;
     for (double t : edges)
         if (t >= start && t < stop)
             offset.push_back(t - start);
     const std::size_t count = offset.size();
-    if (count < 4)
-        throw Error(std::to_string(count) + " output edges inside the spur window, at least four are needed");
+    const std::size_t unknowns = 2 + 2 * spur_hz.size();
+    if (count < unknowns + 2)
+        throw Error(std::to_string(count) + " output edges inside the spur window, at least " +
+                    std::to_string(unknowns + 2) + " are needed");
 
     // line fit t_n = t0 + n T
     const double middle = (count - 1) / 2.0;
@@ -375,25 +435,66 @@ SpurFigures reference_spur(const std::vector<double>& edges, double start, doubl
     if (!(period > 0))
         throw Error("output edges do not advance");
     const double carrier = 1 / period;
-    if (carrier <= 2 * reference_hz)
-        throw Error("output edges are too sparse to resolve the reference frequency");
+    for (double frequency : spur_hz)
+        if (carrier <= 2 * frequency)
+            throw Error("output edges are too sparse to resolve " + format_number(frequency) + " Hz");
 
-    // DFT of the residual at fref
-    std::complex<double> sum = 0;
+    // The residual is fitted again with the line and every spur together, because
+    // a spur of only a few periods in the window is partly taken up by the line.
+    std::vector<std::vector<double>> normal(unknowns, std::vector<double>(unknowns, 0.0));
+    std::vector<double> right(unknowns, 0.0);
+    std::vector<double> row(unknowns);
     for (std::size_t n = 0; n < count; ++n) {
         const double residual = offset[n] - (mean_time + (n - middle) * period);
-        sum += residual * std::polar(1.0, -2 * pi * reference_hz * offset[n]);
+        row[0] = 1;
+        row[1] = (n - middle) / count;
+        for (std::size_t k = 0; k < spur_hz.size(); ++k) {
+            row[2 + 2 * k] = std::cos(2 * pi * spur_hz[k] * offset[n]);
+            row[3 + 2 * k] = std::sin(2 * pi * spur_hz[k] * offset[n]);
+        }
+        for (std::size_t i = 0; i < unknowns; ++i) {
+            for (std::size_t j = 0; j < unknowns; ++j)
+                normal[i][j] += row[i] * row[j];
+            right[i] += row[i] * residual * 1e12;
+        }
     }
-    SpurFigures figures{};
-    figures.edges = count;
-    figures.period = period;
-    figures.amplitude = 2 * std::abs(sum) / count;
+    const std::vector<double> fit = solve(normal, right);
 
     // Floor the ratio so that a clean clock still prints a finite figure
     const double floor_dbc = -300;
-    const double ratio = pi * carrier * figures.amplitude;
-    figures.dbc = ratio > 0 ? std::max(floor_dbc, 20 * std::log10(ratio)) : floor_dbc;
-    return figures;
+    std::vector<SpurFigures> spurs;
+    for (std::size_t k = 0; k < spur_hz.size(); ++k) {
+        SpurFigures figures{};
+        figures.edges = count;
+        figures.period = period;
+        figures.amplitude = std::hypot(fit[2 + 2 * k], fit[3 + 2 * k]) * 1e-12;
+        const double ratio = pi * carrier * figures.amplitude;
+        figures.dbc = ratio > 0 ? std::max(floor_dbc, 20 * std::log10(ratio)) : floor_dbc;
+        spurs.push_back(figures);
+    }
+    return spurs;
+}
+
+// Time average
+
+double time_average(const std::vector<double>& time, const std::vector<double>& values, double start, double stop)
+{
+    if (values.size() != time.size())
+        throw Error("time and value differ in length");
+    check_window(time, start, stop);
+    start = std::max(start, time.front());
+    stop = std::min(stop, time.back());
+
+    double area = 0;
+    for (std::size_t k = 0; k + 1 < time.size(); ++k) {
+        const double left = std::max(start, time[k]);
+        const double right = std::min(stop, time[k + 1]);
+        if (!(left < right))
+            continue;
+        const double slope = (values[k + 1] - values[k]) / (time[k + 1] - time[k]);
+        area += 0.5 * (2 * values[k] + slope * (left - time[k] + right - time[k])) * (right - left);
+    }
+    return area / (stop - start);
 }
 
 // Supply power
@@ -429,6 +530,98 @@ double average_power(const std::vector<double>& time, const std::vector<double>&
     if (!std::isfinite(voltage))
         throw Error("supply voltage is not a number");
     return average_power(time, current, std::vector<double>(time.size(), voltage), start, stop);
+}
+
+// Parameter records
+
+std::vector<Record> read_records(std::istream& input, const std::string& source)
+{
+    std::vector<Record> records;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(input, line)) {
+        ++line_number;
+        const std::size_t comment = line.find('#');
+        if (comment != std::string::npos)
+            line.erase(comment);
+        std::vector<std::string> fields = split(line);
+        if (fields.empty())
+            continue;
+        Record record{fields.front(), {}, line_number};
+        record.fields.assign(fields.begin() + 1, fields.end());
+        records.push_back(record);
+    }
+    if (input.bad())
+        throw Error(source + ": read error");
+    if (records.empty())
+        throw Error(source + ": no records");
+    return records;
+}
+
+namespace {
+
+// The one record NAME, or NAME CODE when a code is given, and its last field
+double record_value(const std::vector<Record>& records, const std::string& name, int code = -1)
+{
+    const std::size_t width = code < 0 ? 1 : 2;
+    const std::string label = code < 0 ? "'" + name + "'" : "'" + name + " " + std::to_string(code) + "'";
+    const Record* found = nullptr;
+    for (const Record& record : records) {
+        if (record.name != name)
+            continue;
+        const std::string where = "line " + std::to_string(record.line);
+        if (record.fields.size() != width)
+            throw Error(where + ": '" + name + "' needs " + std::to_string(width) + (width == 1 ? " field" : " fields"));
+        if (code >= 0 && parse_number(record.fields[0], where + ": code of '" + name + "'") != code)
+            continue;
+        if (found)
+            throw Error("record " + label + " appears twice (lines " + std::to_string(found->line) + " and " +
+                        std::to_string(record.line) + ")");
+        found = &record;
+    }
+    if (!found)
+        throw Error("no record " + label);
+    return parse_number(found->fields.back(), "line " + std::to_string(found->line) + ": " + label);
+}
+
+double positive_value(const std::vector<Record>& records, const std::string& name, int code = -1)
+{
+    const double value = record_value(records, name, code);
+    if (!(value > 0))
+        throw Error("record '" + name + (code < 0 ? "" : " " + std::to_string(code)) + "' must be positive");
+    return value;
+}
+
+}  // namespace
+
+LockPoint lock_point(const std::vector<Record>& records, int code, double reference_hz)
+{
+    if (code < 0 || code > 31)
+        throw Error("pump code " + std::to_string(code) + " is not one of 0 to 31");
+    if (!(reference_hz > 0) || !std::isfinite(reference_hz))
+        throw Error("reference frequency must be positive");
+
+    LockPoint point{};
+    point.vmid = positive_value(records, "vmid");
+    const double zmid = record_value(records, "zmid");
+    if (zmid < 0)
+        throw Error("record 'zmid' must not be negative");
+    const double rp = positive_value(records, "rp");
+    const double ip_up = positive_value(records, "ip_up", code);
+    const double ip_dn = positive_value(records, "ip_dn", code);
+    const double ii_up = positive_value(records, "ii_up", code);
+    const double ii_dn = positive_value(records, "ii_dn", code);
+    const double qsw_p = record_value(records, "qsw_p", code);
+    const double qsw_i = record_value(records, "qsw_i", code);
+    const double leakage = record_value(records, "ileak_vi");
+
+    // A positive error widens the up pulse, a negative one the down pulse
+    point.integral_charge = qsw_i + leakage / reference_hz;
+    point.static_phase = point.integral_charge < 0 ? -point.integral_charge / ii_up : -point.integral_charge / ii_dn;
+    const double ip = point.static_phase >= 0 ? ip_up : ip_dn;
+    point.proportional_charge = ip * point.static_phase + qsw_p;
+    point.vp = point.vmid + (rp + zmid) * reference_hz * point.proportional_charge;
+    return point;
 }
 
 // Band table

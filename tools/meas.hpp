@@ -69,12 +69,14 @@ struct LockFigures {
     double wander;
     double static_phase;
     double mean_phase;
+    double window_halves;
     std::size_t cycles;
 };
 
 LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t last = 20, double band = 10e-12);
 
-// Reference spur from output edge times
+// Spurs from output edge times. The window must hold a whole number of periods
+// of every spur frequency, and the spurs are fitted together with the carrier.
 struct SpurFigures {
     double amplitude;
     double period;
@@ -82,7 +84,33 @@ struct SpurFigures {
     std::size_t edges;
 };
 
-SpurFigures reference_spur(const std::vector<double>& edges, double start, double stop, double reference_hz);
+std::vector<SpurFigures> edge_spurs(const std::vector<double>& edges, double start, double stop,
+                                    const std::vector<double>& spur_hz);
+
+// Parameter records of the block measurements: a name and its fields, '#' starts a comment
+struct Record {
+    std::string name;
+    std::vector<std::string> fields;
+    std::size_t line;
+};
+
+std::vector<Record> read_records(std::istream& input, const std::string& source);
+
+// Locked state at pump CODE. In lock the integral pump delivers no net charge per cycle,
+// which sets the static phase error, and vp sits above vmid by the proportional pump's
+// average current through Rp and vmid's own source resistance.
+struct LockPoint {
+    double static_phase;         // t_fb - t_ref
+    double integral_charge;      // into vi per cycle at zero phase error, leakage included
+    double proportional_charge;  // into vp per cycle in lock
+    double vmid;
+    double vp;
+};
+
+LockPoint lock_point(const std::vector<Record>& records, int code, double reference_hz);
+
+// Time average of a piecewise-linear column over a window inside the data
+double time_average(const std::vector<double>& time, const std::vector<double>& values, double start, double stop);
 
 // Supply power
 double average_power(const std::vector<double>& time, const std::vector<double>& current,

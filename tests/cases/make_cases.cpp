@@ -109,9 +109,34 @@ void make_clock(const std::string& folder)
     write_table(folder + "/clock.txt", {full, half}, 41 * ns);
 }
 
+// 400 MHz output edges with sinusoidal time errors at 50 MHz and 3.125 MHz
+std::vector<std::pair<double, bool>> output_clock(double stop, double reference_ps, double slow_ps)
+{
+    std::vector<std::pair<double, bool>> edges;
+    for (int n = 0;; ++n) {
+        const double nominal = 2.3 * ns + n * 2.5 * ns;
+        if (nominal + 1.25 * ns > stop - 1 * ns)
+            break;
+        const double error = reference_ps * ps * std::sin(2 * pi * 50e6 * nominal + 0.7) +
+                             slow_ps * ps * std::sin(2 * pi * 3.125e6 * nominal + 1.9);
+        edges.push_back({nominal + error, true});
+        edges.push_back({nominal + 1.25 * ns, false});
+    }
+    return edges;
+}
+
+// 6 mA with the reference low and 4 mA with it high, following its ramps
+Signal supply_current(const Signal& reference)
+{
+    Signal current{"i(vdd)", {}};
+    for (const auto& [t, v] : reference.corners)
+        current.corners.push_back({t, -(6e-3 - 2e-3 * v / 1.8)});
+    return current;
+}
+
 // Phase step of 200 ps settling to a 30 ps static error, a 400 MHz output
-// with a 5 ps sinusoidal time error at 50 MHz, and a supply drawing 5 mA on
-// average from 1.75 V
+// with time errors of 5 ps at 50 MHz and 2 ps at 3.125 MHz, and a supply
+// drawing 5 mA on average from 1.75 V
 void make_loop(const std::string& folder)
 {
     const std::vector<double> deviation_ps{170, 90, 30, -8, -21, -16, -9, -3, 1, 2, 1, 0, 1,
@@ -128,27 +153,41 @@ void make_loop(const std::string& folder)
     std::vector<double> gap_rises = feedback_rises;
     gap_rises.erase(gap_rises.begin() + 12);
 
-    std::vector<std::pair<double, bool>> output_edges;
-    for (int n = 0;; ++n) {
-        const double nominal = 2.3 * ns + n * 2.5 * ns;
-        if (nominal + 1.25 * ns > stop - 1 * ns)
-            break;
-        output_edges.push_back({nominal + 5 * ps * std::sin(2 * pi * 50e6 * nominal + 0.7), true});
-        output_edges.push_back({nominal + 1.25 * ns, false});
-    }
-
     Signal reference = clock("v(ref)", pulses(reference_rises, 10 * ns), 100 * ps, 1.8);
     Signal feedback = clock("v(fb)", pulses(feedback_rises, 10 * ns), 100 * ps, 1.8);
     Signal gap = clock("v(fbgap)", pulses(gap_rises, 10 * ns), 100 * ps, 1.8);
-    Signal output = clock("v(out)", output_edges, 50 * ps, 1.8);
-
-    // 6 mA with the reference low and 4 mA with it high, following its ramps
-    Signal current{"i(vdd)", {}};
-    for (const auto& [t, v] : reference.corners)
-        current.corners.push_back({t, -(6e-3 - 2e-3 * v / 1.8)});
+    Signal output = clock("v(out)", output_clock(stop, 5, 2), 50 * ps, 1.8);
     Signal supply{"v(vdd)", {{0.0, 1.75}}};
 
-    write_table(folder + "/loop.txt", {reference, feedback, output, current, supply, gap}, stop);
+    write_table(folder + "/loop.txt", {reference, feedback, output, supply_current(reference), supply, gap}, stop);
+}
+
+// 41 reference edges for the default windows: the same step, then 3 ps more
+// error in the first half of the last 20 periods than in the second, and
+// time errors of 3 ps at 50 MHz and 4 ps at 3.125 MHz. The short table stops
+// after 30 edges.
+void make_long_loop(const std::string& folder)
+{
+    std::vector<double> deviation_ps{170, 90, 30, -8, -21, -16, -9, -3, 1, 2};
+    deviation_ps.resize(21, 0.0);
+    deviation_ps.resize(31, 3.0);
+    deviation_ps.resize(41, 0.0);
+    const double period = 20 * ns;
+
+    for (const auto& [name, count] : {std::make_pair(std::string("loop_long.txt"), std::size_t{41}),
+                                      std::make_pair(std::string("loop_short.txt"), std::size_t{30})}) {
+        const double stop = 2 * ns + (count - 1) * period + 13 * ns;
+        std::vector<double> reference_rises;
+        std::vector<double> feedback_rises;
+        for (std::size_t k = 0; k < count; ++k) {
+            reference_rises.push_back(2 * ns + k * period);
+            feedback_rises.push_back(reference_rises.back() + (30 + deviation_ps[k]) * ps);
+        }
+        Signal reference = clock("v(ref)", pulses(reference_rises, 10 * ns), 100 * ps, 1.8);
+        Signal feedback = clock("v(fb)", pulses(feedback_rises, 10 * ns), 100 * ps, 1.8);
+        Signal output = clock("v(out)", output_clock(stop, 3, 4), 50 * ps, 1.8);
+        write_table(folder + "/" + name, {reference, feedback, output, supply_current(reference)}, stop);
+    }
 }
 
 // Mid-band frequency 4050 / (4.5 + b) MHz, vi tuning 9% down and 11% up,
@@ -211,6 +250,7 @@ int main(int argc, char** argv)
     const std::string folder = argv[1];
     make_clock(folder);
     make_loop(folder);
+    make_long_loop(folder);
     make_bands(folder);
     make_faults(folder);
     return 0;

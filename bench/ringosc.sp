@@ -5,11 +5,22 @@ vvi vis 0 {vdd/2}
 rvi vis vi 100
 vvp vps 0 {vdd/2}
 rvp vps vp 100
-vb0 b0 0 0
-vb1 b1 0 {vdd}
-vb2 b2 0 0
-vb3 b3 0 0
-xring vddr 0 vp vi b0 b1 b2 b3 ck ckb ringosc
+vg1 g1 0 {vdd*1}
+vg2 g2 0 {vdd*1}
+vg3 g3 0 {vdd*0}
+vg4 g4 0 {vdd*0}
+vg5 g5 0 {vdd*0}
+vg6 g6 0 {vdd*0}
+vg7 g7 0 {vdd*0}
+vg8 g8 0 {vdd*0}
+vg9 g9 0 {vdd*0}
+vg10 g10 0 {vdd*0}
+vg11 g11 0 {vdd*0}
+vg12 g12 0 {vdd*0}
+vg13 g13 0 {vdd*0}
+vg14 g14 0 {vdd*0}
+vg15 g15 0 {vdd*0}
+xring vddr 0 vp vi g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 ck ckb ringosc
 cw_ck ck 0 5f
 cw_ckb ckb 0 5f
 xdiv2 vdd 0 ck ck2 div2

@@ -1,5 +1,5 @@
-* three-stage pseudo-differential ring with latches, MOS tuning capacitors and a 4-bit MIM bank
-.subckt ringosc vdd vss vp vi b0 b1 b2 b3 ck ckb
+* three-stage pseudo-differential ring with latches, MOS tuning capacitors and a 15-unit thermometer MIM bank
+.subckt ringosc vdd vss vp vi g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 ck ckb
 
 * inverters, 2x minimum length would not reach 900 MHz at ss in band 0
 xinv_s1p_n s1p s3p vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ ring drive
@@ -45,126 +45,193 @@ xcvi_s3p vi s3p vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=15.66 as=15.66 
 xcvp_s3n vp s3n vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ proportional, kp about 0.05/V
 xcvi_s3n vi s3n vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ integral, 0.8 step of reach above vmid
 
-* band bank, units of 3.9 um x 3.9 um (about 33 fF), switch 2.5 um per unit
-xcu_s1p_0_0 s1p s1p_k0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xsw_s1p_0 s1p_k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit, Ron x Cu under a tenth of a stage
-xcu_s1p_1_0 s1p s1p_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s1p_1_1 s1p s1p_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s1p_1 s1p_k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit, Ron x Cu under a tenth of a stage
-xcu_s1p_2_0 s1p s1p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s1p_2_1 s1p s1p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_2_2 s1p s1p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_2_3 s1p s1p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s1p_2 s1p_k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit, Ron x Cu under a tenth of a stage
-xcu_s1p_3_0 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s1p_3_1 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_3_2 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_3_3 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_3_4 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_3_5 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_3_6 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1p_3_7 s1p s1p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s1p_3 s1p_k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit, Ron x Cu under a tenth of a stage
+* band bank, 15 equal units of 3.9 um x 3.9 um (about 33 fF) on every node
+* Unit k of all six nodes switches on gate line gk, so band b turns on units 1 to b.
+xcu_s1p_1 s1p s1p_b1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
+xsw_s1p_1 s1p_b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Ron x Cu under a tenth of a stage
+xcu_s1p_2 s1p s1p_b2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_2 s1p_b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_3 s1p s1p_b3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_3 s1p_b3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_4 s1p s1p_b4 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_4 s1p_b4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_5 s1p s1p_b5 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_5 s1p_b5 g5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_6 s1p s1p_b6 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_6 s1p_b6 g6 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_7 s1p s1p_b7 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_7 s1p_b7 g7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_8 s1p s1p_b8 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_8 s1p_b8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_9 s1p s1p_b9 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_9 s1p_b9 g9 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_10 s1p s1p_b10 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_10 s1p_b10 g10 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_11 s1p s1p_b11 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_11 s1p_b11 g11 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_12 s1p s1p_b12 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_12 s1p_b12 g12 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_13 s1p s1p_b13 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_13 s1p_b13 g13 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_14 s1p s1p_b14 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_14 s1p_b14 g14 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1p_15 s1p s1p_b15 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1p_15 s1p_b15 g15 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xcu_s1n_0_0 s1n s1n_k0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xsw_s1n_0 s1n_k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit, Ron x Cu under a tenth of a stage
-xcu_s1n_1_0 s1n s1n_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s1n_1_1 s1n s1n_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s1n_1 s1n_k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit, Ron x Cu under a tenth of a stage
-xcu_s1n_2_0 s1n s1n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s1n_2_1 s1n s1n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_2_2 s1n s1n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_2_3 s1n s1n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s1n_2 s1n_k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit, Ron x Cu under a tenth of a stage
-xcu_s1n_3_0 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s1n_3_1 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_3_2 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_3_3 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_3_4 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_3_5 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_3_6 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s1n_3_7 s1n s1n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s1n_3 s1n_k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit, Ron x Cu under a tenth of a stage
+xcu_s1n_1 s1n s1n_b1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
+xsw_s1n_1 s1n_b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Ron x Cu under a tenth of a stage
+xcu_s1n_2 s1n s1n_b2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_2 s1n_b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_3 s1n s1n_b3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_3 s1n_b3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_4 s1n s1n_b4 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_4 s1n_b4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_5 s1n s1n_b5 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_5 s1n_b5 g5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_6 s1n s1n_b6 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_6 s1n_b6 g6 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_7 s1n s1n_b7 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_7 s1n_b7 g7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_8 s1n s1n_b8 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_8 s1n_b8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_9 s1n s1n_b9 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_9 s1n_b9 g9 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_10 s1n s1n_b10 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_10 s1n_b10 g10 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_11 s1n s1n_b11 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_11 s1n_b11 g11 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_12 s1n s1n_b12 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_12 s1n_b12 g12 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_13 s1n s1n_b13 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_13 s1n_b13 g13 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_14 s1n s1n_b14 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_14 s1n_b14 g14 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s1n_15 s1n s1n_b15 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s1n_15 s1n_b15 g15 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xcu_s2p_0_0 s2p s2p_k0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xsw_s2p_0 s2p_k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit, Ron x Cu under a tenth of a stage
-xcu_s2p_1_0 s2p s2p_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s2p_1_1 s2p s2p_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s2p_1 s2p_k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit, Ron x Cu under a tenth of a stage
-xcu_s2p_2_0 s2p s2p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s2p_2_1 s2p s2p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_2_2 s2p s2p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_2_3 s2p s2p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s2p_2 s2p_k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit, Ron x Cu under a tenth of a stage
-xcu_s2p_3_0 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s2p_3_1 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_3_2 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_3_3 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_3_4 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_3_5 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_3_6 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2p_3_7 s2p s2p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s2p_3 s2p_k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit, Ron x Cu under a tenth of a stage
+xcu_s2p_1 s2p s2p_b1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
+xsw_s2p_1 s2p_b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Ron x Cu under a tenth of a stage
+xcu_s2p_2 s2p s2p_b2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_2 s2p_b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_3 s2p s2p_b3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_3 s2p_b3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_4 s2p s2p_b4 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_4 s2p_b4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_5 s2p s2p_b5 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_5 s2p_b5 g5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_6 s2p s2p_b6 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_6 s2p_b6 g6 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_7 s2p s2p_b7 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_7 s2p_b7 g7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_8 s2p s2p_b8 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_8 s2p_b8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_9 s2p s2p_b9 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_9 s2p_b9 g9 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_10 s2p s2p_b10 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_10 s2p_b10 g10 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_11 s2p s2p_b11 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_11 s2p_b11 g11 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_12 s2p s2p_b12 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_12 s2p_b12 g12 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_13 s2p s2p_b13 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_13 s2p_b13 g13 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_14 s2p s2p_b14 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_14 s2p_b14 g14 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2p_15 s2p s2p_b15 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2p_15 s2p_b15 g15 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xcu_s2n_0_0 s2n s2n_k0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xsw_s2n_0 s2n_k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit, Ron x Cu under a tenth of a stage
-xcu_s2n_1_0 s2n s2n_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s2n_1_1 s2n s2n_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s2n_1 s2n_k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit, Ron x Cu under a tenth of a stage
-xcu_s2n_2_0 s2n s2n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s2n_2_1 s2n s2n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_2_2 s2n s2n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_2_3 s2n s2n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s2n_2 s2n_k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit, Ron x Cu under a tenth of a stage
-xcu_s2n_3_0 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s2n_3_1 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_3_2 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_3_3 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_3_4 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_3_5 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_3_6 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s2n_3_7 s2n s2n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s2n_3 s2n_k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit, Ron x Cu under a tenth of a stage
+xcu_s2n_1 s2n s2n_b1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
+xsw_s2n_1 s2n_b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Ron x Cu under a tenth of a stage
+xcu_s2n_2 s2n s2n_b2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_2 s2n_b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_3 s2n s2n_b3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_3 s2n_b3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_4 s2n s2n_b4 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_4 s2n_b4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_5 s2n s2n_b5 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_5 s2n_b5 g5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_6 s2n s2n_b6 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_6 s2n_b6 g6 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_7 s2n s2n_b7 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_7 s2n_b7 g7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_8 s2n s2n_b8 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_8 s2n_b8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_9 s2n s2n_b9 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_9 s2n_b9 g9 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_10 s2n s2n_b10 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_10 s2n_b10 g10 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_11 s2n s2n_b11 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_11 s2n_b11 g11 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_12 s2n s2n_b12 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_12 s2n_b12 g12 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_13 s2n s2n_b13 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_13 s2n_b13 g13 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_14 s2n s2n_b14 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_14 s2n_b14 g14 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s2n_15 s2n s2n_b15 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s2n_15 s2n_b15 g15 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xcu_s3p_0_0 s3p s3p_k0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xsw_s3p_0 s3p_k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit, Ron x Cu under a tenth of a stage
-xcu_s3p_1_0 s3p s3p_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s3p_1_1 s3p s3p_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s3p_1 s3p_k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit, Ron x Cu under a tenth of a stage
-xcu_s3p_2_0 s3p s3p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s3p_2_1 s3p s3p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_2_2 s3p s3p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_2_3 s3p s3p_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s3p_2 s3p_k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit, Ron x Cu under a tenth of a stage
-xcu_s3p_3_0 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s3p_3_1 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_3_2 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_3_3 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_3_4 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_3_5 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_3_6 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3p_3_7 s3p s3p_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s3p_3 s3p_k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit, Ron x Cu under a tenth of a stage
+xcu_s3p_1 s3p s3p_b1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
+xsw_s3p_1 s3p_b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Ron x Cu under a tenth of a stage
+xcu_s3p_2 s3p s3p_b2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_2 s3p_b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_3 s3p s3p_b3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_3 s3p_b3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_4 s3p s3p_b4 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_4 s3p_b4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_5 s3p s3p_b5 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_5 s3p_b5 g5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_6 s3p s3p_b6 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_6 s3p_b6 g6 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_7 s3p s3p_b7 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_7 s3p_b7 g7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_8 s3p s3p_b8 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_8 s3p_b8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_9 s3p s3p_b9 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_9 s3p_b9 g9 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_10 s3p s3p_b10 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_10 s3p_b10 g10 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_11 s3p s3p_b11 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_11 s3p_b11 g11 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_12 s3p s3p_b12 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_12 s3p_b12 g12 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_13 s3p s3p_b13 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_13 s3p_b13 g13 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_14 s3p s3p_b14 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_14 s3p_b14 g14 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3p_15 s3p s3p_b15 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3p_15 s3p_b15 g15 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xcu_s3n_0_0 s3n s3n_k0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xsw_s3n_0 s3n_k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit, Ron x Cu under a tenth of a stage
-xcu_s3n_1_0 s3n s3n_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s3n_1_1 s3n s3n_k1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s3n_1 s3n_k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit, Ron x Cu under a tenth of a stage
-xcu_s3n_2_0 s3n s3n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s3n_2_1 s3n s3n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_2_2 s3n s3n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_2_3 s3n s3n_k2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s3n_2 s3n_k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit, Ron x Cu under a tenth of a stage
-xcu_s3n_3_0 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
-xcu_s3n_3_1 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_3_2 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_3_3 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_3_4 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_3_5 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_3_6 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcu_s3n_3_7 s3n s3n_k3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xsw_s3n_3 s3n_k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit, Ron x Cu under a tenth of a stage
+xcu_s3n_1 s3n s3n_b1 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ unit
+xsw_s3n_1 s3n_b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Ron x Cu under a tenth of a stage
+xcu_s3n_2 s3n s3n_b2 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_2 s3n_b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_3 s3n s3n_b3 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_3 s3n_b3 g3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_4 s3n s3n_b4 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_4 s3n_b4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_5 s3n s3n_b5 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_5 s3n_b5 g5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_6 s3n s3n_b6 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_6 s3n_b6 g6 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_7 s3n s3n_b7 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_7 s3n_b7 g7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_8 s3n s3n_b8 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_8 s3n_b8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_9 s3n s3n_b9 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_9 s3n_b9 g9 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_10 s3n s3n_b10 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_10 s3n_b10 g10 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_11 s3n s3n_b11 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_11 s3n_b11 g11 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_12 s3n s3n_b12 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_12 s3n_b12 g12 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_13 s3n s3n_b13 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_13 s3n_b13 g13 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_14 s3n s3n_b14 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_14 s3n_b14 g14 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcu_s3n_15 s3n s3n_b15 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xsw_s3n_15 s3n_b15 g15 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * taps on stage 1, matching dummies on stages 2 and 3
 xtap_s1p_n ck s1p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap
@@ -181,11 +248,25 @@ xtap_s3n_n dummy3n s3n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xtap_s3n_p dummy3n s3n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n
 
 * wiring estimate until the core is drawn
-xwires vss s1p s1n s2p s2n s3p s3n s1p_k0 s1p_k1 s1p_k2 s1p_k3 s1n_k0 s1n_k1 s1n_k2 s1n_k3 s2p_k0 s2p_k1 s2p_k2 s2p_k3 s2n_k0 s2n_k1 s2n_k2 s2n_k3 s3p_k0 s3p_k1 s3p_k2 s3p_k3 s3n_k0 s3n_k1 s3n_k2 s3n_k3 ringosc_wires
+xwires vss s1p s1n s2p s2n s3p s3n s1p_b1 s1p_b2 s1p_b3 s1p_b4 s1p_b5 s1p_b6 s1p_b7 s1p_b8 s1p_b9
++ s1p_b10 s1p_b11 s1p_b12 s1p_b13 s1p_b14 s1p_b15 s1n_b1 s1n_b2 s1n_b3 s1n_b4 s1n_b5 s1n_b6 s1n_b7
++ s1n_b8 s1n_b9 s1n_b10 s1n_b11 s1n_b12 s1n_b13 s1n_b14 s1n_b15 s2p_b1 s2p_b2 s2p_b3 s2p_b4 s2p_b5
++ s2p_b6 s2p_b7 s2p_b8 s2p_b9 s2p_b10 s2p_b11 s2p_b12 s2p_b13 s2p_b14 s2p_b15 s2n_b1 s2n_b2 s2n_b3
++ s2n_b4 s2n_b5 s2n_b6 s2n_b7 s2n_b8 s2n_b9 s2n_b10 s2n_b11 s2n_b12 s2n_b13 s2n_b14 s2n_b15 s3p_b1
++ s3p_b2 s3p_b3 s3p_b4 s3p_b5 s3p_b6 s3p_b7 s3p_b8 s3p_b9 s3p_b10 s3p_b11 s3p_b12 s3p_b13 s3p_b14
++ s3p_b15 s3n_b1 s3n_b2 s3n_b3 s3n_b4 s3n_b5 s3n_b6 s3n_b7 s3n_b8 s3n_b9 s3n_b10 s3n_b11 s3n_b12
++ s3n_b13 s3n_b14 s3n_b15 ringosc_wires
 .ends ringosc
 
 * estimated wiring of the ring, dropped with the drawn core
-.subckt ringosc_wires vss s1p s1n s2p s2n s3p s3n s1p_k0 s1p_k1 s1p_k2 s1p_k3 s1n_k0 s1n_k1 s1n_k2 s1n_k3 s2p_k0 s2p_k1 s2p_k2 s2p_k3 s2n_k0 s2n_k1 s2n_k2 s2n_k3 s3p_k0 s3p_k1 s3p_k2 s3p_k3 s3n_k0 s3n_k1 s3n_k2 s3n_k3
+.subckt ringosc_wires vss s1p s1n s2p s2n s3p s3n s1p_b1 s1p_b2 s1p_b3 s1p_b4 s1p_b5 s1p_b6 s1p_b7
++ s1p_b8 s1p_b9 s1p_b10 s1p_b11 s1p_b12 s1p_b13 s1p_b14 s1p_b15 s1n_b1 s1n_b2 s1n_b3 s1n_b4 s1n_b5
++ s1n_b6 s1n_b7 s1n_b8 s1n_b9 s1n_b10 s1n_b11 s1n_b12 s1n_b13 s1n_b14 s1n_b15 s2p_b1 s2p_b2 s2p_b3
++ s2p_b4 s2p_b5 s2p_b6 s2p_b7 s2p_b8 s2p_b9 s2p_b10 s2p_b11 s2p_b12 s2p_b13 s2p_b14 s2p_b15 s2n_b1
++ s2n_b2 s2n_b3 s2n_b4 s2n_b5 s2n_b6 s2n_b7 s2n_b8 s2n_b9 s2n_b10 s2n_b11 s2n_b12 s2n_b13 s2n_b14
++ s2n_b15 s3p_b1 s3p_b2 s3p_b3 s3p_b4 s3p_b5 s3p_b6 s3p_b7 s3p_b8 s3p_b9 s3p_b10 s3p_b11 s3p_b12
++ s3p_b13 s3p_b14 s3p_b15 s3n_b1 s3n_b2 s3n_b3 s3n_b4 s3n_b5 s3n_b6 s3n_b7 s3n_b8 s3n_b9 s3n_b10
++ s3n_b11 s3n_b12 s3n_b13 s3n_b14 s3n_b15
 cw_s1p s1p vss 10f $ stage, latch, varactor and bank runs
 cw_s1n s1n vss 10f $ stage, latch, varactor and bank runs
 cw_s2p s2p vss 10f $ stage, latch, varactor and bank runs
@@ -193,28 +274,94 @@ cw_s2n s2n vss 10f $ stage, latch, varactor and bank runs
 cw_s3p s3p vss 10f $ stage, latch, varactor and bank runs
 cw_s3n s3n vss 10f $ stage, latch, varactor and bank runs
 * bottom plates of the bank units to substrate, 0.3 fF a unit
-cb_s1p_k0 s1p_k0 vss 0.3f
-cb_s1p_k1 s1p_k1 vss 0.6f
-cb_s1p_k2 s1p_k2 vss 1.2f
-cb_s1p_k3 s1p_k3 vss 2.4f
-cb_s1n_k0 s1n_k0 vss 0.3f
-cb_s1n_k1 s1n_k1 vss 0.6f
-cb_s1n_k2 s1n_k2 vss 1.2f
-cb_s1n_k3 s1n_k3 vss 2.4f
-cb_s2p_k0 s2p_k0 vss 0.3f
-cb_s2p_k1 s2p_k1 vss 0.6f
-cb_s2p_k2 s2p_k2 vss 1.2f
-cb_s2p_k3 s2p_k3 vss 2.4f
-cb_s2n_k0 s2n_k0 vss 0.3f
-cb_s2n_k1 s2n_k1 vss 0.6f
-cb_s2n_k2 s2n_k2 vss 1.2f
-cb_s2n_k3 s2n_k3 vss 2.4f
-cb_s3p_k0 s3p_k0 vss 0.3f
-cb_s3p_k1 s3p_k1 vss 0.6f
-cb_s3p_k2 s3p_k2 vss 1.2f
-cb_s3p_k3 s3p_k3 vss 2.4f
-cb_s3n_k0 s3n_k0 vss 0.3f
-cb_s3n_k1 s3n_k1 vss 0.6f
-cb_s3n_k2 s3n_k2 vss 1.2f
-cb_s3n_k3 s3n_k3 vss 2.4f
+cb_s1p_1 s1p_b1 vss 0.3f
+cb_s1p_2 s1p_b2 vss 0.3f
+cb_s1p_3 s1p_b3 vss 0.3f
+cb_s1p_4 s1p_b4 vss 0.3f
+cb_s1p_5 s1p_b5 vss 0.3f
+cb_s1p_6 s1p_b6 vss 0.3f
+cb_s1p_7 s1p_b7 vss 0.3f
+cb_s1p_8 s1p_b8 vss 0.3f
+cb_s1p_9 s1p_b9 vss 0.3f
+cb_s1p_10 s1p_b10 vss 0.3f
+cb_s1p_11 s1p_b11 vss 0.3f
+cb_s1p_12 s1p_b12 vss 0.3f
+cb_s1p_13 s1p_b13 vss 0.3f
+cb_s1p_14 s1p_b14 vss 0.3f
+cb_s1p_15 s1p_b15 vss 0.3f
+cb_s1n_1 s1n_b1 vss 0.3f
+cb_s1n_2 s1n_b2 vss 0.3f
+cb_s1n_3 s1n_b3 vss 0.3f
+cb_s1n_4 s1n_b4 vss 0.3f
+cb_s1n_5 s1n_b5 vss 0.3f
+cb_s1n_6 s1n_b6 vss 0.3f
+cb_s1n_7 s1n_b7 vss 0.3f
+cb_s1n_8 s1n_b8 vss 0.3f
+cb_s1n_9 s1n_b9 vss 0.3f
+cb_s1n_10 s1n_b10 vss 0.3f
+cb_s1n_11 s1n_b11 vss 0.3f
+cb_s1n_12 s1n_b12 vss 0.3f
+cb_s1n_13 s1n_b13 vss 0.3f
+cb_s1n_14 s1n_b14 vss 0.3f
+cb_s1n_15 s1n_b15 vss 0.3f
+cb_s2p_1 s2p_b1 vss 0.3f
+cb_s2p_2 s2p_b2 vss 0.3f
+cb_s2p_3 s2p_b3 vss 0.3f
+cb_s2p_4 s2p_b4 vss 0.3f
+cb_s2p_5 s2p_b5 vss 0.3f
+cb_s2p_6 s2p_b6 vss 0.3f
+cb_s2p_7 s2p_b7 vss 0.3f
+cb_s2p_8 s2p_b8 vss 0.3f
+cb_s2p_9 s2p_b9 vss 0.3f
+cb_s2p_10 s2p_b10 vss 0.3f
+cb_s2p_11 s2p_b11 vss 0.3f
+cb_s2p_12 s2p_b12 vss 0.3f
+cb_s2p_13 s2p_b13 vss 0.3f
+cb_s2p_14 s2p_b14 vss 0.3f
+cb_s2p_15 s2p_b15 vss 0.3f
+cb_s2n_1 s2n_b1 vss 0.3f
+cb_s2n_2 s2n_b2 vss 0.3f
+cb_s2n_3 s2n_b3 vss 0.3f
+cb_s2n_4 s2n_b4 vss 0.3f
+cb_s2n_5 s2n_b5 vss 0.3f
+cb_s2n_6 s2n_b6 vss 0.3f
+cb_s2n_7 s2n_b7 vss 0.3f
+cb_s2n_8 s2n_b8 vss 0.3f
+cb_s2n_9 s2n_b9 vss 0.3f
+cb_s2n_10 s2n_b10 vss 0.3f
+cb_s2n_11 s2n_b11 vss 0.3f
+cb_s2n_12 s2n_b12 vss 0.3f
+cb_s2n_13 s2n_b13 vss 0.3f
+cb_s2n_14 s2n_b14 vss 0.3f
+cb_s2n_15 s2n_b15 vss 0.3f
+cb_s3p_1 s3p_b1 vss 0.3f
+cb_s3p_2 s3p_b2 vss 0.3f
+cb_s3p_3 s3p_b3 vss 0.3f
+cb_s3p_4 s3p_b4 vss 0.3f
+cb_s3p_5 s3p_b5 vss 0.3f
+cb_s3p_6 s3p_b6 vss 0.3f
+cb_s3p_7 s3p_b7 vss 0.3f
+cb_s3p_8 s3p_b8 vss 0.3f
+cb_s3p_9 s3p_b9 vss 0.3f
+cb_s3p_10 s3p_b10 vss 0.3f
+cb_s3p_11 s3p_b11 vss 0.3f
+cb_s3p_12 s3p_b12 vss 0.3f
+cb_s3p_13 s3p_b13 vss 0.3f
+cb_s3p_14 s3p_b14 vss 0.3f
+cb_s3p_15 s3p_b15 vss 0.3f
+cb_s3n_1 s3n_b1 vss 0.3f
+cb_s3n_2 s3n_b2 vss 0.3f
+cb_s3n_3 s3n_b3 vss 0.3f
+cb_s3n_4 s3n_b4 vss 0.3f
+cb_s3n_5 s3n_b5 vss 0.3f
+cb_s3n_6 s3n_b6 vss 0.3f
+cb_s3n_7 s3n_b7 vss 0.3f
+cb_s3n_8 s3n_b8 vss 0.3f
+cb_s3n_9 s3n_b9 vss 0.3f
+cb_s3n_10 s3n_b10 vss 0.3f
+cb_s3n_11 s3n_b11 vss 0.3f
+cb_s3n_12 s3n_b12 vss 0.3f
+cb_s3n_13 s3n_b13 vss 0.3f
+cb_s3n_14 s3n_b14 vss 0.3f
+cb_s3n_15 s3n_b15 vss 0.3f
 .ends ringosc_wires

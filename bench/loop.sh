@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Closed transistor loop at 800 MHz (N = 16), started in lock with the reference 200 ps early.
+# Closed transistor loop at 800 MHz (N = 16), preset in lock and then stepped 200 ps by the reference.
 set -euo pipefail
 
 root=$(pwd)
@@ -12,41 +12,143 @@ corner=${SIGNOFF_CORNER:?}
 meas=$root/build/bin/loopmeas
 make -s -C "$root" tools >/dev/null
 [ -x "$meas" ] || { echo "loopmeas is missing" >&2; exit 1; }
+source "$root/bench/blocks.sh"
 
 fref=50e6
-ratio=16
 target_mhz=800
 step_ps=200
-settle_us=${LOOP_SETTLE_US:-3.0}
+locked_cycles=${LOOP_LOCKED_CYCLES:-16}
 behavioural_ring=${LOOP_BEHAVIOURAL_RING:-0}
 
-# the divider select for N = 16 and the pump codes ICP_BASE + band
-icp_base=6
+# divider select for N = 16 and the pump codes ICP_BASE + band
+icp_base=$blocks_icp_base
 select_s0=1
 select_s1=1
 
-vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 vi_low=0.35
 vi_high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.4 }')
 
 cd "$dir"
 [ -f .spiceinit ] || cp "$PDK_ROOT/sky130A/libs.tech/combined/spinit" .spiceinit
 : > cpu.txt
+: > blocks_cpu.txt
 
-# deck NAME BAND HOLD EN_AT_NS VI_START REF_DELAY_NS STOP_NS SAVE
-deck() {
-  local name=$1 band=$2 hold=$3 en_at=$4 vi_start=$5 ref_delay=$6 stop=$7 save=$8
-  local code=$((icp_base + band))
-  local bits="" i
-  for i in 0 1 2 3; do bits+="vb$i b$i 0 {vdd*$(((band >> i) & 1))}"$'\n'; done
-  for i in 0 1 2 3 4; do
-    bits+="vpp$i pp$i 0 {vdd*$(((code >> i) & 1))}"$'\n'
-    bits+="vpi$i pi$i 0 {vdd*$(((code >> i) & 1))}"$'\n'
+# run NAME SIMULATED_NS: ngspice in batch mode, CPU time appended to cpu.txt
+run() {
+  local name=$1
+  /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1 || {
+    echo "ngspice failed on $name, see $dir/$name.log" >&2; exit 1; }
+  [ -s "$name.txt" ] || { echo "$name wrote no waveform" >&2; exit 1; }
+  if grep -q -E "^(Error|ERROR)|[Ss]imulation interrupted|[Tt]imestep too small|singular matrix" "$name.log"; then
+    echo "ngspice reported an error on $name, see $dir/$name.log" >&2; exit 1
+  fi
+  echo "$name $2 $(cat "$name.time")" >> cpu.txt
+}
+
+# figure NAME FILE: the value of 'NAME = number' in a loopmeas output
+figure() {
+  awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2" || {
+    echo "no figure $1 in $2" >&2; exit 1; }
+}
+
+# ring_start PATH BAND: the ring's nodes alternate at the start, and the bottom plates of its
+# off bank units start where they will run. A plate follows its node at about 0.93 of the
+# swing once its switch junction has clamped it; left at 0 V under a high node it takes
+# microseconds to get there, and the ring runs up to 0.6% slow meanwhile.
+ring_start() {
+  local path=$1 band=$2 node level line k
+  [ "$behavioural_ring" = 1 ] && return 0
+  echo ".ic v(${path}s1p)=0 v(${path}s2p)={vdd} v(${path}s3p)=0 v(${path}s1n)={vdd} v(${path}s2n)=0 v(${path}s3n)={vdd}"
+  [ "$band" -lt 15 ] || return 0
+  for node in s1p s2p s3p s1n s2n s3n; do
+    case $node in
+      s2p|s1n|s3n) level="{0.93*vdd}" ;;
+      *) level=0 ;;
+    esac
+    line=".ic"
+    for k in $(seq $((band + 1)) 15); do line+=" v(${path}${node}_b$k)=$level"; done
+    echo "$line"
   done
-  local kick=""
-  [ "$behavioural_ring" = 1 ] || kick=".ic v(xcore.xring.s1p)=0 v(xcore.xring.s1n)={vdd}"
-  local vi_ic=""
-  [ "$vi_start" = hold ] || vi_ic=".ic v(xcore.vi)=$vi_start"
+}
+if [ "$behavioural_ring" != 1 ]; then
+  grep -q -w "s3n_b15" "$netlist" || { echo "ringosc has no bank plate s3n_b15 to preset" >&2; exit 1; }
+fi
+
+# register lines of BAND through 1 kohm: thermometer t1..tb high and slow low for the core,
+# or the gate lines g1..gb of the ring alone
+band_lines() {
+  local band=$1 prefix=$2 k
+  for k in $(seq 1 15); do
+    echo "v$prefix$k ${prefix}s$k 0 {vdd*$((k <= band ? 1 : 0))}"
+    echo "r$prefix$k ${prefix}s$k $prefix$k 1k"
+  done
+}
+lines() { local k; for k in $(seq 1 15); do printf ' %s%d' "$1" $k; done; }
+
+# Ring with its next stages
+
+ring_deck() {
+  local name=$1 band=$2 vi=$3 vp=$4
+  cat > "$name.sp" <<EOF
+* rovringclock ring run $name at $corner
+.include $header
+.include $netlist
+vdd vdd 0 {vdd}
+vvi vis 0 $vi
+rvi vis vi 100
+vvp vps 0 $vp
+rvp vps vp 100
+$(band_lines "$band" g)
+xring vdd 0 vp vi$(lines g) ck ckb ringosc
+cw_ck ck 0 5f
+cw_ckb ckb 0 5f
+xdiv2 vdd 0 ck ck2 div2
+xdiv58 vdd 0 ck2 s0 s1 fb div58
+vs0 s0 0 {vdd*$select_s0}
+vs1 s1 0 {vdd*$select_s1}
+xoutbuf vdd 0 ckb clk_out mon monb outbuf
+xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
+xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+cmon mon 0 10f
+cmonb monb 0 10f
+$(ring_start xring. "$band")
+.control
+set num_threads=1
+option rshunt=1e12
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(ck)
+tran 25p 40n 0 25p
+wrdata $name.txt v(ck)
+.endc
+.end
+EOF
+}
+
+ring_mhz() {
+  local name=$1
+  ring_deck "$@"
+  run "$name" 40
+  "$meas" freq "$name.txt" "v(ck)" --from 20e-9 --to 40e-9 > "$name.fig"
+  figure freq_mhz "$name.fig"
+}
+
+# Whole deck
+
+# deck NAME BAND EN_AT_NS VI_START VI_SETTLED VP REFERENCE GRID STOP_NS SAVE: vi starts at
+# VI_START, the vi window's filter at VI_SETTLED; REFERENCE and GRID are PWL lists of the
+# reference source and of the time grid over the pump pulses; en rises at EN_AT_NS (never,
+# when beyond the stop)
+deck() {
+  local name=$1 band=$2 en_at=$3 vi=$4 vi_settled=$5 vp=$6 reference=$7 grid=$8 stop=$9 save=${10}
+  local code=$((icp_base + band)) codes="" i
+  for i in 0 1 2 3 4; do
+    codes+="vpp$i pps$i 0 {vdd*$(((code >> i) & 1))}"$'\n'"rpp$i pps$i pp$i 1k"$'\n'
+    codes+="vpi$i pis$i 0 {vdd*$(((code >> i) & 1))}"$'\n'"rpi$i pis$i pi$i 1k"$'\n'
+  done
+  local vp_ic=""
+  [ "$vp" = free ] || vp_ic=".ic v(xcore.vp)=$vp"
   cat > "$name.sp" <<EOF
 * rovringclock loop run $name at $corner
 .include $header
@@ -56,17 +158,20 @@ deck() {
 vdd vdd 0 {vdd}
 
 * reference through 50 ohm with 100 ps edges
-vref refsrc 0 pulse(0 {vdd} ${ref_delay}n 100p 100p 9.9n 20n)
+vref refsrc 0 pwl($reference)
 rref refsrc ref 50
 
 * register levels
-$bits
+$(band_lines "$band" t)
+vslow slows 0 0
+rslow slows slow 1k
+$codes
 vs0 s0 0 {vdd*$select_s0}
 vs1 s1 0 {vdd*$select_s1}
-vhold hold 0 {vdd*$hold}
+vhold hold 0 0
 vcal cal 0 0
 
-* en rises between reference edges, so the first compared pair is the 200 ps step
+* en rises between reference edges, so the first compared pair is already in lock
 ven ens 0 pwl(0 0 ${en_at}n 0 $(awk -v t="$en_at" 'BEGIN { printf "%.4f", t + 0.1 }')n {vdd})
 ren ens en 1k
 
@@ -84,8 +189,13 @@ rk2 k2s k2 1k
 rk3 k3s k3 1k
 rk4 k4s k4 1k
 
-xcore vdd 0 ref refl fb early late b0 b1 b2 b3 pp0 pp1 pp2 pp3 pp4 pi0 pi1 pi2 pi3 pi4
-+ s0 s1 en hold cal k0 k1 k2 k3 k4 dclk dout clk_out pll_core
+* vi window clocked on one reference edge in 16, high for one period
+vwclk wclks 0 pulse(0 {vdd} $(awk -v t="$en_at" 'BEGIN { printf "%.4f", t + 10.5 }')n 100p 100p 19.9n 320n)
+rwclk wclks wclk 1k
+
+xcore vdd 0 ref refl fb early late$(lines t) slow
++ pp0 pp1 pp2 pp3 pp4 pi0 pi1 pi2 pi3 pi4
++ s0 s1 en hold cal k0 k1 k2 k3 k4 dclk dout wclk hi lo clk_out pll_core
 
 * PHY clock spine
 xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
@@ -93,18 +203,30 @@ xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * logic inputs on the core's digital outputs
 clogic_refl refl 0 100f
-clogic_fb_early early 0 5f
+clogic_early early 0 5f
 clogic_late late 0 5f
 clogic_dout dout 0 5f
+clogic_hi hi 0 5f
+clogic_lo lo 0 5f
 
-$kick
-$vi_ic
+* Breakpoints every 10 ps over the pump pulses. With the usual step control the grid
+* there shifts now and then by a few ps, and the integral pump's charge per cycle
+* jumps by up to 0.2 fC, which moved the static phase by up to 20 ps.
+vgrid grid 0 pwl($grid)
+rgrid grid 0 1k
+
+$(ring_start xcore.xring. "$band")
+.ic v(xcore.vi)=$vi v(xcore.xwindow.vif)=$vi_settled
+$vp_ic
 
 .control
 set num_threads=1
 * The divider's dynamic nodes float at DC; 1 Tohm to ground lets the
 * operating point converge at ff and leaks 2 pA.
 option rshunt=1e12
+* KLU takes about a quarter off this deck since the bank driver doubled it, and with
+* the breakpoint grid it moves no phase error by more than 1 ps.
+option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -116,107 +238,108 @@ wrdata $name.txt $save
 EOF
 }
 
-# run NAME: ngspice in batch mode, CPU time appended to cpu.txt
-run() {
-  local name=$1
-  /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1 || {
-    echo "ngspice failed on $name, see $dir/$name.log" >&2; exit 1; }
-  [ -s "$name.txt" ] || { echo "$name wrote no waveform" >&2; exit 1; }
-  if grep -q -E "^(Error|ERROR)|[Ss]imulation interrupted|[Tt]imestep too small|singular matrix" "$name.log"; then
-    echo "ngspice reported an error on $name, see $dir/$name.log" >&2; exit 1
-  fi
-  echo "$name $2 $(cat "$name.time")" >> cpu.txt
+# reference_pwl FIRST_NS STOP_NS [STEPPED_FROM]: rising edges every 20 ns from FIRST_NS, the
+# edges from index STEPPED_FROM on moved earlier by the step
+reference_pwl() {
+  awk -v first="$1" -v stop="$2" -v from="${3:-1000000}" -v step=$step_ps 'BEGIN {
+    printf "0 0"
+    for (k = 0; ; k++) {
+      t = first + 20 * k - (k >= from ? step / 1000 : 0)
+      if (t + 10.1 > stop) break
+      printf "\n+ %.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", t, t + 0.1, t + 10, t + 10.1
+    }
+  }'
 }
 
-# ring alone with its next stages, for the band and the coarse vi search
-ring_deck() {
-  local name=$1 band=$2 vi=$3
-  cat > "$name.sp" <<EOF
-* rovringclock ring run $name at $corner
-.include $header
-.include $netlist
-vdd vdd 0 {vdd}
-vvi vis 0 $vi
-rvi vis vi 100
-vvp vps 0 $vmid
-rvp vps vp 100
-vb0 b0 0 {vdd*$((band & 1))}
-vb1 b1 0 {vdd*$(((band >> 1) & 1))}
-vb2 b2 0 {vdd*$(((band >> 2) & 1))}
-vb3 b3 0 {vdd*$(((band >> 3) & 1))}
-xring vdd 0 vp vi b0 b1 b2 b3 ck ckb ringosc
-cw_ck ck 0 5f
-cw_ckb ckb 0 5f
-xdiv2 vdd 0 ck ck2 div2
-xdiv58 vdd 0 ck2 s0 s1 fb div58
-vs0 s0 0 {vdd*$select_s0}
-vs1 s1 0 {vdd*$select_s1}
-xoutbuf vdd 0 ckb clk_out mon monb outbuf
-xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
-xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-cmon mon 0 10f
-cmonb monb 0 10f
-$kick_ring
-.control
-set num_threads=1
-option rshunt=1e12
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save v(ck)
-tran 25p 40n 0 25p
-wrdata $name.txt v(ck)
-.endc
-.end
-EOF
+# grid_pwl FIRST_NS STOP_NS STEPPED_FROM RECEIVER_NS: breakpoints from 40 to 720 ps after every
+# reference edge at the PFD, which covers both pulses from 100 ps early to 300 ps late
+grid_pwl() {
+  awk -v first="$1" -v stop="$2" -v from="$3" -v delay="$4" -v step=$step_ps 'BEGIN {
+    printf "0 0"
+    for (k = 0; ; k++) {
+      t = first + 20 * k - (k >= from ? step / 1000 : 0) + delay + 0.05
+      if (t + 1 > stop) break
+      printf "\n+"
+      for (x = 40; x <= 720; x += 10) printf " %.4fn %s", t + x / 1000, (x / 10) % 2 ? "1m" : "0"
+    }
+  }'
 }
-kick_ring=""
-[ "$behavioural_ring" = 1 ] || kick_ring=".ic v(xring.s1p)=0 v(xring.s1n)={vdd}"
 
-# frequency in MHz of run KIND (ring or full) NAME at BAND and VI
-measure() {
-  local kind=$1 name=$2 band=$3 vi=$4
-  if [ "$kind" = ring ]; then
-    ring_deck "$name" "$band" "$vi"
-    run "$name" 40
-    "$meas" freq "$name.txt" "v(ck)" --from 20e-9 --to 40e-9 | awk -F' = ' '/^freq_mhz/ { print $2 }'
-  else
-    deck "$name" "$band" 0 1000 "$vi" 5 60 "$probe_save"
-    run "$name" 60
-    "$meas" freq "$name.txt" "v(xcore.ck)" --from 30e-9 --to 60e-9 | awk -F' = ' '/^freq_mhz/ { print $2 }'
-  fi
+# edge_near FILE STOP_NS: true when a PULSE or PWL corner of the deck lies within 0.2 ns of the stop
+edge_near() {
+  awk -v stop="$2" '
+    function ns(x) {
+      if (x ~ /n$/) return substr(x, 1, length(x) - 1) + 0
+      if (x ~ /p$/) return substr(x, 1, length(x) - 1) / 1000
+      return x * 1e9
+    }
+    function near(t) { if (t - stop < 0.2 && stop - t < 0.2) hit = 1 }
+    function check(line,    s, a, n, i, t, td, tr, tf, pw, per) {
+      if (tolower(line) ~ /pulse\(/) {
+        s = line; sub(/.*pulse\(/, "", s); sub(/\).*/, "", s); split(s, a, " ")
+        td = ns(a[3]); tr = ns(a[4]); tf = ns(a[5]); pw = ns(a[6]); per = ns(a[7])
+        for (t = td; t <= stop + per; t += per) { near(t); near(t + tr); near(t + tr + pw); near(t + tr + pw + tf) }
+      }
+      if (tolower(line) ~ /pwl\(/) {
+        s = line; sub(/.*pwl\(/, "", s); sub(/\).*/, "", s); n = split(s, a, " ")
+        for (i = 1; i <= n; i += 2) near(ns(a[i]))
+      }
+    }
+    /^\+/ { logical = logical " " substr($0, 2); next }
+    { check(logical); logical = $0 }
+    END { check(logical); exit !hit }' "$1"
 }
 
 within() { awk -v f="$1" -v t=$target_mhz 'BEGIN { d = (f - t) / t; exit !(d < 1e-4 && d > -1e-4) }'; }
 
-probe_save="v(xcore.ck) v(fb) v(xcore.refo)"
+# Vmid at the corner, under the loads it carries in the core
 
-# band by the search rule: successive approximation at vmid, then the nearer of the
-# final band and its slower neighbour
+blocks_setup
+measure_vmid > params.txt
+vmid=$(awk '$1 == "vmid" { print $2 }' params.txt)
+[ -n "$vmid" ] || { echo "no vmid record" >&2; exit 1; }
+
+# Band by the search rule: successive approximation at vmid, then the nearer of the final
+# band and its slower neighbour
+
 band=0
 declare -A fmid
 for bit in 3 2 1 0; do
   trial=$((band | (1 << bit)))
-  fmid[$trial]=$(measure ring "band$trial" $trial "$vmid")
+  fmid[$trial]=$(ring_mhz "band$trial" $trial "$vmid" "$vmid")
   echo "band $trial at vmid: ${fmid[$trial]} MHz"
   if awk -v f="${fmid[$trial]}" -v t=$target_mhz 'BEGIN { exit !(f > t) }'; then band=$trial; fi
 done
 for b in $band $((band + 1)); do
-  if [ $b -le 15 ] && [ -z "${fmid[$b]:-}" ]; then fmid[$b]=$(measure ring "band$b" $b "$vmid"); fi
+  if [ $b -le 15 ] && [ -z "${fmid[$b]:-}" ]; then fmid[$b]=$(ring_mhz "band$b" $b "$vmid" "$vmid"); fi
 done
 if [ $band -lt 15 ] && awk -v a="${fmid[$band]}" -v b="${fmid[$((band + 1))]}" -v t=$target_mhz \
     'BEGIN { da = a - t; db = b - t; exit !((db < 0 ? -db : db) < (da < 0 ? -da : da)) }'; then
   band=$((band + 1))
 fi
+code=$((icp_base + band))
 echo "band = $band"
 echo "band_vmid_mhz = ${fmid[$band]}"
 
-# vi for 800 MHz on the ring, bracketed by the window ends: secant steps from the last
-# two runs, bisection whenever a step leaves the bracket
+# Locked state from the block measurements at the loop's pump code
+
+blocks_band=$band
+{
+  measure_passives
+  measure_pumps
+  measure_leakage "$code"
+  measure_qsw "$code"
+} >> params.txt
+"$meas" lockpoint params.txt --code $code --fref $fref > lockpoint_vmid.fig
+vp_lock=$(figure vp_lock_v lockpoint_vmid.fig)
+
+# vi for 800 MHz on the ring with vp at its locked level, bracketed by the window ends:
+# secant steps from the last two runs, bisection whenever a step leaves the bracket
+
 lo=$vi_low
 hi=$vi_high
-f_lo=$(measure ring vi_lo $band $lo)
-f_hi=$(measure ring vi_hi $band "$hi")
+f_lo=$(ring_mhz vi_lo $band $lo "$vp_lock")
+f_hi=$(ring_mhz vi_hi $band "$hi" "$vp_lock")
 echo "vi window $lo V: $f_lo MHz, $hi V: $f_hi MHz"
 awk -v a="$f_lo" -v b="$f_hi" -v t=$target_mhz 'BEGIN { exit !((a - t) * (b - t) < 0) }' || {
   echo "800 MHz is outside band $band's vi window" >&2; exit 1; }
@@ -226,7 +349,7 @@ for iteration in $(seq 1 24); do
     BEGIN { x = (y2 != y1) ? x2 + (t - y2) * (x2 - x1) / (y2 - y1) : (lo + hi) / 2
             if (x <= lo || x >= hi) x = (lo + hi) / 2
             printf "%.6f", x }')
-  f=$(measure ring "vi$iteration" $band "$vi")
+  f=$(ring_mhz "vi$iteration" $band "$vi" "$vp_lock")
   echo "ring at vi $vi V: $f MHz"
   x1=$x2; y1=$y2; x2=$vi; y2=$f
   within "$f" && break
@@ -239,48 +362,172 @@ for iteration in $(seq 1 24); do
 done
 slope=$(awk -v x1="$x1" -v y1="$y1" -v x2="$x2" -v y2="$y2" 'BEGIN { printf "%.6g", (y2 - y1) / (x2 - x1) }')
 
-# the same on the whole deck, which adds the real vmid, the pumps' leakage and the
-# supply loads; secant steps starting from the ring's slope
+# The pumps' charge per cycle depends on where vi and vp sit, so it is measured again at
+# the levels just found, and vi follows the new vp on the ring
+blocks_hold_vi=$vi blocks_hold_vp=$vp_lock blocks_qsw_tag=_locked measure_qsw $code > qsw_locked.rec
+{ grep -v -E "^qsw_[pi] " params.txt; cat qsw_locked.rec; } > params_locked.txt
+"$meas" lockpoint params_locked.txt --code $code --fref $fref > lockpoint.fig
+cat lockpoint.fig
+vp_lock=$(figure vp_lock_v lockpoint.fig)
+phase_pred_ps=$(figure static_phase_pred_ps lockpoint.fig)
+awk -v c=$code '($1 == "qsw_p" || $1 == "qsw_i") && $2 == c { printf "%s_fc = %.4g\n", $1, $3 * 1e15 }
+                $1 == "ileak_vi" { printf "ileak_vi_na = %.4g\n", $2 * 1e9 }
+                ($1 ~ /^i[pi]_(up|dn)$/) && $2 == c { printf "%s_ua = %.4g\n", $1, $3 * 1e6 }' params_locked.txt
 for iteration in 1 2 3 4 5 6; do
-  f=$(measure full "preset$iteration" $band "$vi")
-  echo "whole deck at vi $vi V: $f MHz"
-  last=preset$iteration
+  f=$(ring_mhz "vi_locked$iteration" $band "$vi" "$vp_lock")
+  echo "ring at vi $vi V with vp at $vp_lock V: $f MHz"
   within "$f" && break
+  [ $iteration -lt 6 ] || { echo "vi search at the locked vp did not reach 0.01%" >&2; exit 1; }
+  vi=$(awk -v x="$vi" -v f="$f" -v s="$slope" -v t=$target_mhz 'BEGIN { printf "%.6f", x + (t - f) / s }')
+done
+
+# The whole deck can only be run with the pumps off, which leaves vp at vmid. The ring
+# gives what the locked vp adds to the frequency, and the whole deck is aimed that much
+# lower.
+f_vmid=$(ring_mhz vp_offset $band "$vi" "$vmid")
+target_full=$(awk -v t=$target_mhz -v a="$f" -v b="$f_vmid" 'BEGIN { printf "%.6f", t * b / a }')
+echo "ring at vi $vi V with vp at vmid: $f_vmid MHz, whole deck aimed at $target_full MHz"
+
+# The same on the whole deck, which adds the real vmid, the pumps' leakage, the supply loads
+# and vp behind Rp; secant steps on the vi that each run settles at, from the ring's slope.
+# vi drops about 10 mV as the ring starts and its varactors take their running charge, so
+# vi starts that much higher, while the vi window's filter starts where vi settles. A filter
+# left at the start level pulls vi over microseconds through its 0.8 us RC.
+awk '/^\.subckt vi_window /, /^\.ends/' "$netlist" | grep -q -w vif || {
+  echo "vi_window has no input filter node vif for the preset" >&2; exit 1; }
+probe_save="v(xcore.ck) v(fb) v(xcore.refo) v(xcore.vi)"
+drop=0
+for iteration in 1 2 3 4 5 6; do
+  vi_start=$(awk -v v="$vi" -v d="$drop" 'BEGIN { printf "%.6f", v + d }')
+  deck "preset$iteration" $band 1000 "$vi_start" "$vi" free "$(reference_pwl 5 60)" "0 0 1n 0" 60 "$probe_save"
+  run "preset$iteration" 60
+  "$meas" freq "preset$iteration.txt" "v(xcore.ck)" --from 30e-9 --to 60e-9 > "preset$iteration.fig"
+  "$meas" average "preset$iteration.txt" "v(xcore.vi)" --from 30e-9 --to 60e-9 >> "preset$iteration.fig"
+  f=$(figure freq_mhz "preset$iteration.fig")
+  vi_run=$(figure average "preset$iteration.fig")
+  vi_run=$(awk -v v="$vi_run" 'BEGIN { printf "%.6f", v }')
+  drop=$(awk -v s="$vi_start" -v v="$vi_run" 'BEGIN { printf "%.6f", s - v }')
+  echo "whole deck at vi $vi_run V (started at $vi_start V): $f MHz"
+  last=preset$iteration
+  awk -v f="$f" -v t="$target_full" 'BEGIN { d = (f - t) / t; exit !(d < 1e-4 && d > -1e-4) }' && break
   [ $iteration -lt 6 ] || { echo "vi search on the whole deck did not reach 0.01%" >&2; exit 1; }
   if [ $iteration -gt 1 ]; then
-    slope=$(awk -v x1="$x_prev" -v y1="$f_prev" -v x2="$vi" -v y2="$f" -v s="$slope" \
+    slope=$(awk -v x1="$x_prev" -v y1="$f_prev" -v x2="$vi_run" -v y2="$f" -v s="$slope" \
       'BEGIN { printf "%.6g", (x2 != x1 && y2 != y1) ? (y2 - y1) / (x2 - x1) : s }')
   fi
-  x_prev=$vi; f_prev=$f
-  vi=$(awk -v x="$vi" -v f="$f" -v s="$slope" -v t=$target_mhz -v lo=$vi_low -v hi="$vi_high" \
+  x_prev=$vi_run; f_prev=$f
+  vi=$(awk -v x="$vi_run" -v f="$f" -v s="$slope" -v t="$target_full" -v lo=$vi_low -v hi="$vi_high" \
     'BEGIN { x += (t - f) / s; if (x < lo) x = lo; if (x > hi) x = hi; printf "%.6f", x }')
 done
-echo "vi_preset_v = $vi"
-echo "preset_mhz = $f"
+vi=$vi_run
+echo "preset_mhz = $(awk -v f="$f" -v a="$target_full" -v t=$target_mhz 'BEGIN { printf "%.3f", f * t / a }')"
 
 # CPU rate of the whole deck from its 60 ns preset runs, before the long run
 rate=$(awk '$1 ~ /^preset/ { cpu += $3 + $4; sim += $2 } END { printf "%.1f", cpu / (sim / 1000) }' cpu.txt)
 echo "cpu_rate_s_per_us = $rate"
 
-# place the reference at the PFD 200 ps ahead of a divided-clock edge after 30 ns; the
-# source edge moves earlier by the receiver's delay, measured on the same run
-fb_edge=$("$meas" edges "$last.txt" "v(fb)" | awk '$1 > 30e-9 { print $1; exit }')
+# The model's run of the same step, from block runs at the loop's band and code. Its
+# settling sets how long the transistor run lasts, with a quarter more for the model's error.
+blocks_band=$band
+{
+  echo "vdd $vdd"
+  echo "fref $fref"
+  cat params_locked.txt
+  measure_reset "$code"
+  measure_ring "$band"
+  measure_varactors "$band"
+  measure_divider "$band"
+} > model_params.txt
+make -s -C "$root" build/bin/pllmodel >/dev/null
+"$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step $step_ps > model_plan.fig
+settle_model_us=$(figure settle_us_predicted model_plan.fig)
+settle_us=${LOOP_SETTLE_US:-$(awk -v s="$settle_model_us" 'BEGIN { printf "%.3f", 1.25 * s }')}
+echo "settle_model_us = $settle_model_us"
+echo "settle_run_us = $settle_us"
+
+# Main run: the reference meets the divided clock at the predicted static phase for
+# locked_cycles periods, then every later edge comes 200 ps earlier. The source edge
+# leads the PFD input by the receiver's delay, measured on the last preset run, and the
+# divided-clock edge of that run is moved to what the locked vp makes of it.
+fb_edge=$("$meas" edges "$last.txt" "v(fb)" | awk '$1 > 15e-9 { print $1; exit }')
 [ -n "$fb_edge" ] || { echo "no divided-clock edge in $last" >&2; exit 1; }
-ref_edge=$("$meas" edges "$last.txt" "v(xcore.refo)" | awk '$1 > 5e-9 { print $1; exit }')
+fb_edge=$(awk -v t="$fb_edge" -v f="$f" -v m=$target_mhz 'BEGIN { printf "%.6e", t * f / m }')
+ref_edge=$("$meas" edges "$last.txt" "v(xcore.refo)" | awk '$1 > 4e-9 { print $1; exit }')
 [ -n "$ref_edge" ] || { echo "no reference edge in $last" >&2; exit 1; }
 receiver_ns=$(awk -v t="$ref_edge" 'BEGIN { printf "%.6f", t * 1e9 - 5.05 }')
 echo "refbuf_delay_ps = $(awk -v d="$receiver_ns" 'BEGIN { printf "%.1f", d * 1000 }')"
-first_ns=$(awk -v t="$fb_edge" -v s=$step_ps 'BEGIN { printf "%.6f", t * 1e9 - s / 1000 }')
-ref_delay=$(awk -v t="$first_ns" -v d="$receiver_ns" 'BEGIN { x = t - d - 0.05; while (x > 20) x -= 20; printf "%.6f", x }')
+first_ns=$(awk -v t="$fb_edge" -v p="$phase_pred_ps" -v d="$receiver_ns" \
+  'BEGIN { printf "%.4f", t * 1e9 - p / 1000 - d - 0.05 }')
 en_at=$(awk -v t="$first_ns" 'BEGIN { printf "%.4f", t - 10 }')
-stop=$(awk -v t="$first_ns" -v s="$settle_us" 'BEGIN { printf "%.1f", t + s * 1000 + 1 }')
-echo "projected_main_cpu_s = $(awk -v r="$rate" -v s="$stop" 'BEGIN { printf "%.0f", r * s / 1000 }')"
 
-deck main $band 0 "$en_at" "$vi" "$ref_delay" "$stop" \
-  "v(xcore.refo) v(fb) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vi)"
+# With the pumps on, the proportional pump's pulses ride on vp in every cycle, and the ring
+# runs faster than at the same mean vp without them, by 0.04% at ss. Short runs of the main
+# deck with the pumps on and the reference at the predicted static phase measure the ring
+# over two reference periods, and vi moves until they give 800 MHz.
+pumped_stop=$(awk -v t="$first_ns" 'BEGIN { printf "%.1f", t + 61 }')
+for iteration in 1 2 3 4; do
+  name=pumped$iteration
+  vi_start=$(awk -v v="$vi" -v d="$drop" 'BEGIN { printf "%.6f", v + d }')
+  while :; do
+    deck $name $band "$en_at" "$vi_start" "$vi" "$vp_lock" "$(reference_pwl "$first_ns" "$pumped_stop")" \
+      "$(grid_pwl "$first_ns" "$pumped_stop" 1000000 "$receiver_ns")" "$pumped_stop" "$probe_save"
+    edge_near $name.sp "$pumped_stop" || break
+    pumped_stop=$(awk -v s="$pumped_stop" 'BEGIN { printf "%.1f", s + 0.5 }')
+  done
+  run $name "$pumped_stop"
+  "$meas" freq $name.txt "v(xcore.ck)" --from "$(awk -v t="$first_ns" 'BEGIN { printf "%.4e", (t + 20) * 1e-9 }')" \
+    --to "$(awk -v t="$first_ns" 'BEGIN { printf "%.4e", (t + 60) * 1e-9 }')" > $name.fig
+  f_on=$(figure freq_mhz $name.fig)
+  echo "whole deck with the pumps on at vi $vi V: $f_on MHz"
+  awk -v f="$f_on" -v t=$target_mhz 'BEGIN { d = (f - t) / t; exit !(d < 2e-5 && d > -2e-5) }' && break
+  [ $iteration -lt 4 ] || { echo "vi search with the pumps on did not reach 0.002%" >&2; exit 1; }
+  vi=$(awk -v x="$vi" -v f="$f_on" -v s="$slope" -v t=$target_mhz 'BEGIN { printf "%.6f", x + (t - f) / s }')
+done
+echo "vi_preset_v = $vi"
+echo "vi_start_v = $vi_start"
+echo "vp_preset_v = $vp_lock"
+step_ns=$(awk -v t="$first_ns" -v k=$locked_cycles -v s=$step_ps 'BEGIN { printf "%.4f", t + 20 * k - s / 1000 }')
+# settled plus 20 periods, and never fewer than the 32 periods of the spur window
+stop=$(awk -v t="$step_ns" -v s="$settle_us" 'BEGIN { x = s * 1000 + 20 * 20; if (x < 33 * 20) x = 33 * 20; printf "%.1f", t + x + 5 }')
+main_save="v(xcore.refo) v(fb) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vi)"
+while :; do
+  deck main $band "$en_at" "$vi_start" "$vi" "$vp_lock" "$(reference_pwl "$first_ns" "$stop" $locked_cycles)" \
+    "$(grid_pwl "$first_ns" "$stop" $locked_cycles "$receiver_ns")" "$stop" "$main_save"
+  edge_near main.sp "$stop" || break
+  stop=$(awk -v s="$stop" 'BEGIN { printf "%.1f", s + 0.5 }')
+done
+echo "projected_main_cpu_s = $(awk -v r="$rate" -v s="$stop" 'BEGIN { printf "%.0f", r * s / 1000 }')"
 run main "$stop"
 echo "cpu_main_s = $(awk '$1 == "main" { printf "%.0f", $3 + $4 }' cpu.txt)"
 
+# locked interval ahead of the step, then the step response
+"$meas" window main.txt --ref "v(xcore.refo)" --fb "v(fb)" \
+  --from "$(awk -v t="$first_ns" -v k=$locked_cycles 'BEGIN { printf "%.4e", (t + 20 * k / 2 - 1) * 1e-9 }')" \
+  --to "$(awk -v t="$step_ns" 'BEGIN { printf "%.4e", (t - 10) * 1e-9 }')" > locked.fig
+locked_phase=$(figure mean_phase_ps locked.fig)
+echo "locked_phase_ps = $locked_phase"
 "$meas" loop main.txt --ref "v(xcore.refo)" --fb "v(fb)" --out "v(clk_out)" \
-  --supply "i(vdd)" --vdd "$vdd" --fref $fref --from "$(awk -v t="$first_ns" 'BEGIN { printf "%.4e", (t - 1) * 1e-9 }')"
-awk '{ cpu += $3 + $4 } END { printf "cpu_total_s = %.0f\n", cpu }' cpu.txt
+  --supply "i(vdd)" --vdd "$vdd" --fref $fref --from "$(awk -v t="$step_ns" 'BEGIN { printf "%.4e", (t - 1) * 1e-9 }')" \
+  > loop.fig
+cat loop.fig
+
+# the model from its own locked point, stepped as far from lock as the transistors were
+start_error=$(figure start_error_ps loop.fig)
+peak=$(figure peak_error_ps loop.fig)
+settling=$(figure settling_ns loop.fig)
+step_seen=$(awk -v s="$start_error" -v l="$locked_phase" 'BEGIN { printf "%.3f", s - l }')
+"$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step "$step_seen" \
+  --trace model_trace.txt > model_step.fig
+model_peak=$(figure peak_error_ps model_step.fig)
+model_settling=$(figure settling_ns model_step.fig)
+echo "model_peak_ps = $model_peak"
+echo "model_settling_ns = $model_settling"
+awk -v m="$model_peak" -v t="$peak" -v ms="$model_settling" -v ts="$settling" '
+  BEGIN {
+    if (t == 0 || ts == 0) { print "transistor peak or settling is zero" > "/dev/stderr"; exit 1 }
+    d = (m - t) / t; e = (ms - ts) / ts
+    printf "model_peak_diff_pct = %.2f\nmodel_settling_diff_pct = %.2f\n", 100 * (d < 0 ? -d : d), 100 * (e < 0 ? -e : e)
+  }'
+blocks_cpu=$(awk '{ cpu += $2 + $3 } END { printf "%.0f", cpu }' blocks_cpu.txt)
+echo "cpu_blocks_s = $blocks_cpu"
+awk -v b="$blocks_cpu" '{ cpu += $3 + $4 } END { printf "cpu_total_s = %.0f\n", cpu + b }' cpu.txt

@@ -7,7 +7,7 @@ root=$(pwd)
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 corner=${1:?corner}
 shift
-blocks=(refbuf pfd lockwin cp_bias cp_prop cp_int loopfilter ringosc div2 div58 outbuf dcm_filter dcm_dac dcm_comp)
+blocks=(refbuf pfd lockwin cp_bias cp_prop cp_int loopfilter vi_window bank_driver ringosc div2 div58 outbuf dcm_filter dcm_dac dcm_comp)
 behavioural=("$@")
 [ "${behavioural[0]:-}" = all ] && behavioural=("${blocks[@]}")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Band table of the ring with its loads: one run per band, stepping vi and then vp inside the window.
+# Band table of the ring with its loads, the vi window in steps of reach, and the slewed unit.
 set -euo pipefail
 
 root=$(pwd)
@@ -11,8 +11,10 @@ vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:?}
 jobs=${OSC_JOBS:-3}
 meas=$root/build/bin/loopmeas
-make -s -C "$root" tools >/dev/null
+track=$root/build/bin/trackmeas
+make -s -C "$root" tools track >/dev/null
 [ -x "$meas" ] || { echo "loopmeas is missing" >&2; exit 1; }
+[ -x "$track" ] || { echo "trackmeas is missing" >&2; exit 1; }
 
 read -r vmid top <<< "$(awk -v v="$vdd" 'BEGIN { printf "%.4f %.4f", v / 2, v - 0.4 }')"
 bottom=0.35
@@ -25,6 +27,57 @@ for vi in $bottom $(awk -v a=$bottom -v b="$vmid" 'BEGIN { print (a + b) / 2 }')
 done
 points+=("$vmid $(awk -v v="$vmid" 'BEGIN { print v - 0.2 }')" "$vmid $(awk -v v="$vmid" 'BEGIN { print v + 0.2 }')")
 
+cd "$dir"
+[ -f .spiceinit ] || cp "$PDK_ROOT/sky130A/libs.tech/combined/spinit" .spiceinit
+
+simulate() {
+  /usr/bin/time -f "%U %S" -o "$1.time" ngspice -b "$1.sp" > "$1.log" 2>&1 || {
+    echo "ngspice failed on $1" >&2; return 1; }
+  if grep -q -E "^(Error|ERROR)|[Ss]imulation interrupted|[Tt]imestep too small|failed!" "$1.log"; then
+    echo "ngspice reported an error on $1" >&2; return 1
+  fi
+}
+export -f simulate
+
+# vi window thresholds at this corner: vi climbs through VT_HI and falls through VT_LO
+# slowly, and each threshold is the filtered vi at the first decision past it
+cat > window.sp <<EOF
+* vi window thresholds at $corner
+.include $header
+.include $netlist
+vdd vdd 0 {vdd}
+vmid mids 0 {vdd/2}
+rmid mids vmid 500
+vvi vis 0 pwl(0 {vdd/2} 6u {vdd/2} 34u {vdd/2+0.35} 86u {vdd/2-0.3})
+rvi vis vi 10k
+xci vi 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+vclk clks 0 pulse(0 {vdd} 100n 100p 100p 20n 320n)
+rclk clks clk 1k
+xw vdd 0 clk vi vmid hi lo vi_window
+chi hi 0 5f
+clo lo 0 5f
+.ic v(vi)={vdd/2} v(xw.vif)={vdd/2}
+.control
+set num_threads=1
+tran 200p 86.1u 0 2n
+let half = v(vdd)[0]/2
+meas tran t_hi when v(hi)=\$&half rise=last from=6u to=34u
+meas tran t_lo when v(lo)=\$&half rise=last from=34u to=86u
+meas tran vt_hi find v(xw.vif) at=t_hi
+meas tran vt_lo find v(xw.vif) at=t_lo
+echo "window_vt_hi \$&vt_hi"
+echo "window_vt_lo \$&vt_lo"
+.endc
+.end
+EOF
+simulate window
+read -r vt_hi vt_lo <<< "$(awk '$1 == "window_vt_hi" { h = $2 } $1 == "window_vt_lo" { l = $2 }
+  END { if (h == "" || l == "") exit 1; printf "%.4f %.4f", h, l }' window.log)" || {
+  echo "no thresholds from the vi window run" >&2; exit 1; }
+echo "vt_hi_v = $vt_hi"
+echo "vt_lo_v = $vt_lo"
+points+=("$vt_hi $vmid" "$vt_lo $vmid")
+
 pwl() {
   local column=$1 text="0 $vmid 10n $vmid" t=10 p
   for p in "${points[@]}"; do
@@ -36,8 +89,12 @@ pwl() {
 }
 stop=$((10 + 12 * ${#points[@]}))
 
-cd "$dir"
-[ -f .spiceinit ] || cp "$PDK_ROOT/sky130A/libs.tech/combined/spinit" .spiceinit
+# gate lines of band B: units 1 to B on
+gates=$(seq -f "g%g" 1 15 | tr '\n' ' ')
+lines() {
+  local k
+  for k in $(seq 1 15); do echo "vg$k g$k 0 {vdd*$((k <= $1 ? 1 : 0))}"; done
+}
 
 for band in $(seq 0 15); do
   cat > "band$band.sp" <<EOF
@@ -49,11 +106,8 @@ vvi vis 0 pwl($(pwl 1))
 rvi vis vi 100
 vvp vps 0 pwl($(pwl 2))
 rvp vps vp 100
-vb0 b0 0 {vdd*$((band & 1))}
-vb1 b1 0 {vdd*$(((band >> 1) & 1))}
-vb2 b2 0 {vdd*$(((band >> 2) & 1))}
-vb3 b3 0 {vdd*$(((band >> 3) & 1))}
-xring vdd 0 vp vi b0 b1 b2 b3 ck ckb ringosc
+$(lines $band)
+xring vdd 0 vp vi $gates ck ckb ringosc
 
 * next stages and their wiring, as in pll_core
 cw_ck ck 0 5f
@@ -82,29 +136,28 @@ wrdata band$band.txt v(ck)
 EOF
 done
 
-simulate() {
-  /usr/bin/time -f "%U %S" -o "band$1.time" ngspice -b "band$1.sp" > "band$1.log" 2>&1 || {
-    echo "ngspice failed on band $1" >&2; return 1; }
-  if grep -q -E "^(Error|ERROR)|[Ss]imulation interrupted|[Tt]imestep too small" "band$1.log"; then
-    echo "ngspice reported an error on band $1" >&2; return 1
-  fi
-}
-export -f simulate
-seq 0 15 | xargs -P "$jobs" -I{} bash -c 'simulate {}'
+seq -f "band%g" 0 15 | xargs -P "$jobs" -I{} bash -c 'simulate {}'
 
-# frequency of each point over its last 10 ns; the vp points go to gains.txt only
+# frequency of each point over its last 10 ns; the vp points go to gains.txt only and
+# the threshold points to track.txt, beside each band's point at vmid
 : > table.txt
 : > gains.txt
+: > track.txt
 for band in $(seq 0 15); do
   t=10
   for p in "${points[@]}"; do
     f=$("$meas" freq "band$band.txt" "v(ck)" --from "$((t + 2))e-9" --to "$((t + 12))e-9" \
         | awk -F' = ' '/^freq_mhz/ { print $2 }')
     [ -n "$f" ] || { echo "no frequency for band $band at $p" >&2; exit 1; }
-    case $p in
-      *" $vmid") echo "$band $p $f" >> table.txt ;;
-      *) echo "$band $p $f" >> gains.txt ;;
-    esac
+    set -- $p
+    if [ "$1" = "$vt_hi" ] || [ "$1" = "$vt_lo" ]; then
+      echo "$band $1 $f" >> track.txt
+    elif [ "$2" = "$vmid" ]; then
+      echo "$band $p $f" >> table.txt
+      if [ "$1" = "$vmid" ]; then echo "$band $1 $f" >> track.txt; fi
+    else
+      echo "$band $p $f" >> gains.txt
+    fi
     t=$((t + 12))
   done
 done
@@ -126,4 +179,83 @@ awk -v vm="$vmid" -v lo=$bottom -v hi="$top" '
     kp = (f[best " " vm " " vm + 0.2] - f[best " " vm " " vm - 0.2]) / 0.4 / mid[best]
     printf "band_800 = %d\nki_per_v = %.4g\nkp_per_v = %.4g\n", best, ki, kp
   }' table.txt gains.txt
-cat band*.time | awk '{ cpu += $1 + $2 } END { printf "cpu_s = %.0f\n", cpu }'
+# thresholds in steps of reach, and the least margin after a step
+"$track" window track.txt --vmid "$vmid" --vt-hi "$vt_hi" --vt-lo "$vt_lo"
+
+# slewed unit: unit b + 1 of the band b at 800 MHz, its gate stepped from 0 to vdd at
+# vi = vp = vmid, with fine steps near both rails where the hand-over lands
+band=$(awk -v vm="$vmid" '$2 == vm && $3 == vm { mid[$1] = $4 }
+  END { best = 0; for (b = 0; b < 16; b++) if ((mid[b] - 800) ^ 2 < (mid[best] - 800) ^ 2) best = b; print best }' table.txt)
+[ "$band" -lt 15 ] || band=14
+unit=$((band + 1))
+gate_points=$(awk -v v="$vdd" 'BEGIN { printf "0 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 %.4f %.4f %.4f %.4f %.4f",
+  v - 0.2, v - 0.1, v - 0.05, v - 0.02, v }')
+# After start-up the ring's frequency creeps up, by some 0.2% in the first 300 ns and
+# then about 300 ppm/us. So the sweep starts after 300 ns, the gate goes up and back
+# down, and each point is the mean of the two passes.
+sweep_points="$gate_points $(echo $gate_points | tr ' ' '\n' | tac | tail -n +2 | tr '\n' ' ')"
+text="0 0 310n 0"
+t=310
+for g in $sweep_points; do
+  text+=" $(awk -v t=$t 'BEGIN { print t + 0.5 }')n $g $((t + 40))n $g"
+  t=$((t + 40))
+done
+unit_stop=$t
+{
+  echo "* slewed unit $unit in band $band at $corner"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo "vdd vdd 0 {vdd}"
+  echo "vvi vi 0 $vmid"
+  echo "vvp vp 0 $vmid"
+  for k in $(seq 1 15); do
+    if [ "$k" -eq "$unit" ]; then echo "vg$k g$k 0 pwl($text)"
+    else echo "vg$k g$k 0 {vdd*$((k <= band ? 1 : 0))}"; fi
+  done
+  cat <<EOF
+xring vdd 0 vp vi $gates ck ckb ringosc
+cw_ck ck 0 5f
+cw_ckb ckb 0 5f
+xdiv2 vdd 0 ck ck2 div2
+xdiv58 vdd 0 ck2 vdd vdd fb div58
+xoutbuf vdd 0 ckb clk_out mon monb outbuf
+xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
+xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+cmon mon 0 10f
+cmonb monb 0 10f
+.ic v(xring.s1p)=0 v(xring.s1n)={vdd}
+.control
+set num_threads=1
+option rshunt=1e12
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(ck)
+tran 15p $((unit_stop + 1))n 0 15p
+wrdata unit.txt v(ck)
+.endc
+.end
+EOF
+} > unit.sp
+simulate unit
+
+# each point over its last 32 ns; a point near the rails differs from its neighbour
+# by tens of ppm, so it needs some 25 cycles
+: > unit_passes.txt
+t=310
+for g in $sweep_points; do
+  f=$("$meas" freq unit.txt "v(ck)" --from "$((t + 8))e-9" --to "$((t + 40))e-9" \
+      | awk -F' = ' '/^freq_mhz/ { print $2 }')
+  [ -n "$f" ] || { echo "no frequency for unit $unit at $g V" >&2; exit 1; }
+  echo "$g $f" >> unit_passes.txt
+  t=$((t + 40))
+done
+awk '{ sum[$1] += $2; count[$1]++; if (!($1 in order)) { order[$1] = n++; gate[n - 1] = $1 } }
+  END { for (k = 0; k < n; k++) printf "%s %.6f\n", gate[k], sum[gate[k]] / count[gate[k]] }' \
+  unit_passes.txt > unit_curve.txt
+awk 'NR == 1 { first = $2 } { last = $2 } END { printf "unit_drift_ppm = %.1f\n", 1e6 * (last - first) / first }' \
+  unit_passes.txt
+echo "unit_band = $band"
+"$track" unit unit_curve.txt --vdd "$vdd"
+
+cat band*.time window.time unit.time | awk '{ cpu += $1 + $2 } END { printf "cpu_s = %.0f\n", cpu }'

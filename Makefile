@@ -16,7 +16,7 @@ $(BIN)/loopmeas: tools/loopmeas.cpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/loopmeas.cpp tools/meas.cpp
 
-$(BIN)/test_meas: tests/test_meas.cpp tools/meas.cpp tools/meas.hpp
+$(BIN)/test_meas: tests/test_meas.cpp tests/checks.hpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_meas.cpp tools/meas.cpp
 
@@ -29,7 +29,7 @@ $(BIN)/params: tools/params.cpp tools/params.hpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tools/params.cpp tools/meas.cpp
 
-$(BIN)/test_params: tests/test_params.cpp tools/params.cpp tools/params.hpp tools/meas.cpp tools/meas.hpp
+$(BIN)/test_params: tests/test_params.cpp tests/checks.hpp tools/params.cpp tools/params.hpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -DPARAMS_LIBRARY -o $@ tests/test_params.cpp tools/params.cpp tools/meas.cpp
 
@@ -41,13 +41,13 @@ test-params: $(BIN)/test_params
 
 track: $(BIN)/trackmeas
 
-$(BIN)/trackmeas: tools/track.cpp tools/track.hpp
+$(BIN)/trackmeas: tools/track.cpp tools/track.hpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ tools/track.cpp
+	$(CXX) $(CXXFLAGS) -o $@ tools/track.cpp tools/meas.cpp
 
-$(BIN)/test_track: tests/test_track.cpp tools/track.cpp tools/track.hpp
+$(BIN)/test_track: tests/test_track.cpp tests/checks.hpp tools/track.cpp tools/track.hpp tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -DTRACK_LIBRARY -o $@ tests/test_track.cpp tools/track.cpp
+	$(CXX) $(CXXFLAGS) -DTRACK_LIBRARY -o $@ tests/test_track.cpp tools/track.cpp tools/meas.cpp
 
 test-track: $(BIN)/test_track $(BIN)/trackmeas
 	$(BIN)/test_track
@@ -73,7 +73,7 @@ $(BIN)/pllmodel: model/main.cpp model/controller.cpp $(MODEL_SOURCES) $(MODEL_HE
 		-isystem $(VERILATOR_ROOT_DIR)/include/vltstd -o $@ model/main.cpp model/controller.cpp $(MODEL_SOURCES) \
 		tools/meas.cpp $(MODEL_OBJ)/libVpll_ctrl.a $(MODEL_OBJ)/libverilated.a -pthread
 
-$(BIN)/test_model: tests/test_model.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) tools/meas.cpp tools/meas.hpp
+$(BIN)/test_model: tests/test_model.cpp tests/checks.hpp $(MODEL_SOURCES) $(MODEL_HEADERS) tools/meas.cpp tools/meas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_model.cpp $(MODEL_SOURCES) tools/meas.cpp
 

@@ -1,4 +1,5 @@
 // Known-answer tests of the waveform measurements
+#include "checks.hpp"
 #include "../tools/meas.hpp"
 
 #include <algorithm>
@@ -16,37 +17,12 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double ns = 1e-9;
 constexpr double ps = 1e-12;
 
-struct Failure {
-    std::string message;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw Failure{message};
-}
-
-void check_near(double actual, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(actual - expected) <= tolerance)) {
-        char text[200];
-        std::snprintf(text, sizeof text, "%s is %.12g, expected %.12g within %.3g", what.c_str(), actual, expected,
-                      tolerance);
-        throw Failure{text};
-    }
-}
+using checks::check;
+using checks::check_near;
 
 void check_throws(const std::function<void()>& body, const std::string& fragment, const std::string& what)
 {
-    try {
-        body();
-    } catch (const meas::Error& error) {
-        const std::string message = error.what();
-        check(message.find(fragment) != std::string::npos,
-              what + ": message '" + message + "' lacks '" + fragment + "'");
-        return;
-    }
-    throw Failure{what + ": no error"};
+    checks::check_throws<meas::Error>(body, fragment, what);
 }
 
 meas::Waveform parse(const std::string& text)
@@ -1015,24 +991,5 @@ int main()
         {"bands_garbled", test_bands_garbled},
         {"bands_incomplete", test_bands_incomplete},
     };
-
-    int failed = 0;
-    for (const auto& [name, body] : tests) {
-        std::string problem;
-        try {
-            body();
-        } catch (const Failure& failure) {
-            problem = failure.message;
-        } catch (const std::exception& error) {
-            problem = std::string("unexpected error: ") + error.what();
-        }
-        if (problem.empty()) {
-            std::printf("PASS %s\n", name);
-        } else {
-            std::printf("FAIL %s: %s\n", name, problem.c_str());
-            ++failed;
-        }
-    }
-    std::fprintf(stderr, "%zu tests, %d failed\n", tests.size(), failed);
-    return failed == 0 ? 0 : 1;
+    return checks::run(tests);
 }

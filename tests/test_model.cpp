@@ -1,4 +1,5 @@
 // Known-answer tests of the loop model
+#include "checks.hpp"
 #include "../model/analyses.hpp"
 #include "../model/blocks.hpp"
 #include "../model/loop.hpp"
@@ -23,37 +24,12 @@ constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
 const std::string cases = "tests/cases/";
 
-struct Failure {
-    std::string message;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw Failure{message};
-}
-
-void check_near(double actual, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(actual - expected) <= tolerance)) {
-        char text[200];
-        std::snprintf(text, sizeof text, "%s is %.12g, expected %.12g within %.3g", what.c_str(), actual, expected,
-                      tolerance);
-        throw Failure{text};
-    }
-}
+using checks::check;
+using checks::check_near;
 
 void check_throws(const std::function<void()>& body, const std::string& fragment, const std::string& what)
 {
-    try {
-        body();
-    } catch (const Error& error) {
-        const std::string message = error.what();
-        check(message.find(fragment) != std::string::npos,
-              what + ": message '" + message + "' lacks '" + fragment + "'");
-        return;
-    }
-    throw Failure{what + ": no error"};
+    checks::check_throws<Error>(body, fragment, what);
 }
 
 Params parse(const std::string& text)
@@ -631,24 +607,5 @@ int main()
         {"drift_blend", test_drift_blend},
         {"extremes", test_extremes},
     };
-
-    int failed = 0;
-    for (const auto& [name, body] : tests) {
-        std::string problem;
-        try {
-            body();
-        } catch (const Failure& failure) {
-            problem = failure.message;
-        } catch (const std::exception& error) {
-            problem = std::string("unexpected error: ") + error.what();
-        }
-        if (problem.empty()) {
-            std::printf("PASS %s\n", name);
-        } else {
-            std::printf("FAIL %s: %s\n", name, problem.c_str());
-            ++failed;
-        }
-    }
-    std::fprintf(stderr, "%zu tests, %d failed\n", tests.size(), failed);
-    return failed == 0 ? 0 : 1;
+    return checks::run(tests);
 }

@@ -1,4 +1,5 @@
 // Known-answer tests of the block measurements behind the parameter file
+#include "checks.hpp"
 #include "../tools/params.hpp"
 
 #include <algorithm>
@@ -20,37 +21,12 @@ constexpr double fc = 1e-15;
 
 const std::string cases = "tests/cases/";
 
-struct Failure {
-    std::string message;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw Failure{message};
-}
-
-void check_near(double actual, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(actual - expected) <= tolerance)) {
-        char text[200];
-        std::snprintf(text, sizeof text, "%s is %.12g, expected %.12g within %.3g", what.c_str(), actual, expected,
-                      tolerance);
-        throw Failure{text};
-    }
-}
+using checks::check;
+using checks::check_near;
 
 void check_throws(const std::function<void()>& body, const std::string& fragment, const std::string& what)
 {
-    try {
-        body();
-    } catch (const params::Error& error) {
-        const std::string message = error.what();
-        check(message.find(fragment) != std::string::npos,
-              what + ": message '" + message + "' lacks '" + fragment + "'");
-        return;
-    }
-    throw Failure{what + ": no error"};
+    checks::check_throws<params::Error>(body, fragment, what);
 }
 
 // Logic level with 10 ps linear edges centred on the given times
@@ -632,19 +608,5 @@ int main()
         {"check_parameters", test_check_parameters},
         {"check_parameter_files", test_check_parameter_files},
     };
-    int failures = 0;
-    for (const auto& [name, body] : tests) {
-        try {
-            body();
-            std::printf("pass %s\n", name);
-        } catch (const Failure& failure) {
-            std::printf("FAIL %s: %s\n", name, failure.message.c_str());
-            ++failures;
-        } catch (const std::exception& error) {
-            std::printf("FAIL %s: unexpected error: %s\n", name, error.what());
-            ++failures;
-        }
-    }
-    std::printf("%d of %zu tests failed\n", failures, tests.size());
-    return failures == 0 ? 0 : 1;
+    return checks::run(tests);
 }

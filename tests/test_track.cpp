@@ -1,4 +1,5 @@
 // Known-answer tests of the band tracking figures
+#include "checks.hpp"
 #include "../tools/track.hpp"
 
 #include <cmath>
@@ -13,34 +14,12 @@ namespace {
 
 const std::string cases = "tests/cases/";
 
-struct Failure {
-    std::string message;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw Failure{message};
-}
-
-void check_near(double actual, double expected, double tolerance, const std::string& what)
-{
-    if (!(std::fabs(actual - expected) <= tolerance)) {
-        char text[200];
-        std::snprintf(text, sizeof text, "%s is %.12g, expected %.12g within %.3g", what.c_str(), actual, expected,
-                      tolerance);
-        throw Failure{text};
-    }
-}
+using checks::check;
+using checks::check_near;
 
 void check_throws(const std::function<void()>& action, const std::string& what)
 {
-    try {
-        action();
-    } catch (const track::Error&) {
-        return;
-    }
-    throw Failure{what + " did not fail"};
+    checks::check_throws<track::Error>(action, "", what);
 }
 
 std::vector<track::WindowPoint> window_file(const std::string& name)
@@ -170,19 +149,5 @@ int main()
         {"window_scales_with_the_step", window_scales_with_the_step},
         {"window_rejects_bad_input", window_rejects_bad_input},
     };
-    int failed = 0;
-    for (const auto& [name, test] : tests) {
-        try {
-            test();
-            std::printf("pass %s\n", name);
-        } catch (const Failure& failure) {
-            std::printf("FAIL %s: %s\n", name, failure.message.c_str());
-            ++failed;
-        } catch (const std::exception& problem) {
-            std::printf("FAIL %s: %s\n", name, problem.what());
-            ++failed;
-        }
-    }
-    std::printf("%d of %zu tests failed\n", failed, tests.size());
-    return failed == 0 ? 0 : 1;
+    return checks::run(tests);
 }

@@ -16,16 +16,6 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> tokens;
-    std::string token;
-    while (stream >> token)
-        tokens.push_back(token);
-    return tokens;
-}
-
 bool is_blank(const std::string& line)
 {
     return line.find_first_not_of(" \t\r\n") == std::string::npos;
@@ -56,6 +46,22 @@ std::string format_time(double seconds)
 }
 
 }  // namespace
+
+std::vector<std::string> split_fields(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> fields;
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+bool comment_or_blank(const std::string& line)
+{
+    const std::size_t first = line.find_first_not_of(" \t\r");
+    return first == std::string::npos || line[first] == '#';
+}
 
 // Waveform tables
 
@@ -114,7 +120,7 @@ Waveform read_waveform(std::istream& input, const std::string& source)
     }
     if (is_blank(line))
         throw Error(source + ": empty file");
-    wave.names = split(line);
+    wave.names = split_fields(line);
     if (wave.names.front() != "time")
         throw Error(source + ": line " + std::to_string(line_number) + ": header must begin with 'time', found '" +
                     wave.names.front() + "'");
@@ -129,7 +135,7 @@ Waveform read_waveform(std::istream& input, const std::string& source)
         ++line_number;
         if (is_blank(line))
             continue;
-        const std::vector<std::string> fields = split(line);
+        const std::vector<std::string> fields = split_fields(line);
         const std::string where = source + ": line " + std::to_string(line_number);
         if (fields.size() != wave.names.size())
             throw Error(where + ": " + std::to_string(fields.size()) + " fields, the header has " +
@@ -544,7 +550,7 @@ std::vector<Record> read_records(std::istream& input, const std::string& source)
         const std::size_t comment = line.find('#');
         if (comment != std::string::npos)
             line.erase(comment);
-        std::vector<std::string> fields = split(line);
+        std::vector<std::string> fields = split_fields(line);
         if (fields.empty())
             continue;
         Record record{fields.front(), {}, line_number};
@@ -637,7 +643,7 @@ std::vector<BandPoint> read_band_table(std::istream& input, const std::string& s
         if (first == std::string::npos || line[first] == '#')
             continue;
         const std::string where = source + ": line " + std::to_string(line_number);
-        const std::vector<std::string> fields = split(line);
+        const std::vector<std::string> fields = split_fields(line);
         if (fields.size() != 4)
             throw Error(where + ": " + std::to_string(fields.size()) + " fields, expected 'band vi vp f_mhz'");
         double values[4];

@@ -29,6 +29,10 @@ Waveform load_waveform(const std::string& path);
 
 double parse_number(const std::string& text, const std::string& what);
 
+// Blank-separated fields of a line, and whether a line is blank or a '#' comment
+std::vector<std::string> split_fields(const std::string& line);
+bool comment_or_blank(const std::string& line);
+
 // A number with an optional SPICE scale suffix (f p n u m k meg g t)
 double parse_quantity(const std::string& text, const std::string& what);
 double column_max(const std::vector<double>& values);

@@ -17,21 +17,8 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> tokens;
-    std::string token;
-    while (stream >> token)
-        tokens.push_back(token);
-    return tokens;
-}
-
-bool skipped(const std::string& line)
-{
-    const std::size_t first = line.find_first_not_of(" \t\r");
-    return first == std::string::npos || line[first] == '#';
-}
+using meas::split_fields;
+using meas::comment_or_blank;
 
 std::string text(double number)
 {
@@ -100,10 +87,10 @@ Values read_values(std::istream& input, const std::string& source)
     std::size_t line_number = 0;
     while (std::getline(input, line)) {
         ++line_number;
-        if (skipped(line))
+        if (comment_or_blank(line))
             continue;
         const std::string where = source + ": line " + std::to_string(line_number);
-        const std::vector<std::string> fields = split(line);
+        const std::vector<std::string> fields = split_fields(line);
         if (fields.size() != 3 || fields[1] != "=")
             throw Error(where + ": expected 'name = number'");
         if (values.count(fields[0]))
@@ -311,10 +298,10 @@ std::vector<Window> read_schedule(std::istream& input, const std::string& source
     std::size_t line_number = 0;
     while (std::getline(input, line)) {
         ++line_number;
-        if (skipped(line))
+        if (comment_or_blank(line))
             continue;
         const std::string where = source + ": line " + std::to_string(line_number);
-        const std::vector<std::string> fields = split(line);
+        const std::vector<std::string> fields = split_fields(line);
         if (fields.size() != level_count + 2)
             throw Error(where + ": " + std::to_string(fields.size()) + " fields, expected " +
                         std::to_string(level_count) + " levels, start and stop");
@@ -386,10 +373,10 @@ std::vector<RingRow> read_ring_rows(std::istream& input, const std::string& sour
     std::size_t line_number = 0;
     while (std::getline(input, line)) {
         ++line_number;
-        if (skipped(line))
+        if (comment_or_blank(line))
             continue;
         const std::string where = source + ": line " + std::to_string(line_number);
-        const std::vector<std::string> fields = split(line);
+        const std::vector<std::string> fields = split_fields(line);
         if (fields.size() != 5 || (fields[0] != "ring" && fields[0] != "ring_slow" && fields[0] != "ring_fast"))
             throw Error(where + ": expected 'ring BAND VI VP HZ'");
         RingRow row;
@@ -910,10 +897,10 @@ CheckSummary check_parameters(std::istream& input, const std::string& source)
     while (std::getline(input, line)) {
         ++line_number;
         const std::string content = line.substr(0, line.find('#'));
-        if (skipped(content))
+        if (comment_or_blank(content))
             continue;
         const std::string where = source + ": line " + std::to_string(line_number);
-        const std::vector<std::string> fields = split(content);
+        const std::vector<std::string> fields = split_fields(content);
         const auto found = layouts().find(fields.front());
         if (found == layouts().end())
             throw Error(where + ": unknown record '" + fields.front() + "'");

@@ -1,5 +1,6 @@
 // trackmeas: slewed-unit curve and vi window figures for band tracking
 #include "track.hpp"
+#include "meas.hpp"
 
 #include <algorithm>
 #include <cerrno>
@@ -16,21 +17,8 @@ namespace track {
 
 namespace {
 
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> tokens;
-    std::string token;
-    while (stream >> token)
-        tokens.push_back(token);
-    return tokens;
-}
-
-bool skipped(const std::string& line)
-{
-    const std::size_t first = line.find_first_not_of(" \t\r");
-    return first == std::string::npos || line[first] == '#';
-}
+using meas::split_fields;
+using meas::comment_or_blank;
 
 double number(const std::string& text, const std::string& where)
 {
@@ -65,10 +53,10 @@ std::vector<UnitPoint> read_unit(std::istream& input, const std::string& source)
     int count = 0;
     while (std::getline(input, line)) {
         ++count;
-        if (skipped(line))
+        if (comment_or_blank(line))
             continue;
         const std::string where = source + ":" + std::to_string(count);
-        const auto fields = split(line);
+        const auto fields = split_fields(line);
         if (fields.size() != 2)
             throw Error(where + ": expected 'gate_v freq_mhz'");
         points.push_back({number(fields[0], where), number(fields[1], where)});
@@ -128,10 +116,10 @@ std::vector<WindowPoint> read_window(std::istream& input, const std::string& sou
     int count = 0;
     while (std::getline(input, line)) {
         ++count;
-        if (skipped(line))
+        if (comment_or_blank(line))
             continue;
         const std::string where = source + ":" + std::to_string(count);
-        const auto fields = split(line);
+        const auto fields = split_fields(line);
         if (fields.size() != 3)
             throw Error(where + ": expected 'band vi freq_mhz'");
         points.push_back({whole(fields[0], where), number(fields[1], where), number(fields[2], where)});

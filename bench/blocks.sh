@@ -377,8 +377,8 @@ option numdgt=12
 op
 let level = v(vmid)
 set hold = "\$&level"
-alter vforce_p dc = $hold_p
-alter vforce_i dc = $hold_i
+alter vforce_p dc = \$hold
+alter vforce_i dc = \$hold
 op
 let ileak_vi = i(vforce_i)
 print ileak_vi

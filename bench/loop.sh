@@ -460,29 +460,6 @@ first_ns=$(awk -v t="$fb_edge" -v p="$phase_pred_ps" -v d="$receiver_ns" \
   'BEGIN { printf "%.4f", t * 1e9 - p / 1000 - d - 0.05 }')
 en_at=$(awk -v t="$first_ns" 'BEGIN { printf "%.4f", t - 10 }')
 
-# With the pumps on, the proportional pump's pulses ride on vp in every cycle, and the ring
-# runs faster than at the same mean vp without them, by 0.04% at ss. Short runs of the main
-# deck with the pumps on and the reference at the predicted static phase measure the ring
-# over two reference periods, and vi moves until they give 800 MHz.
-pumped_stop=$(awk -v t="$first_ns" 'BEGIN { printf "%.1f", t + 61 }')
-for iteration in 1 2 3 4; do
-  name=pumped$iteration
-  vi_start=$(awk -v v="$vi" -v d="$drop" 'BEGIN { printf "%.6f", v + d }')
-  while :; do
-    deck $name $band "$en_at" "$vi_start" "$vi" "$vp_lock" "$(reference_pwl "$first_ns" "$pumped_stop")" \
-      "$(grid_pwl "$first_ns" "$pumped_stop" 1000000 "$receiver_ns")" "$pumped_stop" "$probe_save"
-    edge_near $name.sp "$pumped_stop" || break
-    pumped_stop=$(awk -v s="$pumped_stop" 'BEGIN { printf "%.1f", s + 0.5 }')
-  done
-  run $name "$pumped_stop"
-  "$meas" freq $name.txt "v(xcore.ck)" --from "$(awk -v t="$first_ns" 'BEGIN { printf "%.4e", (t + 20) * 1e-9 }')" \
-    --to "$(awk -v t="$first_ns" 'BEGIN { printf "%.4e", (t + 60) * 1e-9 }')" > $name.fig
-  f_on=$(figure freq_mhz $name.fig)
-  echo "whole deck with the pumps on at vi $vi V: $f_on MHz"
-  awk -v f="$f_on" -v t=$target_mhz 'BEGIN { d = (f - t) / t; exit !(d < 2e-5 && d > -2e-5) }' && break
-  [ $iteration -lt 4 ] || { echo "vi search with the pumps on did not reach 0.002%" >&2; exit 1; }
-  vi=$(awk -v x="$vi" -v f="$f_on" -v s="$slope" -v t=$target_mhz 'BEGIN { printf "%.6f", x + (t - f) / s }')
-done
 echo "vi_preset_v = $vi"
 echo "vi_start_v = $vi_start"
 echo "vp_preset_v = $vp_lock"

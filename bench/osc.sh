@@ -183,13 +183,14 @@ awk -v vm="$vmid" -v lo=$bottom -v hi="$top" '
 "$track" window track.txt --vmid "$vmid" --vt-hi "$vt_hi" --vt-lo "$vt_lo"
 
 # slewed unit: unit b + 1 of the band b at 800 MHz, its gate stepped from 0 to vdd at
-# vi = vp = vmid, with fine steps near both rails where the hand-over lands
+# vi = vp = vmid, in 0.1 V steps where the unit turns on and 50 mV from each rail where the
+# hand-over lands
 band=$(awk -v vm="$vmid" '$2 == vm && $3 == vm { mid[$1] = $4 }
   END { best = 0; for (b = 0; b < 16; b++) if ((mid[b] - 800) ^ 2 < (mid[best] - 800) ^ 2) best = b; print best }' table.txt)
 [ "$band" -lt 15 ] || band=14
 unit=$((band + 1))
-gate_points=$(awk -v v="$vdd" 'BEGIN { printf "0 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 %.4f %.4f %.4f %.4f %.4f",
-  v - 0.2, v - 0.1, v - 0.05, v - 0.02, v }')
+gate_points=$(awk -v v="$vdd" 'BEGIN { printf "0 0.05 0.2 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 %.4f %.4f %.4f",
+  v - 0.2, v - 0.05, v }')
 # After start-up the ring's frequency creeps up, by some 0.2% in the first 300 ns and
 # then about 300 ppm/us. So the sweep starts after 300 ns, the gate goes up and back
 # down, and each point is the mean of the two passes.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the entry that stands for it on the pending list.
 
-A second reading of the plan and the specification later raised three more cases (C1 to C3). Each was checked with the shortest simulation that could show it, where a block to simulate existed.
+A second reading of the plan and the specification later raised three more cases (C1 to C3). Each was checked with the shortest simulation that could show it, where a block to simulate existed. The answer to C1, band tracking after lock, went through the same kind of review together with a reading of the first transistor loop and its waveforms, which raised T1 to T5 and L1 to L3. D1 was found while building band tracking, by the drift bench.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,17 @@ A second reading of the plan and the specification later raised three more cases
      - With a proportional gain near 0.17/V and an integral gain near 0.26/V, the varactors took half or more of each ring node, and C(15)/C(0) fell to 2.3 to 3.4 against the 3.9 the band set needs over corners.
      - high
      - kp near 0.05/V with Ip x Rp near 3.75 V, integral varactors sized from the band reach alone, node budget C0 of 4 to 5 units.
-     - osc bench: band_low, band_high and band_overlap rows, with c0_over_cu, c15_over_c0 and reach_min_steps printed beside them (transistors, every corner). Bandwidth and peaking rows wait for the model (pending: model).
+     - osc bench: band_low, band_high and band_overlap rows, with c0_over_cu, c15_over_c0 and reach_min_steps printed beside them (transistors, every corner). model bench: bw_min, bw_max and peaking rows at every corner and N.
    * - R2
      - A 2 ns start error left 34 to 109 ps of slow-pole tail at the end of a 1.6 us run, so the measured peak and the last 20 cycles were not the step response.
      - high
      - The transistor loop starts in lock: band by the search rule, vi preset to within 0.01% of 800 MHz, reference 200 ps early. That start is the step.
-     - loop bench: lock_start, lock_tt and lock_corners rows. model_peak and model_settling wait for the model (pending).
+     - loop bench: lock_start, lock_tt and lock_corners rows. model_peak and model_settling compare the model's run of the same start with the transistors.
    * - R3
      - A 100 uA resistive Vmid has 4.5 kOhm of source resistance in series with Rp, which pushed the bandwidth to 4.06 MHz and the peaking to 1.89 dB at the fast spread edge.
      - medium
      - Vmid is buffered and stays below 5% of Rp up to 14 MHz; the ripple pole counts the vp varactor load.
-     - cp_bias deck: vmid output impedance at 14 MHz, at every corner. The ripple pole enters the model (pending: model).
+     - cp_bias deck: vmid output impedance at 14 MHz, at every corner. The model benches measure zmid and the varactor load on vp (cvp) and put both into the ripple pole.
    * - R4
      - One 60 ns filter pole left a fixed ripple of 0.26 to 0.42% of duty in every comparator decision, which calibration never sees.
      - medium
@@ -38,12 +38,12 @@ A second reading of the plan and the specification later raised three more cases
      - Codes 0 and 31 sat exactly at 40% and 60%, so any offset left after calibration put one end out of reach.
      - high
      - The threshold spans 37.6% to 62.4% in 0.8% steps, and out of range is reported apart from a calibration failure.
-     - dcm_dac deck (span and step, every corner). The monitor bench and the logic case for an out-of-range reading are pending.
+     - dcm_dac deck (span and step, every corner). Logic bench cases monitor_above_range and monitor_below_range. The monitor bench is pending.
    * - R6
      - One count in 64 cycles is 1.56%, so the nearer of two bands could miss by half a step plus a count, beyond the band's reach.
      - medium
      - The final band and its neighbour are counted again over 128 cycles, and every band reaches 0.75 of a step to each neighbour inside the window.
-     - osc bench: reach_min_steps (0.77 at ss, the least) and band_overlap. The logic bench cases and the model's lock time are pending.
+     - osc bench: reach_min_steps (0.77 at ss, the least) and band_overlap. Logic bench cases search_to_band_0 and search_to_band_15, and the model's lock_time row.
    * - R7
      - At 1.71 V a window top of 1.4 V left 0.31 V for the up source, cascode and switch, and the oscillator figures took credit for vi where the up current had sagged.
      - medium
@@ -53,7 +53,7 @@ A second reading of the plan and the specification later raised three more cases
      - With the reference gone every status path stops, so LOCK stays high while vp falls and the output runs down to about 500 MHz.
      - high
      - A watchdog on the divided clock clears LOCK, sets LOL and drops en.
-     - Logic bench case with the reference stopped and restored (pending: logic).
+     - Logic bench case reference_lost_in_lock.
    * - R9
      - The monitor, the oscillator bench and a single-threaded loop bench added up to 35 minutes or more of CI.
      - medium
@@ -68,19 +68,64 @@ A second reading of the plan and the specification later raised three more cases
      - With the ripple pole 25% low at the spread edge the peaking reaches 1.56 to 1.66 dB, not below 1.5 dB.
      - low
      - The plan states 1.12 to 3.76 MHz and 1.6 dB over the hard edge and designs for Kp within x0.8 to x1.25.
-     - Model bandwidth and peaking rows (pending: model).
+     - model bench: bw_min, bw_max and peaking rows.
    * - C1
      - A fast die locked at 500 MHz at 1.89 V and -40 C cannot follow the supply down to 1.71 V and the junction up to 125 C. In the ring built here, band 13 gives 495 MHz at vmid when cold, but only 329 to 392 MHz over the whole vi window when hot at low supply (ring runs at ff, schematic). No vi range of a single band can absorb a 30% drift.
      - high
-     - Still open. A fixed band needs a third, slow tuning path or band steps taken while locked. This changes the architecture and goes through review first.
-     - Pending: supply_temperature_drift.
+     - Band tracking after lock: a 15-unit thermometer bank, vi_window comparators on vi, and bank_driver, which slews one unit's gate line over about 10 ms while the loop stays locked. The controller steps the band by one after 16 samples beyond a threshold and waits 20 ms between steps.
+     - drift bench: drift_excursion and drift_lock_drops rows (model, every corner and N, both ways). osc bench: track_margin and unit_monotonic rows. Logic bench cases for steps both ways and for the band limit.
    * - C2
      - The reading subtracts two quantized codes, so its quantization error reaches one step. With the plan's 0.65% half-step budget and the other terms, a 51% duty read 52.6%, while 40, 50 and 60% passed.
      - medium
      - The DAC step is 0.8% of duty (dcm_dac) and the budget counts quantization as one step. The monitor bench must add duty points that fall between codes.
-     - dcm_dac deck prints the step. Pending: monitor_bench.
+     - dcm_dac deck prints the step. Pending: monitor_bench. The controller reads D = 50% + (k_read - k_cal) x 0.8%, and the logic bench reads a duty that falls between codes.
    * - C3
      - A reference loss during band search leaves the sequencer in acquisition with a trial band, or resumes a search whose count kept running, so the loop never locks. A late first reference skips the search in the same way.
      - high
      - After any reference loss the sequence restarts at precharge, discarding the partial count and the trial band.
-     - Logic bench cases for a loss during the search and a late first reference (pending: logic).
+     - Logic bench cases reference_lost_in_search and late_first_reference, and the logic fault, which resumes the search after a loss and must fail the first of them.
+   * - T1
+     - A 20 pF ramp swept in 5 ms carries 7 nA, while fourteen idle lines on the same node leak about 2 nA each at 125 C on a fast die, so the ramp stalls and the unit switches at once.
+     - high
+     - Only the ramp capacitors carry nanoamperes. A follower behind each drives the moving line, the ramp is preset to the line's starting rail, and the line returns to its own driver near the other rail.
+     - bank_driver deck: ramp time, hand-over and start jumps at every corner, and again at -40 C and 125 C with each corner's process and supply.
+   * - T2
+     - A gain mismatch of 3% between the two input pairs of a four-input comparator moves the flip by about 0.6% of duty at 60%, which zero-input calibration never sees.
+     - high
+     - dcm_comp sums fp with rn and fn with rp in matched passive networks ahead of one input pair.
+     - Not built yet (pending: monitor_bench, which adds a case with the comparator skewed by 3 sigma).
+   * - T3
+     - Off pump devices can leak 15 to 25 nA onto vi at 125 C on a fast die, about 100 ps of static phase.
+     - medium
+     - Leakage on vi budgeted at 10 nA at 125 C, the fast-hot crossing included.
+     - The model benches measure ileak_vi at every corner (6.9 nA at ss). The fast-hot case is pending (offset_bench, crossings_run).
+   * - T4
+     - vi_window's comparators hold about 6 fC during evaluation, and a series resistor only delays that charge, so a long evaluation at fref/16 puts a -28 dBc spur on the clock.
+     - medium
+     - A few nanoseconds of evaluation with an immediate reset, an RC of at least 0.5 us ahead of the comparators, and a spur window of 32 reference cycles that reports the fref/16 spur.
+     - vi_window deck (evaluation time, RC, charge per evaluation). loop bench: spur_fref16 row beside ref_spur.
+   * - T5
+     - With the measured Ki and a capacitance slope that peaks at twice its mean, a 5 ms ramp gives about 20 ps of phase excursion.
+     - low
+     - The ramp takes about 10 ms and decisions are at least 20 ms apart.
+     - drift bench: drift_excursion row. bank_driver deck: ramp time.
+   * - L1
+     - The first transistor loop started with vp at vmid, so its 3 us run showed the step plus a slow hand-over from vp to vi, and its static phase, wander and settling came from a moving tail.
+     - high
+     - vp and vi are preset to their locked values from the measured pump charges, the run lasts the model's settling plus 20 cycles, and the last 20 cycles count only when their two halves agree within 2 ps.
+     - loop bench: static_phase, lock_tt, lock_corners and window_halves rows, and the model comparison rows.
+   * - L2
+     - The committed lock plot showed a run from before the PFD driver fix.
+     - medium
+     - The plot is drawn again from the current loop run by its generator.
+     - doc/plots/make_plots.sh, run from the last sign-off.
+   * - L3
+     - The whole loop deck costs 330 to 680 CPU seconds per simulated microsecond, and the benches of a settled loop, the model and the mismatch runs could pass the 120 minutes that a 2-core CI machine has.
+     - medium
+     - The whole of CI stays under 180 core-minutes, and the two-run scheme stays ready for a settled run over 30 minutes a corner. The loop deck was profiled: KLU and a breakpoint grid only over the pump pulses keep its step count down, and two thirds of its device-evaluation time now goes to bank_driver, whose 335 transistors sit idle in the loop run. A smaller bank_driver needs the moving line's old level from the controller (see the README).
+     - CPU time of every bench and the CI total in the README.
+   * - D1
+     - The pump codes followed the band at the end of every slewed ramp. The new code moves the static phase by the pumps' switching charge over the new current, and the loop overshoots on its way there: 24.4 ps of the 25 ps drift limit at tt, nearly all of it in the 20 us after the code change.
+     - medium
+     - The pump codes are set as acquisition starts and held through tracking steps. A drift across the whole range takes up to five steps (ff, N = 10), so the gain then sits up to five codes away from ICP_BASE + band. After such a drift the model gives 3.87 MHz and 0.61 dB at the slow end and 1.61 MHz and 1.14 dB at the fast end, inside the bandwidth and peaking limits.
+     - drift bench: drift_excursion row (8.7 ps at tt with the codes held). Logic bench case tracking_both_ways checks that the codes hold through both steps.

@@ -11,7 +11,7 @@ out=$root/doc/plots
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp"; do
+for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp" "$loop/model_trace.txt"; do
   [ -s "$file" ] || { echo "missing $file" >&2; exit 1; }
 done
 command -v gnuplot >/dev/null || { echo "gnuplot is missing" >&2; exit 1; }
@@ -41,6 +41,11 @@ first=$(awk '/^ven / { gsub(/n/, "", $6); print $6 * 1e-9 }' "$loop/main.sp")
 "$meas" phases "$loop/main.txt" --ref "v(xcore.refo)" --fb "v(fb)" --from "$first" > "$work/phase.dat"
 awk 'NR > 1 && NR % 50 == 0 { print $1, $6, $7 }' "$loop/main.txt" > "$work/control.dat"
 
+# the model's run starts at the stepped edge, 10 ns after en and 16 locked periods on
+stop=$(tail -n 1 "$loop/main.txt" | awk '{ print $1 }')
+awk -v t0="$first" -v stop="$stop" '!/^#/ && t0 + 330e-9 + $1 <= stop { print t0 + 330e-9 + $1, $2 }' \
+  "$loop/model_trace.txt" > "$work/model.dat"
+
 gnuplot <<EOF
 set terminal pngcairo size 640,520 font ",10"
 set output "$out/lock_tt.png"
@@ -49,7 +54,10 @@ set grid
 set key off
 set ylabel "phase error (ps)"
 set xrange [0:*]
-plot "$work/phase.dat" using (\$1 * 1e6):2 with linespoints pt 7 ps 0.4
+set key top right
+plot "$work/phase.dat" using (\$1 * 1e6):2 title "transistors" with linespoints pt 7 ps 0.4, \
+     "$work/model.dat" using (\$1 * 1e6):2 title "model" with lines lw 1.5
+set key off
 set xlabel "time (us)"
 set ylabel "control voltage (V)"
 set key top right

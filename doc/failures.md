@@ -19,3 +19,39 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 **Operating point lost at ff.** At ff and -40 C the band runs from band 4 up never found a DC operating point: gmin and source stepping failed, and the transient operating point ran for over ten minutes a band (osc bench at ff). The divider's TSPC nodes float at DC. The oscillator and loop decks now add 1 Tohm from every node to ground, which leaks 2 pA and lets the operating point converge.
 
 **PFD outputs too weak for the pumps.** The PFD drove up and dn through pass gates matched to the upb and dnb inverters, which was tuned against 15 fF of stand-in load. The real pumps put about 60 fF on up and 70 fF on dn, so up rose over 300 ps and the cascode gates moved late. A 200 ps lead then delivered 93 fC into vp instead of 25 fC, and the first loop run on transistors at tt overshot to -115 ps after the 200 ps step and crept back over microseconds (PFD and pump charge deck at tt, and the whole deck at tt). up and dn now come from inverters driven by upb and dnb, which gives 26 fC for 200 ps, and the pfd and lockwin decks load the PFD with the real pumps.
+
+**Static phase read on a moving tail.** The first transistor runs enabled the pumps with vp at vmid. With the pumps on, the locked vp sits about 20 mV above vmid at tt because of the proportional pump's switching charge, so each run showed the 200 ps step plus a slow hand-over from vp to vi. At tt the phase error was still rising by 13 ps inside the last 20 cycles of a 3 us run, and the 93.5 ps first read at ff came from such a tail (whole deck at tt and ff). The loop bench now measures the pumps' charge per cycle at the levels where the loop locks, presets vp and vi from it, runs for the model's settling time plus 20 cycles, and reports whether the two halves of the last 20 cycles agree.
+
+**Preset lock not good enough for the model comparison at ss and ff.** With vp and vi preset from the pumps' charge measured at the locked levels, the phase error before the step still moved by about 30 ps at ss (61 ps to 29 ps in 300 ns, then slowly back up to 55 ps) and 23 ps at ff, because with the pumps on the ring runs about 0.04% faster than at the same mean vp without them. The overshoot after the 200 ps step is only 7 to 30 ps, and in the model it moves by about 25 ps per mV of vi at the step, so the model's overshoot came out 37% and 38% off the transistors' at ss and ff while it matched within 1.2% at tt (loop bench at each corner). Trimming vi in short whole-deck runs with the pumps on made it worse (95% off at tt), because the trim read the start transient, and starting the model from the transistors' measured deviation from lock gave 29% at tt. The first preset is kept, and model_peak and model_settling stay open with these three attempts.
+
+**A 20 ps step in the static phase with no input behind it.** An 8 us run at tt settled at about 72 ps only after a 20 ps step between 4.45 and 4.65 us. With the usual step control the time points over the 150 ps pump pulses shifted now and then by a few ps, and the integral pump's charge per cycle then jumped by up to 0.2 fC. The whole deck now has a breakpoint every 10 ps over the pump pulses of every reference cycle.
+
+**Timestep too small at the stop time.** The same 8 us run aborted at its last point because an edge of the monitor DAC's stimulus landed exactly on the stop time. The loop bench now moves the stop time until no source corner lies within 0.2 ns of it.
+
+**Slow ring after the preset.** With the bank units' bottom plates starting at 0 V under a high ring node, the plates took microseconds to reach their running level and the ring ran up to 0.6% slow meanwhile (ring runs at tt). The loop bench now starts each plate where it runs, at 0.93 of the supply under a high node.
+
+**Pump charge depended on the step control.** The default trtol let the steps across a 150 ps pump pulse grow until the charge per cycle was 0.6 fC off at tt. The charge runs of the model benches use trtol=1, which stays within 0.03 fC of a 2 ps grid.
+
+## Band tracking
+
+**Idle lines leaked into the shared ramp at 125 C.** The first bank_driver slewed the moving line from a shared node that the pass devices of all fifteen lines touched. At 125 C the fourteen idle 0.15 um devices leaked microamperes into it, and the ramp stalled (bank_driver deck at ss and at ff with 125 C). Only the ramp capacitor nodes now carry nanoamperes, and the devices that touch the ramp buses are 0.5 um long.
+
+**Line floated ahead of the ramp at 125 C.** The up path to each line used pfets only, so before an up move its middle node floated near the pfet threshold (0.43 to 0.5 V) and the line floated with it. When hot, leakage pulled the line up by about 2 mV/us before the ramp started, which read as a start jump of 28 to 35 mV at tt, ss and ff with 125 C (bank_driver deck). nfets now complete both switches of the up path, and the start jump is at most 2.9 mV.
+
+**Ramp too fast at ff.** The first ramp capacitors gave 4.35 ms at ff against the 5 ms floor (bank_driver deck at ff). They grew from 77 um to 96 um on a side, about 18 pF each.
+
+**Latch write failed at ss and -40 C.** A single nfet wrote each line's state latch from t, and at 1.71 V and -40 C it lifted q only to 0.67 V, below the latch's switching point. Fast switching failed and every slow move lost its state (bank_driver deck at ss with -40 C). A second device now writes qb from tb.
+
+**Edge detector tripped at rest at ss and -40 C.** The up-edge detector used one pfet of twice the reference device's width, which falls in another model bin, so it tripped below its rest point. Its run latch stayed set and the ramps restarted without end. It is now two copies of the reference device. Three copies tripped 95 mV from rest at ff and 125 C, beyond the kick of a t edge, and lost the up moves.
+
+**Pump codes changed in lock.** The controller first moved both pump codes to ICP_BASE + band at the end of each slewed ramp. The new code moves the static phase by the pumps' switching charge over the new current, 8 ps at tt for the step from code 8 to 7, and the loop overshot on the way there. The drift run at tt peaked at 24.4 ps against its 25 ps limit, nearly all of it in the 20 us after the code change (model, drift bench at tt, N = 16 from the fast end). With the codes held at their acquisition value through tracking steps the same run peaks at 6.3 ps. The ramp time had no part in it: 5.2, 10.4 and 20.8 ms gave the same figure.
+
+**Kickback of the window comparators on vi.** The comparators move a few fC at every decision. The vi_window input now has its own 0.8 us RC, whose capacitor takes the kick while the resistor passes only its average to Ci.
+
+## Controller
+
+**Watchdog aliasing.** The first watchdog synchronized a single reference toggle into the divided-clock domain. When the divided-clock period is an even number of reference periods (fb at fref/2 during the search, for example), every sample finds the toggle at the same level, so the watchdog can fire with the reference present. It now reads a 4-bit Gray count of reference edges, which is valid for a divided clock from fref/15 to three times fref.
+
+**Verilator starts every flop at zero.** An active-low reset that is already low at time zero has no falling edge, so the asynchronous reset branch is never taken in the Verilated model and the reset values are not loaded. The logic bench now drives rst_n high and then low. The reference domain leaves reset two cycles after rst_n rises.
+
+**Watchdog latency miscounted in the bench.** The logic bench first expected LOCK to fall 4 + 2 divided-clock cycles after the last reference edge, and its reference-loss cases failed by one cycle. The count also passes a register stage between the synchronizer and the comparison, so the bench now expects 2 + 1 + 4 cycles.

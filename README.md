@@ -1,48 +1,81 @@
 # rovringclock
 
-rovringclock is an integer-N, dual-path charge-pump PLL for SKY130. It multiplies a 50 MHz reference by N = 10, 12, 14 or 16 and drives 500 to 800 MHz into the clock spine of a memory PHY. The oscillator is a three-stage pseudo-differential inverter ring with cross-coupled latches. It switches rail to rail from the 1.8 V supply with no current source in the ring and is tuned only by capacitance: small MOS capacitors on the proportional path, larger ones on the integral path and a 4-bit MIM bank for the band. A duty-cycle monitor reads the clock delivered to the spine.
+rovringclock is an integer-N, dual-path charge-pump PLL for SKY130. It multiplies a 50 MHz reference by N = 10, 12, 14 or 16 and drives 500 to 800 MHz into the clock spine of a memory PHY. The oscillator is a three-stage pseudo-differential inverter ring with cross-coupled latches. It switches rail to rail from the 1.8 V supply with no current source in the ring and is tuned only by capacitance: small MOS capacitors on the proportional path, larger ones on the integral path and a bank of 15 equal MIM units per node for the band. After lock the controller keeps the loop inside its tuning range while supply and temperature drift, by slewing one bank unit at a time. A duty-cycle monitor reads the clock delivered to the spine.
 
-Every analog block is a hand-written transistor subcircuit in `spice/`, one block a file, with the kit's resistors and capacitors. The loop closes on transistors at the typical, slow and fast corners. The controller (SystemVerilog), the C++ loop model and the drawn oscillator core are not built yet; they are listed below under what is open.
+Every analog block is a hand-written transistor subcircuit in `spice/`, one block a file, with the kit's resistors and capacitors. The controller is synthesisable SystemVerilog in `rtl/`, and `model/` holds an event-driven C++ model of the whole loop with the Verilated controller inside. The loop closes on transistors at the typical, slow and fast corners. The drawn oscillator core, the monitor and offset benches, the jitter estimate and the controller's place-and-route flow are not built yet and are listed under what is open.
 
 ## Block diagram
 
 ```
-ref ─► refbuf ─┬─► pfd ─┬─ up/dn ─► cp_prop ─► vp ─┐                  ┌─► outbuf ─► clk_out ─ 100 Ω ─ 1 pF spine
-               │    ▲   └─ up/dn ─► cp_int ──► vi ─┤ loopfilter       │      └─ mon, monb ─► dcm_filter ─► dcm_comp ◄─ dcm_dac
-               │    │              cp_bias (vmid) ─┘                  │
-               │    └─ fb ◄─ div58 ◄─ div2 ◄────────── ringosc ───────┘
-               ├─► lockwin ◄─ up/dn                band[3:0] ▲
-               └─► refl (logic clock)
+ref ─► refbuf ─┬─► pfd ─┬─ up/dn ─► cp_prop ─► vp ─┐                      ┌─► outbuf ─► clk_out ─ 100 Ω ─ 1 pF spine
+               │    ▲   └─ up/dn ─► cp_int ──► vi ─┤ loopfilter           │      └─ mon, monb ─► dcm_filter ─► dcm_comp ◄─ dcm_dac
+               │    │              cp_bias (vmid) ─┘   │                  │
+               │    │                                  └─► vi_window ─► hi, lo
+               │    └─ fb ◄─ div58 ◄─ div2 ◄──────────────── ringosc ─────┘
+               ├─► lockwin ◄─ up/dn                     g1..g15 ▲
+               └─► refl (logic clock)                bank_driver ◄─ t1..t15, slow
 ```
 
-`spice/pll_core.spice` instantiates every block and the estimated wiring between them. Its ports are the reference pin, the clock to the logic, the feedback clock, the lock-window flags, the band, both pump codes, the divider select, en, hold, cal, the monitor's DAC code, clock and decision, and the spine output.
+`spice/pll_core.spice` instantiates every block and the estimated wiring between them. Its ports are the reference pin, the clock to the logic, the feedback clock, the lock-window flags, the thermometer band lines t1 to t15 and slow, both pump codes, the divider select, en, hold, cal, the monitor's DAC code, clock and decision, vi_window's clock and flags, and the spine output. `rtl/pll_ctrl.sv` drives every one of these logic ports.
+
+## Band tracking
+
+A band is first chosen by the search at start-up, but one band cannot hold lock from one end of the supply and temperature range to the other: on a fast die the ring slows by about 30% from 1.89 V and -40 C to 1.71 V and 125 C, far beyond what vi can take up. So the bank is a thermometer of 15 equal units per ring node, each switched by its own nfet_01v8 on gate line g1 to g15, and band b turns on units 1 to b. In lock, vi_window compares vi with two thresholds on every sixteenth reference edge. When vi stays beyond one of them, the controller moves the band by one, and bank_driver slews that one gate line from rail to rail over several milliseconds instead of switching it. The loop then follows a slow frequency ramp instead of a step.
+
+bank_driver switches every line within nanoseconds while slow is low (search and acquisition). With slow high, a line whose t input changes takes its drive from a shared ramp capacitor behind a unity-gain buffer, and goes back to its own driver when a comparator sees it within tens of millivolts of the far rail. vi_window takes vi through an RC of 0.8 us, evaluates for a few nanoseconds on the rising edge of its clock and holds its two flags until the next one. Its thresholds sit where vi has used 0.55 to 0.8 of a band step at every corner, so that one step always brings vi back inside both thresholds.
+
+## Controller
+
+`rtl/pll_ctrl.sv` and its submodules are synthesisable SystemVerilog, clean under `verilator --lint-only -Wall`. Everything runs on the reference clock (refl from refbuf) except the divided-clock counter and the reference watchdog, which run on fb. After reset the sequencer precharges the loop filter for 50 reference cycles with the pumps off and hold set, then searches the band by successive approximation from band 8. Each trial waits 4 cycles and counts divided-clock edges over 64 reference cycles, and the final band and its slower neighbour are counted again over 128 cycles, the nearer one winning. Acquisition then enables the pumps. LOCK asserts after 32 consecutive in-window cycles from lockwin, and loss of lock (LOL) is 4 out-of-window cycles or a 64-cycle count off by 2 or more. An acquisition that has not locked after 1024 cycles starts the sequence again at precharge.
+
+The divided-clock count crosses into the reference domain as a 10-bit Gray code through two-flop synchronizers. The watchdog counts reference edges the other way, as a 4-bit Gray code, and when that count has not moved for 4 divided-clock edges it drops en and LOCK and sets LOL without waiting for the reference clock. Counting the synchronizer and the register stage, LOCK falls 7 divided-clock cycles after the last reference edge. When the reference is back, the sequence always restarts at precharge, so a loss during the band search or a reference that first arrives late never leaves a trial band or a partial count behind.
+
+In lock the controller tracks the band. It clocks vi_window on one reference edge in 16, and when 16 samples in a row find vi above VT_HI (or below VT_LO) it moves the band by one towards the faster (or slower) neighbour with slow set, so bank_driver slews that unit's gate line over several milliseconds. No sample is taken for 20 ms after a step. A step past band 0 or 15 is not made, and the at-limit status bit is set instead. The pump codes are ICP_BASE + band as acquisition starts and are held through tracking steps, because a code change in lock moves the static phase and the loop overshoots on the way (see the design failures). A loss of lock in the middle of a ramp drops slow, and the moving line snaps to its new state before acquisition starts again.
+
+The monitor runs only in lock. It first asserts cal, which shorts the filter inputs to vmid, waits 50 cycles and steps the DAC code up from 0 with one comparator decision every 4 cycles until the comparator flips, which gives CAL_CODE. It then releases cal and repeats the sweep, each sweep giving DUTY_CODE, and the duty is 50% + 0.8% × (DUTY_CODE − CAL_CODE). A calibration that flips already at code 0 or never flips sets the calibration-failure bit and stops the monitor. A reading that flips at code 0 sets the below-range bit, and one that never flips sets the above-range bit.
+
+The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with rdata[7:0] combinational).
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | NSEL | [1:0] | 3 | RW | N = 2 × (NSEL + 5), taken at the start of precharge |
+| 0x1 | ICP_BASE | [4:0] | 6 | RW | pump codes ICP_BASE + band, saturating at 31 |
+| 0x2 | OVERRIDE | [4] enable, [3:0] band | 0 | RW | search skipped, this band used |
+| 0x3 | CONTROL | [0] tracking enable, [1] monitor enable, [2] restart | 0x03 | RW | restart is write-only and clears itself |
+| 0x4 | STATUS | [0] lock, [1] LOL, [2] reference lost, [3] at band limit, [4] calibration failure, [5] above range, [6] below range | 0 | RO, [1] and [2] sticky, write 1 to clear | |
+| 0x5 | BAND | [3:0] | 8 | RO | band in use |
+| 0x6 | CAL_CODE | [4:0] | 0 | RO | DAC code at the calibration flip |
+| 0x7 | DUTY_CODE | [4:0] | 0 | RO | DAC code at the last reading's flip |
+| 0x8 | STATE | [2:0] | 0 | RO | 0 precharge, 1 search, 2 final pair, 3 acquisition, 4 lock |
 
 ## Results
 
-The figures below come from one `signoff run signoff/rovringclock.toml` of this tree (2026-12-21). Every circuit figure is from the schematic transistors with estimated wiring loads; nothing is extracted from a layout yet, and no figure comes from the model, which is not built. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+The figures below come from `signoff sim` runs of each bench at each corner on 2026-12-22, made while this tree was built, with the schematic transistors and estimated wiring loads. The loop figures at ss and ff come from the loop bench before its last change to the pumps' charge runs. Nothing is extracted from a layout yet. A full `signoff run` of this tree prints every row, and its figures replace these.
 
-| Figure | Limit | tt | ss | ff | Source, run |
+| Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 500 | 267.0 | 195.9 | 401.6 | schematic, osc bench |
-| Highest band frequency (MHz) | at least 800 | 1212.5 | 952.2 | 1671.8 | schematic, osc bench |
-| Least overlap of adjacent bands (%) | at least 20 | 70.9 | 66.5 | 74.3 | schematic, osc bench |
-| C0/Cu, C(15)/C(0) | reported | 5.87, 3.55 | 5.27, 3.84 | 6.61, 3.27 | schematic, osc bench |
-| Least reach to a neighbouring band (steps) | design aim 0.75 | 0.87 | 0.77 | 0.84 | schematic, osc bench |
-| Band for 800 MHz, kp and ki at vmid (1/V) | | 2, 0.057, 0.371 | 0, 0.076, 0.496 | 6, 0.039, 0.246 | schematic, osc bench |
-| Start error of the step (ps) | at least 150 | 200.0 | 200.2 | 200.1 | transistors, loop bench |
-| Lock wander, last 20 cycles (ps) | at most 25 | 8.8 | 9.6 | 1.7 | transistors, loop bench |
-| Static phase error (ps) | at most 150 | 44.6 | 23.5 | 93.5 | transistors, loop bench |
-| Reference spur (dBc) | at most -35 | -49.1 | -57.5 | -44.0 | transistors, loop bench |
-| Power with the monitor running (mW) | at most 14 at tt | 8.95 | 7.20 | 11.70 | transistors, loop bench |
-| Overshoot after the step, settling to 10 ps (ps, us) | model rows pending | 134, 2.58 | 255, 2.58 | 126, 2.46 | transistors, loop bench |
-| Vmid source impedance to 14 MHz (ohm) | at most 1500 | 446 | 959 | 223 | schematic, cp_bias deck |
-| Pump current over the vi window, worst (%) | at most 10 | 1.10 | 1.47 | 1.11 | schematic, cp_prop and cp_int decks |
-| Monitor filter ripple (% of duty) | at most 0.01 | 0.0043 | 0.0027 | 0.0073 | schematic, dcm_filter deck |
-| DAC threshold error (steps of 0.8%) | at most 0.375 | 0.085 | 0.102 | 0.075 | schematic, dcm_dac deck |
+| Closed-loop bandwidth, least and greatest over N (MHz) | 1 to 4 | 2.06, 2.21 | 2.04, 2.24 | 2.12, 2.30 | model, model bench |
+| Peaking, greatest over N (dB) | at most 2 | 0.89 | 0.67 | 1.20 | model, model bench |
+| Lock time from a cold start, longest over N (us) | at most 20 | 13.6 | 14.2 | 13.7 | model, model bench |
+| Phase excursion in a 200 ms drift across the range, both ways, every N (ps) | at most 25 | 8.7 | 17.6 | 13.3 | model, drift bench |
+| LOCK drops in those drifts | 0 | 0 | 0 | 0 | model, drift bench |
+| Band steps in a drift, most | reported | 2 | 2 | 5 | model, drift bench |
+| Slewed line, rail to rail (ms) | 5 to 15 | 8.23 to 8.97 | 9.83 to 11.67 | 6.63 to 6.73 | schematic, bank_driver deck |
+| Same at 125 C, and at -40 C for ss (ms) | 5 to 15 | 7.90 to 9.02 | 11.61 to 12.65 at -40 C | 6.08 to 6.72 | schematic, bank_driver deck |
+| Jumps at the start and at the hand-over, largest (mV) | at most 5 | 1.29, 1.92 | 1.34, 2.18 | 1.45, 1.82 | schematic, bank_driver deck |
+| Line switching with slow low (ns) | at most 10 | 3.36 | 4.16 | 2.68 | schematic, bank_driver deck |
+| Start error of the step (ps) | at least 150 | 262.6 | 226.8 | 267.9 | transistors, loop bench |
+| Lock wander, last 20 cycles (ps) | at most 25 | 0.98 | 1.89 | 1.35 | transistors, loop bench |
+| Static phase error (ps) | at most 150 | 66.4 | 44.8 | 94.3 | transistors, loop bench |
+| Halves of the last 20 cycles (ps) | at most 2 | 1.06 | 2.08 | 0.94 | transistors, loop bench |
+| Reference spur, and spur at fref/16 (dBc) | at most -35 | -49.3, -83.3 | -51.7, -68.6 | -46.1, -64.3 | transistors, loop bench |
+| Power with the monitor running (mW) | at most 14 at tt | 8.97 | 7.23 | 11.74 | transistors, loop bench |
+| Overshoot after the step, transistors and model (ps) | | 14.2, 14.4 | 19.3, 12.2 | 29.9, 18.6 | transistors and model, loop bench |
+| Model against transistors, overshoot and settling (%) | at most 20 each | 1.2, 17.7 | 36.8, 12.2 | 37.9, 23.2 | loop bench |
+| Logic bench failures, cases | 0, at least 8 | 0, 24 | | | Verilated RTL around the model, logic bench |
+| Unknown outputs after reset | 0 | 0 | | | Icarus, reset test |
 
-The static phase error and the overshoot come mostly from the pumps' switching charge, which the pumps' own decks did not show with their ideal drivers. With the real PFD driving them, the proportional pump leaves a few fC a cycle in vp even at zero phase error, which is a frequency offset the moment the pumps are enabled (see the design failures). The rows are met, and the step response itself is judged only against the model, which is still to come.
-
-Every row of the specification that needs the model, the logic, the monitor bench or the offset bench is not measured yet and stands on the pending list.
+The model comparison misses at ss and ff, and the loop at ss missed its settled-window row by 0.08 ps in that run. Both are on the pending list with their attempts (see the design failures). The oscillator and block-deck rows of the first transistor loop are unchanged in kind and are printed by every sign-off run.
 
 ## How the loop was closed
 
@@ -69,36 +102,55 @@ The groups were then swapped in together: the ring (wander 22.6 ps), then the re
 
 ## Tools and commands
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A, combined models), g++ and make, and `signoff`, the project's sign-off command. gnuplot is only needed to redraw the plots. Only a `signoff` run that ends in `SIGNOFF PASS` is signed off. Until the open items below are built, a full run ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A, combined models), g++ and make, Verilator 5 (lint, and the controller inside the model), Icarus Verilog (the reset test) and `signoff`, the project's sign-off command. gnuplot is only needed to redraw the plots. Only a `signoff` run that ends in `SIGNOFF PASS` is signed off. Until the open items below are built, a full run ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list.
 
 Two commands set everything up in a fresh clone:
 
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: builds the measurement tools and runs the closed transistor loop at 800 MHz at typical (`CORNER=ss` or `ff` for the others) |
-| `make test` | builds the measurement tools and runs their unit and command-line tests |
+| `make test` | builds the measurement tools and the model, runs their unit and command-line tests, and lints the controller with `verilator --lint-only -Wall` |
 
-Other targets: `make signoff` runs every bench at every corner, `make osc CORNER=ss` runs the oscillator bench, `make bench BENCH=cp_int CORNER=ff` runs one block deck, `make loop-behaviour BEHAVIOURAL="cp_int pfd"` runs the loop with those blocks replaced by the behavioural stand-ins in `bench/behaviour/`, and `make plots` redraws `doc/plots/` from the last sign-off run. CI (`.ci/run`) installs what it uses, runs `make test`, prints the pending list and runs `signoff run signoff/rovringclock.toml`, and fails unless the last line is `SIGNOFF PASS` or `SIGNOFF OPEN`.
+| Other target | What it runs |
+|---|---|
+| `make signoff` | every bench at every corner |
+| `make osc CORNER=ss` | the oscillator bench |
+| `make model-bench CORNER=ff` | the block measurements and the loop model at N = 10 to 16 |
+| `make drift CORNER=tt` | the drift bench |
+| `make logic-bench`, `make reset` | the logic bench, and the reset test in Icarus |
+| `make bench BENCH=cp_int CORNER=ff` | one block deck |
+| `make loop-behaviour BEHAVIOURAL="cp_int pfd"` | the loop with those blocks replaced by the stand-ins in `bench/behaviour/` |
+| `make plots` | `doc/plots/` from the last sign-off run |
 
-## How the loop bench runs
+CI (`.ci/run`) installs what it uses, runs `make test`, builds the model and the logic bench, prints the pending list and runs `signoff run signoff/rovringclock.toml`, and fails unless the last line is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-The loop bench (`bench/loop.sh`) starts the loop in lock, so that the start is a clean 200 ps phase step. At each corner it first picks the band by the search rule: a successive approximation at vi = vmid, then the nearer of the final band and its slower neighbour. It then finds the vi that gives 800 MHz within 0.01%. The search runs first on the ring with its next stages, bracketed by the window ends, with secant steps and bisection whenever a step leaves the bracket, and is then finished on the whole deck, whose vmid and pump leakage differ slightly. The last whole-deck run also gives the divided-clock edge times, so the main run can place the reference 200 ps ahead of a divided-clock edge at the PFD. en rises 10 ns before that edge, and the run lasts 3 us after it.
+## Benches
 
-The main run is the whole transistor deck: `pll_core` with the spine load (100 ohm of res_generic_po and 1 pF of cap_mim_m3_1), the reference through 50 ohm with 100 ps edges, the monitor's comparator clocked at 12.5 MHz with its DAC code counting between decisions, and 100 fF of logic load on the reference clock. `tools/loopmeas` then takes the phase error at the PFD inputs on every reference edge and the figures of the last 20 reference cycles. Because the main run took 18 to 20 CPU minutes a corner, the whole transistor loop stays the sign-off run; the two-run scheme of the specification was not needed.
+| Bench | What it runs |
+|---|---|
+| osc | one ngspice run per band with the ring's next stages, stepping vi and vp inside the vi window. Then the frequency against one slewed unit's gate in the band at 800 MHz, and the band step and vi_window thresholds that give track_margin. |
+| model | the block measurements at the corner (Vmid and its impedance, passives, pumps per code with their switch charge, leakage, PFD reset, lockwin window, vi_window thresholds, dividers' delay, varactor loads and the ring table), then the model at N = 10, 12, 14 and 16: bandwidth and peaking from a small phase modulation of the reference, each beside the closed-form L(s), and the lock time from a cold start with band search |
+| drift | the same measurements plus ring tables at 1.71 V and 125 C and at 1.89 V and -40 C with the corner's process, the slewed-unit curve and the ramp time. At every N the model locks at one end and drifts to the other over 200 ms, both ways. |
+| loop | the whole transistor deck at 800 MHz, started in lock and stepped 200 ps, and the model's run of the same step from block runs at the same corner |
+| logic | the Verilated controller around the model on a fixed plant (`tests/cases/params_tt.txt`), 24 self-checking cases; it has no corners, because only the logic is under test |
+| reset | every output of pll_ctrl after reset, in Icarus |
+| block decks | one short deck per block in `bench/`, each loading its block with the next stage |
 
-CPU time of the benches in that run, in seconds of one core (ngspice single-threaded, the three corners run in parallel):
+The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a quarter sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop, main run of 3.05 us | 1163 | 1102 | 1285 |
-| loop, CPU rate of the whole deck from its 60 ns preset runs (s per simulated us) | 615 | 508 | 603 |
-
-The whole sign-off run took 25.7 minutes of wall time on 8 cores.
+CPU time of the benches, in seconds of one core from those runs (ngspice single-threaded): loop 1550 to 1930 a corner (its main run 1210 to 1690), model bench about 245, drift bench 400 to 565, oscillator bench about 450 before its slewed-unit sweep was shortened, and bank_driver deck 53 to 74 a run. The whole of CI was estimated at 175 to 185 core-minutes from these parts and was not measured as a whole in this tree.
 
 ## What is open
 
-`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the controller and its bench, reset test and flow; the loop model, the ISF and phase-noise tools and every model row (bandwidth, peaking, lock time, jitter, the model's agreement with the transistors); the monitor and offset benches; the drawn oscillator core; the four faults; the crossing runs; and the drift of supply and temperature after lock, which a fixed band cannot follow (see the design review).
+`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the jitter estimate and its ISF and phase-noise tools, the monitor bench (with duty points between DAC codes) and the offset bench, the drawn oscillator core, the controller's place-and-route flow and its timing rows, two of the four faults, the crossing runs, and the slewed unit's monotonic curve.
+
+Beyond the pending list, these are known and written down here:
+
+- bank_driver has 335 transistors, and although it sits idle in the loop run, it takes about two thirds of the loop deck's device-evaluation time (profile of a 10 ns run at tt: 518 CPU seconds per simulated microsecond with it, 173 with its lines driven from sources). Each line must remember its old level until the hand-over, because the controller's ports give it no other source for that level, so a line costs about 18 transistors. A line select from the controller that carries the moving line's old level would bring bank_driver to about 130 transistors, at the cost of new pll_core ports.
+- The pump codes are held through tracking steps (design review D1), so after a drift across the whole range the loop gain sits up to five codes from ICP_BASE + band. For ff at N = 10 the model then gives 3.87 MHz and 0.61 dB at the slow end and 1.61 MHz and 1.14 dB at the fast end (`pllmodel bandwidth` on the drift bench's parameter file with the other end's ring table, ICP_BASE moved by the five steps), inside the limits but not at the nominal 2.2 MHz.
+- The integral pump's net switching charge is budgeted at 0.1 fC (design review R10). The loop bench read -0.35 fC at tt, so the budget is missed there, while the static phase row holds.
+- In the drift runs only the ring moves with supply and temperature. The pumps, the filter, Vmid and the window thresholds stay at the corner's values.
 
 ## Documents
 
-`doc/design_review.rst` holds the review of the plan and what covers each finding, `doc/failures.md` the design failures met and their fixes, and `doc/plots/` the tuning curves and the lock transient at tt with their generator (`doc/plots/make_plots.sh`).
+`doc/design_review.rst` holds the review of the plan and what covers each finding, `doc/failures.md` the design failures met and their fixes, `model/README.md` the loop model, and `doc/plots/` the tuning curves and the lock transient at tt with their generator (`doc/plots/make_plots.sh`).

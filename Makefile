@@ -64,7 +64,8 @@ VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 model: $(BIN)/pllmodel
 
 $(MODEL_OBJ)/libVpll_ctrl.a: $(wildcard rtl/*.sv)
-	verilator --cc --build -O2 -Mdir $(MODEL_OBJ) --top-module pll_ctrl rtl/*.sv
+	@mkdir -p $(MODEL_OBJ)
+	verilator --cc --build --build-jobs 1 -O2 -Mdir $(MODEL_OBJ) --top-module pll_ctrl rtl/*.sv
 
 $(BIN)/pllmodel: model/main.cpp model/controller.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) tools/meas.cpp tools/meas.hpp \
 		$(MODEL_OBJ)/libVpll_ctrl.a

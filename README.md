@@ -50,7 +50,7 @@ The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with r
 
 ## Results
 
-The figures below come from `signoff sim` runs of each bench at each corner on 2026-12-22, made while this tree was built, with the schematic transistors and estimated wiring loads. The loop figures at ss and ff come from the loop bench before its last change to the pumps' charge runs. Nothing is extracted from a layout yet. A full `signoff run` of this tree prints every row, and its figures replace these.
+The figures below come from one full `signoff run signoff/rovringclock.toml` of this tree in CI on a clean clone (2026-12-22, SIGNOFF OPEN), with the schematic transistors and estimated wiring loads. Nothing is extracted from a layout yet.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -64,18 +64,18 @@ The figures below come from `signoff sim` runs of each bench at each corner on 2
 | Same at 125 C, and at -40 C for ss (ms) | 5 to 15 | 7.90 to 9.02 | 11.61 to 12.65 at -40 C | 6.08 to 6.72 | schematic, bank_driver deck |
 | Jumps at the start and at the hand-over, largest (mV) | at most 5 | 1.29, 1.92 | 1.34, 2.18 | 1.45, 1.82 | schematic, bank_driver deck |
 | Line switching with slow low (ns) | at most 10 | 3.36 | 4.16 | 2.68 | schematic, bank_driver deck |
-| Start error of the step (ps) | at least 150 | 262.6 | 226.8 | 267.9 | transistors, loop bench |
-| Lock wander, last 20 cycles (ps) | at most 25 | 0.98 | 1.89 | 1.35 | transistors, loop bench |
-| Static phase error (ps) | at most 150 | 66.4 | 44.8 | 94.3 | transistors, loop bench |
-| Halves of the last 20 cycles (ps) | at most 2 | 1.06 | 2.08 | 0.94 | transistors, loop bench |
-| Reference spur, and spur at fref/16 (dBc) | at most -35 | -49.3, -83.3 | -51.7, -68.6 | -46.1, -64.3 | transistors, loop bench |
-| Power with the monitor running (mW) | at most 14 at tt | 8.97 | 7.23 | 11.74 | transistors, loop bench |
-| Overshoot after the step, transistors and model (ps) | | 14.2, 14.4 | 19.3, 12.2 | 29.9, 18.6 | transistors and model, loop bench |
-| Model against transistors, overshoot and settling (%) | at most 20 each | 1.2, 17.7 | 36.8, 12.2 | 37.9, 23.2 | loop bench |
+| Start error of the step (ps) | at least 150 | 261.5 | 230.3 | 274.1 | transistors, loop bench |
+| Lock wander, last 20 cycles (ps) | at most 25 | 1.42 | 1.77 | 0.70 | transistors, loop bench |
+| Static phase error (ps) | at most 150 | 65.8 | 46.3 | 95.2 | transistors, loop bench |
+| Halves of the last 20 cycles (ps) | at most 2 | 1.34 | 1.94 | 0.14 | transistors, loop bench |
+| Reference spur, and spur at fref/16 (dBc) | at most -35 | -49.9, -75.3 | -51.9, -76.5 | -45.4, -64.8 | transistors, loop bench |
+| Power with the monitor running (mW) | at most 14 at tt | 8.99 | 7.23 | 11.75 | transistors, loop bench |
+| Overshoot after the step, transistors and model (ps) | | 14.0, 14.4 | 18.4, 12.2 | 25.2, 18.6 | transistors and model, loop bench |
+| Model against transistors, overshoot and settling (%) | at most 20 each | 2.3, 14.3 | 33.7, 10.0 | 26.5, 18.9 | loop bench |
 | Logic bench failures, cases | 0, at least 8 | 0, 24 | | | Verilated RTL around the model, logic bench |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset test |
 
-The model comparison misses at ss and ff, and the loop at ss missed its settled-window row by 0.08 ps in that run. Both are on the pending list with their attempts (see the design failures). The oscillator and block-deck rows of the first transistor loop are unchanged in kind and are printed by every sign-off run.
+The model's overshoot misses the 20% agreement at ss and ff and is on the pending list with its three attempts (see the design failures). Its settling agrees within 20% at every corner in this run, while an earlier run of the same bench read 23% at ff. The oscillator and block-deck rows are printed by every sign-off run (`build/signoff/rovringclock/spec/table.md`).
 
 ## How the loop was closed
 
@@ -138,7 +138,17 @@ CI (`.ci/run`) installs what it uses, runs `make test`, builds the model and the
 
 The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a quarter sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
 
-CPU time of the benches, in seconds of one core from those runs (ngspice single-threaded): loop 1550 to 1930 a corner (its main run 1210 to 1690), model bench about 245, drift bench 400 to 565, oscillator bench about 450 before its slewed-unit sweep was shortened, and bank_driver deck 53 to 74 a run. The whole of CI was estimated at 175 to 185 core-minutes from these parts and was not measured as a whole in this tree.
+CPU time of the benches in that CI run, in seconds of one core (ngspice single-threaded, eight runs side by side):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop, whole bench | 1505 | 1320 | 1542 |
+| loop, main transistor run | 1178 | 1006 | 1298 |
+| osc | 413 | 392 | 434 |
+| model | 226 | 237 | 245 |
+| drift | 557 | 413 | 417 |
+
+The whole of `.ci/run` took 2166 s of wall time on 8 cores and 9860 CPU seconds (164 core-minutes, from `/usr/bin/time` around it), under the 180 core-minutes that a 2-core machine can finish within CI's two hours. The loop deck's rate read at the start of each run was 723 to 1323 CPU seconds per simulated microsecond with seven other runs beside it, against 518 measured alone.
 
 ## What is open
 

@@ -22,7 +22,7 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Static phase read on a moving tail.** The first transistor runs enabled the pumps with vp at vmid. With the pumps on, the locked vp sits about 20 mV above vmid at tt because of the proportional pump's switching charge, so each run showed the 200 ps step plus a slow hand-over from vp to vi. At tt the phase error was still rising by 13 ps inside the last 20 cycles of a 3 us run, and the 93.5 ps first read at ff came from such a tail (whole deck at tt and ff). The loop bench now measures the pumps' charge per cycle at the levels where the loop locks, presets vp and vi from it, runs for the model's settling time plus 20 cycles, and reports whether the two halves of the last 20 cycles agree.
 
-**Preset lock not good enough for the model comparison at ss and ff.** With vp and vi preset from the pumps' charge measured at the locked levels, the phase error before the step still moved by about 30 ps at ss (61 ps to 29 ps in 300 ns, then slowly back up to 55 ps) and 23 ps at ff, because with the pumps on the ring runs about 0.04% faster than at the same mean vp without them. The overshoot after the 200 ps step is only 7 to 30 ps, and in the model it moves by about 25 ps per mV of vi at the step, so the model's overshoot came out 37% and 38% off the transistors' at ss and ff while it matched within 1.2% at tt (loop bench at each corner). Trimming vi in short whole-deck runs with the pumps on made it worse (95% off at tt), because the trim read the start transient, and starting the model from the transistors' measured deviation from lock gave 29% at tt. The first preset is kept, and model_peak and model_settling stay open with these three attempts.
+**Preset lock not good enough for the model comparison at ss and ff.** With vp and vi preset from the pumps' charge measured at the locked levels, the phase error before the step still moved by about 30 ps at ss (61 ps to 29 ps in 300 ns, then slowly back up to 55 ps) and 23 ps at ff, because with the pumps on the ring runs about 0.04% faster than at the same mean vp without them. The overshoot after the 200 ps step is only 7 to 30 ps, and in the model it moves by about 25 ps per mV of vi at the step, so the model's overshoot came out 37% and 38% off the transistors' at ss and ff while it matched within 1.2% at tt (loop bench at each corner). Trimming vi in short whole-deck runs with the pumps on made it worse (95% off at tt), because the trim read the start transient, and starting the model from the transistors' measured deviation from lock gave 29% at tt. The first preset is kept, and model_peak stays open with these three attempts. In the full sign-off run of 2026-12-22 the same bench gave 2.3%, 33.7% and 26.5% on the overshoot and 14.3%, 10.0% and 18.9% on the settling at tt, ss and ff, so the settling row is met and only the overshoot row is pending.
 
 **A 20 ps step in the static phase with no input behind it.** An 8 us run at tt settled at about 72 ps only after a 20 ps step between 4.45 and 4.65 us. With the usual step control the time points over the 150 ps pump pulses shifted now and then by a few ps, and the integral pump's charge per cycle then jumped by up to 0.2 fC. The whole deck now has a breakpoint every 10 ps over the pump pulses of every reference cycle.
 

@@ -12,9 +12,9 @@ xnc2 clk clockb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xpc2 clk clockb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fp and fn from the real filter, its inputs moved in opposite directions
-* At dc the filter passes its input exactly. fp - fn sweeps 20 mV either side of the
-* threshold, up for 1 us, back down and then held, about 0.8 mV a decision. The control
-* block reads the actual difference at each deciding edge.
+* The taps sweep 20 mV either side of the threshold, up for 1 us, back down and then held,
+* which moves the pair's input sp - sn by about 0.3 mV a decision. The control block reads
+* that input at each deciding edge.
 vmon mon 0 pwl(0 {vdd/2 + (code - span)/2} {turn} {vdd/2 + (code + span)/2} {2*turn} {vdd/2 + (code - span)/2})
 vmonb monb 0 pwl(0 {vdd/2 - (code - span)/2} {turn} {vdd/2 - (code + span)/2} {2*turn} {vdd/2 - (code - span)/2})
 xfilter vdd 0 mon monb vmid 0 fp fn dcm_filter
@@ -39,7 +39,7 @@ set num_threads=1
 tran 50p 2.2u
 let supply = v(vdd)[0]
 let half = supply/2
-let input = v(fp) - v(fn) - v(rp) + v(rn)
+let input = v(xdut.sp) - v(xdut.sn)
 
 * trip on the way up
 * Inputs are read 0.2 ns before each clock edge, ahead of that edge's own kickback.
@@ -70,7 +70,7 @@ echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 
 * decision time at the two flipping edges
-* Each of these edges sees less than 0.8 mV past the trip point, a harder case than 1 mV.
+* Each of these edges sees less than 0.3 mV past the trip point, a harder case than 1 mV.
 let decide_rise_ps = 1e12*(uptime - upedge)
 let decide_fall_ps = 1e12*(downtime - downedge)
 let overdrive_rise_mv = 1000*upabove - trip_up_mv

@@ -24,12 +24,13 @@ xpk4 k4 count4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * device under test
 xdut vdddac 0 k0 k1 k2 k3 k4 rp rn dcm_dac
 
-* next stage, comparator idle, filter side at mid-supply
+* next stage, comparator idle, its strips ending in the filter held in calibration
 xcomp vdd 0 0 fp fn rp rn decision dcm_comp
-xfphi vdd fp 0 sky130_fd_pr__res_high_po w=0.35 l=60
-xfplo fp 0 0 sky130_fd_pr__res_high_po w=0.35 l=60
-xfnhi vdd fn 0 sky130_fd_pr__res_high_po w=0.35 l=60
-xfnlo fn 0 0 sky130_fd_pr__res_high_po w=0.35 l=60
+xfilter vdd 0 0 0 vmid vdd fp fn dcm_filter
+xmidhi vdd vmid 0 sky130_fd_pr__res_high_po w=0.35 l=20
+xmidlo vmid 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
+xmiddec vmid 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ic v(xfilter.midp)={vdd/2} v(fp)={vdd/2} v(xfilter.midn)={vdd/2} v(fn)={vdd/2} v(vmid)={vdd/2}
 
 .control
 set num_threads=1

@@ -31,8 +31,11 @@ xdac vdd 0 vdd vdd vdd vdd 0 rp rn dcm_dac
 
 * A two-pole filter needs about a microsecond to settle from a wrong start, so each
 * run starts near its periodic steady state instead. The control block sets both
-* capacitors to the mean of the filter input, plus the ripple phase seen at the end of
-* the previous short pass, and repeats this three times.
+* capacitors to the steady state that the mean of the filter input gives under the
+* comparator's strips, plus the ripple phase seen at the end of the previous short pass,
+* and repeats this three times. The strips pull fp towards rp, which is at mid-supply at
+* code 15, by the share 0.404 that their lengths set against the sections', and midp sits
+* 0.348 of the way from the input to fp.
 .ic v(xdut.midp)={startmidp} v(fp)={startp} v(xdut.midn)={startmidn} v(fn)={startn} v(vmid)={vdd/2}
 
 * reference for the averaging, 45.0% with equal edges
@@ -52,10 +55,13 @@ while pass < 3
   meas tran lastmidn avg v(xdut.midn) from=$&window to=20n
   meas tran endmidp find v(xdut.midp) at=20n
   meas tran endmidn find v(xdut.midn) at=20n
-  let startmidp = meanp + endmidp - lastmidp
-  let startmidn = meann + endmidn - lastmidn
-  alterparam startp = $&meanp
-  alterparam startn = $&meann
+  meas tran middle avg v(rp) from=10n to=20n
+  let steadyp = 0.596*meanp + 0.404*middle
+  let steadyn = 0.596*meann + 0.404*middle
+  let startmidp = meanp - 0.348*(meanp - steadyp) + endmidp - lastmidp
+  let startmidn = meann - 0.348*(meann - steadyn) + endmidn - lastmidn
+  alterparam startp = $&steadyp
+  alterparam startn = $&steadyn
   alterparam startmidp = $&startmidp
   alterparam startmidn = $&startmidn
   reset
@@ -74,15 +80,13 @@ meas tran monavg avg v(mon) from=30n to=40n
 meas tran monbavg avg v(monb) from=30n to=40n
 meas tran refavg avg v(ref) from=30n to=40n
 let ref_duty_pct = 100*refavg/supply
-let read_duty_800_pct = 50 + 50*(fpavg - fnavg)/supply
 let tap_duty_800_pct = 50 + 50*(monavg - monbavg)/supply
-let read_error_800_pct = read_duty_800_pct - tap_duty_800_pct
+let weight_800 = (fpavg - fnavg)/(monavg - monbavg)
 let ripple_800_pct = 50*(diffmax - diffmin)/supply
 let common_800_mv = 1000*((fpavg + fnavg)/2 - supply/2)
 echo "ref_duty_pct = $&ref_duty_pct"
-echo "read_duty_800_pct = $&read_duty_800_pct"
 echo "tap_duty_800_pct = $&tap_duty_800_pct"
-echo "read_error_800_pct = $&read_error_800_pct"
+echo "weight_800 = $&weight_800"
 echo "ripple_800_pct = $&ripple_800_pct"
 echo "common_800_mv = $&common_800_mv"
 set ripple800 = $&ripple_800_pct
@@ -100,10 +104,13 @@ while pass < 3
   meas tran lastmidn avg v(xdut.midn) from=$&window to=20n
   meas tran endmidp find v(xdut.midp) at=20n
   meas tran endmidn find v(xdut.midn) at=20n
-  let startmidp = meanp + endmidp - lastmidp
-  let startmidn = meann + endmidn - lastmidn
-  alterparam startp = $&meanp
-  alterparam startn = $&meann
+  meas tran middle avg v(rp) from=10n to=20n
+  let steadyp = 0.596*meanp + 0.404*middle
+  let steadyn = 0.596*meann + 0.404*middle
+  let startmidp = meanp - 0.348*(meanp - steadyp) + endmidp - lastmidp
+  let startmidn = meann - 0.348*(meann - steadyn) + endmidn - lastmidn
+  alterparam startp = $&steadyp
+  alterparam startn = $&steadyn
   alterparam startmidp = $&startmidp
   alterparam startmidn = $&startmidn
   reset
@@ -120,13 +127,11 @@ meas tran diffmax max diff from=36n to=40n
 meas tran diffmin min diff from=36n to=40n
 meas tran monavg avg v(mon) from=30n to=40n
 meas tran monbavg avg v(monb) from=30n to=40n
-let read_duty_500_pct = 50 + 50*(fpavg - fnavg)/supply
 let tap_duty_500_pct = 50 + 50*(monavg - monbavg)/supply
-let read_error_500_pct = read_duty_500_pct - tap_duty_500_pct
+let weight_500 = (fpavg - fnavg)/(monavg - monbavg)
 let ripple_500_pct = 50*(diffmax - diffmin)/supply
-echo "read_duty_500_pct = $&read_duty_500_pct"
 echo "tap_duty_500_pct = $&tap_duty_500_pct"
-echo "read_error_500_pct = $&read_error_500_pct"
+echo "weight_500 = $&weight_500"
 echo "ripple_500_pct = $&ripple_500_pct"
 let ripple_pct = ripple_500_pct
 if $ripple800 > ripple_pct

@@ -1,27 +1,59 @@
-* dcm_comp: StrongARM comparator of (fp - fn) against (rp - rn), with SR latch
+* dcm_comp: StrongARM comparator of fp + rn against fn + rp, summed in resistors, with SR latch
 .subckt dcm_comp vdd vss clk fp fn rp rn out
+
+* passive sums, 74 kOhm unit strips
+* Seen from the taps, sp = (fp + rn)/2 and sn = (fn + rp)/2, so the single pair always decides
+* near zero input, where a gain error of the pair cannot move the flip. The strips load the
+* filter, so its path to sp is 3 units against 5 from the DAC. With the filter's own 201 kOhm
+* in series, the two weights come out equal (to 0.2% of duty over 40 to 60% in the monitor
+* bench at tt). Units of one length keep that ratio at every corner.
+xsfp1 fp sfp1 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsfp2 sfp1 sfp2 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsfp3 sfp2 sp vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrn1 sp srn1 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrn2 srn1 srn2 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrn3 srn2 srn3 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrn4 srn3 srn4 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrn5 srn4 rn vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsfn1 fn sfn1 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsfn2 sfn1 sfn2 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsfn3 sfn2 sn vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrp1 sn srp1 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrp2 srp1 srp2 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrp3 srp2 srp3 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrp4 srp3 srp4 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xsrp5 srp4 rp vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+
+* cross strips, 8 units from fp to rp and from fn to rn
+* Each filter output then draws a current set by rp + rn, which the code does not move.
+* Without them every code step pulls fp and fn apart through the sums, and the filter
+* gives that charge back over a few hundred nanoseconds, so a decision depends on the sweep.
+xxp1 fp xp1 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxp2 xp1 xp2 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxp3 xp2 xp3 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxp4 xp3 xp4 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxp5 xp4 xp5 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxp6 xp5 xp6 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxp7 xp6 xp7 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxp8 xp7 rp vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn1 fn xn1 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn2 xn1 xn2 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn3 xn2 xn3 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn4 xn3 xn4 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn5 xn4 xn5 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn6 xn5 xn6 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn7 xn6 xn7 vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xxn8 xn7 rn vss sky130_fd_pr__res_high_po w=0.35 l=73.5
 
 * tail
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pairs
-* 3 x 0.6 um, 2.5 mV of threshold spread per device and 5 mV for all four
-* Node dp collects fp and rn, node dn collects fn and rp, so the pairs compare the differences.
-* The gate area also sets the kickback, which is why the devices are no larger.
-xinfp dp fp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinrn dp rn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinfn dn fn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinrp dn rp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* kickback neutralization, 3.6 fF from clk to each input
-* The falling tail pulls every input gate down as the clock rises. The filter holds fp
-* and fn longer than the DAC holds rp and rn, so the kick opens a common-mode gap
-* between the pairs and that gap reads as an offset growing with the code distance from
-* mid-scale. These capacitors put back about the same charge from the clock edge.
-xnfp clk fp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xnrn clk rn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xnfn clk fn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xnrp clk rp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+* input pair
+* 2 x 0.5 um, 4.3 mV of threshold spread per device, which is 1.7 codes at 3 sigma for the pair.
+* The sums settle with a time constant of about 4 ns, and the gate charge is kept small so that
+* the kick, common to sp and sn, is gone well before the next code is decided.
+xinp dp sp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn dn sn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * regenerative latch
 xlnp outn outp dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

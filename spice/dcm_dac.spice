@@ -57,10 +57,11 @@ xrrpser2 rpnode2 rpnode3 vss sky130_fd_pr__res_high_po w=0.35 l=31.152
 xrrpser3 rpnode3 rp vss sky130_fd_pr__res_high_po w=0.35 l=31.152
 * output shunt to mid-supply
 * The legs switch rail to rail, and this shunt scales the ladder to 0.256 of the supply
-* about mid-supply, which gives 1.6% of the supply a step in rp - rn.
-xrrphigh rp vdd vss sky130_fd_pr__res_high_po w=0.35 l=21.115
-xrrplow rp vss vss sky130_fd_pr__res_high_po w=0.35 l=21.115
-* kickback reservoir, 0.4 pF like the filter output
+* about mid-supply, which gives 1.6% of the supply a step in rp - rn. The shunt is sized for
+* the load of the comparator's strips and the filter behind them, about 400 kOhm each.
+xrrphigh rp vdd vss sky130_fd_pr__res_high_po w=0.35 l=22.09
+xrrplow rp vss vss sky130_fd_pr__res_high_po w=0.35 l=22.09
+* kickback reservoir, 0.4 pF
 xcrp rp vss sky130_fd_pr__cap_mim_m3_1 w=13.992 l=13.992
 
 * rn ladder, unit R = 32 kOhm
@@ -90,8 +91,8 @@ xrrnser1 rnnode1 rnnode2 vss sky130_fd_pr__res_high_po w=0.35 l=31.152
 xrrnser2 rnnode2 rnnode3 vss sky130_fd_pr__res_high_po w=0.35 l=31.152
 xrrnser3 rnnode3 rn vss sky130_fd_pr__res_high_po w=0.35 l=31.152
 * output shunt to mid-supply
-xrrnhigh rn vdd vss sky130_fd_pr__res_high_po w=0.35 l=21.115
-xrrnlow rn vss vss sky130_fd_pr__res_high_po w=0.35 l=21.115
+xrrnhigh rn vdd vss sky130_fd_pr__res_high_po w=0.35 l=22.09
+xrrnlow rn vss vss sky130_fd_pr__res_high_po w=0.35 l=22.09
 * kickback reservoir
 xcrn rn vss sky130_fd_pr__cap_mim_m3_1 w=13.992 l=13.992
 

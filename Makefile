@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli signoff loop osc model-bench drift logic-bench bench loop-behaviour plots clean
+.PHONY: all tools test unit cli test-offset test-monitor signoff loop osc model-bench drift logic-bench bench loop-behaviour plots clean
 
 all: tools
 
@@ -100,13 +100,21 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.
 		$(LOGIC_OBJ)/libVpll_ctrl.a $(LOGIC_OBJ)/libverilated.a -pthread
 
 # unit and command-line tests of the measurements and the model, and the controller's lint
-test: unit cli test-params test-track test-model rtl-lint
+test: unit cli test-params test-track test-model test-offset test-monitor rtl-lint
 
 unit: $(BIN)/test_meas
 	$(BIN)/test_meas
 
 cli: $(BIN)/loopmeas
 	bash tests/test_cli.sh $(BIN)/loopmeas
+
+# the offset bench's zero search on a synthetic detector
+test-offset:
+	bash tests/test_offset.sh
+
+# the monitor bench's code sweep and log checks on a stand-in comparator
+test-monitor:
+	bash tests/test_monitor_rule.sh
 
 # whole sign-off, every bench at every corner
 signoff: tools
@@ -149,6 +157,13 @@ reset:
 
 plots:
 	bash doc/plots/make_plots.sh
+
+# drawn oscillator core
+.PHONY: layout
+
+layout:
+	@mkdir -p build/gds
+	python3 layout/ringosc.py build/gds/ringosc.gds
 
 clean:
 	rm -rf build

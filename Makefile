@@ -117,28 +117,29 @@ test-monitor:
 	bash tests/test_monitor_rule.sh
 
 # whole sign-off, every bench at every corner
-signoff: tools
+signoff: tools layout
+	signoff run signoff/ringosc.toml
 	signoff run $(CONFIG)
 
 # closed transistor loop at one corner (the main job)
-loop: tools
+loop: tools layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-osc: tools
+osc: tools layout
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 # loop model at one corner: bandwidth, peaking and lock time, then the drift case
-model-bench: tools
+model-bench: tools layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-drift: tools
+drift: tools layout
 	signoff sim $(CONFIG) drift --corner $(CORNER)
 
 logic-bench:
 	signoff sim $(CONFIG) logic
 
 # one block deck, for example: make bench BENCH=cp_int CORNER=ss
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # closed loop with behavioural blocks swapped in, for example:

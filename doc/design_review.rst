@@ -78,7 +78,7 @@ A second reading of the plan and the specification later raised three more cases
      - The reading subtracts two quantized codes, so its quantization error reaches one step. With the plan's 0.65% half-step budget and the other terms, a 51% duty read 52.6%, while 40, 50 and 60% passed.
      - medium
      - The DAC step is 0.8% of duty (dcm_dac) and the budget counts quantization as one step. The monitor bench must add duty points that fall between codes.
-     - dcm_dac deck prints the step. Pending: monitor_bench. The controller reads D = 50% + (k_read - k_cal) x 0.8%, and the logic bench reads a duty that falls between codes.
+     - dcm_dac deck prints the step. The monitor bench reads 40.4, 51 and 59.6% at 800 MHz, which fall between codes, beside 40, 50 and 60%. The controller reads D = 50% + (k_read - k_cal) x 0.8%, and the logic bench reads a duty that falls between codes.
    * - C3
      - A reference loss during band search leaves the sequencer in acquisition with a trial band, or resumes a search whose count kept running, so the loop never locks. A late first reference skips the search in the same way.
      - high
@@ -93,12 +93,12 @@ A second reading of the plan and the specification later raised three more cases
      - A gain mismatch of 3% between the two input pairs of a four-input comparator moves the flip by about 0.6% of duty at 60%, which zero-input calibration never sees.
      - high
      - dcm_comp sums fp with rn and fn with rp in matched passive networks ahead of one input pair.
-     - Not built yet (pending: monitor_bench, which adds a case with the comparator skewed by 3 sigma).
+     - Monitor bench: every sample is calibrated and read again with the input pair skewed by a further 3 sigma of its threshold spread, and that case counts in error_max_pct.
    * - T3
      - Off pump devices can leak 15 to 25 nA onto vi at 125 C on a fast die, about 100 ps of static phase.
      - medium
      - Leakage on vi budgeted at 10 nA at 125 C, the fast-hot crossing included.
-     - The model benches measure ileak_vi at every corner (6.9 nA at ss). The fast-hot case is pending (offset_bench, crossings_run).
+     - The model benches measure ileak_vi at every corner. The offset bench adds the leakage to the charge balance at both window ends, and the row vi_leakage_fast_hot holds the leakage to 10 nA on a fast die at 125 C and 1.71 V.
    * - T4
      - vi_window's comparators hold about 6 fC during evaluation, and a series resistor only delays that charge, so a long evaluation at fref/16 puts a -28 dBc spur on the clock.
      - medium

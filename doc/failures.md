@@ -55,3 +55,27 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 **Verilator starts every flop at zero.** An active-low reset that is already low at time zero has no falling edge, so the asynchronous reset branch is never taken in the Verilated model and the reset values are not loaded. The logic bench now drives rst_n high and then low. The reference domain leaves reset two cycles after rst_n rises.
 
 **Watchdog latency miscounted in the bench.** The logic bench first expected LOCK to fall 4 + 2 divided-clock cycles after the last reference edge, and its reference-loss cases failed by one cycle. The count also passes a register stage between the synchronizer and the comparison, so the bench now expects 2 + 1 + 4 cycles.
+
+## Drawn oscillator
+
+**Drawn ring too slow at ss.** The first clean and matching layout ran at 687 MHz at ss against the 800 MHz of drawn_band_high, while the bare schematic gave 1041 MHz. The extraction showed about 44 fF of wiring on each ring node against the 10 fF estimate, from sidewall coupling between parallel ring tracks and gate lines, and about 2.5 fF on every idle bank bottom plate. Moving switches, gate lines and ground rails into the gaps between plates, ordering the ring tracks by phase and shortening the varactors' contact rows brought it to 747 MHz. The inverters and latches were then made 1.25 times wider, which gives 897 MHz at ss on the extraction (ring bench).
+
+**Via too close to the MIM.** Magic draws via2 with its 0.04 um surround, so a cut placed 0.12 um from capm broke capm.8 in Magic's rules while KLayout's deck passed. The via moved out and the row pitch grew.
+
+**Implant gap at the guard ring.** The last bank row's psdm stopped 0.155 um short of the guard ring's (psdm.1 in KLayout's deck). A joining psdm band closes it.
+
+**Extracted ring twice as slow to simulate.** Every finger of the first drawing is a device of its own in the extraction, 258 MOSFETs against 150 in the schematic, and the osc bench went from about 420 to about 840 CPU seconds a corner. The parasitic capacitors cost under 10% of that (one band run at ff, 28.9 s against 27.2 s without them).
+
+## Monitor
+
+**Slow passive sums.** The first resistor sums ahead of the single input pair (176 kOhm units at 3:4) settled with an 11 ns time constant, so a 20 ns code hold left 16% of a step. Units near 74 kOhm at 3:5 settle in about 4 ns, and the DAC's shunt was resized for the heavier load.
+
+**Tap switches sized from a DC test.** The filter's tap switches were widened because they read 27 kOhm at mid-supply in a DC test. In operation they only see rail levels, where they are 1 to 3 kOhm, and their extra capacitance widened the reading spread under mismatch from 0.3% to 0.5% (1 sigma). They are back at minimum size, and the strip ratio was retuned from the monitor bench at tt (it had been set with the DC resistance and read 2% high).
+
+**Filter start and node names in the bench.** Tap averages taken in the first 10 ns of a short run were 6 mV off and started the filter wrong, and the spine driver's output and the comparator's output shared a node name, so the decisions followed the 800 MHz clock. The bench now averages after 10 ns and names the nodes clk_out and dout.
+
+## Offset bench
+
+**Charge per cycle jumped between identical cycles.** With the default step control the integral pump's charge per cycle moved by 0.05 fC (about 13 ps) from one cycle to the next. A 20 ps breakpoint grid over the pulses of every pass fixes it, and agrees within 0.7 ps with a 5 ps grid.
+
+**Same deck, different answer.** A diagnostic run without the kit's spinit gave -57 ps where the bench gave -207 ps, because ngbehavior=hsa changes how devices with nf are read. Every run folder gets the spinit.

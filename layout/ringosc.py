@@ -80,7 +80,7 @@ strips = []
 SD = 0.29
 
 
-def mos(dl, y0, w, l, fingers, gate_x, kind, contacts=None, cuts=None):
+def mos(dl, y0, w, l, fingers, gate_x, kind, contacts=None):
     """Fingers across x, stacked in y, joined by a poly bar at gate_x.
 
     kind is "n", "p" or "switch", an nfet of the bank whose select implant is drawn beside it.
@@ -103,7 +103,7 @@ def mos(dl, y0, w, l, fingers, gate_x, kind, contacts=None, cuts=None):
     box("poly", gate_x - 0.15, bar_low, gate_x + 0.15, bar_high)
     for y in contacts:
         poly_contact(gate_x, y)
-    positions = spread(dl + 0.075, dr - 0.245, 0.36)[:cuts]
+    positions = spread(dl + 0.075, dr - 0.245, 0.36)
     for y in rows:
         for x in positions:
             licon(x + 0.085, y)
@@ -143,12 +143,13 @@ OTHER = {"s1p": "s1n", "s1n": "s1p", "s2p": "s2n", "s2n": "s2p", "s3p": "s3n", "
 TAPPED = {"s1p": "ck", "s1n": "ckb"}
 
 # rows of the stage, bottom to top
-Y_VI, Y_CVI, Y_VP, Y_CVP = 0.78, 1.4, 13.84, 14.46
-Y_NV, Y_LATCH_N, Y_N0, Y_INV_N, Y_N1, Y_TAP_N = 16.63, 17.34, 18.37, 19.08, 20.55, 21.26
-Y_JOG, Y_WELL, Y_TAP_P, Y_P0, Y_INV_P, Y_P1, Y_LATCH_P, Y_WELL_TOP = 22.17, 22.39, 22.67, 23.70, 24.41, 26.76, 27.47, 28.92
-Y_TRACK = 29.6
+Y_VI, Y_BAR_LOW, Y_CV, Y_BAR_HIGH, Y_VP = 0.78, 1.30, 1.85, 20.00, 20.55
+VI_FINGER, VP_FINGER, BAR = 18.0, 8.0, 0.42
+Y_NV, Y_LATCH_N, Y_N0, Y_INV_N, Y_N1, Y_TAP_N = 21.03, 21.74, 22.77, 23.48, 24.95, 25.66
+Y_JOG, Y_WELL, Y_TAP_P, Y_P0, Y_INV_P, Y_P1, Y_LATCH_P, Y_WELL_TOP = 26.57, 26.79, 27.07, 28.10, 28.81, 31.16, 31.87, 33.32
+Y_TRACK = 34.0
 TRACK_PITCH = 1.5
-Y_BANK = 38.5
+Y_BANK = 42.9
 BANK_PITCH = 5.82
 UNITS = 15
 HEIGHT = Y_BANK + UNITS * BANK_PITCH + 0.5
@@ -156,22 +157,65 @@ track_y = {node: Y_TRACK + k * TRACK_PITCH for k, node in enumerate(NODES)}
 track_top = Y_TRACK + (len(NODES) - 1) * TRACK_PITCH
 
 # x of the vertical lines in a slice: gate lines just left of their devices, the node on the right
-X_IN, X_OTHER, X_NODE, X_SPINE = 2.5, 3.19, 5.44, 4.55
+X_IN, X_OTHER, X_NODE, X_SPINE = 1.58, 0.4, 5.44, 4.55
 DR = 5.6
 
 
+def column(x, low, high):
+    """Source or drain column of a vertical finger: cuts every 0.72 um, each with its own
+    small li pad, under a first-metal bar, so that little li runs beside the gate."""
+    for y in spread(low + 0.145, high - 0.145, 0.72):
+        licon(x, y)
+        box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        square("mcon", x, y, 0.085)
+
+
+def varactor(xl, low, width, fingers):
+    """Vertical fingers of length 0.5 from low to low + width; returns gate and column centres."""
+    right = xl + fingers * 0.5 + (fingers + 1) * SD
+    box("diff", xl, low, right, low + width)
+    strips.append((low, low + width, "n"))
+    gates = [xl + SD + k * (SD + 0.5) + 0.25 for k in range(fingers)]
+    columns = [xl + SD / 2 + k * (SD + 0.5) for k in range(fingers + 1)]
+    for x in columns:
+        column(x, low, low + width)
+    return gates, columns
+
+
 def stage(x0, node):
-    # varactors, gate on the node and channel on the control lines; short contact rows
-    # keep the channel's local interconnect off most of the gate edge
-    fingers = [1.4 + SD + k * 0.79 + 0.25 for k in range(15)]
-    rows, gate = mos(x0 + 1.5, Y_CVI, 3.6, 0.5, 15, x0 + X_NODE, "n", contacts=fingers[1::3], cuts=3)
-    bar(x0 + 1.66, rows, low=Y_VI)
-    for y in fingers[1::3]:
-        via1(x0 + X_NODE, y)
-    node_low = gate
-    rows, gate = mos(x0 + 1.1, Y_CVP, 4.0, 0.5, 2, x0 + X_NODE, "n", cuts=3)
-    bar(x0 + 1.26, rows, low=Y_VP)
-    via1(x0 + X_NODE, gate)
+    # Varactors as vertical fingers, gate on the node and channel on the control lines:
+    # vp is one finger of 8 um, vi three of 18 um. A vi finger is 36 squares of poly
+    # (1.7 kohm) against up to 75 fF, so it is contacted at both ends, on a first-metal
+    # strap at the top and an li strap at the bottom. That gives 11 to 15 ps, about 1% of
+    # the 1.25 ns period. The vp finger is fed from the top only (about 14 ps).
+    vp_gates, vp_columns = varactor(x0 + 0.35, Y_CV + VI_FINGER - VP_FINGER, VP_FINGER, 1)
+    vi_gates, vi_columns = varactor(x0 + 1.70, Y_CV, VI_FINGER, 3)
+    for x in vi_gates:
+        box("poly", x - 0.25, Y_BAR_LOW, x + 0.25, Y_BAR_HIGH + BAR)
+    for x in vp_gates:
+        box("poly", x - 0.25, Y_CV + VI_FINGER - VP_FINGER - 0.13, x + 0.25, Y_BAR_HIGH + BAR)
+    for x in vi_columns:
+        box("met1", x - 0.13, Y_VI, x + 0.13, Y_CV + VI_FINGER)
+    for x in vp_columns:
+        box("met1", x - 0.13, Y_CV + VI_FINGER - VP_FINGER, x + 0.13, Y_VP + 0.32)
+
+    # gate bars, both ends of every vi finger
+    low_y, high_y = Y_BAR_LOW + BAR / 2, Y_BAR_HIGH + BAR / 2
+    box("poly", vi_gates[0] - 0.25, Y_BAR_LOW, x0 + X_NODE + 0.165, Y_BAR_LOW + BAR)
+    box("poly", vp_gates[0] - 0.25, Y_BAR_HIGH, x0 + X_NODE + 0.165, Y_BAR_HIGH + BAR)
+    for x in vi_gates + [x0 + X_NODE]:
+        licon(x, low_y)
+        poly_contact(x, high_y)
+    licon(vp_gates[0], high_y)
+    box("li", vp_gates[0] - 0.165, high_y - 0.165, vp_gates[0] + 0.165, high_y + 0.165)
+    box("npc", vp_gates[0] - 0.185, high_y - 0.185, x0 + X_NODE + 0.185, high_y + 0.185)
+    box("npc", vi_gates[0] - 0.185, low_y - 0.185, x0 + X_NODE + 0.185, low_y + 0.185)
+    box("li", vi_gates[0] - 0.165, low_y - 0.085, x0 + X_NODE + 0.165, low_y + 0.085)
+    poly_contact(x0 + X_NODE, low_y)
+    box("met1", vi_gates[0] - 0.16, high_y - 0.16, x0 + X_NODE + 0.16, high_y + 0.16)
+    via1(x0 + X_NODE, low_y)
+    via1(x0 + X_NODE, high_y)
+    node_low = low_y
 
     # latch, inverter and tap nfets
     rows, gate = mos(x0 + DR - 2.06, Y_LATCH_N, 2.06, 0.15, 1, x0 + X_OTHER, "n")
@@ -201,14 +245,14 @@ def stage(x0, node):
     bar(x0 + 4.94, rows[1:], high=Y_P0 + 0.2)
     bar(x0 + 3.26, rows[:1], low=Y_JOG)
     via1(x0 + X_NODE, gate)
-    rows, gate = mos(x0 + DR - 2.75, Y_INV_P, 2.75, 0.15, 4, x0 + X_IN, "p")
+    rows, gate = mos(x0 + DR - 3.665, Y_INV_P, 3.665, 0.15, 3, x0 + X_IN, "p")
     bar(x0 + DR - 2.59, rows[0::2], low=Y_P0 + 0.2, high=Y_P1 + 0.2)
     bar(x0 + DR - 0.16, rows[1::2])
     via1(x0 + DR - 0.16, rows[1])
     via1(x0 + DR - 0.16, rows[3])
     via1(x0 + X_IN, gate)
-    rows, gate = mos(x0 + DR - 2.06, Y_LATCH_P, 2.06, 0.15, 2, x0 + X_OTHER, "p")
-    bar(x0 + DR - 1.9, rows[0::2], low=Y_P1 + 0.2)
+    rows, gate = mos(x0 + DR - 4.12, Y_LATCH_P, 4.12, 0.15, 1, x0 + X_OTHER, "p")
+    bar(x0 + DR - 1.9, rows[:1], low=Y_P1 + 0.2)
     bar(x0 + DR - 0.16, rows[1:2], low=rows[1] - 0.185, high=rows[1] + 0.185)
     via1(x0 + DR - 0.16, rows[1])
     via1(x0 + X_OTHER, gate)
@@ -303,7 +347,7 @@ label("met1", "vss", 0.205, HEIGHT / 2)
 # wells and implants in the stage: the n-well band holds the pfets, lvtn covers the
 # varactors, and the select bands meet halfway between neighbouring strips
 box("nwell", XS, Y_WELL, XS + 6 * SLICE, Y_WELL_TOP)
-box("lvtn", 0.6, Y_CVI - 0.18, WIDTH - 0.6, Y_CVP + 2 * 0.5 + 3 * SD + 0.18)
+box("lvtn", 0.6, Y_CV - 0.18, WIDTH - 0.6, Y_CV + VI_FINGER + 0.18)
 bands = sorted(set(strips))
 edge = 0.535
 for k, (low, high, kind) in enumerate(bands):

@@ -2,50 +2,50 @@
 .subckt ringosc vdd vss vp vi g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 ck ckb
 
 * inverters, 2x minimum length would not reach 900 MHz at ss in band 0
-* Drawn as 2 (n) and 4 (p) fingers of 2.75 um, junctions as drawn.
+* Drawn as 2 fingers of 2.75 um (n) and 3 of 3.665 um (p), junctions as drawn.
 xinv_s1p_n s1p s3p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ ring drive, 1.25x to carry the drawn wiring
-xinv_s1p_p s1p s3p vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ 2x n for equal edges
+xinv_s1p_p s1p s3p vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=2.126 as=2.126 pd=15.82 ps=15.82 $ 2x n for equal edges
 xinv_s1n_n s1n s3n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ ring drive, 1.25x to carry the drawn wiring
-xinv_s1n_p s1n s3n vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ 2x n for equal edges
+xinv_s1n_p s1n s3n vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=2.126 as=2.126 pd=15.82 ps=15.82 $ 2x n for equal edges
 xinv_s2p_n s2p s1p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ ring drive, 1.25x to carry the drawn wiring
-xinv_s2p_p s2p s1p vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ 2x n for equal edges
+xinv_s2p_p s2p s1p vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=2.126 as=2.126 pd=15.82 ps=15.82 $ 2x n for equal edges
 xinv_s2n_n s2n s1n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ ring drive, 1.25x to carry the drawn wiring
-xinv_s2n_p s2n s1n vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ 2x n for equal edges
+xinv_s2n_p s2n s1n vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=2.126 as=2.126 pd=15.82 ps=15.82 $ 2x n for equal edges
 xinv_s3p_n s3p s2p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ ring drive, 1.25x to carry the drawn wiring
-xinv_s3p_p s3p s2p vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ 2x n for equal edges
+xinv_s3p_p s3p s2p vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=2.126 as=2.126 pd=15.82 ps=15.82 $ 2x n for equal edges
 xinv_s3n_n s3n s2n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ ring drive, 1.25x to carry the drawn wiring
-xinv_s3n_p s3n s2n vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ 2x n for equal edges
+xinv_s3n_p s3n s2n vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=2.126 as=2.126 pd=15.82 ps=15.82 $ 2x n for equal edges
 
-* cross-coupled latches, 3/8 of the drive, p as 2 fingers
+* cross-coupled latches, 3/8 of the drive, p as one finger
 xlatch_s1p_n s1p s1n vss vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.15 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ holds the pair in antiphase
-xlatch_s1p_p s1p s1n vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=0.5974 as=1.1948 pd=4.7 ps=9.4 $ 2x n
+xlatch_s1p_p s1p s1n vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=1.1948 as=1.1948 pd=8.82 ps=8.82 $ 2x n
 xlatch_s1n_n s1n s1p vss vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.15 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ holds the pair in antiphase
-xlatch_s1n_p s1n s1p vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=0.5974 as=1.1948 pd=4.7 ps=9.4 $ 2x n
+xlatch_s1n_p s1n s1p vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=1.1948 as=1.1948 pd=8.82 ps=8.82 $ 2x n
 xlatch_s2p_n s2p s2n vss vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.15 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ holds the pair in antiphase
-xlatch_s2p_p s2p s2n vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=0.5974 as=1.1948 pd=4.7 ps=9.4 $ 2x n
+xlatch_s2p_p s2p s2n vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=1.1948 as=1.1948 pd=8.82 ps=8.82 $ 2x n
 xlatch_s2n_n s2n s2p vss vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.15 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ holds the pair in antiphase
-xlatch_s2n_p s2n s2p vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=0.5974 as=1.1948 pd=4.7 ps=9.4 $ 2x n
+xlatch_s2n_p s2n s2p vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=1.1948 as=1.1948 pd=8.82 ps=8.82 $ 2x n
 xlatch_s3p_n s3p s3n vss vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.15 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ holds the pair in antiphase
-xlatch_s3p_p s3p s3n vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=0.5974 as=1.1948 pd=4.7 ps=9.4 $ 2x n
+xlatch_s3p_p s3p s3n vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=1.1948 as=1.1948 pd=8.82 ps=8.82 $ 2x n
 xlatch_s3n_n s3n s3p vss vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.15 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ holds the pair in antiphase
-xlatch_s3n_p s3n s3p vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=0.5974 as=1.1948 pd=4.7 ps=9.4 $ 2x n
+xlatch_s3n_p s3n s3p vdd vdd sky130_fd_pr__pfet_01v8 w=4.12 l=0.15 ad=1.1948 as=1.1948 pd=8.82 ps=8.82 $ 2x n
 
 * tuning capacitors, gate on the node and channel on the control line
-* Drawn as 2 fingers of 4 um (vp) and 15 of 3.6 um (vi), junctions as drawn.
+* Drawn as one finger of 8 um (vp) and 3 of 18 um (vi), junctions as drawn.
 * The lvt device moves the knee of the C-V curve up, so the falling edge keeps
 * seeing it towards the top of the vi window.
-xcvp_s1p vp s1p vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ proportional, kp about 0.05/V
-xcvi_s1p vi s1p vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ integral, 0.8 step of reach above vmid
-xcvp_s1n vp s1n vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ proportional, kp about 0.05/V
-xcvi_s1n vi s1n vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ integral, 0.8 step of reach above vmid
-xcvp_s2p vp s2p vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ proportional, kp about 0.05/V
-xcvi_s2p vi s2p vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ integral, 0.8 step of reach above vmid
-xcvp_s2n vp s2n vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ proportional, kp about 0.05/V
-xcvi_s2n vi s2n vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ integral, 0.8 step of reach above vmid
-xcvp_s3p vp s3p vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ proportional, kp about 0.05/V
-xcvi_s3p vi s3p vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ integral, 0.8 step of reach above vmid
-xcvp_s3n vp s3n vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ proportional, kp about 0.05/V
-xcvi_s3n vi s3n vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ integral, 0.8 step of reach above vmid
+xcvp_s1p vp s1p vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ proportional, kp about 0.05/V
+xcvi_s1p vi s1p vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ integral, 0.8 step of reach above vmid
+xcvp_s1n vp s1n vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ proportional, kp about 0.05/V
+xcvi_s1n vi s1n vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ integral, 0.8 step of reach above vmid
+xcvp_s2p vp s2p vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ proportional, kp about 0.05/V
+xcvi_s2p vi s2p vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ integral, 0.8 step of reach above vmid
+xcvp_s2n vp s2n vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ proportional, kp about 0.05/V
+xcvi_s2n vi s2n vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ integral, 0.8 step of reach above vmid
+xcvp_s3p vp s3p vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ proportional, kp about 0.05/V
+xcvi_s3p vi s3p vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ integral, 0.8 step of reach above vmid
+xcvp_s3n vp s3n vp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ proportional, kp about 0.05/V
+xcvi_s3n vi s3n vi vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=10.44 as=10.44 pd=73.16 ps=73.16 $ integral, 0.8 step of reach above vmid
 
 * band bank, 15 equal units of 3.9 um x 3.9 um (about 33 fF) on every node
 * Unit k of all six nodes switches on gate line gk, so band b turns on units 1 to b.

@@ -64,7 +64,7 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Implant gap at the guard ring.** The last bank row's psdm stopped 0.155 um short of the guard ring's (psdm.1 in KLayout's deck). A joining psdm band closes it.
 
-**Extracted ring twice as slow to simulate.** Every finger of the first drawing is a device of its own in the extraction, 258 MOSFETs against 150 in the schematic, and the osc bench went from about 420 to about 840 CPU seconds a corner. The parasitic capacitors cost under 10% of that (one band run at ff, 28.9 s against 27.2 s without them).
+**Extracted ring twice as slow to simulate.** Every finger of the first drawing is a device of its own in the extraction, 258 MOSFETs against 138 in the schematic, and the osc bench went from about 420 to about 840 CPU seconds a corner. The integral varactors are now three fingers of 18 um per node, contacted at both ends, the proportional ones one finger, and the inverters' and latches' pfets fewer and wider, which leaves 168 MOSFETs and about 590 CPU seconds a corner. The parasitic capacitors cost the rest (one band run at ff, 23.1 s with them and 16.3 s without), and about 670 of the 879 touch the 90 bottom-plate nets of the bank.
 
 ## Monitor
 

@@ -427,7 +427,7 @@ rate=$(awk '$1 ~ /^preset/ { cpu += $3 + $4; sim += $2 } END { printf "%.1f", cp
 echo "cpu_rate_s_per_us = $rate"
 
 # The model's run of the same step, from block runs at the loop's band and code. Its
-# settling sets how long the transistor run lasts, with a quarter more for the model's error.
+# settling sets how long the transistor run lasts, with a tenth more for the model's error.
 blocks_band=$band
 {
   echo "vdd $vdd"
@@ -441,7 +441,7 @@ blocks_band=$band
 make -s -C "$root" build/bin/pllmodel >/dev/null
 "$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step $step_ps > model_plan.fig
 settle_model_us=$(figure settle_us_predicted model_plan.fig)
-settle_us=${LOOP_SETTLE_US:-$(awk -v s="$settle_model_us" 'BEGIN { printf "%.3f", 1.25 * s }')}
+settle_us=${LOOP_SETTLE_US:-$(awk -v s="$settle_model_us" 'BEGIN { printf "%.3f", 1.1 * s }')}
 echo "settle_model_us = $settle_model_us"
 echo "settle_run_us = $settle_us"
 

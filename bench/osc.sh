@@ -96,7 +96,10 @@ lines() {
   for k in $(seq 1 15); do echo "vg$k g$k 0 {vdd*$((k <= $1 ? 1 : 0))}"; done
 }
 
+# The period grows by 1/(c0/cu) of band 0's a band, and c0/cu is above 6.5 at every
+# corner, so 15 ps stretched by 1 + band/9 gives no band fewer steps a cycle than band 0.
 for band in $(seq 0 15); do
+  step=$(awk -v b="$band" 'BEGIN { printf "%.1f", 15 * (1 + b / 9) }')
   cat > "band$band.sp" <<EOF
 * ring band $band at $corner
 .include $header
@@ -129,7 +132,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(ck)
-tran 15p ${stop}n 0 15p
+tran ${step}p ${stop}n 0 ${step}p
 wrdata band$band.txt v(ck)
 .endc
 .end

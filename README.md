@@ -136,7 +136,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, builds the model and the
 | reset | every output of pll_ctrl after reset, in Icarus |
 | block decks | one short deck per block in `bench/`, each loading its block with the next stage |
 
-The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a quarter sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
+The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a tenth sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
 
 CPU time of the benches in that CI run, in seconds of one core (ngspice single-threaded, eight runs side by side):
 

@@ -81,6 +81,10 @@ while found = 0
   end
   let stop = width*tcode - lead + 4e-9
   let armed = tcode - lead - $high_ns*1e-9 + 4e-9
+  let truthend = 4e-9 + 13*period_s + 1e-9
+  if armed < truthend
+    let armed = truthend
+  end
   delete all
   stop when time > \$&armed when v(dout) < \$&half
   tran $1 \$&stop
@@ -174,6 +178,7 @@ calibration() {
 alterparam calhigh = 1
 alterparam duty = 0.5
 alterparam period = 1.25n
+let period_s = 1.25e-9
 alterparam icmp = $mid
 alterparam icfp = $mid
 alterparam icmn = $mid
@@ -215,6 +220,7 @@ reading() {
 alterparam calhigh = 0
 alterparam duty = $(awk -v d="$duty" 'BEGIN { print d / 100 }')
 alterparam period = ${period}n
+let period_s = ${period}e-9
 alterparam icmp = $(awk -v v="$vdd" -v d="$duty" 'BEGIN { print v * d / 100 }')
 alterparam icfp = $(awk -v v="$vdd" -v d="$duty" 'BEGIN { print v * d / 100 }')
 alterparam icmn = $(awk -v v="$vdd" -v d="$duty" 'BEGIN { print v * (1 - d / 100) }')
@@ -415,6 +421,7 @@ let dutyset = 0
 let middle = 0
 let drift = 0
 let driftmax = 0
+let period_s = 1.25e-9
 EOF
 
 calibration ""

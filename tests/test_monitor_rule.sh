@@ -36,6 +36,7 @@ let supply = 1.8
 let half = supply/2
 let tcode = $((low_ns + high_ns))e-9
 let lead = ${lead_ns}e-9
+let period_s = 1.25e-9
 let skewed = 0
 let first = 0
 let width = 0

@@ -2,7 +2,7 @@
 
 rovringclock is an integer-N, dual-path charge-pump PLL for SKY130. It multiplies a 50 MHz reference by N = 10, 12, 14 or 16 and drives 500 to 800 MHz into the clock spine of a memory PHY. The oscillator is a three-stage pseudo-differential inverter ring with cross-coupled latches. It switches rail to rail from the 1.8 V supply with no current source in the ring and is tuned only by capacitance: small MOS capacitors on the proportional path, larger ones on the integral path and a bank of 15 equal MIM units per node for the band. After lock the controller keeps the loop inside its tuning range while supply and temperature drift, by slewing one bank unit at a time. A duty-cycle monitor reads the clock delivered to the spine.
 
-Every analog block is a hand-written transistor subcircuit in `spice/`, one block a file, with the kit's resistors and capacitors. The controller is synthesisable SystemVerilog in `rtl/`, and `model/` holds an event-driven C++ model of the whole loop with the Verilated controller inside. The loop closes on transistors at the typical, slow and fast corners. The drawn oscillator core, the monitor and offset benches, the jitter estimate and the controller's place-and-route flow are not built yet and are listed under what is open.
+Every analog block is a hand-written transistor subcircuit in `spice/`, one block a file, with the kit's resistors and capacitors. The controller is synthesisable SystemVerilog in `rtl/`, and `model/` holds an event-driven C++ model of the whole loop with the Verilated controller inside. The oscillator core with its bank is drawn by a klayout.db script (`layout/ringosc.py`), checked with Magic and netgen, and every bench that runs the ring simulates its extraction. The loop closes on transistors at the typical, slow and fast corners. The jitter estimate and the controller's place-and-route flow are not built yet and are listed under what is open.
 
 ## Block diagram
 
@@ -23,6 +23,12 @@ ref ─► refbuf ─┬─► pfd ─┬─ up/dn ─► cp_prop ─► vp ─�
 A band is first chosen by the search at start-up, but one band cannot hold lock from one end of the supply and temperature range to the other: on a fast die the ring slows by about 30% from 1.89 V and -40 C to 1.71 V and 125 C, far beyond what vi can take up. So the bank is a thermometer of 15 equal units per ring node, each switched by its own nfet_01v8 on gate line g1 to g15, and band b turns on units 1 to b. In lock, vi_window compares vi with two thresholds on every sixteenth reference edge. When vi stays beyond one of them, the controller moves the band by one, and bank_driver slews that one gate line from rail to rail over several milliseconds instead of switching it. The loop then follows a slow frequency ramp instead of a step.
 
 bank_driver switches every line within nanoseconds while slow is low (search and acquisition). With slow high, a line whose t input changes takes its drive from a shared ramp capacitor behind a unity-gain buffer, and goes back to its own driver when a comparator sees it within tens of millivolts of the far rail. vi_window takes vi through an RC of 0.8 us, evaluates for a few nanoseconds on the rising edge of its clock and holds its two flags until the next one. Its thresholds sit where vi has used 0.55 to 0.8 of a band step at every corner, so that one step always brings vi back inside both thresholds.
+
+## Drawn oscillator core
+
+`layout/ringosc.py` draws ringosc and nothing else, as six identical node slices side by side (38.7 um by 131 um). Each slice holds its stage's inverters, latch, tap buffer or dummy, the two varactors and a column of 15 bank units, each MIM unit above its own switch. The ring tracks run on met3 in phase order, so that neighbouring tracks are 60 degrees apart, and a met4 spine over the top plates joins each node to its units. The integral varactor of each node is three 18 um fingers contacted at both ends (about 15 ps of gate RC against the 1.25 ns period), because every finger is a device of its own in the extraction and the simulation time follows the device count. P-tap rails and a guard ring surround the core, and every port is labelled on metal in the top cell. `make layout` writes `build/gds/ringosc.gds`, and `layout/picture.py` draws `doc/plots/layout.png`.
+
+The drawing carries about 41 fF of wiring on each ring node and 2.5 fF on each bank bottom plate, four times the first estimate, so the ring's inverters and latches were made 1.25 times wider to keep the fastest band above 800 MHz at ss. `signoff/ringosc.toml` holds the drawn block to zero DRC errors in the kit's KLayout deck and in Magic, an LVS match in netgen, and the row drawn_band_high on its extraction (capacitance only) at every corner. In `signoff/rovringclock.toml` ringosc has its layout key, so the osc, model, drift, loop and offset benches all run the extracted ring.
 
 ## Controller
 
@@ -102,7 +108,7 @@ The groups were then swapped in together: the ring (wander 22.6 ps), then the re
 
 ## Tools and commands
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A, combined models), g++ and make, Verilator 5 (lint, and the controller inside the model), Icarus Verilog (the reset test) and `signoff`, the project's sign-off command. gnuplot is only needed to redraw the plots. Only a `signoff` run that ends in `SIGNOFF PASS` is signed off. Until the open items below are built, a full run ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A, combined models, and its KLayout and Magic set-up), Python 3 with the klayout module, g++ and make, Verilator 5 (lint, and the controller inside the model), Icarus Verilog (the reset test) and `signoff`, the project's sign-off command. gnuplot is only needed to redraw the plots. Only a `signoff` run that ends in `SIGNOFF PASS` is signed off. Until the open items below are built, a full run ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list.
 
 Two commands set everything up in a fresh clone:
 
@@ -113,7 +119,8 @@ Two commands set everything up in a fresh clone:
 
 | Other target | What it runs |
 |---|---|
-| `make signoff` | every bench at every corner |
+| `make signoff` | both sign-off configurations, every bench at every corner |
+| `make layout` | the drawn ring, `build/gds/ringosc.gds` |
 | `make osc CORNER=ss` | the oscillator bench |
 | `make model-bench CORNER=ff` | the block measurements and the loop model at N = 10 to 16 |
 | `make drift CORNER=tt` | the drift bench |
@@ -122,7 +129,7 @@ Two commands set everything up in a fresh clone:
 | `make loop-behaviour BEHAVIOURAL="cp_int pfd"` | the loop with those blocks replaced by the stand-ins in `bench/behaviour/` |
 | `make plots` | `doc/plots/` from the last sign-off run |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, builds the model and the logic bench, prints the pending list and runs `signoff run signoff/rovringclock.toml`, and fails unless the last line is `SIGNOFF PASS` or `SIGNOFF OPEN`.
+CI (`.ci/run`) installs what it uses, runs `make test`, builds the model, the logic bench and the drawn ring, prints the pending list and runs `signoff run` on `signoff/ringosc.toml` and then on `signoff/rovringclock.toml`, and fails unless both end in `SIGNOFF PASS` or `SIGNOFF OPEN`. It prints its wall time and its CPU time.
 
 ## Benches
 
@@ -134,7 +141,14 @@ CI (`.ci/run`) installs what it uses, runs `make test`, builds the model and the
 | loop | the whole transistor deck at 800 MHz, started in lock and stepped 200 ps, and the model's run of the same step from block runs at the same corner |
 | logic | the Verilated controller around the model on a fixed plant (`tests/cases/params_tt.txt`), 24 self-checking cases; it has no corners, because only the logic is under test |
 | reset | every output of pll_ctrl after reset, in Icarus |
+| monitor | outbuf with its spine load, dcm_filter, dcm_dac and dcm_comp on one mismatch sample: calibration with cal set, then readings at 40, 50 and 60% at 800 MHz, at 40.4, 51 and 59.6% (between DAC codes) and at 40 and 60% at 500 MHz, and the same sample calibrated and read again with the comparator's pair skewed by a further 3 sigma. Ten samples a corner. |
+| offset | refbuf, pfd, lockwin, both pumps, cp_bias, loopfilter and vi_window on one mismatch sample, with vi held at 0.35 V and at VDD - 0.4 V: the reference-to-feedback offset at which the integral pump's charge per cycle, with the leakage on vi, is zero. The ring's varactor leakage comes from a run of the ring at both vi levels. Ten samples a corner, and a fast-hot run (ff, 125 C, 1.71 V). |
+| ring | the drawn ring's extraction in band 0 over the vi window with div2, div58 and outbuf as load (`signoff/ringosc.toml`) |
 | block decks | one short deck per block in `bench/`, each loading its block with the next stage |
+
+The monitor bench follows the controller's rule exactly. Each reading sweeps the DAC code up until the comparator first says 0, and the duty is 50% + 0.8% x (k_read - k_cal). Calibration and every reading of a sample run in one ngspice session (alterparam and reset), because a second deck with the same seed draws a different die. Each code is held for 20 ns, which the passive sums ahead of the comparator settle in (about 4 ns), and the filter starts near its final level. The true duty is taken at the spine's far end, behind the 100 Ohm and the 1 pF, because that is the clock the PHY receives.
+
+The offset bench gives the static phase error that the loop would show with vi parked at either end of its window, for example at band 0 or 15 where tracking cannot step further. Short passes of four reference cycles read the charge onto vi at three offsets 80 ps apart, and the zero is interpolated or the next pass is centred on it. A 20 ps breakpoint grid over the pump pulses keeps the charge per cycle steady to 0.05 fC.
 
 The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a tenth sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
 

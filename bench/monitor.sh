@@ -43,7 +43,7 @@ beta=0.596
 share=0.348
 
 # 3 sigma of the input pair's threshold difference, from the kit's Pelgrom figure for nfet_01v8
-skew_v=$(awk 'BEGIN { w = 2; l = 0.5
+skew_v=$(awk 'BEGIN { w = 4; l = 1
   s = 3.356e-3 / sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
   printf "%.6f", 3 * sqrt(2) * s }')
 
@@ -168,7 +168,8 @@ EOF
 }
 
 # calibration TAG: the window search with the clock stopped, then the outcome confirmed over
-# two codes with the taps running at 800 MHz
+# four codes with the taps running at 800 MHz. A two-code window could step up and down
+# between passes when the flip sat on its edge, and gave up after five passes.
 calibration() {
   local tag=$1 mid
   mid=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
@@ -188,8 +189,8 @@ let width = $cal_window
 let first = 12
 $(window 200p)
 alterparam clock = 1
-let width = 2
-let first = flip - 1
+let width = 4
+let first = flip - 2
 if first < 0
   let first = 0
 end
@@ -276,7 +277,11 @@ let reading = 50 + 0.8*(flip - kcal)
 let error = reading - truth
 let analog = 50 + 0.8*(zero - zcal) - truth
 let taperror = reading - tapped
+* The controller flags a flip at code 0 as below range and gives no reading.
 if found > 1
+  let failures = failures + 1
+end
+if flip = 0
   let failures = failures + 1
 end
 if abs(error) > worst

@@ -79,3 +79,7 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 **Charge per cycle jumped between identical cycles.** With the default step control the integral pump's charge per cycle moved by 0.05 fC (about 13 ps) from one cycle to the next. A 20 ps breakpoint grid over the pulses of every pass fixes it, and agrees within 0.7 ps with a 5 ps grid.
 
 **Same deck, different answer.** A diagnostic run without the kit's spinit gave -57 ps where the bench gave -207 ps, because ngbehavior=hsa changes how devices with nf are read. Every run folder gets the spinit.
+
+**No range left at 40% with a skewed comparator.** With the spine replicas in outbuf the monitor read the far end correctly, but a comparator pushed by 3 sigma moved the calibration code from 16 to 13, and 40% then flipped at code 0, which the controller reports as below range. The bench had counted that flip as a reading. It now counts it as out of range, as the controller does, and the input pair of dcm_comp is 4 um by 1 um instead of 2 um by 0.5 um, which halves its threshold spread and keeps the skewed calibration within one code of the plain one (monitor bench at ss).
+
+**Calibration gave up on a flip at the window's edge.** The bench confirms the calibration code with the clock running over a window of codes. With two codes, a flip on the window's edge moved the window down and then up again on alternate passes until the pass limit, and two of ten samples at ss reported a failed calibration. The window is now four codes.

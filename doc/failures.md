@@ -92,6 +92,6 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 ## Integral pump at the window ends
 
-**Cascode sources followed vi.** The offset bench found 250 to 860 ps of static phase with vi at VDD - 0.4 V. The integral pump's 0.15 um gate-switched cascodes let their sources follow the output through the drain, and the shared vcp held the up cascode's source below vi at the top of the window, so every pulse first traded 0.7 to 1.4 fC with vi. Raising vcp in cp_bias alone left the source 74 mV low, and 0.3 um cascodes on a fixed bias starved the up current source at high codes (44% low at code 24 at ss). 0.5 um cascodes with a local up-cascode bias that follows the pump code meet the static phase row at every corner, but the loop bench at tt then missed the model's agreement, so that pump is kept apart until the cause is known.
+**Cascode sources followed vi.** The offset bench found 250 to 860 ps of static phase with vi at VDD - 0.4 V. The integral pump's 0.15 um gate-switched cascodes let their sources follow the output through the drain, and the shared vcp held the up cascode's source below vi at the top of the window, so every pulse first traded 0.7 to 1.4 fC with vi. Raising vcp in cp_bias alone left the source 74 mV low, and 0.3 um cascodes on a fixed bias starved the up current source at high codes (44% low at code 24 at ss). 0.5 um cascodes (2.6 um wide on the up side and 1.6 um on the down side, with their dummies alike), an up-cascode bias of their own from a copy of the current DAC at the pump's code into an hvt diode of 2.6 um by 1.3 um with 0.8 pF of MIM, and the up source 3.4% wider than its diode meet the static phase row at every corner (worst 88 ps at ss), but the loop bench at tt then missed the model's agreement, so that pump is kept apart until the cause is known.
 
 **Dummy switches widened by DC reasoning.** Widening the dummy switches to match the DC drops made the transient 60 ps worse, because of the switches' own charge into the cascode sources.

@@ -166,7 +166,9 @@ The whole of `.ci/run` took 2166 s of wall time on 8 cores and 9860 CPU seconds 
 
 ## What is open
 
-`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the jitter estimate and its ISF and phase-noise tools, the controller's place-and-route flow and its timing rows, the second circuit fault, the crossing runs, the slewed unit's monotonic curve, the model's overshoot agreement at ss, and the static phase error with vi at the ends of its window.
+`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the jitter estimate and its ISF and phase-noise tools, the controller's place-and-route flow and its timing rows, the second circuit fault, the crossing runs, the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, and the static phase error with vi at the ends of its window.
+
+The monitor misses at ss because the spine driver and the spine stretch the duty after the monitor's taps. Taps on replicas of the spine driver meet the row at every corner, but the full CI run with them moved the loop model's settling agreement at tt to 31.6%, so they are not in this tree yet (see the design failures).
 
 The static phase row misses because the integral pump's short cascodes let their sources follow vi, so at the top of the window each pulse first takes charge out of vi. A pump with 0.5 um cascodes and a local up-cascode bias that follows the code meets the row at every corner (worst 88 ps at ss on the offset bench), but it is not in this tree, because the loop bench at tt then moved the model's agreement (overshoot 29%, settling 59%) and the cause is not known yet. Its sizes are in the design failures.
 

@@ -56,7 +56,26 @@ The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with r
 
 ## Results
 
-The figures below come from one full `signoff run signoff/rovringclock.toml` of this tree in CI on a clean clone (2026-12-22, SIGNOFF OPEN), with the schematic transistors and estimated wiring loads. Nothing is extracted from a layout yet.
+The latest full `.ci/run` of the circuits in this tree on a clean clone (2026-12-22, both configurations, ringosc SIGNOFF PASS and rovringclock SIGNOFF OPEN) simulated the extracted ring and the schematic of every other block. Its main figures:
+
+| Figure | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| Fastest band inside the vi window, drawn ring (MHz) | at least 800 | 1133.6 | 884.0 | 1423.0 | extracted ring, ring bench |
+| Band set low and high ends (MHz) | at most 500, at least 800 | 308.3, 1133.6 | 223.6, 884.0 | 419.2, 1423.0 | extracted ring, osc bench |
+| Least band overlap (%) | at least 20 | 70.8 | 66.2 | 76.1 | extracted ring, osc bench |
+| Closed-loop bandwidth, least and greatest over N (MHz) | 1 to 4 | 1.84, 1.90 | 1.82, 1.86 | 2.05, 2.26 | model, model bench |
+| Peaking, greatest over N (dB) | at most 2 | 0.94 | 0.68 | 1.14 | model, model bench |
+| Lock time from a cold start (us) | at most 20 | 13.9 | 13.9 | 13.7 | model, model bench |
+| Drift excursion (ps), LOCK drops | at most 25, 0 | 9.1, 0 | 16.5, 0 | 11.7, 0 | model, drift bench |
+| Start error, wander (ps) | at least 150, at most 25 | 247.0, 2.82 | 265.0, 1.75 | 246.1, 0.76 | extracted ring and schematic blocks, loop bench |
+| Static phase error in lock (ps) | at most 150 | 54.8 | 80.5 | 56.5 | extracted ring and schematic blocks, loop bench |
+| Power at 800 MHz with the monitor running (mW) | at most 14 at tt | 9.92 | | | extracted ring and schematic blocks, loop bench |
+| Model against transistors, overshoot and settling (%) | at most 20 each | 5.98, 15.91 | 33.97, 0.0 | 0.19, 2.22 | loop bench |
+| Leakage on vi, ff at 125 C and 1.71 V (nA) | at most 10 | | | 8.44 | extracted ring and schematic blocks, offset bench |
+
+In that run monitor_error missed at ss (up to 2.45%) and static_phase_mismatch missed, both pending. That run took 2517 s of wall time on 8 cores and 12568 CPU seconds (209 core-minutes), over the 180 core-minutes that CI must stay under: the extracted ring costs about 1.4 times the schematic ring in every ring run, and the monitor and offset benches add about 23 core-minutes. The loop bench took 1468 to 1554 CPU seconds a corner, the osc bench 530 to 587, the model bench 309 to 330, the drift bench 493 to 691, the monitor bench 796 and the offset bench 607 in all.
+
+The figures below come from the full run before the ring was drawn (schematic ring with estimated wiring loads).
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|

@@ -114,6 +114,7 @@ cmonb monb 0 10f
 $(ring_start xring. "$band")
 .control
 set num_threads=1
+option klu
 option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
@@ -231,6 +232,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save $save
+* The step is held to 25 ps. At 50 ps the locked phase error at tt came out at 304 ps
+* instead of 48 ps.
 tran 25p ${stop}n 0 25p
 wrdata $name.txt $save
 .endc

@@ -13,7 +13,8 @@ source "$root/bench/blocks.sh"
 blocks_setup
 dir=$SIGNOFF_DIR
 jobs=${MODEL_JOBS:-3}
-bands=$(seq 0 15)
+# every third band; params fill interpolates the rest
+bands="0 3 6 9 12 15"
 qsw_codes="6 11 16 21"
 : >"$dir/blocks_cpu.txt"
 

@@ -47,6 +47,32 @@ skew_v=$(awk 'BEGIN { w = 2; l = 0.5
   s = 3.356e-3 / sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
   printf "%.6f", 3 * sqrt(2) * s }')
 
+# variables of the sweep at SUPPLY volts
+monitor_sweep_vars() {
+  cat <<EOF
+let supply = $1
+let half = supply/2
+let tcode = $((low_ns + high_ns))e-9
+let lead = ${lead_ns}e-9
+let period_s = 1.25e-9
+let skewed = 0
+let first = 0
+let width = 0
+let stop = 0
+let found = 0
+let pass = 0
+let flip = -1
+let j = 0
+let at = 0
+let decided = 0
+let level = vector($cal_window)
+let zero = 0
+let armed = 0
+let tend = 0
+let runs = 0
+EOF
+}
+
 # code bits of first + j, the code moving at j*tcode - lead for j = 1 .. cal_window - 1
 code_sources() {
   local bit j text value
@@ -376,29 +402,11 @@ set num_threads=1
 option klu
 
 * results, made before the first run so that they outlive every run's plot
-let supply = $vdd
-let half = supply/2
-let tcode = $((low_ns + high_ns))e-9
-let lead = ${lead_ns}e-9
+$(monitor_sweep_vars "$vdd")
 let skew = $skew_v
-let skewed = 0
-let first = 0
-let width = 0
-let stop = 0
-let found = 0
-let pass = 0
-let flip = -1
-let j = 0
-let at = 0
-let decided = 0
-let level = vector($cal_window)
-let armed = 0
-let tend = 0
-let zero = 0
 let vth = 0
 let kcal = -1
 let zcal = 0
-let runs = 0
 let worst = 0
 let plain = 0
 let analog = 0
@@ -426,7 +434,6 @@ let dutyset = 0
 let middle = 0
 let drift = 0
 let driftmax = 0
-let period_s = 1.25e-9
 EOF
 
 calibration ""

@@ -399,37 +399,12 @@ EOF
 
   {
     blocks_head "static phase of PFD, pumps and filter at $corner, band $band"
+    # the divided clock's edges are set for each pass
+    blocks_detector "0 0 1n 0"
     cat <<EOF
-
-* reference through 50 ohm with 100 ps edges, logic clock load on refl
-vref refsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rref refsrc ref 50
-xrefbuf vdd 0 ref refo refl refbuf
-clogic_refl refl 0 100f
-
-* divided clock through a copy of the div58 output stage, edges set for each pass
-vfb fbsrc 0 pwl(0 0 1n 0)
-rfb fbsrc fbin 1k
-xfan fba fbin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfap fba fbin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfbn fb fba 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfbp fb fba vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* en from a register through 1 kohm, low for the operating points
-ven ens 0 pwl(0 0 1n 0 1.1n {vdd})
-ren ens en 1k
-
-* detector and lock window
-xpfd vdd 0 refo fb en up upb dn dnb pfd
-xlockwin vdd 0 refo fb up dn early late lockwin
-clogic_early early 0 5f
-clogic_late late 0 5f
-
-* both pumps at code $code, the filter with hold low, vi held by its source
-xbias vdd 0 vbn vbp vcn vcp vmid cp_bias
-xprop vdd 0 up upb dn dnb c0 c1 c2 c3 c4 vbn vbp vcn vcp vp cp_prop
-xint vdd 0 up upb dn dnb c0 c1 c2 c3 c4 vbn vbp vcn vcp vi cp_int
 $(blocks_code_lines "$code" c)
+
+* filter with hold low, vi held by its source
 xfilter vdd 0 vp vi vmid hold loopfilter
 vhold holds 0 0
 rhold holds hold 1k

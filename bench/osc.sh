@@ -59,6 +59,7 @@ clo lo 0 5f
 .ic v(vi)={vdd/2} v(xw.vif)={vdd/2}
 .control
 set num_threads=1
+option klu
 tran 200p 86.1u 0 2n
 let half = v(vdd)[0]/2
 meas tran t_hi when v(hi)=\$&half rise=last from=6u to=34u
@@ -125,6 +126,7 @@ cmonb monb 0 10f
 .ic v(xring.s1p)=0 v(xring.s1n)={vdd}
 .control
 set num_threads=1
+option klu
 * The divider's dynamic nodes float at DC; 1 Tohm to ground lets the
 * operating point converge at ff and leaks 2 pA.
 option rshunt=1e12
@@ -230,6 +232,7 @@ cmonb monb 0 10f
 .ic v(xring.s1p)=0 v(xring.s1n)={vdd}
 .control
 set num_threads=1
+option klu
 option rshunt=1e12
 set wr_singlescale
 set wr_vecnames

@@ -32,26 +32,7 @@ bdout dout 0 v = (time < decide) ? vdd : ((first + floor((time - decide)/tcode) 
 rdout dout 0 1k
 
 .control
-let supply = 1.8
-let half = supply/2
-let tcode = $((low_ns + high_ns))e-9
-let lead = ${lead_ns}e-9
-let period_s = 1.25e-9
-let skewed = 0
-let first = 0
-let width = 0
-let stop = 0
-let found = 0
-let pass = 0
-let flip = -1
-let j = 0
-let at = 0
-let decided = 0
-let level = vector($cal_window)
-let zero = 0
-let armed = 0
-let tend = 0
-let runs = 0
+$(monitor_sweep_vars 1.8)
 EOF
 
 # case NAME TRUE_FLIP FIRST WIDTH: run the window from FIRST

@@ -280,6 +280,41 @@ void test_ring_rows()
     check_throws([&] { params::read_ring_rows(other, "rows"); }, "expected", "not a ring row");
 }
 
+void test_fill_bands()
+{
+    // bands 3 and 0 in that order: periods 1.6 and 1.0 ns at vmid, 1.3 and 0.7 ns higher up
+    std::istringstream input("ring 3 0.9 0.9 625e6\nring 3 1.4 0.9 769.230769230769e6\n"
+                             "ring 0 1.4 0.9 1.42857142857143e9\nring 0 0.9 0.9 1e9\n");
+    std::vector<int> filled;
+    const std::vector<params::RingRow> rows = params::fill_bands(params::read_ring_rows(input, "rows"), filled);
+    check(filled == std::vector<int>({1, 2}), "bands 1 and 2 filled");
+    check(rows.size() == 8, "two rows for each of four bands");
+    check(rows[0].band == 0 && rows[7].band == 3, "rows in band order");
+    // linear in period: band 1 at 1.2 ns and band 2 at 1.4 ns at vmid (linear in
+    // frequency would give 875 and 750 MHz)
+    const auto at = [&](int band, double vi) {
+        for (const params::RingRow& row : rows)
+            if (row.band == band && std::fabs(row.vi - vi) < 1e-9)
+                return row.frequency;
+        return 0.0;
+    };
+    check_near(at(1, 0.9), 1 / 1.2e-9, 1e3, "band 1 at vmid, a third of the way from band 0");
+    check_near(at(2, 0.9), 1 / 1.4e-9, 1e3, "band 2 at vmid, two thirds of the way");
+    check_near(at(1, 1.4), 1 / 0.9e-9, 1e3, "band 1 at the top of vi");
+    check_near(at(3, 0.9), 625e6, 0, "a measured row is kept as it is");
+
+    std::istringstream none("ring 2 0.9 0.9 1e9\nring 4 0.9 0.9 8e8\nring 4 1.4 0.9 9e8\n");
+    check_throws([&] { params::fill_bands(params::read_ring_rows(none, "rows"), filled); }, "grids",
+                 "neighbours with different grids");
+    std::istringstream apart("ring 2 0.9 0.9 1e9\nring 2 1.4 0.9 1.1e9\nring 4 0.9 0.9 8e8\nring 4 1.3 0.9 9e8\n");
+    check_throws([&] { params::fill_bands(params::read_ring_rows(apart, "rows"), filled); }, "no row",
+                 "a point the upper band lacks");
+    std::istringstream twice("ring 2 0.9 0.9 1e9\nring 2 0.9 0.9 1.1e9\n");
+    check_throws([&] { params::fill_bands(params::read_ring_rows(twice, "rows"), filled); }, "two rows",
+                 "a point measured twice");
+    check_throws([&] { params::fill_bands({}, filled); }, "no ring rows", "nothing to fill");
+}
+
 void test_ring_grid()
 {
     const std::vector<std::vector<double>> grid = params::ring_grid(1.8);
@@ -594,6 +629,7 @@ int main()
         {"window_frequencies", test_window_frequencies},
         {"schedule", test_schedule},
         {"ring_rows", test_ring_rows},
+        {"fill_bands", test_fill_bands},
         {"ring_grid", test_ring_grid},
         {"estimate_periods", test_estimate_periods},
         {"plan", test_plan},

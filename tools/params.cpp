@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iterator>
 #include <iostream>
 #include <limits>
 #include <set>
@@ -578,6 +579,49 @@ int nearest_band(const std::vector<RingRow>& rows, double vmid, double frequency
     return best;
 }
 
+std::vector<RingRow> fill_bands(const std::vector<RingRow>& rows, std::vector<int>& filled)
+{
+    // measured rows by band, each band's points by (vi, vp)
+    std::map<int, std::map<std::pair<double, double>, double>> period;
+    for (const RingRow& row : rows) {
+        auto& points = period[row.band];
+        if (!points.emplace(std::make_pair(row.vi, row.vp), 1 / row.frequency).second)
+            throw Error("band " + std::to_string(row.band) + " has two rows at vi " + text(row.vi) + " V, vp " +
+                        text(row.vp) + " V");
+    }
+    if (period.empty())
+        throw Error("no ring rows to fill");
+    filled.clear();
+    std::vector<RingRow> out;
+    const int first = period.begin()->first;
+    const int last = period.rbegin()->first;
+    for (int band = first; band <= last; ++band) {
+        const auto found = period.find(band);
+        if (found != period.end()) {
+            for (const auto& [point, p] : found->second)
+                out.push_back({band, point.first, point.second, 1 / p});
+            continue;
+        }
+        // the measured bands on either side; a unit adds the same capacitance, so the
+        // period is linear in the band between them
+        const auto above = period.upper_bound(band);
+        const auto below = std::prev(above);
+        const double share = double(band - below->first) / (above->first - below->first);
+        if (below->second.size() != above->second.size())
+            throw Error("bands " + std::to_string(below->first) + " and " + std::to_string(above->first) +
+                        " have different grids");
+        for (const auto& [point, low] : below->second) {
+            const auto high = above->second.find(point);
+            if (high == above->second.end())
+                throw Error("band " + std::to_string(above->first) + " has no row at vi " + text(point.first) +
+                            " V, vp " + text(point.second) + " V");
+            out.push_back({band, point.first, point.second, 1 / (low + share * (high->second - low))});
+        }
+        filled.push_back(band);
+    }
+    return out;
+}
+
 std::vector<double> unit_shares(const std::vector<double>& frequency)
 {
     if (frequency.size() < 2)
@@ -999,6 +1043,9 @@ const char* const help_text =
     "  params plan BAND --vdd V --schedule OUT [ROWS...]\n"
     "      windows of the next ring run into OUT, with max_step and stop; the two\n"
     "      grid corners of a pilot run while no ring rows are given\n"
+    "  params fill ROWS\n"
+    "      the rows of ROWS by band, with every band missing between two measured ones\n"
+    "      interpolated linearly in period at each of their common points\n"
     "  params nearest ROWS --vdd V --hz F\n"
     "      band, the one whose row at vi = vp = vdd/2 lies nearest F\n"
     "  params period BAND --vdd V [ROWS...]\n"
@@ -1237,6 +1284,26 @@ int run(int argc, char** argv)
         for (std::size_t k = 0; k < windows.size(); ++k)
             record(label, {arguments.positional[1], number_text(windows[k].levels[0]),
                            number_text(windows[k].levels[1]), number_text(frequencies[k])});
+        return 0;
+    }
+
+    if (command == "fill") {
+        const Arguments arguments = parse(argc, argv, 1, {});
+        std::vector<params::RingRow> rows = params::load_ring_rows(arguments.positional[0]);
+        std::ifstream labels(arguments.positional[0]);
+        std::string label;
+        labels >> label;
+        std::vector<int> filled;
+        rows = params::fill_bands(rows, filled);
+        if (!filled.empty()) {
+            std::cout << "# " << label << " bands";
+            for (int band : filled)
+                std::cout << ' ' << band;
+            std::cout << " interpolated linearly in period between the measured bands on either side\n";
+        }
+        for (const params::RingRow& row : rows)
+            record(label, {std::to_string(row.band), number_text(row.vi), number_text(row.vp),
+                           number_text(row.frequency)});
         return 0;
     }
 

@@ -114,6 +114,11 @@ Plan plan_windows(const std::vector<std::vector<double>>& points, const PeriodEs
 // Gate of unit band + 1 in tenths of VDD, in band at vi = vp = vmid
 Plan plan_unit(const std::vector<RingRow>& rows, int band, double vdd);
 
+// Rows of every band from the lowest measured to the highest: a band missing between two
+// measured ones is interpolated linearly in period at each of their common points, and
+// its number is added to filled
+std::vector<RingRow> fill_bands(const std::vector<RingRow>& rows, std::vector<int>& filled);
+
 // Band whose frequency at vi = vp = vmid lies nearest the target
 int nearest_band(const std::vector<RingRow>& rows, double vmid, double frequency);
 

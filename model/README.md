@@ -41,6 +41,7 @@ Phase error is t_fb − t_ref at the PFD inputs, so it is positive when the divi
 
 - The pumps hold their current over the vi window (0.35 V to VDD − 0.4 V). Beyond it the up current falls linearly to zero at VDD and the down current to zero at 0 V, taken at the node's voltage at the start of each segment.
 - Outside its grid the ring table is carried on linearly from the end cells, and the frequency is never taken below 10 MHz.
+- The model and drift benches run the ring at every third band (0, 3, 6, 9, 12 and 15) and fill the bands between them linearly in period (`params fill`), because each unit adds the same capacitance. On the full tables of the drawn ring from a CI run of 2026-12-22 that still measured every band (extracted ring, every corner and both drift ends) the filled periods lay within 0.28% of the measured ones.
 - qsw_i is the charge of the pulses alone. The leakage on vi flows at all times, with the pumps on or off.
 - vi_window sees vi directly, without its 0.5 µs input filter, because vi moves over milliseconds while the band is tracked.
 - The slewed-unit curve measured for one unit stands for all of them, and the moving line is handed back to its driver exactly at the rail.

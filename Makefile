@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli test-offset test-monitor signoff loop osc model-bench drift logic-bench bench loop-behaviour plots clean
+.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench signoff loop osc model-bench drift logic-bench bench loop-behaviour crossings plots clean
 
 all: tools
 
@@ -53,11 +53,27 @@ test-track: $(BIN)/test_track $(BIN)/trackmeas
 	$(BIN)/test_track
 	bash tests/test_track_cli.sh $(BIN)/trackmeas
 
+# ring phase noise by the impulse sensitivity function, and its tests
+.PHONY: isf test-isf
+
+isf: $(BIN)/isf
+
+$(BIN)/isf: tools/isf.cpp tools/isf.hpp tools/meas.cpp tools/meas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ tools/isf.cpp tools/meas.cpp
+
+$(BIN)/test_isf: tests/test_isf.cpp tests/checks.hpp tools/isf.cpp tools/isf.hpp tools/meas.cpp tools/meas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -DISF_LIBRARY -o $@ tests/test_isf.cpp tools/isf.cpp tools/meas.cpp
+
+test-isf: $(BIN)/test_isf
+	$(BIN)/test_isf
+
 # loop model around the Verilated controller, and its tests
 .PHONY: model test-model
 
 MODEL_OBJ := build/model/obj
-MODEL_SOURCES := model/params.cpp model/blocks.cpp model/loop.cpp model/response.cpp model/analyses.cpp
+MODEL_SOURCES := model/params.cpp model/blocks.cpp model/loop.cpp model/response.cpp model/analyses.cpp model/jitter.cpp
 MODEL_HEADERS := $(wildcard model/*.hpp)
 VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 
@@ -100,7 +116,7 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.
 		$(LOGIC_OBJ)/libVpll_ctrl.a $(LOGIC_OBJ)/libverilated.a -pthread
 
 # unit and command-line tests of the measurements and the model, and the controller's lint
-test: unit cli test-params test-track test-model test-offset test-monitor rtl-lint
+test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench rtl-lint
 
 unit: $(BIN)/test_meas
 	$(BIN)/test_meas
@@ -115,6 +131,15 @@ test-offset:
 # the monitor bench's code sweep and log checks on a stand-in comparator
 test-monitor:
 	bash tests/test_monitor_rule.sh
+
+test-datasheet:
+	bash tests/test_datasheet.sh
+
+test-flow:
+	bash tests/test_flow.sh
+
+test-jitter-bench:
+	bash tests/test_jitter_bench.sh
 
 # whole sign-off, every bench at every corner
 signoff: tools layout
@@ -142,6 +167,10 @@ logic-bench:
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every block's deck at the crossings of supply, temperature and passives, into doc/crossings.md
+crossings: tools layout
+	bash bench/crossings.sh
+
 # closed loop with behavioural blocks swapped in, for example:
 # make loop-behaviour BEHAVIOURAL="ringosc pfd" CORNER=tt
 loop-behaviour: tools
@@ -155,6 +184,12 @@ rtl-lint:
 
 reset:
 	bash bench/reset.sh
+
+# controller through the stock OpenROAD flow: slack at the slow and fast corners, routing violations
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
 
 plots:
 	bash doc/plots/make_plots.sh

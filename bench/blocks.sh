@@ -22,6 +22,9 @@ declare -gA blocks_usage=(
   [measure_unit]="measure_unit BAND [RING_ROWS]"
   [measure_vi_window]="measure_vi_window"
   [measure_ramp]="measure_ramp BAND"
+  [measure_ring_noise]="measure_ring_noise BAND [RING_ROWS]"
+  [measure_tuning_noise]="measure_tuning_noise [CODE]"
+  [measure_reference_noise]="measure_reference_noise"
 )
 
 # Setup and runs
@@ -929,4 +932,488 @@ EOF
   "$blocks_tool" ramp "$blocks_dir/$name.txt" "v(g$line)" --vdd "$blocks_vdd" --from 10e-6 20e-3 \
     >"$blocks_dir/$name.rec" || return 1
   blocks_records "$blocks_dir/$name.rec"
+}
+
+# Ring phase noise
+
+blocks_isf_nodes="s1p s1n s2p s2n s3p s3n"
+# One kicked run a node at tt put the six nodes' Gamma_rms within 2% of each other and
+# their ISFs within 7% of the peak of the first node's, so by the ring's symmetry the
+# first node's ISF stands for all six unless more are listed here.
+blocks_isf_kick_nodes=${ISF_KICK_NODES:-s1p}
+blocks_isf_kicks=${ISF_KICKS:-24}
+blocks_isf_spacing=4
+# 4 fC is under 1% of a node's qmax. Halving it moved Gamma_rms by 0.1% at tt, and
+# 200 steps a cycle in place of 100 moved it by 0.4% and L(f) by 0.1 dB.
+blocks_isf_charge=${ISF_CHARGE:-4e-15}
+blocks_isf_half_width=5e-12
+blocks_isf_steps=${ISF_STEPS:-100}
+blocks_isf_bias_points=${ISF_BIAS_POINTS:-24}
+blocks_isf_from=3e-9
+blocks_isf_tool=$blocks_root/build/bin/isf
+
+# vi at which BAND runs at HZ with vp at the grid level nearest half the supply, linear
+# between the rows on either side, and the frequency there; half the supply without rows
+blocks_ring_vi() {
+  local band=$1 hz=$2 rows=${3:-}
+  if [ -z "$rows" ]; then
+    awk -v v="$blocks_vdd" -v hz="$hz" 'BEGIN { printf "%.4f %s", v / 2, hz }'
+    return 0
+  fi
+  awk -v band="$band" -v hz="$hz" -v v="$blocks_vdd" '
+    $1 == "ring" && $2 == band {
+      d = $4 - v / 2; if (d < 0) d = -d
+      if (n == 0 || d < best - 1e-9) { best = d; n = 0 }
+      if (d < best + 1e-9) { n++; grid[n] = $3 + 0; level[n] = $5 + 0 }
+    }
+    END {
+      if (n < 2) exit 1
+      for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++)
+        if (grid[j] < grid[i]) {
+          t = grid[i]; grid[i] = grid[j]; grid[j] = t
+          t = level[i]; level[i] = level[j]; level[j] = t
+        }
+      # frequency rises with vi; held at the grid ends
+      k = 2
+      while (k < n && level[k] < hz) k++
+      a = level[k - 1]; b = level[k]
+      vi = grid[k - 1] + (hz - a) * (grid[k] - grid[k - 1]) / (b - a)
+      if (vi < grid[1]) vi = grid[1]
+      if (vi > grid[n]) vi = grid[n]
+      printf "%.4f %.6e", vi, a + (vi - grid[k - 1]) * (b - a) / (grid[k] - grid[k - 1])
+    }' "$rows"
+}
+
+# kick times of one run, spread evenly over the cycle at PERIOD
+blocks_kick_times() {
+  awk -v n="$blocks_isf_kicks" -v s="$blocks_isf_spacing" -v p="$1" -v from="$blocks_isf_from" \
+    -v q="$blocks_isf_charge" 'BEGIN {
+    first = from + 6 * p
+    for (k = 0; k < n; k++) printf "%.6e %s\n", first + k * (s + 1 / n) * p, q }'
+}
+
+# Run NAME kicks NODE, or no node for the reference run. The reference run runs three
+# periods longer, so it covers the kicked runs when their kicks follow its own period.
+blocks_isf_deck() {
+  local name=$1 node=$2 band=$3 period=$4 vi=$5 stop step pwl saved="" source margin=0.3 other
+  [ -n "$node" ] || margin=3.3
+  blocks_kick_times "$period" >"$blocks_dir/$name.kicks"
+  stop=$(awk -v p="$period" -v s="$blocks_isf_spacing" -v m=$margin 'END { printf "%.6e", $1 + (s + m) * p }' \
+    "$blocks_dir/$name.kicks")
+  step=$(awk -v p="$period" -v n="$blocks_isf_steps" 'BEGIN { printf "%.4e", p / n }')
+  pwl=$(awk -v w="$blocks_isf_half_width" '
+    BEGIN { printf "0 0" }
+    { printf "\n+ %.6e 0 %.6e %.6e %.6e 0", $1 - w, $1, $2 / w, $1 + w }' "$blocks_dir/$name.kicks")
+  for other in $blocks_isf_nodes; do saved+=" v(xring.$other)"; done
+  source="* none"
+  [ -z "$node" ] || source="ikick 0 xring.$node pwl($pwl)"
+  {
+    blocks_head "ring kicks on ${node:-no node} in band $band at $blocks_corner"
+    cat <<EOF
+vvi vis 0 $vi
+rvi vis vi 100
+vvp vps 0 {vdd/2}
+rvp vps vp 100
+$(blocks_ring_instance "$band")
+$(blocks_ring_loads)
+
+* triangular pulses of known charge into the node
+$source
+
+.control
+set num_threads=1
+option klu
+option rshunt=1e12
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save$saved
+tran $step $stop 0 $step
+wrdata $blocks_dir/$name.txt$saved
+.endc
+.end
+EOF
+  } >"$blocks_dir/$name.sp"
+}
+
+# devices with a drain or source on NODE, as ngspice names their noise
+blocks_node_devices() {
+  awk -v node="$1" '
+    tolower($1) == ".subckt" { inside = tolower($2) == "ringosc"; next }
+    tolower($1) == ".ends" { inside = 0 }
+    inside && tolower($1) ~ /^x/ && tolower($6) ~ /fet/ && ($2 == node || $4 == node) {
+      printf " onoise.m.xring.%s.m%s onoise.m.xring.%s.m%s.1overf", tolower($1), tolower($6), tolower($1), tolower($6) }
+  ' "$blocks_netlist"
+}
+
+# every ring node held at its level at each bias point, its current read through 1 ohm
+blocks_ring_noise_deck() {
+  local name=$1 band=$2 vi=$3 bias=$4 node devices gates="" k level tag point time levels
+  {
+    echo "* ring device noise at bias points in band $band at $blocks_corner"
+    echo ".include $blocks_header"
+    echo ".include $blocks_netlist"
+    echo "vdd vdd 0 {vdd}"
+    echo "vvi vi 0 $vi"
+    echo "vvp vp 0 {vdd/2}"
+    for k in $(seq 1 15); do
+      level=0
+      [ "$k" -le "$band" ] && level=1
+      echo "vg$k g$k 0 {vdd*$level}"
+      gates+=" g$k"
+    done
+    echo "xring vdd 0 vp vi$gates ck ckb ringosc"
+    echo "cw_ck ck 0 5f"
+    echo "cw_ckb ckb 0 5f"
+    echo
+    for node in $blocks_isf_nodes; do
+      echo "vf_$node xring.$node 0 dc {vdd/2} ac 0"
+      echo "hf_$node out_$node 0 vf_$node 1"
+    done
+    echo
+    echo ".control"
+    echo "set num_threads=1"
+    echo "option rshunt=1e12"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=12"
+    while read -r tag point time levels; do
+      [ "$tag" = point ] || continue
+      set -- $levels
+      for node in $blocks_isf_nodes; do
+        echo "alter vf_$node dc = $1"
+        shift
+      done
+      for node in $blocks_isf_nodes; do
+        devices=$(blocks_node_devices "$node")
+        [ -n "$devices" ] || { echo "blocks: no devices on $node in $blocks_netlist" >&2; return 1; }
+        echo "alter vf_$node acmag = 1"
+        echo "ac lin 1 100meg 100meg"
+        echo "let cnode_${node}_$point = -imag(i(vf_$node)) / (2 * pi * 1e8)"
+        echo "print cnode_${node}_$point"
+        echo "noise v(out_$node) vf_$node dec 3 10k 1g 1"
+        echo "setplot noise1"
+        echo "wrdata $blocks_dir/${name}_${node}_$point.txt onoise_spectrum$devices"
+        echo "destroy all"
+        echo "alter vf_$node acmag = 0"
+      done
+    done <"$bias"
+    echo ".endc"
+    echo ".end"
+  } >"$blocks_dir/$name.sp"
+}
+
+# Ring L(f) at 800 MHz in BAND from the ISF and device noise, after the paper on phase
+# noise in CMOS ring oscillators (sections II and IV.B), as 'ring HZ DBC' records. The
+# runs go one after the other, so the measurement holds one ngspice at a time.
+# Its other figures go to param_ringnoise.figures.
+measure_ring_noise() {
+  blocks_setup || return 1
+  [ $# -ge 1 ] && [ $# -le 2 ] || { echo "usage: ${blocks_usage[measure_ring_noise]}" >&2; return 1; }
+  local band=$1 rows=${2:-} name=param_ringnoise vi estimate period columns node first qmax gamma k=0
+  make -s -C "$blocks_root" build/bin/isf >/dev/null || { echo "blocks: cannot build isf" >&2; return 1; }
+  read -r vi estimate <<<"$(blocks_ring_vi "$band" 800e6 "$rows")"
+  [ -n "$estimate" ] || { echo "blocks: no vi for 800 MHz in band $band" >&2; return 1; }
+
+  # The reference run must outlast the kicked ones, so its period estimate is taken 2% long.
+  # Without rows it is blocks_ring_period where the caller has measured it.
+  if [ -n "$rows" ]; then
+    estimate=$(awk -v f="$estimate" 'BEGIN { printf "%.6e", 1.02 / f }')
+  elif [ -n "${blocks_ring_period:-}" ]; then
+    estimate=$(awk -v p="$blocks_ring_period" 'BEGIN { printf "%.6e", 1.02 * p }')
+  else
+    blocks_periods "$band" || return 1
+    estimate=$blocks_slow
+  fi
+
+  # free-running reference and its bias points over one cycle
+  blocks_isf_deck ${name}_reference "" "$band" "$estimate" "$vi" || return 1
+  blocks_run ${name}_reference || return 1
+  columns=$(for node in $blocks_isf_nodes; do printf 'v(xring.%s),' "$node"; done)
+  "$blocks_isf_tool" bias "$blocks_dir/${name}_reference.txt" --columns "${columns%,}" --vdd "$blocks_vdd" \
+    --from $blocks_isf_from --count "$blocks_isf_bias_points" >"$blocks_dir/$name.bias" || return 1
+  period=$(awk '$1 == "period_s" { print $3 }' "$blocks_dir/$name.bias")
+  [ -n "$period" ] || { echo "blocks: no period in ${name}_reference" >&2; return 1; }
+  awk -v p="$period" -v e="$estimate" 'BEGIN { exit !(p <= e) }' ||
+    { echo "blocks: the ring's period $period s outlasts the reference run's $estimate s" >&2; return 1; }
+
+  # node charges and device noise, then one kicked run for each listed node
+  blocks_ring_noise_deck ${name}_devices "$band" "$vi" "$blocks_dir/$name.bias" || return 1
+  blocks_run ${name}_devices || return 1
+  blocks_values ${name}_devices || return 1
+  for node in $blocks_isf_nodes; do
+    "$blocks_isf_tool" qmax "$blocks_dir/${name}_devices.values" --bias "$blocks_dir/$name.bias" \
+      --column "v(xring.$node)" --label "$node" >"$blocks_dir/${name}_qmax_$node.txt" || return 1
+  done
+  for node in $blocks_isf_kick_nodes; do
+    k=$((k + 1))
+    blocks_isf_deck ${name}_kicks$k "$node" "$band" "$period" "$vi" || return 1
+    blocks_run ${name}_kicks$k || return 1
+    qmax=$(awk '$1 == "qmax_c" { print $3 }' "$blocks_dir/${name}_qmax_$node.txt")
+    "$blocks_isf_tool" kicks "$blocks_dir/${name}_kicks$k.txt" --reference "$blocks_dir/${name}_reference.txt" \
+      --column "v(xring.$node)" --kicks "$blocks_dir/${name}_kicks$k.kicks" --qmax "$qmax" --vdd "$blocks_vdd" \
+      --from $blocks_isf_from >"$blocks_dir/${name}_gamma_$node.txt" || return 1
+  done
+
+  # L(f) over the six nodes
+  read -r first _ <<<"$blocks_isf_kick_nodes"
+  : >"$blocks_dir/$name.manifest"
+  for node in $blocks_isf_nodes; do
+    gamma=$blocks_dir/${name}_gamma_$node.txt
+    [[ " $blocks_isf_kick_nodes " == *" $node "* ]] || gamma=$blocks_dir/${name}_gamma_$first.txt
+    echo "node $node $gamma" >>"$blocks_dir/$name.manifest"
+    awk -v n="$node" -v stem="$blocks_dir/${name}_devices" '$1 == "phase" && $3 == "v(xring." n ")" {
+      printf "density %s %s %s_%s_%s.txt\n", n, $4, stem, n, $2 }' "$blocks_dir/$name.bias" >>"$blocks_dir/$name.manifest"
+  done
+  "$blocks_isf_tool" noise "$blocks_dir/$name.manifest" >"$blocks_dir/$name.lf" || return 1
+
+  {
+    echo "ring_noise_band = $band"
+    echo "ring_noise_vi_v = $vi"
+    awk '$1 == "period_s" { printf "ring_noise_mhz = %.2f\n", 1e-6 / $3 }' "$blocks_dir/$name.bias"
+    for node in $blocks_isf_kick_nodes; do
+      awk -v n="$node" '
+        $1 == "gamma_rms" || $1 == "gamma_dc" { printf "isf_%s_%s = %s\n", substr($1, 7), n, $3 }
+        $1 == "fit_rms_s" { printf "isf_fit_%s_fs = %.3g\n", n, $3 * 1e15 }
+        $1 == "qmax_c" { printf "isf_qmax_%s_fc = %.4g\n", n, $3 * 1e15 }' "$blocks_dir/${name}_gamma_$node.txt"
+    done
+    for node in $blocks_isf_nodes; do
+      awk -v n="$node" '$1 == "qmax_c" { printf "node_qmax_%s_fc = %.4g\n", n, $3 * 1e15 }' \
+        "$blocks_dir/${name}_qmax_$node.txt"
+    done
+    grep -E '^l_[0-9a-z]+_dbc = ' "$blocks_dir/$name.lf"
+  } >"$blocks_dir/$name.figures"
+  awk '$1 == "lf" { n++; print "ring", $2, $5 } END { exit n < 2 }' "$blocks_dir/$name.lf" ||
+    { echo "blocks: no L(f) table in $blocks_dir/$name.lf" >&2; return 1; }
+}
+
+# Noise on the tuning nodes
+
+# 'current NODE filter' records of the idle spectrum, then 'pulsed NODE pumps' records of
+# what the on spectrum adds to it, from two ngspice noise tables (frequency, A/rtHz)
+blocks_pulse_split() {
+  paste "$2" "$3" | awk -v node="$1" -v number='^[0-9.]+([eE][-+]?[0-9]+)?$' '
+    NR == 1 { if ($1 != "frequency" || $3 != "frequency") bad = 1; next }
+    NF != 4 || $1 != $3 || !($1 > 0) || $2 !~ number || $4 !~ number { bad = 1 }
+    { added = $4 * $4 - $2 * $2; if (added < 0) added = 0
+      idle[++n] = sprintf("current %s filter %s %.6e", node, $1, $2)
+      on[n] = sprintf("pulsed %s pumps %s %.6e", node, $1, sqrt(added)) }
+    END {
+      if (bad || n < 2) exit 1
+      for (k = 1; k <= n; k++) print idle[k]
+      for (k = 1; k <= n; k++) print on[k] }'
+}
+
+# Short-circuit noise current into vp and into vi, each held at vmid, with the pumps at
+# CODE idle and with both switches on as in the reset overlap. The idle part flows at all
+# times (Rp, vmid and the idle pumps: 'current NODE filter'), the rest only while the
+# pulses are on ('pulsed NODE pumps'). Bias noise reaches the pumps' currents through
+# vbn to vcp, so the pump lines hold cp_bias too.
+measure_tuning_noise() {
+  blocks_setup || return 1
+  [ $# -le 1 ] || { echo "usage: ${blocks_usage[measure_tuning_noise]}" >&2; return 1; }
+  local code=${1:-} name=param_tuningnoise state node
+  [ -n "$code" ] || code=$(blocks_loop_code) || return 1
+  {
+    blocks_head "noise current into vp and vi at code $code at $blocks_corner"
+    cat <<EOF
+
+* pumps on their bias, the filter with hold low, the window comparators on vi and the
+* monitor filter on vmid
+xbias vdd 0 vbn vbp vcn vcp vmid cp_bias
+xprop vdd 0 up upb dn dnb c0 c1 c2 c3 c4 vbn vbp vcn vcp vp cp_prop
+xint vdd 0 up upb dn dnb c0 c1 c2 c3 c4 vbn vbp vcn vcp vi cp_int
+xfilter vdd 0 vp vi vmid hold loopfilter
+vhold holds 0 0
+rhold holds hold 1k
+xwindow vdd 0 wclk vi vmid hi lo vi_window
+vwclk wclks 0 0
+rwclk wclks wclk 1k
+chi hi 0 5f
+clo lo 0 5f
+xdcm vdd 0 mon monb vmid cal fp fn dcm_filter
+vcal cals 0 0
+rcal cals cal 1k
+vmon mons 0 {vdd/2}
+rmon mons mon 1k
+vmonb monbs 0 {vdd/2}
+rmonb monbs monb 1k
+cw_vmid vmid 0 30f
+$(blocks_code_lines "$code" c)
+
+* switch levels through 1 kohm
+vup ups 0 0
+rup ups up 1k
+vupb upbs 0 {vdd}
+rupb upbs upb 1k
+vdn dns 0 0
+rdn dns dn 1k
+vdnb dnbs 0 {vdd}
+rdnb dnbs dnb 1k
+
+* both tuning nodes held, each current read through 1 ohm
+vf_vp vp 0 dc {vdd/2} ac 0
+hf_vp out_vp 0 vf_vp 1
+vf_vi vi 0 dc {vdd/2} ac 0
+hf_vi out_vi 0 vf_vi 1
+
+.control
+set num_threads=1
+option numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+let level = v(vmid)
+let supply = v(vdd)
+set hold = "\$&level"
+set high = "\$&supply"
+alter vf_vp dc = \$hold
+alter vf_vi dc = \$hold
+EOF
+    for state in idle on; do
+      if [ $state = on ]; then
+        printf 'alter vup dc = $high\nalter vupb dc = 0\nalter vdn dc = $high\nalter vdnb dc = 0\n'
+      fi
+      for node in vp vi; do
+        echo "alter vf_$node acmag = 1"
+        echo "noise v(out_$node) vf_$node dec 5 1k 100meg 1"
+        echo "setplot noise1"
+        echo "wrdata $blocks_dir/${name}_${node}_$state.txt onoise_spectrum"
+        echo "destroy all"
+        echo "alter vf_$node acmag = 0"
+      done
+    done
+    printf '.endc\n.end\n'
+  } >"$blocks_dir/$name.sp" || return 1
+  blocks_run $name || return 1
+
+  # idle density, and what the pulses add to it
+  for node in vp vi; do
+    for state in idle on; do
+      [ -s "$blocks_dir/${name}_${node}_$state.txt" ] ||
+        { echo "blocks: $name wrote no $node $state spectrum" >&2; return 1; }
+    done
+    blocks_pulse_split $node "$blocks_dir/${name}_${node}_idle.txt" "$blocks_dir/${name}_${node}_on.txt" ||
+      { echo "blocks: garbled $node spectra from $name" >&2; return 1; }
+  done
+}
+
+# Timing noise of the reference path
+
+# 'timing reference' records from the refo edge times at 40 and 60% of VDD (ref_t40,
+# ref_t60), refo at the threshold (ref_out_v) and its noise table (frequency, V/rtHz).
+# A failed meas keeps its old value, so every figure must be there and in range.
+blocks_edge_timing() {
+  awk -v vdd="$3" -v fref="$4" -v spectrum="$2" -v number='^[0-9.]+([eE][-+]?[0-9]+)?$' '
+    $1 == "ref_t40" { t40 = $3 }
+    $1 == "ref_t60" { t60 = $3 }
+    $1 == "ref_out_v" { out = $3 }
+    END {
+      if (!(t40 > 0 && t60 > t40 && t60 - t40 < 1e-9) || out == "") {
+        print "blocks: no edge or no level at refo" > "/dev/stderr"; exit 1 }
+      if (out - vdd / 2 > 0.05 || vdd / 2 - out > 0.05) {
+        print "blocks: refo sits at " out " V at the threshold" > "/dev/stderr"; exit 1 }
+      slope = 0.2 * vdd / (t60 - t40)
+      while ((getline line < spectrum) > 0) {
+        split(line, field)
+        if (field[1] == "frequency") continue
+        if (field[1] !~ number || field[2] !~ number) { print "blocks: garbled line in " spectrum > "/dev/stderr"; exit 1 }
+        f = field[1] + 0; d = field[2] * field[2]
+        if (n++ > 0) variance += 0.5 * (d + last_d) * (f - last_f)
+        last_f = f; last_d = d
+      }
+      if (n < 10 || !(variance > 0)) { print "blocks: no noise table in " spectrum > "/dev/stderr"; exit 1 }
+      sigma = sqrt(variance) / slope
+      density = sqrt(2 * sigma * sigma / fref)
+      printf "# refbuf: %.4g V rms at refo, %.4g V/s, %.4g s an edge\n", sqrt(variance), slope, sigma
+      printf "timing reference 1e3 %.6e\ntiming reference 1e9 %.6e\n", density, density
+    }' "$1"
+}
+
+# refbuf's output noise with its input held where refo crosses half the supply, over
+# the slope of refo's rising edge from the real 100 ps source edge. Every edge takes its
+# own sample of that noise, so the timing noise is spread flat up to fref/2. This is an
+# upper bound, because the whole noise at the threshold is counted and the edge crosses it
+# in tens of picoseconds.
+measure_reference_noise() {
+  blocks_setup || return 1
+  [ $# -eq 0 ] || { echo "usage: ${blocks_usage[measure_reference_noise]}" >&2; return 1; }
+  local name=param_refnoise half low high
+  half=$(awk -v v="$blocks_vdd" 'BEGIN { printf "%.4f", v / 2 }')
+  low=$(awk -v v="$blocks_vdd" 'BEGIN { printf "%.4f", v * 0.4 }')
+  high=$(awk -v v="$blocks_vdd" 'BEGIN { printf "%.4f", v * 0.6 }')
+  {
+    blocks_head "reference path timing noise at $blocks_corner"
+    cat <<EOF
+
+* reference through 50 ohm, refbuf loaded by the detector, the lock window and the logic
+vref refsrc 0 dc 0 ac 1 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rref refsrc ref 50
+xrefbuf vdd 0 ref refo refl refbuf
+clogic_refl refl 0 100f
+vfb fbs 0 0
+rfb fbs fb 1k
+ven ens 0 {vdd}
+ren ens en 1k
+xpfd vdd 0 refo fb en up upb dn dnb pfd
+xlockwin vdd 0 refo fb up dn early late lockwin
+clogic_early early 0 5f
+clogic_late late 0 5f
+cw_refo refo 0 15f
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+
+.control
+set num_threads=1
+option numdgt=12
+option rshunt=1e12
+* The noise analysis's own operating point at the threshold needs more iterations.
+option itl1=1000
+set wr_singlescale
+set wr_vecnames
+tran 2p 8n 0 2p
+meas tran ref_t40 when v(refo)=$low rise=1
+meas tran ref_t60 when v(refo)=$high rise=1
+print ref_t40 ref_t60
+destroy all
+* Bisection on the input level, because a DC sweep runs gmin stepping at every point at ff
+* and took 48 s against 5 s for this.
+let low = $(awk -v v="$blocks_vdd" 'BEGIN { printf "%.4f", v / 2 - 0.3 }')
+let high = $(awk -v v="$blocks_vdd" 'BEGIN { printf "%.4f", v / 2 + 0.3 }')
+let step = 0
+while step < 16
+  let middle = (low + high) / 2
+  set level = "\$&middle"
+  alter vref dc = \$level
+  op
+  let out = v(refo)
+  set level = "\$&out"
+  destroy all
+  if \$level > $half
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let ref_threshold_v = (low + high) / 2
+print ref_threshold_v
+set level = "\$&ref_threshold_v"
+alter vref dc = \$level
+op
+let ref_out_v = v(refo)
+print ref_out_v
+noise v(refo) vref dec 10 1k 10g 1
+setplot noise1
+wrdata $blocks_dir/$name.txt onoise_spectrum
+.endc
+.end
+EOF
+  } >"$blocks_dir/$name.sp" || return 1
+  blocks_run $name || return 1
+  blocks_values $name || return 1
+
+  blocks_edge_timing "$blocks_dir/$name.values" "$blocks_dir/$name.txt" "$blocks_vdd" "$blocks_fref"
 }

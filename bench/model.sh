@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Loop model benches: the block measurements at this corner, then the model's bandwidth and
-# cold lock (model), or the model's supply and temperature drift runs (drift)
+# Loop model benches: the block measurements at this corner, then the model's bandwidth,
+# cold lock and jitter estimate (model), or the model's supply and temperature drift runs (drift)
 set -euo pipefail
 
 mode=${1:-model}
@@ -12,7 +12,9 @@ root=$(pwd)
 source "$root/bench/blocks.sh"
 blocks_setup
 dir=$SIGNOFF_DIR
-jobs=${MODEL_JOBS:-3}
+# The sign-off gives each bench one core, so its runs go one at a time unless MODEL_JOBS asks
+# for more while working on a single bench.
+jobs=${MODEL_JOBS:-1}
 # every third band; params fill interpolates the rest
 bands="0 3 6 9 12 15"
 qsw_codes="6 11 16 21"
@@ -76,6 +78,9 @@ for code in $qsw_codes; do
   launch qsw$code measure_qsw "$code"
 done
 launch vi_window measure_vi_window
+if [ "$mode" = model ]; then
+  launch refnoise measure_reference_noise
+fi
 
 # measurements in the band nearest 800 MHz at vmid, at its pump code
 if ! finished ring; then
@@ -101,6 +106,9 @@ launch lockwin measure_lockwin "$code"
 if [ "$mode" = drift ]; then
   launch unit measure_unit "$band" "$dir/part_ring.txt"
   launch ramp measure_ramp "$band"
+else
+  launch ringnoise measure_ring_noise "$band" "$dir/part_ring.txt"
+  launch tuningnoise measure_tuning_noise "$code"
 fi
 wait
 
@@ -137,11 +145,18 @@ done
 mv "$dir/params.txt.part" "$dir/params.txt"
 echo "model: $dir/params.txt, band $band for 800 MHz at vmid" >&2
 
+# noise sources for the jitter estimate
+if [ "$mode" = model ]; then
+  cat "$dir/part_ringnoise.txt" "$dir/part_tuningnoise.txt" "$dir/part_refnoise.txt" >"$dir/noise.txt"
+fi
+
 # CPU seconds of the measurements, by group
 awk '{ cpu = $2 + $3; total += cpu
        group = $1; sub(/^param_/, "", group); sub(/(_[ab]|_b[0-9]+|_pilot|_coarse|_fine|[0-9]+.*)$/, "", group)
-       sum[group] += cpu }
-     END { for (g in sum) printf "cpu_%s_s = %.1f\n", g, sum[g]; printf "cpu_s = %.1f\n", total }' \
+       sum[group] += cpu
+       if (group ~ /noise/) noise += cpu }
+     END { for (g in sum) printf "cpu_%s_s = %.1f\n", g, sum[g]; printf "cpu_s = %.1f\n", total
+           if (noise > 0) printf "cpu_jitter_s = %.1f\n", noise }' \
   "$dir/blocks_cpu.txt" | sort
 
 # the model's figures
@@ -151,6 +166,8 @@ if ! make -s -C "$root" build/bin/pllmodel >/dev/null 2>&1 || [ ! -x "$root/buil
 fi
 if [ "$mode" = model ]; then
   (cd "$dir" && "$root/build/bin/pllmodel" summary params.txt)
+  cat "$dir/param_ringnoise.figures"
+  (cd "$dir" && "$root/build/bin/pllmodel" jitter params.txt --noise noise.txt --spectrum jitter_spectrum.txt)
 else
   (cd "$dir" && "$root/build/bin/pllmodel" drift-summary params.txt)
 fi

@@ -9,7 +9,9 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 corner=${SIGNOFF_CORNER:?}
-jobs=${OSC_JOBS:-3}
+# The sign-off gives each bench one core, so its runs go one at a time unless OSC_JOBS asks
+# for more while working on a single bench.
+jobs=${OSC_JOBS:-1}
 meas=$root/build/bin/loopmeas
 track=$root/build/bin/trackmeas
 make -s -C "$root" tools track >/dev/null
@@ -190,8 +192,9 @@ awk -v vm="$vmid" -v lo=$bottom -v hi="$top" '
 # slewed unit: unit b + 1 of the band b at 800 MHz, its gate stepped from 0 to vdd at
 # vi = vp = vmid, in 0.1 V steps where the unit turns on and 50 mV from each rail where the
 # hand-over lands
-band=$(awk -v vm="$vmid" '$2 == vm && $3 == vm { mid[$1] = $4 }
+band_800=$(awk -v vm="$vmid" '$2 == vm && $3 == vm { mid[$1] = $4 }
   END { best = 0; for (b = 0; b < 16; b++) if ((mid[b] - 800) ^ 2 < (mid[best] - 800) ^ 2) best = b; print best }' table.txt)
+band=$band_800
 [ "$band" -lt 15 ] || band=14
 unit=$((band + 1))
 gate_points=$(awk -v v="$vdd" 'BEGIN { printf "0 0.05 0.2 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 %.4f %.4f %.4f",
@@ -265,4 +268,108 @@ awk 'NR == 1 { first = $2 } { last = $2 } END { printf "unit_drift_ppm = %.1f\n"
 echo "unit_band = $band"
 "$track" unit unit_curve.txt --vdd "$vdd"
 
-cat band*.time window.time unit.time | awk '{ cpu += $1 + $2 } END { printf "cpu_s = %.0f\n", cpu }'
+# start-up in the band at 800 MHz: the supply ramps from 0 in 1 us with no initial condition,
+# the lines that are on and vi and vp follow it, and the rails must then oscillate in antiphase
+# at the band's frequency. The time step is left to the solver, which the mode needs and the
+# frequency reads to about 0.1%.
+f_band=$(awk -v b="$band_800" -v vm="$vmid" '$1 == b && $2 == vm && $3 == vm { print $4 }' table.txt)
+{
+  echo "* start-up from a supply ramp, band $band_800 at $corner"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo "vdd vdd 0 pwl(0 0 1u {vdd})"
+  echo "vvi vi 0 pwl(0 0 1u {vdd/2})"
+  echo "vvp vp 0 pwl(0 0 1u {vdd/2})"
+  for k in $(seq 1 15); do
+    if [ "$k" -le "$band_800" ]; then echo "vg$k g$k 0 pwl(0 0 1u {vdd})"; else echo "vg$k g$k 0 0"; fi
+  done
+  cat <<EOF
+xring vdd 0 vp vi $gates ck ckb ringosc
+cw_ck ck 0 5f
+cw_ckb ckb 0 5f
+xdiv2 vdd 0 ck ck2 div2
+xdiv58 vdd 0 ck2 vdd vdd fb div58
+xoutbuf vdd 0 ckb clk_out mon monb outbuf
+xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
+xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+cmon mon 0 10f
+cmonb monb 0 10f
+.control
+set num_threads=1
+option klu
+option rshunt=1e12
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(ck) v(xring.s1p) v(xring.s1n) v(xring.s2p) v(xring.s2n) v(xring.s3p) v(xring.s3n)
+tran 100p 1040n
+wrdata start.txt v(ck) v(xring.s1p) v(xring.s1n) v(xring.s2p) v(xring.s2n) v(xring.s3p) v(xring.s3n)
+.endc
+.end
+EOF
+} > start.sp
+simulate start
+start_mhz=$("$meas" freq start.txt "v(ck)" --from 1020e-9 --to 1040e-9 | awk -F' = ' '/^freq_mhz/ { print $2 }')
+[ -n "$start_mhz" ] || { echo "no frequency after the start-up ramp" >&2; exit 1; }
+least=1
+for stage in 1 2 3; do
+  share=$("$meas" opposite start.txt "v(xring.s${stage}p)" "v(xring.s${stage}n)" --from 1020e-9 --to 1040e-9 \
+    --threshold "$vmid" | awk -F' = ' '/^opposite/ { print $2 }')
+  [ -n "$share" ] || { echo "no antiphase share for stage $stage" >&2; exit 1; }
+  echo "start_opposite_s$stage = $share"
+  least=$(awk -v a="$least" -v b="$share" 'BEGIN { print (b < a) ? b : a }')
+done
+echo "start_band = $band_800"
+echo "start_mhz = $start_mhz"
+echo "start_opposite_min = $least"
+awk -v s="$start_mhz" -v f="$f_band" 'BEGIN { printf "start_freq_ratio = %.4f\n", s / f }'
+
+# supply pushing at 800 MHz: vi and vp held at vmid while the supply steps 20 mV down and up
+{
+  echo "* supply pushing, band $band_800 at $corner"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo "vdd vdd 0 pwl(0 {vdd} 22n {vdd} 22.5n {vdd-0.02} 34n {vdd-0.02} 34.5n {vdd+0.02} 46n {vdd+0.02})"
+  echo "vvi vi 0 $vmid"
+  echo "vvp vp 0 $vmid"
+  for k in $(seq 1 15); do echo "vg$k g$k 0 {vdd*$((k <= band_800 ? 1 : 0))}"; done
+  cat <<EOF
+xring vdd 0 vp vi $gates ck ckb ringosc
+cw_ck ck 0 5f
+cw_ckb ckb 0 5f
+xdiv2 vdd 0 ck ck2 div2
+xdiv58 vdd 0 ck2 vdd vdd fb div58
+xoutbuf vdd 0 ckb clk_out mon monb outbuf
+xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
+xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+cmon mon 0 10f
+cmonb monb 0 10f
+.ic v(xring.s1p)=0 v(xring.s1n)={vdd}
+.control
+set num_threads=1
+option klu
+option rshunt=1e12
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(ck)
+tran 15p 46n 0 15p
+wrdata push.txt v(ck)
+.endc
+.end
+EOF
+} > push.sp
+simulate push
+push_mhz=()
+for window in "12e-9 22e-9" "24e-9 34e-9" "36e-9 46e-9"; do
+  set -- $window
+  f=$("$meas" freq push.txt "v(ck)" --from "$1" --to "$2" | awk -F' = ' '/^freq_mhz/ { print $2 }')
+  [ -n "$f" ] || { echo "no frequency in the pushing run from $1 s" >&2; exit 1; }
+  push_mhz+=("$f")
+done
+echo "push_low_mhz = ${push_mhz[1]}"
+echo "push_nominal_mhz = ${push_mhz[0]}"
+echo "push_high_mhz = ${push_mhz[2]}"
+awk -v low="${push_mhz[1]}" -v high="${push_mhz[2]}" 'BEGIN { printf "supply_pushing_mhz_per_v = %.1f\n", (high - low) / 0.04 }'
+
+cat band*.time window.time unit.time start.time push.time | awk '{ cpu += $1 + $2 } END { printf "cpu_s = %.0f\n", cpu }'

@@ -31,7 +31,8 @@ xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 .ic v(xring.s1p)=0 v(xring.s1n)={vdd}
 .control
 set num_threads=1
-tran 15p 60n 0 15p
+* 30 periods after 10, long enough for band 2 down to 500 MHz
+tran 15p 82n 0 15p
 let half = v(vddr)[0]/2
 meas tran t1 when v(ck)=$&half rise=10
 meas tran t2 when v(ck)=$&half rise=40

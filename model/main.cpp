@@ -1,6 +1,7 @@
 // pllmodel: loop model of rovringclock
 #include "analyses.hpp"
 #include "controller.hpp"
+#include "jitter.hpp"
 #include "params.hpp"
 
 #include <cmath>
@@ -25,6 +26,8 @@ const char* help_text =
     "  drift PARAMS --n N --from slow|fast [--trace FILE]\n"
     "  summary PARAMS          bandwidth and cold lock at N = 10, 12, 14, 16\n"
     "  drift-summary PARAMS    drift both ways at N = 10, 12, 14, 16\n"
+    "  jitter PARAMS --noise FILE [--n N] [--spectrum FILE]\n"
+    "                          random jitter from 10 kHz to 25 MHz, N = 16 unless given\n"
     "\n"
     "Figures are printed as 'name = number'. PARAMS is a parameter file of the block benches.\n";
 
@@ -302,6 +305,53 @@ int run_drift_summary(int argc, char** argv)
     return 0;
 }
 
+int run_jitter(int argc, char** argv)
+{
+    const Arguments arguments(argc, argv, {"--n", "--noise", "--spectrum"});
+    const Params params = load_params(arguments.params);
+    const std::vector<NoiseSeries> series = load_noise(arguments.text("--noise"));
+    const int ratio = arguments.has("--n") ? arguments.ratio() : 16;
+    const JitterPlant plant = jitter_plant(params, ratio, 6);
+    const double low = 10e3;
+    const double high = 25e6;
+
+    if (arguments.has("--spectrum")) {
+        const std::string& path = arguments.text("--spectrum");
+        std::ofstream spectrum(path);
+        if (!spectrum)
+            throw Error(path + ": cannot write");
+        // closed-loop output phase noise of each series in dBc/Hz
+        spectrum << "hz";
+        for (const NoiseSeries& entry : series)
+            spectrum << " " << entry.source << (entry.node.empty() ? "" : "_" + entry.node);
+        spectrum << "\n";
+        char text[32];
+        for (double x = std::log10(low); x <= std::log10(high) + 1e-9; x += 0.05) {
+            const double hz = std::pow(10.0, x);
+            std::snprintf(text, sizeof text, "%.6g", hz);
+            spectrum << text;
+            for (const NoiseSeries& entry : series) {
+                const double phase = output_timing_density(plant, entry, hz) * std::pow(2 * pi * plant.carrier, 2);
+                std::snprintf(text, sizeof text, " %.3f", 10 * std::log10(phase / 2));
+                spectrum << text;
+            }
+            spectrum << "\n";
+        }
+        if (!spectrum)
+            throw Error(path + ": write failed");
+    }
+
+    // Random jitter here is an estimate from sensitivities and device noise, never a transient's jitter
+    std::printf("jitter: estimate from the ring's ISF and device noise densities through the closed-form loop\n");
+    const JitterFigures figures = integrated_jitter(plant, series, low, high);
+    print("jitter_n", ratio);
+    print("jitter_carrier_mhz", plant.carrier * mhz);
+    for (const JitterShare& share : figures.shares)
+        print("jitter_" + share.source + "_ps", share.rms * ps);
+    print("jitter_rms_ps", figures.rms * ps);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -331,6 +381,8 @@ int main(int argc, char** argv)
             return run_summary(argc, argv);
         if (command == "drift-summary")
             return run_drift_summary(argc, argv);
+        if (command == "jitter")
+            return run_jitter(argc, argv);
         throw Usage("unknown command '" + command + "'");
     } catch (const Usage& error) {
         std::fprintf(stderr, "pllmodel: %s (see pllmodel --help)\n", error.what());

@@ -222,6 +222,20 @@ expect_failure average_outside "outside the data"
 run average_missing_column average "$clock" 'v(nothing)' --from 1n --to 41n
 expect_failure average_missing_column "no column 'v(nothing)'"
 
+# opposite sides: ck is above 1 V for 1.4889 ns of each 4 ns and ckh never is; at 0.45 V the
+# two cross 25 ps apart on each of the 19 edges inside the window
+run opposite_high opposite "$clock" 'v(ck)' 'v(ckh)' --from 1n --to 41n --threshold 1.0
+expect_figures opposite_high "opposite 0.3722222 1e-6"
+
+run opposite_low opposite "$clock" 'v(ckh)' 'v(ck)' --from 1n --to 41n --threshold 0.45
+expect_figures opposite_low "opposite 0.011875 1e-6"
+
+run opposite_outside opposite "$clock" 'v(ck)' 'v(ckh)' --from 1n --to 50n --threshold 0.9
+expect_failure opposite_outside "outside the data"
+
+run opposite_missing_column opposite "$clock" 'v(ck)' 'v(nothing)' --from 1n --to 41n --threshold 0.9
+expect_failure opposite_missing_column "no column 'v(nothing)'"
+
 # window ahead of a step
 run window_long window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 590n
 expect_figures window_long "mean_phase_ps 32.7 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0"

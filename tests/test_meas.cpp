@@ -602,6 +602,34 @@ void test_average_known()
     check_throws([&] { meas::time_average(time, {1, 2}, 0, 1 * ns); }, "differ in length", "short column");
 }
 
+void test_opposite_share()
+{
+    // triangles of 1 ns period between 0 and 1.8 V, sampled every 10 ps
+    std::vector<double> time, rising, falling, quarter;
+    for (int k = 0; k <= 1000; ++k) {
+        const double t = k * 10e-12;
+        const double x = std::fmod(t / ns, 1.0);
+        const double y = std::fmod(t / ns + 0.25, 1.0);
+        time.push_back(t);
+        rising.push_back(1.8 * (x < 0.5 ? 2 * x : 2 - 2 * x));
+        falling.push_back(1.8 - rising.back());
+        quarter.push_back(1.8 * (y < 0.5 ? 2 * y : 2 - 2 * y));
+    }
+    check_near(meas::opposite_share(time, rising, falling, 0.9, 1 * ns, 9 * ns), 1, 1e-3, "antiphase");
+    check_near(meas::opposite_share(time, rising, rising, 0.9, 1 * ns, 9 * ns), 0, 1e-12, "in phase");
+    check_near(meas::opposite_share(time, rising, quarter, 0.9, 1 * ns, 9 * ns), 0.5, 1e-3, "a quarter apart");
+    check_near(meas::opposite_share(time, quarter, rising, 0.9, 1 * ns, 9 * ns), 0.5, 1e-3, "the same swapped");
+    // a threshold near the top leaves the rails on opposite sides only while one is above it
+    check_near(meas::opposite_share(time, rising, falling, 1.35, 1 * ns, 9 * ns), 0.5, 1e-3, "high threshold");
+    // latched: both flat on opposite sides
+    const std::vector<double> high(time.size(), 1.7), low(time.size(), 0.1);
+    check_near(meas::opposite_share(time, high, low, 0.9, 1 * ns, 9 * ns), 1, 1e-12, "latched");
+    check_throws([&] { meas::opposite_share(time, rising, falling, 0.9, 1 * ns, 20 * ns); }, "outside the data",
+                 "past the end");
+    check_throws([&] { meas::opposite_share(time, rising, {1, 2}, 0.9, 1 * ns, 2 * ns); }, "differ in length",
+                 "short column");
+}
+
 // Parameter records and the lock point
 
 const char* const lock_records =
@@ -969,6 +997,7 @@ int main()
         {"spur_slow_tone_double", test_spur_slow_tone_double},
         {"spur_window_periods", test_spur_window_periods},
         {"average_known", test_average_known},
+        {"opposite_share", test_opposite_share},
         {"records_read", test_records_read},
         {"lock_point_up", test_lock_point_up},
         {"lock_point_down", test_lock_point_down},

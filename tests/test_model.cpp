@@ -2,6 +2,7 @@
 #include "checks.hpp"
 #include "../model/analyses.hpp"
 #include "../model/blocks.hpp"
+#include "../model/jitter.hpp"
 #include "../model/loop.hpp"
 #include "../model/params.hpp"
 #include "../model/response.hpp"
@@ -575,6 +576,112 @@ void test_extremes()
     check_throws([&] { none.high(); }, "no figures", "empty set");
 }
 
+// Jitter
+
+// L(s) = wc/s with no delay, so 1/(1 + L) and L/(1 + L) are first-order at fc
+JitterPlant first_order_plant(double fc)
+{
+    JitterPlant plant;
+    plant.gains.kp = 2 * pi * fc;
+    plant.gains.ki = 0;
+    plant.gains.wp = INFINITY;
+    plant.gains.period = 0;
+    plant.carrier = 800e6;
+    plant.kp_per_v = 0.5;
+    plant.ki_per_v = 0.25;
+    plant.r_vp = 30e3;
+    plant.c_vp = 0.5e-12;
+    plant.c_vi = 8e-12;
+    plant.duty = 0.01;
+    return plant;
+}
+
+std::vector<NoiseSeries> parse_noise(const std::string& text)
+{
+    std::istringstream input(text);
+    return read_noise(input, "noise");
+}
+
+// ring at -100 dBc/Hz at 1 MHz falling 20 dB a decade, high-passed at 1 MHz:
+// sigma^2 = 2 A / ((2 pi f0)^2 fc) [atan(f2/fc) - atan(f1/fc)] with L(f) = A/f^2
+void test_jitter_ring_high_pass()
+{
+    const double fc = 1e6;
+    const JitterPlant plant = first_order_plant(fc);
+    const auto series = parse_noise("ring 1e3 -40\nring 1e9 -160\n");
+    const double a = 1e-10 * 1e12;
+    const double expected = std::sqrt(2 * a / (std::pow(2 * pi * 800e6, 2) * fc) *
+                                      (std::atan(25e6 / fc) - std::atan(10e3 / fc)));
+    const JitterFigures figures = integrated_jitter(plant, series, 10e3, 25e6);
+    check(figures.shares.size() == 1 && figures.shares[0].source == "ring", "one ring share");
+    check_near(figures.rms / expected, 1, 0.005, "ring jitter against the closed form");
+    check_near(figures.shares[0].rms, figures.rms, 1e-18, "ring share is the total");
+}
+
+// flat timing noise at the PFD input, low-passed at 1 MHz:
+// sigma^2 = S fc [atan(f2/fc) - atan(f1/fc)]
+void test_jitter_timing_low_pass()
+{
+    const double fc = 1e6;
+    const JitterPlant plant = first_order_plant(fc);
+    const auto series = parse_noise("timing reference 1e3 1e-15\ntiming reference 1e9 1e-15\n");
+    const double expected = std::sqrt(1e-30 * fc * (std::atan(25e6 / fc) - std::atan(10e3 / fc)));
+    const JitterFigures figures = integrated_jitter(plant, series, 10e3, 25e6);
+    check_near(figures.rms / expected, 1, 0.005, "timing jitter against the closed form");
+    check_near(output_timing_density(plant, series[0], 1e6), 0.5e-30, 1e-33, "half power at fc");
+    check_near(output_timing_density(plant, series[0], 100e6), 1e-30 / (1 + 1e4), 1e-35, "low pass above fc");
+}
+
+// noise current into vp through R || C, into vi through C, pulsed ones scaled by the duty
+void test_jitter_tuning_nodes()
+{
+    const double fc = 1e6;
+    const JitterPlant plant = first_order_plant(fc);
+    const auto series = parse_noise("current vp filter 1e3 1e-12\ncurrent vp filter 1e9 1e-12\n"
+                                    "pulsed vp pumps 1e3 1e-12\npulsed vp pumps 1e9 1e-12\n"
+                                    "current vi filter 1e3 1e-12\ncurrent vi filter 1e9 1e-12\n");
+    check(series.size() == 3, "three series");
+    const double f = 2e6;
+    const double omega = 2 * pi * f;
+    const double high_pass = f * f / (f * f + fc * fc);
+    const double z_vp = std::pow(30e3, 2) / (1 + std::pow(omega * 30e3 * 0.5e-12, 2));
+    check_near(output_timing_density(plant, series[0], f) /
+                   (1e-24 * z_vp * 0.25 / (omega * omega) * high_pass), 1, 1e-9, "vp current");
+    check_near(output_timing_density(plant, series[1], f) / output_timing_density(plant, series[0], f), 0.01, 1e-12,
+               "pulsed current at the duty");
+    const double z_vi = 1 / std::pow(omega * 8e-12, 2);
+    check_near(output_timing_density(plant, series[2], f) /
+                   (1e-24 * z_vi * 0.0625 / (omega * omega) * high_pass), 1, 1e-9, "vi current");
+
+    // shares by source, summed in power, in the order of first appearance
+    const JitterFigures figures = integrated_jitter(plant, series, 10e3, 25e6);
+    check(figures.shares.size() == 2 && figures.shares[0].source == "filter" && figures.shares[1].source == "pumps",
+          "filter then pumps");
+    const JitterFigures vp_alone = integrated_jitter(plant, {series[0]}, 10e3, 25e6);
+    const JitterFigures vi_alone = integrated_jitter(plant, {series[2]}, 10e3, 25e6);
+    check_near(figures.shares[0].rms / std::hypot(vp_alone.rms, vi_alone.rms), 1, 1e-9, "filter share");
+    check_near(figures.rms / std::hypot(figures.shares[0].rms, figures.shares[1].rms), 1, 1e-9, "total");
+}
+
+void test_jitter_noise_garbled()
+{
+    auto throws = [](const std::string& text, const std::string& fragment) {
+        check_throws([&] { parse_noise(text); }, fragment, "noise '" + text + "'");
+    };
+    throws("", "no noise records");
+    throws("ring 1e3 -40\n", "two frequencies");
+    throws("ring 1e6 -40\nring 1e3 -60\n", "must rise");
+    throws("ring 1e3 -40 5\n", "expected");
+    throws("current vx filter 1e3 1e-12\ncurrent vx filter 1e6 1e-12\n", "neither vp nor vi");
+    throws("timing reference 1e3 -1e-15\ntiming reference 1e6 1e-15\n", "negative");
+    throws("timing reference 1e3 1e-15\ntiming reference 1e6 abc\n", "abc");
+    throws("spur 1e3 1\n", "expected");
+
+    const JitterPlant plant = first_order_plant(1e6);
+    const auto narrow = parse_noise("ring 1e5 -60\nring 1e7 -100\n");
+    check_throws([&] { integrated_jitter(plant, narrow, 10e3, 25e6); }, "outside", "a table short of the band");
+}
+
 }  // namespace
 
 int main()
@@ -606,6 +713,10 @@ int main()
         {"slewed_unit", test_slewed_unit},
         {"drift_blend", test_drift_blend},
         {"extremes", test_extremes},
+        {"jitter_ring_high_pass", test_jitter_ring_high_pass},
+        {"jitter_timing_low_pass", test_jitter_timing_low_pass},
+        {"jitter_tuning_nodes", test_jitter_tuning_nodes},
+        {"jitter_noise_garbled", test_jitter_noise_garbled},
     };
     return checks::run(tests);
 }

@@ -50,6 +50,10 @@ const char* const help_text =
     "  loopmeas average FILE COLUMN --from T0 --to T1\n"
     "      average, the time average of the column from T0 to T1\n"
     "\n"
+    "  loopmeas opposite FILE COLUMN_A COLUMN_B --from T0 --to T1 --threshold V\n"
+    "      opposite, the share of T0 to T1 in which the two columns lie on\n"
+    "      opposite sides of V\n"
+    "\n"
     "  loopmeas window FILE --ref COL --fb COL --from T0 --to T1 [--threshold V]\n"
     "      mean_phase_ps, lock_wander_ps and cycles of the reference edges from\n"
     "      T0 to T1, for the locked interval ahead of a step\n"
@@ -310,6 +314,19 @@ int run_average(int argc, char** argv)
     return 0;
 }
 
+// opposite
+
+int run_opposite(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(argc, argv, 3, {"--from", "--to", "--threshold"}, {});
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    print_figures({{"opposite", meas::opposite_share(wave.time(), wave.column(arguments.positional[1]),
+                                                     wave.column(arguments.positional[2]),
+                                                     arguments.number("--threshold"), arguments.number("--from"),
+                                                     arguments.number("--to"))}});
+    return 0;
+}
+
 // window
 
 int run_window(int argc, char** argv)
@@ -421,6 +438,8 @@ int main(int argc, char** argv)
             return run_bands(argc, argv);
         if (command == "average")
             return run_average(argc, argv);
+        if (command == "opposite")
+            return run_opposite(argc, argv);
         if (command == "window")
             return run_window(argc, argv);
         if (command == "lockpoint")

@@ -503,6 +503,47 @@ double time_average(const std::vector<double>& time, const std::vector<double>& 
     return area / (stop - start);
 }
 
+double opposite_share(const std::vector<double>& time, const std::vector<double>& first,
+                      const std::vector<double>& second, double threshold, double start, double stop)
+{
+    if (first.size() != time.size() || second.size() != time.size())
+        throw Error("time and value differ in length");
+    check_window(time, start, stop);
+    start = std::max(start, time.front());
+    stop = std::min(stop, time.back());
+
+    // each piece of a segment is judged at its middle, with both columns interpolated there;
+    // a segment is cut where either column crosses the threshold
+    double opposite = 0;
+    for (std::size_t k = 0; k + 1 < time.size(); ++k) {
+        const double left = std::max(start, time[k]);
+        const double right = std::min(stop, time[k + 1]);
+        if (!(left < right))
+            continue;
+        const double span = time[k + 1] - time[k];
+        std::vector<double> cuts{left, right};
+        for (const std::vector<double>* column : {&first, &second}) {
+            const double a = (*column)[k] - threshold;
+            const double b = (*column)[k + 1] - threshold;
+            if ((a < 0) != (b < 0)) {
+                const double at = time[k] + span * a / (a - b);
+                if (at > left && at < right)
+                    cuts.push_back(at);
+            }
+        }
+        std::sort(cuts.begin(), cuts.end());
+        for (std::size_t piece = 0; piece + 1 < cuts.size(); ++piece) {
+            const double middle = 0.5 * (cuts[piece] + cuts[piece + 1]);
+            const double share = (middle - time[k]) / span;
+            const double a = first[k] + share * (first[k + 1] - first[k]) - threshold;
+            const double b = second[k] + share * (second[k + 1] - second[k]) - threshold;
+            if ((a < 0) != (b < 0))
+                opposite += cuts[piece + 1] - cuts[piece];
+        }
+    }
+    return opposite / (stop - start);
+}
+
 // Supply power
 
 double average_power(const std::vector<double>& time, const std::vector<double>& current,

@@ -116,6 +116,11 @@ LockPoint lock_point(const std::vector<Record>& records, int code, double refere
 // Time average of a piecewise-linear column over a window inside the data
 double time_average(const std::vector<double>& time, const std::vector<double>& values, double start, double stop);
 
+// Share of a window in which two columns lie on opposite sides of a threshold: near 1 for
+// a ring's two rails in antiphase, near 0 in phase
+double opposite_share(const std::vector<double>& time, const std::vector<double>& first,
+                      const std::vector<double>& second, double threshold, double start, double stop);
+
 // Supply power
 double average_power(const std::vector<double>& time, const std::vector<double>& current,
                      const std::vector<double>& voltage, double start, double stop);

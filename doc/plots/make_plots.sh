@@ -1,17 +1,20 @@
 #!/usr/bin/env bash
 # Generates doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the osc and loop
-# runs of a sign-off at tt (the run folders can be given as arguments).
+# runs of a sign-off at tt, and doc/plots/phase_noise_ss.png from its model run at ss
+# (the run folders can be given as arguments).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 osc=${1:-$root/build/signoff/rovringclock/spec/osc/tt}
 loop=${2:-$root/build/signoff/rovringclock/spec/loop/tt}
+model=${3:-$root/build/signoff/rovringclock/spec/model/ss}
 meas=$root/build/bin/loopmeas
 out=$root/doc/plots
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp" "$loop/model_trace.txt"; do
+for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp" "$loop/model_trace.txt" "$model/jitter_spectrum.txt" \
+  "$model/command.log"; do
   [ -s "$file" ] || { echo "missing $file" >&2; exit 1; }
 done
 command -v gnuplot >/dev/null || { echo "gnuplot is missing" >&2; exit 1; }
@@ -65,4 +68,30 @@ plot "$work/control.dat" using (\$1 * 1e6):2 title "vp" with lines, \
      "" using (\$1 * 1e6):3 title "vi" with lines
 unset multiplot
 EOF
-echo "wrote $out/tuning_tt.png and $out/lock_tt.png"
+# closed-loop phase noise by source, the vp and vi parts of a source summed
+awk '
+  NR == 1 {
+    for (k = 2; k <= NF; k++) { name = $k; sub(/_v[pi]$/, "", name); source[k] = name
+      if (!(name in seen)) { seen[name] = ++count; order[count] = name } }
+    printf "hz"; for (k = 1; k <= count; k++) printf " %s", order[k]; printf "\n"; next }
+  { delete power
+    for (k = 2; k <= NF; k++) power[source[k]] += 10 ^ ($k / 10)
+    printf "%s", $1; for (k = 1; k <= count; k++) printf " %.3f", 10 * log(power[order[k]]) / log(10); printf "\n" }
+' "$model/jitter_spectrum.txt" > "$work/phase_noise.dat"
+sources=$(head -n 1 "$work/phase_noise.dat" | wc -w)
+total=$(awk '$1 == "jitter_rms_ps" { printf "%.2f", $3 }' "$model/command.log")
+[ -n "$total" ] || { echo "no jitter_rms_ps in $model/command.log" >&2; exit 1; }
+
+gnuplot <<EOF
+set terminal pngcairo size 640,420 font ",10"
+set output "$out/phase_noise_ss.png"
+set title "Phase noise by source, 800 MHz at ss, $total ps rms (ISF and .noise estimate)"
+set xlabel "offset (Hz)"
+set ylabel "L(f) (dBc/Hz)"
+set logscale x
+set grid
+set key bottom left
+set xrange [1e4:2.5e7]
+plot for [k=2:$sources] "$work/phase_noise.dat" using 1:k title columnhead(k) with lines lw 1.5
+EOF
+echo "wrote $out/tuning_tt.png, $out/lock_tt.png and $out/phase_noise_ss.png"

@@ -58,6 +58,7 @@ Phase error is t_fb − t_ref at the PFD inputs, so it is positive when the divi
 | `pllmodel drift PARAMS --n N --from slow\|fast [--trace FILE]` | cold lock on ring_slow (or ring_fast), 100 µs, then the ring moves linearly to the other table over 200 ms, then 40 ms more. The trace holds the phase error at one reference edge in 500 and at every edge that moved it by over 1 ps. | drift_excursion_ps, drift_lock_drops, drift_steps, drift_band_start, drift_band_end, drift_band_limit, drift_locked_at_end |
 | `pllmodel summary PARAMS` | bandwidth and cold lock at N = 10, 12, 14, 16 | per-case figures, then bw_min_mhz, bw_max_mhz, peaking_max_db, lock_time_max_us, lock_drops and the closed-form bw_closed_min_mhz, bw_closed_max_mhz, peaking_closed_max_db |
 | `pllmodel drift-summary PARAMS` | drift both ways at N = 10, 12, 14, 16 | per-case figures, then drift_excursion_ps and drift_lock_drops |
+| `pllmodel jitter PARAMS --noise FILE [--n N] [--spectrum FILE]` | the noise sources of FILE through the closed-form loop at the locked point of N (16 unless given), integrated from 10 kHz to 25 MHz. The spectrum holds each source's closed-loop phase noise. | jitter_n, jitter_carrier_mhz, jitter_SOURCE_ps for each source, jitter_rms_ps |
 
 The closed-form figures come from L(s) = [Kp/(1 + s/ωp) + Ki/s] e^(−sT/2)/s with Kp = Ip (Rp + zmid) kp fref, Ki = Ii ki fref/(Ci + Cvi) and ωp = 1/((Rp + zmid)(Cp + Cvp)). Ip and Ii are the means of the up and down currents at the code, and kp and ki are (1/f) ∂f/∂vp and (1/f) ∂f/∂vi from the ring table at the locked point. The model's sampled loop comes out about 10% below the closed form in bandwidth. The tests check the model against the same loop worked out in z, which it matches within 0.1%, so the difference belongs to the continuous approximation.
 
@@ -82,3 +83,28 @@ These figures come from the model alone, run on `tests/cases/params_tt.txt` and 
 | settle_us_predicted at N = 16 | 1.22 | 1.12 |
 
 `pllmodel summary` took 61 s of one core for each file. At tt with N = 12 the controller keeps band 4 where the search rule on the table gives band 5, because the two bands sit 0.3% apart in distance from 600 MHz, well inside the count's 0.8% resolution.
+
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an estimate. The model bench measures the noise of each source at the corner and writes it to `noise.txt`, and `pllmodel jitter` carries every source to the output through the same closed-form L(s) that gives the closed-form bandwidth, at the band and locked point of N = 16 at 800 MHz. The jitter of a noiseless transient run is never reported as random jitter.
+
+Each source becomes a one-sided timing noise density S_t(f) at the output (s²/Hz), and jitter_rms_ps is the root of its integral from 10 kHz to 25 MHz, summed in power over the sources. One radian of output phase is 1/(2π f0) of time, with f0 = N fref.
+
+| Source | Record in noise.txt | Measured by | S_t(f) at the output |
+|---|---|---|---|
+| ring | `ring HZ DBC` | ISF from charge kicks and `.noise` of the ring's devices at 24 bias points over a cycle (measure_ring_noise) | 2 L(f)/(2π f0)² · \|1/(1 + L)\|² |
+| filter, on vp | `current vp filter HZ A_RTHZ` | short-circuit noise current into vp held at vmid, pumps idle: Rp, Vmid through Rp, idle pumps (measure_tuning_noise) | S_i \|Z_p\|² kp²/ω² · \|1/(1 + L)\|² |
+| pumps, on vp | `pulsed vp pumps HZ A_RTHZ` | what the same current gains with both switches on, as in the reset overlap | as above, times t_reset fref |
+| filter and pumps, on vi | `current vi filter`, `pulsed vi pumps` | the same on vi | S_i kᵢ²/(ω² (ω(Ci + Cvi))²) · \|1/(1 + L)\|², pulsed times t_reset fref |
+| reference | `timing reference HZ S_RTHZ` | refbuf's output noise at its threshold over the slope of its edge (measure_reference_noise) | S_t,in · \|L/(1 + L)\|² |
+
+Here Z_p = (Rp + zmid)/(1 + jω(Rp + zmid)(Cp + Cvp)), and kp and kᵢ are (1/f) ∂f/∂vp and (1/f) ∂f/∂vi from the ring table at the locked point. A noise current moves the node, the node moves the ring's frequency, and the loop then high-passes the resulting phase like the ring's own. An edge's timing noise at the PFD input is followed by the output below the bandwidth, so it is low-passed. In time units the output takes the input's timing noise unscaled, which is the factor N on phase.
+
+The ring's L(f) follows the paper on phase noise in CMOS ring oscillators (sections II and IV.B). White noise is weighted by the ISF squared over the cycle, and flicker by the cycle mean of the ISF times the noise amplitude. The kicks and the `.noise` deck run in the band that `params nearest` picks for 800 MHz, with vi where the ring table puts 800 MHz at vp = VDD/2, so Γdc, which sets the flicker upconversion and moves strongly with vi, belongs to the locked point. One node's ISF stands for all six.
+
+The pumps' noise flows only while a pulse is on. In lock both pulses last about t_reset each reference cycle, so the stationary density with both switches on is scaled by the duty t_reset fref, which holds for offsets well below fref. Bias noise reaches the pump currents through vbn to vcp, so it sits in the pump records, and Vmid's noise reaches vp through Rp, so it sits in the filter records.
+
+The reference record counts the whole output noise of refbuf at its switching point (integrated from 1 kHz to 10 GHz) and divides it by refo's slope between 40 and 60% of VDD. Each rising edge takes its own sample, so the edge variance σ² is spread flat up to fref/2 (S_t = 2σ²/fref). That is an upper bound, since the edge crosses the threshold in tens of picoseconds.
+
+The estimate leaves out the PFD's own timing noise and the dividers', which have no static switching point for `.noise`, the noise of the ring's varactors on vp and vi, and the comparators of vi_window beyond their idle inputs on vi. The ISF of the tuning nodes is taken as the ring table's static sensitivity, which holds for offsets far below the ring's frequency.
+

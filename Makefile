@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench signoff loop osc model-bench drift logic-bench bench loop-behaviour crossings plots clean
+.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
 
 all: tools
 
@@ -159,6 +159,10 @@ model-bench: tools layout
 
 drift: tools layout
 	signoff sim $(CONFIG) drift --corner $(CORNER)
+
+# jitter estimate at one corner, for example: make jitter CORNER=ss
+jitter: tools layout
+	signoff sim $(CONFIG) jitter --corner $(CORNER)
 
 logic-bench:
 	signoff sim $(CONFIG) logic

@@ -523,6 +523,27 @@ EOF
   blocks_records "$blocks_dir/$name.rec"
 }
 
+# Ring start
+
+# .ic lines for the ring at PATH in BAND: its nodes alternate, and the bottom plates of its off
+# bank units start where they will run. A plate follows its node at about 0.93 of the swing
+# once its switch junction has clamped it; left at 0 V under a high node it takes
+# microseconds to get there, and the ring runs up to 0.6% slow meanwhile.
+blocks_ring_start() {
+  local path=$1 band=$2 node level line k
+  echo ".ic v(${path}s1p)=0 v(${path}s2p)={vdd} v(${path}s3p)=0 v(${path}s1n)={vdd} v(${path}s2n)=0 v(${path}s3n)={vdd}"
+  [ "$band" -lt 15 ] || return 0
+  for node in s1p s2p s3p s1n s2n s3n; do
+    case $node in
+      s2p|s1n|s3n) level="{0.93*vdd}" ;;
+      *) level=0 ;;
+    esac
+    line=".ic"
+    for k in $(seq $((band + 1)) 15); do line+=" v(${path}${node}_b$k)=$level"; done
+    echo "$line"
+  done
+}
+
 # Ring tables
 
 # pwl of one level column of a schedule; each level ramps in 0.2 ns after the window before it

@@ -51,24 +51,10 @@ figure() {
     echo "no figure $1 in $2" >&2; exit 1; }
 }
 
-# ring_start PATH BAND: the ring's nodes alternate at the start, and the bottom plates of its
-# off bank units start where they will run. A plate follows its node at about 0.93 of the
-# swing once its switch junction has clamped it; left at 0 V under a high node it takes
-# microseconds to get there, and the ring runs up to 0.6% slow meanwhile.
+# ring_start PATH BAND: blocks_ring_start, for the transistor ring only
 ring_start() {
-  local path=$1 band=$2 node level line k
   [ "$behavioural_ring" = 1 ] && return 0
-  echo ".ic v(${path}s1p)=0 v(${path}s2p)={vdd} v(${path}s3p)=0 v(${path}s1n)={vdd} v(${path}s2n)=0 v(${path}s3n)={vdd}"
-  [ "$band" -lt 15 ] || return 0
-  for node in s1p s2p s3p s1n s2n s3n; do
-    case $node in
-      s2p|s1n|s3n) level="{0.93*vdd}" ;;
-      *) level=0 ;;
-    esac
-    line=".ic"
-    for k in $(seq $((band + 1)) 15); do line+=" v(${path}${node}_b$k)=$level"; done
-    echo "$line"
-  done
+  blocks_ring_start "$@"
 }
 if [ "$behavioural_ring" != 1 ]; then
   grep -q -w "s3n_b15" "$netlist" || { echo "ringosc has no bank plate s3n_b15 to preset" >&2; exit 1; }

@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# Loop model benches: the block measurements at this corner, then the model's bandwidth,
-# cold lock and jitter estimate (model), or the model's supply and temperature drift runs (drift)
+# Loop model benches: the block measurements at this corner, then the model's bandwidth and
+# cold lock (model), its supply and temperature drift runs (drift), or its jitter estimate
+# from the ring's ISF and the blocks' noise (jitter)
 set -euo pipefail
 
 mode=${1:-model}
 case $mode in
-  model | drift) ;;
-  *) echo "model: unknown mode '$mode' (model or drift)" >&2; exit 2 ;;
+  model | drift | jitter) ;;
+  *) echo "model: unknown mode '$mode' (model, drift or jitter)" >&2; exit 2 ;;
 esac
 root=$(pwd)
 source "$root/bench/blocks.sh"
@@ -78,7 +79,7 @@ for code in $qsw_codes; do
   launch qsw$code measure_qsw "$code"
 done
 launch vi_window measure_vi_window
-if [ "$mode" = model ]; then
+if [ "$mode" = jitter ]; then
   launch refnoise measure_reference_noise
 fi
 
@@ -106,7 +107,7 @@ launch lockwin measure_lockwin "$code"
 if [ "$mode" = drift ]; then
   launch unit measure_unit "$band" "$dir/part_ring.txt"
   launch ramp measure_ramp "$band"
-else
+elif [ "$mode" = jitter ]; then
   launch ringnoise measure_ring_noise "$band" "$dir/part_ring.txt"
   launch tuningnoise measure_tuning_noise "$code"
 fi
@@ -146,7 +147,7 @@ mv "$dir/params.txt.part" "$dir/params.txt"
 echo "model: $dir/params.txt, band $band for 800 MHz at vmid" >&2
 
 # noise sources for the jitter estimate
-if [ "$mode" = model ]; then
+if [ "$mode" = jitter ]; then
   cat "$dir/part_ringnoise.txt" "$dir/part_tuningnoise.txt" "$dir/part_refnoise.txt" >"$dir/noise.txt"
 fi
 
@@ -164,10 +165,11 @@ if ! make -s -C "$root" build/bin/pllmodel >/dev/null 2>&1 || [ ! -x "$root/buil
   echo "model: build/bin/pllmodel is not built, so the bench stops after params.txt" >&2
   exit 1
 fi
-if [ "$mode" = model ]; then
-  (cd "$dir" && "$root/build/bin/pllmodel" summary params.txt)
-  cat "$dir/param_ringnoise.figures"
-  (cd "$dir" && "$root/build/bin/pllmodel" jitter params.txt --noise noise.txt --spectrum jitter_spectrum.txt)
-else
-  (cd "$dir" && "$root/build/bin/pllmodel" drift-summary params.txt)
-fi
+case $mode in
+  model) (cd "$dir" && "$root/build/bin/pllmodel" summary params.txt) ;;
+  jitter)
+    cat "$dir/param_ringnoise.figures"
+    (cd "$dir" && "$root/build/bin/pllmodel" jitter params.txt --noise noise.txt --spectrum jitter_spectrum.txt)
+    ;;
+  drift) (cd "$dir" && "$root/build/bin/pllmodel" drift-summary params.txt) ;;
+esac

@@ -14,6 +14,7 @@ corner=${SIGNOFF_CORNER:?}
 jobs=${OSC_JOBS:-1}
 meas=$root/build/bin/loopmeas
 track=$root/build/bin/trackmeas
+source "$root/bench/blocks.sh"
 make -s -C "$root" tools track >/dev/null
 [ -x "$meas" ] || { echo "loopmeas is missing" >&2; exit 1; }
 [ -x "$track" ] || { echo "trackmeas is missing" >&2; exit 1; }
@@ -199,12 +200,11 @@ band=$band_800
 unit=$((band + 1))
 gate_points=$(awk -v v="$vdd" 'BEGIN { printf "0 0.05 0.2 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 %.4f %.4f %.4f",
   v - 0.2, v - 0.05, v }')
-# After start-up the ring's frequency creeps up, by some 0.2% in the first 300 ns and
-# then about 300 ppm/us. So the sweep starts after 300 ns, the gate goes up and back
-# down, and each point is the mean of the two passes.
+# The bank plates start where they will run, but the ring's frequency still creeps by about
+# 130 ppm/us. So the gate goes up and back down, and each point is the mean of the two passes.
 sweep_points="$gate_points $(echo $gate_points | tr ' ' '\n' | tac | tail -n +2 | tr '\n' ' ')"
-text="0 0 310n 0"
-t=310
+text="0 0 30n 0"
+t=30
 for g in $sweep_points; do
   text+=" $(awk -v t=$t 'BEGIN { print t + 0.5 }')n $g $((t + 40))n $g"
   t=$((t + 40))
@@ -232,7 +232,7 @@ xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
 xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 cmon mon 0 10f
 cmonb monb 0 10f
-.ic v(xring.s1p)=0 v(xring.s1n)={vdd}
+$(blocks_ring_start xring. "$band")
 .control
 set num_threads=1
 option klu
@@ -252,7 +252,7 @@ simulate unit
 # each point over its last 32 ns; a point near the rails differs from its neighbour
 # by tens of ppm, so it needs some 25 cycles
 : > unit_passes.txt
-t=310
+t=30
 for g in $sweep_points; do
   f=$("$meas" freq unit.txt "v(ck)" --from "$((t + 8))e-9" --to "$((t + 40))e-9" \
       | awk -F' = ' '/^freq_mhz/ { print $2 }')

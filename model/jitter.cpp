@@ -195,4 +195,26 @@ JitterFigures integrated_jitter(const JitterPlant& plant, const std::vector<Nois
     return figures;
 }
 
+double supply_jitter(const JitterPlant& plant, double pushing, double rms, double low_hz, double band_hz)
+{
+    if (!(low_hz > 0 && band_hz > low_hz))
+        throw Error("supply noise band needs 0 < low < high");
+    if (!(pushing > 0) || !(rms >= 0))
+        throw Error("supply jitter needs a positive pushing and a supply noise of 0 V or more");
+    if (!(plant.carrier > 0))
+        throw Error("jitter needs a carrier");
+    // S_phi = (pushing / f)^2 S_v, one radian being 1/(2 pi f0) of time
+    const double density = rms * rms / (band_hz - low_hz);
+    const int steps = 4000;
+    const double ratio = std::log(band_hz / low_hz) / steps;
+    double sum = 0;
+    for (int k = 0; k <= steps; ++k) {
+        const double f = low_hz * std::exp(ratio * k);
+        const double weight = (k == 0 || k == steps) ? 0.5 : 1;
+        const double high_pass = std::norm(1.0 / (1.0 + plant.gains.open_loop(f)));
+        sum += weight * std::pow(pushing / f, 2) * density * high_pass * f * ratio;
+    }
+    return std::sqrt(sum) / (two_pi * plant.carrier);
+}
+
 }  // namespace model

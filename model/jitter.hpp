@@ -62,4 +62,9 @@ struct JitterFigures {
 JitterFigures integrated_jitter(const JitterPlant& plant, const std::vector<NoiseSeries>& series, double low_hz,
                                 double high_hz);
 
+// Jitter that supply noise of rms volts, spread evenly from low_hz to band_hz, leaves at the
+// output of a ring pushed by pushing Hz/V: the ring's frequency follows the supply, and the
+// loop high-passes the phase that this adds
+double supply_jitter(const JitterPlant& plant, double pushing, double rms, double low_hz, double band_hz);
+
 }  // namespace model

@@ -28,6 +28,9 @@ const char* help_text =
     "  drift-summary PARAMS    drift both ways at N = 10, 12, 14, 16\n"
     "  jitter PARAMS --noise FILE [--n N] [--spectrum FILE]\n"
     "                          random jitter from 10 kHz to 25 MHz, N = 16 unless given\n"
+    "  supply-jitter PARAMS --pushing HZ_PER_V [--n N]\n"
+    "                          jitter from 1 mV rms of supply noise spread over 10 kHz to the\n"
+    "                          loop's closed-form bandwidth\n"
     "\n"
     "Figures are printed as 'name = number'. PARAMS is a parameter file of the block benches.\n";
 
@@ -352,6 +355,21 @@ int run_jitter(int argc, char** argv)
     return 0;
 }
 
+int run_supply_jitter(int argc, char** argv)
+{
+    const Arguments arguments(argc, argv, {"--n", "--pushing"});
+    const Params params = load_params(arguments.params);
+    const int ratio = arguments.has("--n") ? arguments.ratio() : 16;
+    const JitterPlant plant = jitter_plant(params, ratio, 6);
+    const double pushing = arguments.number("--pushing");
+    const LoopGains gains = plant.gains;
+    const ResponseFigures response =
+        response_figures([gains](double hz) { return gains.closed_loop(hz); }, 20e3, 20e6, 200, 40);
+    print("supply_band_mhz", response.bandwidth_hz * mhz);
+    print("supply_jitter_ps_per_mv", supply_jitter(plant, pushing, 1e-3, 10e3, response.bandwidth_hz) * ps);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -383,6 +401,8 @@ int main(int argc, char** argv)
             return run_drift_summary(argc, argv);
         if (command == "jitter")
             return run_jitter(argc, argv);
+        if (command == "supply-jitter")
+            return run_supply_jitter(argc, argv);
         throw Usage("unknown command '" + command + "'");
     } catch (const Usage& error) {
         std::fprintf(stderr, "pllmodel: %s (see pllmodel --help)\n", error.what());

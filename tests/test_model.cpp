@@ -632,6 +632,22 @@ void test_jitter_timing_low_pass()
     check_near(output_timing_density(plant, series[0], 100e6), 1e-30 / (1 + 1e4), 1e-35, "low pass above fc");
 }
 
+// 1 mV rms of supply noise from 10 kHz to 2 MHz on a ring pushed 500 MHz/V, high-passed at 1 MHz:
+// sigma^2 = K^2 S_v / ((2 pi f0)^2 fc) [atan(f2/fc) - atan(f1/fc)]
+void test_jitter_supply()
+{
+    const double fc = 1e6;
+    const JitterPlant plant = first_order_plant(fc);
+    const double density = 1e-6 / (2e6 - 10e3);
+    const double expected = std::sqrt(500e6 * 500e6 * density / (std::pow(2 * pi * 800e6, 2) * fc) *
+                                      (std::atan(2e6 / fc) - std::atan(10e3 / fc)));
+    check_near(supply_jitter(plant, 500e6, 1e-3, 10e3, 2e6) / expected, 1, 0.005, "supply jitter, closed form");
+    check_near(supply_jitter(plant, 500e6, 2e-3, 10e3, 2e6) / expected, 2, 0.01, "twice the noise, twice the jitter");
+    check_near(supply_jitter(plant, 1000e6, 1e-3, 10e3, 2e6) / expected, 2, 0.01, "twice the pushing");
+    check_throws([&] { supply_jitter(plant, -1, 1e-3, 10e3, 2e6); }, "positive pushing", "negative pushing");
+    check_throws([&] { supply_jitter(plant, 500e6, 1e-3, 2e6, 10e3); }, "low < high", "band reversed");
+}
+
 // noise current into vp through R || C, into vi through C, pulsed ones scaled by the duty
 void test_jitter_tuning_nodes()
 {
@@ -716,6 +732,7 @@ int main()
         {"jitter_ring_high_pass", test_jitter_ring_high_pass},
         {"jitter_timing_low_pass", test_jitter_timing_low_pass},
         {"jitter_tuning_nodes", test_jitter_tuning_nodes},
+        {"jitter_supply", test_jitter_supply},
         {"jitter_noise_garbled", test_jitter_noise_garbled},
     };
     return checks::run(tests);

@@ -2,7 +2,7 @@
 
 rovringclock is an integer-N, dual-path charge-pump PLL for SKY130. It multiplies a 50 MHz reference by N = 10, 12, 14 or 16 and drives 500 to 800 MHz into the clock spine of a memory PHY. The oscillator is a three-stage pseudo-differential inverter ring with cross-coupled latches. It switches rail to rail from the 1.8 V supply with no current source in the ring and is tuned only by capacitance: small MOS capacitors on the proportional path, larger ones on the integral path and a bank of 15 equal MIM units per node for the band. After lock the controller keeps the loop inside its tuning range while supply and temperature drift, by slewing one bank unit at a time. A duty-cycle monitor reads the clock delivered to the spine.
 
-Every analog block is a hand-written transistor subcircuit in `spice/`, one block a file, with the kit's resistors and capacitors. The controller is synthesisable SystemVerilog in `rtl/`, and `model/` holds an event-driven C++ model of the whole loop with the Verilated controller inside. The oscillator core with its bank is drawn by a klayout.db script (`layout/ringosc.py`), checked with Magic and netgen, and every bench that runs the ring simulates its extraction. The loop closes on transistors at the typical, slow and fast corners. The jitter estimate and the controller's place-and-route flow are not built yet and are listed under what is open.
+Every analog block is a hand-written transistor subcircuit in `spice/`, one block a file, with the kit's resistors and capacitors. The controller is synthesisable SystemVerilog in `rtl/`, placed and routed by the stock OpenROAD flow (`flow/`), and `model/` holds an event-driven C++ model of the whole loop with the Verilated controller inside. The oscillator core with its bank is drawn by a klayout.db script (`layout/ringosc.py`), checked with Magic and netgen, and every bench that runs the ring simulates its extraction. The loop closes on transistors at the typical, slow and fast corners, and the random jitter is estimated from the ring's impulse sensitivity function and device noise through the model's loop (`tools/isf.cpp`). The datasheet (`doc/datasheet.md`) gives every figure with its limit, its value at each corner and the run that made it.
 
 ## Block diagram
 
@@ -127,14 +127,14 @@ The groups were then swapped in together: the ring (wander 22.6 ps), then the re
 
 ## Tools and commands
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A, combined models, and its KLayout and Magic set-up), Python 3 with the klayout module, g++ and make, Verilator 5 (lint, and the controller inside the model), Icarus Verilog (the reset test) and `signoff`, the project's sign-off command. gnuplot is only needed to redraw the plots. Only a `signoff` run that ends in `SIGNOFF PASS` is signed off. Until the open items below are built, a full run ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A, combined models, the sky130_fd_sc_hd library, and its KLayout and Magic set-up), Python 3 with the klayout module, g++ and make, Verilator 5 (lint, and the controller inside the model), Icarus Verilog (the reset test), the stock OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, jq, and `signoff`, the project's sign-off command. gnuplot is only needed to redraw the plots. Only a `signoff` run that ends in `SIGNOFF PASS` is signed off. Until the open items below are built, a full run ends in `SIGNOFF OPEN`, which means that everything that failed is on the pending list.
 
 Two commands set everything up in a fresh clone:
 
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: builds the measurement tools and runs the closed transistor loop at 800 MHz at typical (`CORNER=ss` or `ff` for the others) |
-| `make test` | builds the measurement tools and the model, runs their unit and command-line tests, and lints the controller with `verilator --lint-only -Wall` |
+| `make test` | builds the measurement tools and the model, runs their unit and command-line tests (the ISF tools, the jitter helpers, the flow's figures and the datasheet generator among them), and lints the controller with `verilator --lint-only -Wall` |
 
 | Other target | What it runs |
 |---|---|
@@ -144,9 +144,12 @@ Two commands set everything up in a fresh clone:
 | `make model-bench CORNER=ff` | the block measurements and the loop model at N = 10 to 16 |
 | `make drift CORNER=tt` | the drift bench |
 | `make logic-bench`, `make reset` | the logic bench, and the reset test in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow, and its slack at the slow and fast corners |
+| `make crossings` | every block's deck at the crossings of supply, temperature and passives, into `doc/crossings.md` (about 11 minutes on two cores) |
 | `make bench BENCH=cp_int CORNER=ff` | one block deck |
 | `make loop-behaviour BEHAVIOURAL="cp_int pfd"` | the loop with those blocks replaced by the stand-ins in `bench/behaviour/` |
 | `make plots` | `doc/plots/` from the last sign-off run |
+| `doc/datasheet.py RUN` | the figures table of `doc/datasheet.md` from the last sign-off run |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, builds the model, the logic bench and the drawn ring, prints the pending list and runs `signoff run` on `signoff/ringosc.toml` and then on `signoff/rovringclock.toml`, and fails unless both end in `SIGNOFF PASS` or `SIGNOFF OPEN`. It prints its wall time and its CPU time.
 
@@ -154,12 +157,13 @@ CI (`.ci/run`) installs what it uses, runs `make test`, builds the model, the lo
 
 | Bench | What it runs |
 |---|---|
-| osc | one ngspice run per band with the ring's next stages, stepping vi and vp inside the vi window. Then the frequency against one slewed unit's gate in the band at 800 MHz, and the band step and vi_window thresholds that give track_margin. |
-| model | the block measurements at the corner (Vmid and its impedance, passives, pumps per code with their switch charge, leakage, PFD reset, lockwin window, vi_window thresholds, dividers' delay, varactor loads and the ring table), then the model at N = 10, 12, 14 and 16: bandwidth and peaking from a small phase modulation of the reference, each beside the closed-form L(s), and the lock time from a cold start with band search |
+| osc | one ngspice run per band with the ring's next stages, stepping vi and vp inside the vi window. Then the frequency against one slewed unit's gate in the band at 800 MHz, the band step and vi_window thresholds that give track_margin, a start-up from a 1 us supply ramp with no initial condition (the rails must run in antiphase at the band's frequency), and the supply pushing at 800 MHz. |
+| model | the block measurements at the corner (Vmid and its impedance, passives, pumps per code with their switch charge, leakage, PFD reset, lockwin window, vi_window thresholds, dividers' delay, varactor loads and the ring table), then the model at N = 10, 12, 14 and 16: bandwidth and peaking from a small phase modulation of the reference, each beside the closed-form L(s), and the lock time from a cold start with band search. It also takes the ring's ISF from charge kicks and its devices' noise from .noise at 24 points of the cycle, the noise currents into vp and vi and the reference receiver's edge noise, and integrates them through the loop into the jitter estimate at N = 16. The ring table is measured at every third band and filled in between, linearly in period. |
 | drift | the same measurements plus ring tables at 1.71 V and 125 C and at 1.89 V and -40 C with the corner's process, the slewed-unit curve and the ramp time. At every N the model locks at one end and drifts to the other over 200 ms, both ways. |
 | loop | the whole transistor deck at 800 MHz, started in lock and stepped 200 ps, and the model's run of the same step from block runs at the same corner |
 | logic | the Verilated controller around the model on a fixed plant (`tests/cases/params_tt.txt`), 24 self-checking cases; it has no corners, because only the logic is under test |
 | reset | every output of pll_ctrl after reset, in Icarus |
+| flow | pll_ctrl through the stock OpenROAD flow for sky130hd, timed after routing at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5% derate (`flow/README.md`) |
 | monitor | outbuf with its spine load, dcm_filter, dcm_dac and dcm_comp on one mismatch sample: calibration with cal set, then readings at 40, 50 and 60% at 800 MHz, at 40.4, 51 and 59.6% (between DAC codes) and at 40 and 60% at 500 MHz, and the same sample calibrated and read again with the comparator's pair skewed by a further 3 sigma. Ten samples a corner. |
 | offset | refbuf, pfd, lockwin, both pumps, cp_bias, loopfilter and vi_window on one mismatch sample, with vi held at 0.35 V and at VDD - 0.4 V: the reference-to-feedback offset at which the integral pump's charge per cycle, with the leakage on vi, is zero. The ring's varactor leakage comes from a run of the ring at both vi levels. Ten samples a corner, and a fast-hot run (ff, 125 C, 1.71 V). |
 | ring | the drawn ring's extraction in band 0 over the vi window with div2, div58 and outbuf as load (`signoff/ringosc.toml`) |
@@ -200,4 +204,4 @@ Beyond the pending list, these are known and written down here:
 
 ## Documents
 
-`doc/design_review.rst` holds the review of the plan and what covers each finding, `doc/failures.md` the design failures met and their fixes, `model/README.md` the loop model, and `doc/plots/` the tuning curves and the lock transient at tt with their generator (`doc/plots/make_plots.sh`).
+`doc/datasheet.md` is the datasheet. `doc/design_review.rst` holds the review of the plan and what covers each finding, `doc/failures.md` the design failures met and their fixes, `doc/crossings.md` the block decks at the crossings, `model/README.md` the loop model, `flow/README.md` the controller's flow, and `doc/plots/` the tuning curves, the lock transient, the phase noise by source and the layout with their generator (`doc/plots/make_plots.sh`).

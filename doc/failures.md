@@ -95,3 +95,21 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 **Cascode sources followed vi.** The offset bench found 250 to 860 ps of static phase with vi at VDD - 0.4 V. The integral pump's 0.15 um gate-switched cascodes let their sources follow the output through the drain, and the shared vcp held the up cascode's source below vi at the top of the window, so every pulse first traded 0.7 to 1.4 fC with vi. Raising vcp in cp_bias alone left the source 74 mV low, and 0.3 um cascodes on a fixed bias starved the up current source at high codes (44% low at code 24 at ss). 0.5 um cascodes (2.6 um wide on the up side and 1.6 um on the down side, with their dummies alike), an up-cascode bias of their own from a copy of the current DAC at the pump's code into an hvt diode of 2.6 um by 1.3 um with 0.8 pF of MIM, and the up source 3.4% wider than its diode meet the static phase row at every corner (worst 88 ps at ss), but the loop bench at tt then missed the model's agreement, so that pump is kept apart until the cause is known.
 
 **Dummy switches widened by DC reasoning.** Widening the dummy switches to match the DC drops made the transient 60 ps worse, because of the switches' own charge into the cascode sources.
+
+## Phase noise and jitter
+
+**Slow drift read as kicks.** The first ISF run fitted the kicked run's crossings to one straight period, so the ring's own slow settling (1258 to 1255 ps over 130 ns) came out as kick steps, with Γrms 2.4 and Γdc 2.0 (ISF bench at tt, extracted ring). Each kicked crossing is now compared with the same crossing of a run with no kicks.
+
+**Crossings next to a kick.** A crossing a few ps before a kick was pulled by the pulse and by the short time steps around it, which put Γ 13% off in the synthetic test case. Crossings within 3% of a cycle before each kick are left out.
+
+**Ring noise taken at 877 MHz.** The lookup of vi for 800 MHz keyed the ring table by the grid's text (0.533333333) and read it back by the sorted number (0.533333), found nothing and left vi at the grid's end, so the noise runs at tt ran at 877 MHz (model bench at tt). The lookup now works by position, and a test with grid values of thirds covers it.
+
+**refbuf .noise stopped.** The reference receiver's .noise aborted on a source with no AC value and then on convergence, and a DC sweep for its switching point ran gmin stepping at every point at -40 C (48 CPU seconds at ff). The source got its AC value, the operating point more iterations, and the switching point comes from a 16-step bisection of operating points (5 s at ff, same density).
+
+## Verification
+
+**A longer time step moved the locked phase.** With the loop deck's largest step at 50 ps instead of 25 ps the run at tt was 20% cheaper, but the phase error ahead of the step came out at 304 ps instead of 48 ps, and the fref/16 spur at -46 instead of -70 dBc (whole deck at tt, one run of each). The step stays at 25 ps.
+
+**Crossing runs shared one folder.** The first crossings script named each run's configuration copy from variables assigned in the same `local` statement, which bash expands before assigning, so every run got the same name and the runs overwrote each other's folders. The names are now set in a statement of their own.
+
+**ringosc deck too short at the slow crossings.** Its 60 ns run holds 40 edges only above 667 MHz, and band 2 runs at 614 MHz at ss, -40 C and 1.71 V, so the deck measured nothing there (make crossings). It now runs for 82 ns.

@@ -112,7 +112,7 @@ blocks_ring_instance() {
 }
 
 # the ring's next stages and wiring, as in the oscillator bench
-blocks_ring_loads() {
+blocks_ring_next_stages() {
   cat <<'EOF'
 cw_ck ck 0 5f
 cw_ckb ckb 0 5f
@@ -123,8 +123,13 @@ xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
 xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 cmon mon 0 10f
 cmonb monb 0 10f
-.ic v(xring.s1p)=0 v(xring.s1n)={vdd}
 EOF
+}
+
+# the same, with the ring's first stage set to start
+blocks_ring_loads() {
+  blocks_ring_next_stages
+  echo ".ic v(xring.s1p)=0 v(xring.s1n)={vdd}"
 }
 
 # Pump currents

@@ -115,18 +115,7 @@ vvp vps 0 pwl($(pwl 2))
 rvp vps vp 100
 $(lines $band)
 xring vdd 0 vp vi $gates ck ckb ringosc
-
-* next stages and their wiring, as in pll_core
-cw_ck ck 0 5f
-cw_ckb ckb 0 5f
-xdiv2 vdd 0 ck ck2 div2
-xdiv58 vdd 0 ck2 vdd vdd fb div58
-xoutbuf vdd 0 ckb clk_out mon monb outbuf
-xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
-xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-cmon mon 0 10f
-cmonb monb 0 10f
-.ic v(xring.s1p)=0 v(xring.s1n)={vdd}
+$(blocks_ring_loads)
 .control
 set num_threads=1
 option klu
@@ -223,15 +212,7 @@ unit_stop=$t
   done
   cat <<EOF
 xring vdd 0 vp vi $gates ck ckb ringosc
-cw_ck ck 0 5f
-cw_ckb ckb 0 5f
-xdiv2 vdd 0 ck ck2 div2
-xdiv58 vdd 0 ck2 vdd vdd fb div58
-xoutbuf vdd 0 ckb clk_out mon monb outbuf
-xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
-xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-cmon mon 0 10f
-cmonb monb 0 10f
+$(blocks_ring_next_stages)
 $(blocks_ring_start xring. "$band")
 .control
 set num_threads=1
@@ -285,15 +266,7 @@ f_band=$(awk -v b="$band_800" -v vm="$vmid" '$1 == b && $2 == vm && $3 == vm { p
   done
   cat <<EOF
 xring vdd 0 vp vi $gates ck ckb ringosc
-cw_ck ck 0 5f
-cw_ckb ckb 0 5f
-xdiv2 vdd 0 ck ck2 div2
-xdiv58 vdd 0 ck2 vdd vdd fb div58
-xoutbuf vdd 0 ckb clk_out mon monb outbuf
-xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
-xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-cmon mon 0 10f
-cmonb monb 0 10f
+$(blocks_ring_next_stages)
 .control
 set num_threads=1
 option klu
@@ -335,16 +308,7 @@ awk -v s="$start_mhz" -v f="$f_band" 'BEGIN { printf "start_freq_ratio = %.4f\n"
   for k in $(seq 1 15); do echo "vg$k g$k 0 {vdd*$((k <= band_800 ? 1 : 0))}"; done
   cat <<EOF
 xring vdd 0 vp vi $gates ck ckb ringosc
-cw_ck ck 0 5f
-cw_ckb ckb 0 5f
-xdiv2 vdd 0 ck ck2 div2
-xdiv58 vdd 0 ck2 vdd vdd fb div58
-xoutbuf vdd 0 ckb clk_out mon monb outbuf
-xspine_r clk_out spine sky130_fd_pr__res_generic_po w=2 l=4.15
-xspine_c spine 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-cmon mon 0 10f
-cmonb monb 0 10f
-.ic v(xring.s1p)=0 v(xring.s1n)={vdd}
+$(blocks_ring_loads)
 .control
 set num_threads=1
 option klu

@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
 # Generates doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the osc and loop
-# runs of a sign-off at tt, and doc/plots/phase_noise_ss.png from its model run at ss
+# runs of a sign-off at tt, and doc/plots/phase_noise_ss.png from a jitter run at ss
 # (the run folders can be given as arguments).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 osc=${1:-$root/build/signoff/rovringclock/spec/osc/tt}
 loop=${2:-$root/build/signoff/rovringclock/spec/loop/tt}
-model=${3:-$root/build/signoff/rovringclock/spec/model/ss}
+model=${3:-$root/build/signoff/rovringclock/spec/jitter/ss}
 meas=$root/build/bin/loopmeas
 out=$root/doc/plots
 work=$(mktemp -d)
@@ -28,7 +28,7 @@ sort -k1,1n -k2,2g "$osc/table.txt" | awk '
 gnuplot <<EOF
 set terminal pngcairo size 640,420 font ",10"
 set output "$out/tuning_tt.png"
-set title "Ring tuning at tt, bands 0 to 15 (schematic, osc bench)"
+set title "Ring tuning at tt, bands 0 to 15 (extracted ring, osc bench)"
 set xlabel "vi (V)"
 set ylabel "frequency (MHz)"
 set grid
@@ -52,7 +52,7 @@ awk -v t0="$first" -v stop="$stop" '!/^#/ && t0 + 330e-9 + $1 <= stop { print t0
 gnuplot <<EOF
 set terminal pngcairo size 640,520 font ",10"
 set output "$out/lock_tt.png"
-set multiplot layout 2,1 title "800 MHz lock from a 200 ps reference step at tt (transistors, loop bench)"
+set multiplot layout 2,1 title "800 MHz lock from a 200 ps reference step at tt (extracted ring, schematic blocks, loop bench)"
 set grid
 set key off
 set ylabel "phase error (ps)"

@@ -56,51 +56,22 @@ The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with r
 
 ## Results
 
-The latest full `.ci/run` of the circuits in this tree on a clean clone (2026-12-22, both configurations, ringosc SIGNOFF PASS and rovringclock SIGNOFF OPEN) simulated the extracted ring and the schematic of every other block. Its main figures:
+The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-22 at 23:00 (commit 10c193d, `.ci/run` on a clean clone), which simulated the extracted ring and the schematic of every other block:
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Fastest band inside the vi window, drawn ring (MHz) | at least 800 | 1133.6 | 884.0 | 1423.0 | extracted ring, ring bench |
 | Band set low and high ends (MHz) | at most 500, at least 800 | 308.3, 1133.6 | 223.6, 884.0 | 419.2, 1423.0 | extracted ring, osc bench |
-| Least band overlap (%) | at least 20 | 70.8 | 66.2 | 76.1 | extracted ring, osc bench |
-| Closed-loop bandwidth, least and greatest over N (MHz) | 1 to 4 | 1.84, 1.90 | 1.82, 1.86 | 2.05, 2.26 | model, model bench |
-| Peaking, greatest over N (dB) | at most 2 | 0.94 | 0.68 | 1.14 | model, model bench |
-| Lock time from a cold start (us) | at most 20 | 13.9 | 13.9 | 13.7 | model, model bench |
-| Drift excursion (ps), LOCK drops | at most 25, 0 | 9.1, 0 | 16.5, 0 | 11.7, 0 | model, drift bench |
-| Start error, wander (ps) | at least 150, at most 25 | 247.0, 2.82 | 265.0, 1.75 | 246.1, 0.76 | extracted ring and schematic blocks, loop bench |
-| Static phase error in lock (ps) | at most 150 | 54.8 | 80.5 | 56.5 | extracted ring and schematic blocks, loop bench |
+| Closed-loop bandwidth over N (MHz) | 1 to 4 | 1.84 to 1.90 | 1.80 to 1.85 | 2.09 to 2.21 | model, model bench |
+| Peaking, greatest over N (dB) | at most 2 | 0.94 | 0.68 | 1.11 | model, model bench |
+| Lock time from a cold start (us) | at most 20 | 13.8 | 13.4 | 13.5 | model, model bench |
+| Random jitter, 10 kHz to 25 MHz at 800 MHz (ps) | at most 12 at ss | 2.86 | 3.44 | 2.32 | estimate from ISF and device noise, model bench |
+| Static phase error in lock (ps) | at most 150 | 54.8 | 80.5 | 55.6 | extracted ring and schematic blocks, loop bench |
 | Power at 800 MHz with the monitor running (mW) | at most 14 at tt | 9.92 | | | extracted ring and schematic blocks, loop bench |
-| Model against transistors, overshoot and settling (%) | at most 20 each | 5.98, 15.91 | 33.97, 0.0 | 0.19, 2.22 | loop bench |
-| Leakage on vi, ff at 125 C and 1.71 V (nA) | at most 10 | | | 8.44 | extracted ring and schematic blocks, offset bench |
+| Start-up from a 1 us supply ramp, antiphase share | at least 0.9 | 0.987 | 0.979 | 0.968 | extracted ring, osc bench |
+| Supply pushing at 800 MHz (MHz/V) | | 539 | 476 | 487 | extracted ring, osc bench |
+| Controller after the stock flow, setup and hold slack (ns) | at least 0 | 0.165, 0.114 | | | OpenROAD, worst of its slow and fast corners |
 
-In that run monitor_error missed at ss (up to 2.45%) and static_phase_mismatch missed, both pending. That run took 2517 s of wall time on 8 cores and 12568 CPU seconds (209 core-minutes), over the 180 core-minutes that CI must stay under: the extracted ring costs about 1.4 times the schematic ring in every ring run, and the monitor and offset benches add about 23 core-minutes. The loop bench took 1468 to 1554 CPU seconds a corner, the osc bench 530 to 587, the model bench 309 to 330, the drift bench 493 to 691, the monitor bench 796 and the offset bench 607 in all.
-
-The figures below come from the full run before the ring was drawn (schematic ring with estimated wiring loads).
-
-| Figure | Limit | tt | ss | ff | Source, bench |
-|---|---|---|---|---|---|
-| Closed-loop bandwidth, least and greatest over N (MHz) | 1 to 4 | 2.06, 2.21 | 2.04, 2.24 | 2.12, 2.30 | model, model bench |
-| Peaking, greatest over N (dB) | at most 2 | 0.89 | 0.67 | 1.20 | model, model bench |
-| Lock time from a cold start, longest over N (us) | at most 20 | 13.6 | 14.2 | 13.7 | model, model bench |
-| Phase excursion in a 200 ms drift across the range, both ways, every N (ps) | at most 25 | 8.7 | 17.6 | 13.3 | model, drift bench |
-| LOCK drops in those drifts | 0 | 0 | 0 | 0 | model, drift bench |
-| Band steps in a drift, most | reported | 2 | 2 | 5 | model, drift bench |
-| Slewed line, rail to rail (ms) | 5 to 15 | 8.23 to 8.97 | 9.83 to 11.67 | 6.63 to 6.73 | schematic, bank_driver deck |
-| Same at 125 C, and at -40 C for ss (ms) | 5 to 15 | 7.90 to 9.02 | 11.61 to 12.65 at -40 C | 6.08 to 6.72 | schematic, bank_driver deck |
-| Jumps at the start and at the hand-over, largest (mV) | at most 5 | 1.29, 1.92 | 1.34, 2.18 | 1.45, 1.82 | schematic, bank_driver deck |
-| Line switching with slow low (ns) | at most 10 | 3.36 | 4.16 | 2.68 | schematic, bank_driver deck |
-| Start error of the step (ps) | at least 150 | 261.5 | 230.3 | 274.1 | transistors, loop bench |
-| Lock wander, last 20 cycles (ps) | at most 25 | 1.42 | 1.77 | 0.70 | transistors, loop bench |
-| Static phase error (ps) | at most 150 | 65.8 | 46.3 | 95.2 | transistors, loop bench |
-| Halves of the last 20 cycles (ps) | at most 2 | 1.34 | 1.94 | 0.14 | transistors, loop bench |
-| Reference spur, and spur at fref/16 (dBc) | at most -35 | -49.9, -75.3 | -51.9, -76.5 | -45.4, -64.8 | transistors, loop bench |
-| Power with the monitor running (mW) | at most 14 at tt | 8.99 | 7.23 | 11.75 | transistors, loop bench |
-| Overshoot after the step, transistors and model (ps) | | 14.0, 14.4 | 18.4, 12.2 | 25.2, 18.6 | transistors and model, loop bench |
-| Model against transistors, overshoot and settling (%) | at most 20 each | 2.3, 14.3 | 33.7, 10.0 | 26.5, 18.9 | loop bench |
-| Logic bench failures, cases | 0, at least 8 | 0, 24 | | | Verilated RTL around the model, logic bench |
-| Unknown outputs after reset | 0 | 0 | | | Icarus, reset test |
-
-The model's overshoot misses the 20% agreement at ss and ff and is on the pending list with its three attempts (see the design failures). Its settling agrees within 20% at every corner in this run, while an earlier run of the same bench read 23% at ff. The oscillator and block-deck rows are printed by every sign-off run (`build/signoff/rovringclock/spec/table.md`).
+Two of these are not part of the sign-off run as it stands: the jitter estimate and the flow. With them the whole CI run took 188 core-minutes, over its 180, so they run as `make jitter` and `make flow` until the loop deck is made cheaper, and their rows are on the pending list with these figures. Without them the run of 2026-12-22 at 23:49 (commit 58ab749) ended in the same verdicts with every other figure unchanged, in 2030 s of wall time and 176 core-minutes. 1 mV rms of supply noise inside the loop bandwidth would add 56 to 68 ps of jitter (the model with the pushing above), so the ring needs a quiet supply.
 
 ## How the loop was closed
 
@@ -143,6 +114,7 @@ Two commands set everything up in a fresh clone:
 | `make osc CORNER=ss` | the oscillator bench |
 | `make model-bench CORNER=ff` | the block measurements and the loop model at N = 10 to 16 |
 | `make drift CORNER=tt` | the drift bench |
+| `make jitter CORNER=ss` | the model bench's block measurements with the ring's ISF and the blocks' noise, and the jitter estimate at N = 16 |
 | `make logic-bench`, `make reset` | the logic bench, and the reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, and its slack at the slow and fast corners |
 | `make crossings` | every block's deck at the crossings of supply, temperature and passives, into `doc/crossings.md` (about 11 minutes on two cores) |
@@ -175,21 +147,13 @@ The offset bench gives the static phase error that the loop would show with vi p
 
 The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a tenth sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
 
-CPU time of the benches in that CI run, in seconds of one core (ngspice single-threaded, eight runs side by side):
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop, whole bench | 1505 | 1320 | 1542 |
-| loop, main transistor run | 1178 | 1006 | 1298 |
-| osc | 413 | 392 | 434 |
-| model | 226 | 237 | 245 |
-| drift | 557 | 413 | 417 |
-
-The whole of `.ci/run` took 2166 s of wall time on 8 cores and 9860 CPU seconds (164 core-minutes, from `/usr/bin/time` around it), under the 180 core-minutes that a 2-core machine can finish within CI's two hours. The loop deck's rate read at the start of each run was 723 to 1323 CPU seconds per simulated microsecond with seven other runs beside it, against 518 measured alone.
+The CPU time of every bench is in the datasheet. The model and drift benches measure the ring at every third band (0, 3, 6, 9, 12 and 15) and fill the bands between linearly in period, and the ring-only decks of the loop and osc benches run with KLU, which together took the whole run from 209 core-minutes (12568 CPU seconds) to 181 (10849) in two runs with the same circuits. Each bench's runs go one at a time, because the sign-off already gives each bench one core.
 
 ## What is open
 
-`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the jitter estimate and its ISF and phase-noise tools, the controller's place-and-route flow and its timing rows, the second circuit fault, the crossing runs, the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, and the static phase error with vi at the ends of its window.
+`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the jitter estimate and the flow in the sign-off run (both built and met, left out for CPU), the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, and the static phase error with vi at the ends of its window.
+
+The CI budget is the next thing to fix. The loop bench takes about 40% of the run's CPU, and bank_driver's idle lines about 40% of the loop deck's device evaluations (see below), so the line-select redesign of bank_driver is the way to make room for the jitter estimate and the flow.
 
 The monitor misses at ss because the spine driver and the spine stretch the duty after the monitor's taps. Taps on replicas of the spine driver meet the row at every corner, but the full CI run with them moved the loop model's settling agreement at tt to 31.6%, so they are not in this tree yet (see the design failures).
 

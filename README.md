@@ -71,7 +71,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its limit and its value 
 | Supply pushing at 800 MHz (MHz/V) | | 539 | 476 | 487 | extracted ring, osc bench |
 | Controller after the stock flow, setup and hold slack (ns) | at least 0 | 0.165, 0.114 | | | OpenROAD, worst of its slow and fast corners |
 
-Two of these are not part of the sign-off run as it stands: the jitter estimate and the flow. With them the whole CI run took 188 core-minutes, over its 180, so they run as `make jitter` and `make flow` until the loop deck is made cheaper, and their rows are on the pending list with these figures. Without them the run of 2026-12-22 at 23:49 (commit 58ab749) ended in the same verdicts with every other figure unchanged, in 2030 s of wall time and 176 core-minutes. 1 mV rms of supply noise inside the loop bandwidth would add 56 to 68 ps of jitter (the model with the pushing above), so the ring needs a quiet supply.
+Two of these are not part of the sign-off run as it stands: the jitter estimate and the flow. With them the whole CI run took 188 core-minutes, over its 180, so they run as `make jitter` and `make flow` until the loop deck is made cheaper, and their rows are on the pending list with these figures. Without them the run of 2026-12-22 at 23:49 (commit 58ab749) ended in the same verdicts with every other figure unchanged, in 2030 s of wall time and 176 core-minutes, and the run of commit c77b775 (2026-12-23 at 00:31) gave the same values in 2105 s and 172 core-minutes. 1 mV rms of supply noise inside the loop bandwidth would add 56 to 68 ps of jitter (the model with the pushing above), so the ring needs a quiet supply.
 
 ## How the loop was closed
 

@@ -199,7 +199,7 @@ CPU seconds of one core, ngspice single-threaded, in the sign-off run of 2026-12
 | offset (10 samples a corner and the fast-hot run) | 680 in all | | |
 | model bench rerun for the planted loop-filter fault | 153 | 153 | 160 |
 
-That run took 2030 s of wall time and 10537 CPU seconds (176 core-minutes), under the 180 that CI must stay under. The run of the table above, with the jitter estimate in the model bench (about 70 s more a corner, and again in the planted fault's rerun) and the flow (331 s), took 11292 CPU seconds (188 core-minutes), so those two run as `make jitter` and `make flow` until the loop deck is made cheaper.
+That run took 2030 s of wall time and 10537 CPU seconds (176 core-minutes), under the 180 that CI must stay under, and a run of commit c77b775 with the same figures took 2105 s and 10322 CPU seconds (172 core-minutes). The run of the table above, with the jitter estimate in the model bench (about 70 s more a corner, and again in the planted fault's rerun) and the flow (331 s), took 11292 CPU seconds (188 core-minutes), so those two run as `make jitter` and `make flow` until the loop deck is made cheaper.
 
 ## Open items
 

@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
+.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
 
 all: tools
 
@@ -116,7 +116,7 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.
 		$(LOGIC_OBJ)/libVpll_ctrl.a $(LOGIC_OBJ)/libverilated.a -pthread
 
 # unit and command-line tests of the measurements and the model, and the controller's lint
-test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench rtl-lint
+test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices rtl-lint
 
 unit: $(BIN)/test_meas
 	$(BIN)/test_meas
@@ -140,6 +140,10 @@ test-flow:
 
 test-jitter-bench:
 	bash tests/test_jitter_bench.sh
+
+# transistor counts, and bank_driver's budget of 180
+test-devices:
+	bash tests/test_devices.sh
 
 # whole sign-off, every bench at every corner
 signoff: tools layout

@@ -904,24 +904,29 @@ EOF
 
 # Slewed ramp of the bank driver
 
-# line BAND + 1 slews up with slow set and the other lines as in BAND, then back down;
-# the ring's switches load the lines with the ring unpowered
+# line BAND + 1 slews up with its s set and the other lines as in BAND, then back down,
+# in the controller's order: dir set ahead of s, t moved at the hand-back and s cleared after it.
+# The ring's switches load the lines with the ring unpowered.
 measure_ramp() {
   blocks_setup || return 1
   [ $# -eq 1 ] || { echo "usage: ${blocks_usage[measure_ramp]}" >&2; return 1; }
-  local band=$1 name=param_ramp_b$1 line=$(($1 + 1)) k level lines="" ports="" loads=""
+  local band=$1 name=param_ramp_b$1 line=$(($1 + 1)) k level lines="" ports="" selects="" loads=""
   [ "$band" -ge 0 ] && [ "$band" -le 14 ] || { echo "blocks: the moving line needs a band of 0 to 14" >&2; return 1; }
   for k in $(seq 1 15); do
     level=0
     [ "$k" -le "$band" ] && level=1
     if [ "$k" = "$line" ]; then
-      lines+="vt$k ts$k 0 pwl(0 0 10u 0 10.1u {vdd} 20m {vdd} 20000.1u 0)"$'\n'
+      lines+="vt$k ts$k 0 pwl(0 0 22m 0 22000.1u {vdd} 45m {vdd} 45000.1u 0)"$'\n'
+      lines+="vs$k ss$k 0 pwl(0 0 10u 0 10.1u {vdd} 22.001m {vdd} 22001.1u 0 23m 0 23000.1u {vdd} 45.001m {vdd} 45001.1u 0)"$'\n'
+      lines+="rs$k ss$k s$k 1k"$'\n'
     else
       lines+="vt$k ts$k 0 {vdd*$level}"$'\n'
+      lines+="rs$k s$k 0 1k"$'\n'
     fi
     lines+="rt$k ts$k t$k 1k"$'\n'
     loads+="cw_g$k g$k 0 15f"$'\n'
     ports+=" t$k"
+    selects+=" s$k"
   done
   {
     blocks_head "bank_driver ramp of line $line in band $band at $blocks_corner"
@@ -930,15 +935,17 @@ measure_ramp() {
 * pump bias line from its own block
 xbias vdd 0 vbn vbp vcn vcp vmid cp_bias
 
-* logic outputs through 1 kohm, slow set before the line moves
-vslow slows 0 pwl(0 0 2u 0 2.1u {vdd})
-rslow slows slow 1k
+* logic outputs through 1 kohm: dir high until the line has moved up, then low for the move down
+vdir dirs 0 pwl(0 {vdd} 22.1m {vdd} 22100.1u 0)
+rdir dirs dir 1k
 $lines
-xbank vdd 0$ports slow vbn
-+ g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 bank_driver
+xbank vdd 0$ports
++$selects dir vbn
++ g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 at_rail bank_driver
 
-* line wiring and the ring's switches
+* line wiring, the ring's switches and a logic input on at_rail
 $loads
+cw_rail at_rail 0 5f
 xring 0 0 0 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 ck ckb ringosc
 
 .control
@@ -947,16 +954,16 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(g$line)
-tran 1u 38m 0 20u
-wrdata $blocks_dir/$name.txt v(g$line)
+save v(g$line) v(at_rail) v(xbank.bus)
+tran 1u 46m 0 50u
+wrdata $blocks_dir/$name.txt v(g$line) v(at_rail) v(xbank.bus)
 .endc
 .end
 EOF
   } >"$blocks_dir/$name.sp" || return 1
   blocks_run "$name" || return 1
-  "$blocks_tool" ramp "$blocks_dir/$name.txt" "v(g$line)" --vdd "$blocks_vdd" --from 10e-6 20e-3 \
-    >"$blocks_dir/$name.rec" || return 1
+  "$blocks_tool" ramp "$blocks_dir/$name.txt" "v(g$line)" "v(at_rail)" "v(xbank.bus)" --vdd "$blocks_vdd" \
+    --from 10e-6 23e-3 --preset 22.1e-3 >"$blocks_dir/$name.rec" || return 1
   blocks_records "$blocks_dir/$name.rec"
 }
 

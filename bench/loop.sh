@@ -60,7 +60,7 @@ if [ "$behavioural_ring" != 1 ]; then
   grep -q -w "s3n_b15" "$netlist" || { echo "ringosc has no bank plate s3n_b15 to preset" >&2; exit 1; }
 fi
 
-# register lines of BAND through 1 kohm: thermometer t1..tb high and slow low for the core,
+# register lines of BAND through 1 kohm: thermometer t1..tb high and no slew line set for the core,
 # or the gate lines g1..gb of the ring alone
 band_lines() {
   local band=$1 prefix=$2 k
@@ -150,8 +150,10 @@ rref refsrc ref 50
 
 * register levels
 $(band_lines "$band" t)
-vslow slows 0 0
-rslow slows slow 1k
+vslew slews 0 0
+$(for k in $(seq 1 15); do echo "rslew$k slews slew$k 1k"; done)
+vdir dirs 0 {vdd}
+rdir dirs dir 1k
 $codes
 vs0 s0 0 {vdd*$select_s0}
 vs1 s1 0 {vdd*$select_s1}
@@ -180,7 +182,8 @@ rk4 k4s k4 1k
 vwclk wclks 0 pulse(0 {vdd} $(awk -v t="$en_at" 'BEGIN { printf "%.4f", t + 10.5 }')n 100p 100p 19.9n 320n)
 rwclk wclks wclk 1k
 
-xcore vdd 0 ref refl fb early late$(lines t) slow
+xcore vdd 0 ref refl fb early late$(lines t)
++$(lines slew) dir at_rail
 + pp0 pp1 pp2 pp3 pp4 pi0 pi1 pi2 pi3 pi4
 + s0 s1 en hold cal k0 k1 k2 k3 k4 dclk dout wclk hi lo clk_out pll_core
 
@@ -195,6 +198,7 @@ clogic_late late 0 5f
 clogic_dout dout 0 5f
 clogic_hi hi 0 5f
 clogic_lo lo 0 5f
+clogic_rail at_rail 0 5f
 
 * Breakpoints every 10 ps over the pump pulses. With the usual step control the grid
 * there shifts now and then by a few ps, and the integral pump's charge per cycle

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Loop model benches: the block measurements at this corner, then the model's bandwidth and
-# cold lock (model), its supply and temperature drift runs (drift), or its jitter estimate
-# from the ring's ISF and the blocks' noise (jitter)
+# cold lock with the jitter estimate at ss (model), its supply and temperature drift runs
+# (drift), or the jitter estimate alone at any corner (jitter)
 set -euo pipefail
 
 mode=${1:-model}
@@ -19,6 +19,13 @@ jobs=${MODEL_JOBS:-1}
 # every third band; params fill interpolates the rest
 bands="0 3 6 9 12 15"
 qsw_codes="6 11 16 21"
+# The jitter limit is stated at ss, so the model bench adds the ring's ISF and the blocks'
+# noise there only.
+jitter_corners=${JITTER_CORNERS:-ss}
+noise=0
+if [ "$mode" = jitter ] || { [ "$mode" = model ] && [[ " $jitter_corners " == *" $SIGNOFF_CORNER "* ]]; }; then
+  noise=1
+fi
 : >"$dir/blocks_cpu.txt"
 
 # An early exit still waits for the runs in flight, so none outlives the bench.
@@ -79,7 +86,7 @@ for code in $qsw_codes; do
   launch qsw$code measure_qsw "$code"
 done
 launch vi_window measure_vi_window
-if [ "$mode" = jitter ]; then
+if [ "$noise" = 1 ]; then
   launch refnoise measure_reference_noise
 fi
 
@@ -107,7 +114,7 @@ launch lockwin measure_lockwin "$code"
 if [ "$mode" = drift ]; then
   launch unit measure_unit "$band" "$dir/part_ring.txt"
   launch ramp measure_ramp "$band"
-elif [ "$mode" = jitter ]; then
+elif [ "$noise" = 1 ]; then
   launch ringnoise measure_ring_noise "$band" "$dir/part_ring.txt"
   launch tuningnoise measure_tuning_noise "$code"
 fi
@@ -147,7 +154,7 @@ mv "$dir/params.txt.part" "$dir/params.txt"
 echo "model: $dir/params.txt, band $band for 800 MHz at vmid" >&2
 
 # noise sources for the jitter estimate
-if [ "$mode" = jitter ]; then
+if [ "$noise" = 1 ]; then
   cat "$dir/part_ringnoise.txt" "$dir/part_tuningnoise.txt" "$dir/part_refnoise.txt" >"$dir/noise.txt"
 fi
 
@@ -167,9 +174,9 @@ if ! make -s -C "$root" build/bin/pllmodel >/dev/null 2>&1 || [ ! -x "$root/buil
 fi
 case $mode in
   model) (cd "$dir" && "$root/build/bin/pllmodel" summary params.txt) ;;
-  jitter)
-    cat "$dir/param_ringnoise.figures"
-    (cd "$dir" && "$root/build/bin/pllmodel" jitter params.txt --noise noise.txt --spectrum jitter_spectrum.txt)
-    ;;
   drift) (cd "$dir" && "$root/build/bin/pllmodel" drift-summary params.txt) ;;
 esac
+if [ "$noise" = 1 ]; then
+  cat "$dir/param_ringnoise.figures"
+  (cd "$dir" && "$root/build/bin/pllmodel" jitter params.txt --noise noise.txt --spectrum jitter_spectrum.txt)
+fi

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the entry that stands for it on the pending list.
 
-A second reading of the plan and the specification later raised three more cases (C1 to C3). Each was checked with the shortest simulation that could show it, where a block to simulate existed. The answer to C1, band tracking after lock, went through the same kind of review together with a reading of the first transistor loop and its waveforms, which raised T1 to T5 and L1 to L3. D1 was found while building band tracking, by the drift bench.
+A second reading of the plan and the specification later raised three more cases (C1 to C3). Each was checked with the shortest simulation that could show it, where a block to simulate existed. The answer to C1, band tracking after lock, went through the same kind of review together with a reading of the first transistor loop and its waveforms, which raised T1 to T5 and L1 to L3. D1 was found while building band tracking, by the drift bench. A third reading ran the landed tree from a fresh clone (L4 to L8), and the change that answers L4 and L5, a locked start for the loop's step and a bank_driver by named line, went through the same review (B1 to B4), as did the plate keeper of L8 (B5 and B6).
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +122,65 @@ A second reading of the plan and the specification later raised three more cases
    * - L3
      - The whole loop deck costs 330 to 680 CPU seconds per simulated microsecond, and the benches of a settled loop, the model and the mismatch runs could pass the 120 minutes that a 2-core CI machine has.
      - medium
-     - The whole of CI stays under 180 core-minutes, and the two-run scheme stays ready for a settled run over 30 minutes a corner. The loop deck was profiled: KLU and a breakpoint grid only over the pump pulses keep its step count down, and two thirds of its device-evaluation time now goes to bank_driver, whose 335 transistors sit idle in the loop run. A smaller bank_driver needs the moving line's old level from the controller (see the README).
+     - The whole of CI stays under 200 core-minutes (B4), and the two-run scheme stays ready for a settled run over 30 minutes a corner. The loop deck was profiled: KLU and a breakpoint grid only over the pump pulses keep its step count down, and bank_driver, whose 335 transistors sat idle in the loop run, was rebuilt by named line with 148 (B4).
      - CPU time of every bench and the CI total in the README.
    * - D1
      - The pump codes followed the band at the end of every slewed ramp. The new code moves the static phase by the pumps' switching charge over the new current, and the loop overshoots on its way there: 24.4 ps of the 25 ps drift limit at tt, nearly all of it in the 20 us after the code change.
      - medium
      - The pump codes are set as acquisition starts and held through tracking steps. A drift across the whole range takes up to five steps (ff, N = 10), so the gain then sits up to five codes away from ICP_BASE + band. After such a drift the model gives 3.87 MHz and 0.61 dB at the slow end and 1.61 MHz and 1.14 dB at the fast end, inside the bandwidth and peaking limits.
      - drift bench: drift_excursion row (8.7 ps at tt with the codes held). Logic bench case tracking_both_ways checks that the codes hold through both steps.
+   * - L4
+     - The loop bench stepped the reference after 16 preset cycles. The mean phase before the step sat 5 to 15 ps from the final static phase (49.5 against 54.8 ps at tt, 68.5 against 80.5 at ss, 40.9 against 55.6 at ff), and at ss it was still rising 0.5 ps every three cycles when the run ended, so the overshoot and settling were read on a slow tail.
+     - high
+     - The step is taken only from lock, reached by short closed-loop probes that extrapolate the slow mode and correct the preset, with the halves of the 20 pre-step cycles within 0.5 ps.
+     - Not built yet: the pending entry locked_start stands for the row loop_start_locked and the probes. model_peak stays pending with its three attempts.
+   * - L5
+     - The flow and the jitter estimate met their rows in one full run but were left out of the sign-off run for CPU, so four rows were met but not run.
+     - high
+     - Both are back in the one configuration: the flow as its own command bench at one corner, the jitter row read from the model bench at ss. The CPU came from a bank_driver by named line and a cheaper bank_driver deck (B4).
+     - signoff run: rows logic_setup_slack, logic_hold_slack, logic_route and jitter. The CPU table of the README.
+   * - L6
+     - lockwin's window is one res_high_po RC ahead of an inverter threshold, so passives and devices spread it together: 0.575 ns at ss with low passives and 1.494 ns at ff with high passives, and one output not stable through the hold at ss and -40 C.
+     - medium
+     - A window whose spread does not multiply the passives' and the devices', mended at the crossings, with the cold case kept as a row.
+     - Not built yet: pending entry crossings_run, with the crossings recorded in doc/crossings.md.
+   * - L7
+     - The ring runs from the supply with 476 to 539 MHz/V of pushing, so 1 mV rms of in-band supply noise adds 56 to 68 ps of jitter.
+     - low
+     - None in this design, which the specification defines without a regulator. The datasheet states the supply noise that the jitter figure assumes.
+     - osc bench prints the supply pushing at every corner, and `pllmodel supply-jitter` gives the added jitter in the datasheet.
+   * - L8
+     - The off units' bottom plates float. The drawn ring at ss in band 0 fell by 118 ppm over 3 us while sampled plates sank 1.3 mV a microsecond, so every ring figure is taken on a transient.
+     - high
+     - A keeper on every off plate to the unit's own ring node (B5), and the ring redrawn.
+     - Not built yet: pending entry plate_keepers, and unit_monotonic stays pending.
+   * - B1
+     - Two tracking steps in the same direction: the first leaves the shared ramp at the far rail, and the second line would be handed to it and jump rail to rail in under a microsecond, a 5 to 17% frequency step that sets LOL.
+     - high
+     - The ramp rests at dir's starting rail whenever no s is set, dir is set 0.9 ms before s, and the controller takes at_rail high only after it has seen it low during the ramp.
+     - bank_driver deck: moves 2 and 4 follow a move in the same direction (bank_start and bank_handover rows, every corner, and the ramp rows at -40 and 125 C). Logic bench cases for two steps up and two steps down.
+   * - B2
+     - A ramp cut short by a loss of lock left BAND and the bank one unit apart, because the moving line snapped back to its old level while BAND had already moved.
+     - high
+     - On leaving lock with s set, the controller drives t to the thermometer code of BAND in the same cycle as it clears s, and the 20 ms hold-off keeps running.
+     - Logic bench case of a lock loss in the middle of a ramp with relock and two more steps, checking at every evaluation that t is the thermometer code of BAND whenever no s is set.
+   * - B3
+     - Overshoot and settling were read about the last cycles of the step's own tail, and a settling band of 10 ps sat on the overshoot itself, so identical loops could differ by 20 to 24%.
+     - high
+     - Read both about the pre-step mean of a locked start, the model about its own lock from a run of the same length, and settle into 4 ps.
+     - Not built yet: pending entry locked_start, with model_peak pending.
+   * - B4
+     - With the flow, the jitter estimate and a longer pre-step interval the whole CI came to about 214 core-minutes, and the bank driver alone would save only 450 to 600 s.
+     - high
+     - Each change budgeted per bench in CPU seconds. bank_driver went from 335 to 148 transistors, and its own deck, which ran seven times at about 250 s, now takes larger steps on its slow ramps.
+     - The README's CPU table from the last CI run, and tests/test_devices.sh, which holds bank_driver to 180 transistors.
+   * - B5
+     - A plate keeper to vdd would hold the off plate's mean near vdd, so the plate would peak 0.4 to 0.65 V above vdd and forward-bias the keeper's drain.
+     - high
+     - The keeper returns to the unit's own ring node, so the plate rides between about 0.11 vdd and vdd.
+     - Not built yet: pending entry plate_keepers, for the osc bench's row on the highest plate voltage.
+   * - B6
+     - Ninety keepers that switch every cycle add at least 27 CPU s per simulated us to every deck that holds the ring.
+     - high
+     - Measure them on a ring-only run and a stretch of the loop deck, and land them only with a named saving of that size.
+     - Not built yet: pending entry plate_keepers.

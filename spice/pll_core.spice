@@ -1,6 +1,7 @@
 * rovringclock analog core
 .subckt pll_core vdd vss ref refl fb early late
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 slow
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ slew1 slew2 slew3 slew4 slew5 slew6 slew7 slew8 slew9 slew10 slew11 slew12 slew13 slew14 slew15 dir at_rail
 + pp0 pp1 pp2 pp3 pp4 pi0 pi1 pi2 pi3 pi4
 + s0 s1 en hold cal k0 k1 k2 k3 k4 dclk dout wclk hi lo clk_out
 
@@ -17,8 +18,9 @@ xfilter vdd vss vp vi vmid hold loopfilter
 xwindow vdd vss wclk vi vmid hi lo vi_window
 
 * band lines, oscillator and feedback divider
-xbank vdd vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 slow vbn
-+ g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 bank_driver
+xbank vdd vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ slew1 slew2 slew3 slew4 slew5 slew6 slew7 slew8 slew9 slew10 slew11 slew12 slew13 slew14 slew15 dir vbn
++ g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 at_rail bank_driver
 xring vdd vss vp vi g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 ck ckb ringosc
 xdiv2 vdd vss ck ck2 div2
 xdiv58 vdd vss ck2 s0 s1 fb div58

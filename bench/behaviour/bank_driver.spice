@@ -1,7 +1,8 @@
-* behavioural bank_driver: every line follows its t input at once, slow or not
+* behavioural bank_driver: every line follows its t input at once, and at_rail stays high
 * A loop run lasts microseconds, so the 10 ms ramp of tracking never shows in it.
-.subckt bank_driver vdd vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 slow vbn
-+ g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15
+.subckt bank_driver vdd vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dir vbn
++ g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 at_rail
 eg1 g1 vss t1 vss 1
 eg2 g2 vss t2 vss 1
 eg3 g3 vss t3 vss 1
@@ -17,4 +18,5 @@ eg12 g12 vss t12 vss 1
 eg13 g13 vss t13 vss 1
 eg14 g14 vss t14 vss 1
 eg15 g15 vss t15 vss 1
+erail at_rail vss vdd vss 1
 .ends bank_driver

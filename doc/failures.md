@@ -44,6 +44,14 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Edge detector tripped at rest at ss and -40 C.** The up-edge detector used one pfet of twice the reference device's width, which falls in another model bin, so it tripped below its rest point. Its run latch stayed set and the ramps restarted without end. It is now two copies of the reference device. Three copies tripped 95 mV from rest at ff and 125 C, beyond the kick of a t edge, and lost the up moves.
 
+**Idle lines held the ramp bus off the rail at 125 C.** In the first bank_driver by named line each line reached the shared bus through a 0.15 um transmission gate. The thirteen or fourteen idle lines on the other rail leaked through theirs into the bus, and at tt with 125 C the bus sat 9.5 mV below vdd at the end of an up move and 6 mV above vss at the end of a down move, so the hand-back jumped by up to 10.9 mV and a move that started from vdd jumped by 9 mV (bank_driver deck at tt with 125 C). The bus side of every line went to 0.5 um devices, which took the start jumps under 2.3 mV.
+
+**Follower floor at the rails.** With the leakage gone the bus still stopped 2 to 6.6 mV short of the rail at 125 C (ff with 125 C the worst), because the follower's diode-connected feedback devices keep feeding about 100 nA into the bus while the 8x output mirror is in triode (follower alone, operating point at ss and ff with 125 C). The output mirrors went to 16x and the feedback devices to 2 um, which brought the follower's floor to 0.3 to 0.55 mV and the hand-back jumps to 1.7 mV or less at every corner.
+
+**at_rail came before the ramp had ended.** The bus leads the ramp capacitor by about 0.3 V near either rail, which is how each half of the follower reaches its rail, so at_rail rose while the capacitor still had 0.2 V to go. Handing the line back 1 ms after at_rail left it 3 to 5 mV short of the rail (bank_driver deck at tt). The controller now waits 2 ms after at_rail, and the detectors compare three ramp fingers with two, so they trip about 15 mV from the rail instead of 30.
+
+**Ramp too fast with the stronger follower.** The larger offset of the 16x follower sped up the line's own swing, and the ramp fell to 4.69 ms at ff with 125 C against the 5 ms floor (bank_driver deck). The ramp capacitor grew from 96 um to 105 um on a side, about 22 pF. At ss and -40 C the line then stays on its rail for 5 ms after s rises and at_rail follows 19 ms after it, so the deck holds s for 22 ms a move and the controller hands back 2 ms after at_rail rather than at a fixed time.
+
 **Pump codes changed in lock.** The controller first moved both pump codes to ICP_BASE + band at the end of each slewed ramp. The new code moves the static phase by the pumps' switching charge over the new current, 8 ps at tt for the step from code 8 to 7, and the loop overshot on the way there. The drift run at tt peaked at 24.4 ps against its 25 ps limit, nearly all of it in the 20 us after the code change (model, drift bench at tt, N = 16 from the fast end). With the codes held at their acquisition value through tracking steps the same run peaks at 6.3 ps. The ramp time had no part in it: 5.2, 10.4 and 20.8 ms gave the same figure.
 
 **Kickback of the window comparators on vi.** The comparators move a few fC at every decision. The vi_window input now has its own 0.8 us RC, whose capacitor takes the kick while the resistor passes only its average to Ci.

@@ -513,25 +513,174 @@ void test_ramp_time()
     check_throws([&] { params::ramp_time(time, stuck, 0, 1.8, 0.5e-3); }, "never crosses", "no ramp");
 }
 
+// bank_driver run with dir high from the start, s of the line up at 10 us, s cleared at 22.001 ms,
+// dir low at preset_from and s up again at 23 ms. The line, the bus and at_rail are piecewise linear
+// with every corner on the time grid, and at_rail's edges last 10 ps.
+struct RampRun {
+    double up = 8e-3;
+    double down = 12e-3;
+    double dead_up = 3e-3;
+    double dead_down = 4e-3;
+    double flag_up = 12.5e-3;
+    double flag_down = 17e-3;
+    double preset = 0.3e-3;
+    double preset_from = 22.5e-3;
+    double down_switch = 0;  // a down move switched in this time instead
+    bool bus_high_at_start = false;
+    bool flag_stuck_low = false;
+};
+
+constexpr double ramp_vdd = 1.8;
+constexpr double up_from = 10e-6;
+constexpr double clear_at = 22.001e-3;
+constexpr double down_from = 23e-3;
+
+meas::Waveform ramp_wave(const RampRun& run)
+{
+    const double vdd = ramp_vdd;
+    const double up_start = up_from + run.dead_up;
+    const double down_start = down_from + run.dead_down;
+    const double down_length = run.down_switch > 0 ? run.down_switch : run.down;
+    const double speed = vdd / run.preset;
+
+    const auto line = [&](double t) {
+        return vdd * (std::clamp((t - up_start) / run.up, 0.0, 1.0) -
+                      std::clamp((t - down_start) / down_length, 0.0, 1.0));
+    };
+
+    // The bus follows the line under s and heads for dir's starting rail without it
+    const double back_at = clear_at + std::min(run.preset, run.preset_from - clear_at);
+    const double low_reached = run.preset_from - clear_at >= run.preset ? run.preset_from : back_at;
+    const double high_again = low_reached + (vdd - std::max(0.0, vdd - speed * (back_at - clear_at))) / speed;
+    const auto bus = [&](double t) {
+        if (run.bus_high_at_start && t < clear_at)
+            return vdd;
+        if (t < clear_at || t >= down_from)
+            return line(t);
+        if (t < back_at)
+            return vdd - speed * (t - clear_at);
+        const double lowest = vdd - speed * (back_at - clear_at);
+        if (t < low_reached)
+            return lowest;
+        return std::min(vdd, lowest + speed * (t - low_reached));
+    };
+
+    // at_rail low while the bus is off its rails, and from each move's start until its flag time
+    std::vector<std::pair<double, double>> low{{up_start, up_from + run.flag_up},
+                                               {clear_at, low_reached > back_at ? back_at : high_again},
+                                               {down_start, down_from + run.flag_down}};
+    if (low_reached > back_at)
+        low.push_back({run.preset_from, high_again});
+    if (run.flag_stuck_low)
+        low[0].second = 40e-3;
+
+    std::vector<double> grid;
+    for (double t = 0; t <= 60e-3; t += 10e-6)
+        grid.push_back(t);
+    for (const auto& [fall, rise] : low)
+        for (double edge : {fall, rise})
+            for (double offset : {-5 * ps, 5 * ps})
+                grid.push_back(edge + offset);
+    for (double corner : {up_start, up_start + run.up, down_start, down_start + down_length, back_at, low_reached,
+                          high_again, clear_at, down_from})
+        grid.push_back(corner);
+    std::sort(grid.begin(), grid.end());
+    grid.erase(std::unique(grid.begin(), grid.end(), [](double a, double b) { return b - a < 1 * ps; }), grid.end());
+
+    std::vector<double> line_value, flag_value, bus_value;
+    for (double t : grid) {
+        line_value.push_back(line(t));
+        bus_value.push_back(bus(t));
+        flag_value.push_back(vdd - level(low, t, vdd));
+    }
+    return waveform({"time", "v(g3)", "v(at_rail)", "v(xbank.bus)"}, {grid, line_value, flag_value, bus_value});
+}
+
+params::RampFigures measure_ramp(const meas::Waveform& wave, double preset_from, double first = up_from,
+                                 double second = down_from)
+{
+    return params::slewed_ramp(wave, "v(g3)", "v(at_rail)", "v(xbank.bus)", ramp_vdd, first, second, preset_from);
+}
+
 void test_slewed_ramp()
 {
-    // up over 8 ms from 1 ms and down over 12 ms from 20 ms, sampled finely near 20 ms,
-    // and a second line switched down there in 20 ns
-    std::vector<double> time, line, switched;
-    for (double t = 0; t <= 40e-3; t += (t >= 19.9e-3 && t < 20.1e-3) ? 1e-9 : 0.01e-3) {
-        const double up = std::clamp((t - 1e-3) / 8e-3, 0.0, 1.0);
-        const double down = std::clamp((t - 20e-3) / 12e-3, 0.0, 1.0);
-        time.push_back(t);
-        line.push_back(1.8 * (up - down));
-        switched.push_back(1.8 * (up - std::clamp((t - 20e-3) / 20e-9, 0.0, 1.0)));
-    }
-    const params::RampFigures ramp = params::slewed_ramp(time, line, 0, 1.8, 0.5e-3, 19.5e-3);
+    // up over 8 ms after 3 ms, down over 12 ms after 4 ms, so a swap of the moves shows
+    const RampRun run;
+    const params::RampFigures ramp = measure_ramp(ramp_wave(run), run.preset_from);
     check_near(ramp.up, 8e-3, 1e-9, "up move");
     check_near(ramp.down, 12e-3, 1e-9, "down move");
-    check_near(ramp.mean, 10e-3, 1e-9, "mean");
-    check_near(params::slewed_ramp(time, line, 0, 1.8, 19.5e-3, 0.5e-3).mean, 10e-3, 1e-9, "moves swapped");
-    check_throws([&] { params::slewed_ramp(time, switched, 0, 1.8, 0.5e-3, 19.5e-3); }, "switched",
+    check_near(ramp.mean, 10e-3, 1e-9, "ramp");
+    check_near(ramp.delay_up, 3e-3, 1e-9, "dead time up");
+    check_near(ramp.delay_down, 4e-3, 1e-9, "dead time down");
+    check_near(ramp.delay, 3.5e-3, 1e-9, "ramp_delay");
+    check_near(ramp.flag_up, 12.5e-3, 1e-9, "flag up");
+    check_near(ramp.flag_down, 17e-3, 1e-9, "flag down");
+    check_near(ramp.flag, 14.75e-3, 1e-9, "ramp_flag");
+    check_near(ramp.preset, 0.3e-3, 1e-9, "ramp_preset");
+
+    // moves twice as fast and a preset twice as slow
+    RampRun fast = run;
+    fast.up = 4e-3;
+    fast.down = 6e-3;
+    fast.preset = 0.4e-3;
+    const params::RampFigures quick = measure_ramp(ramp_wave(fast), fast.preset_from);
+    check_near(quick.mean, 5e-3, 1e-9, "ramp at twice the speed");
+    check_near(quick.delay, 3.5e-3, 1e-9, "dead time unchanged");
+    check_near(quick.preset, 0.4e-3, 1e-9, "slower preset");
+}
+
+void test_slewed_ramp_partial_preset()
+{
+    // dir falls 0.1 ms after s clears, while the bus is still on its way back to VSS, so at_rail is
+    // already low and the preset reads the bus's return from 1.2 V
+    RampRun run;
+    run.preset_from = 22.1e-3;
+    const params::RampFigures ramp = measure_ramp(ramp_wave(run), run.preset_from);
+    check_near(ramp.preset, 0.099e-3, 1e-9, "preset from a bus part of the way back");
+    check_near(ramp.flag_down, 17e-3, 1e-9, "down move unchanged");
+}
+
+void test_slewed_ramp_errors()
+{
+    const RampRun run;
+    const meas::Waveform wave = ramp_wave(run);
+    check_throws([&] { measure_ramp(wave, run.preset_from, down_from, up_from); }, "raise s for the up move",
+                 "moves swapped");
+    check_throws([&] { measure_ramp(wave, run.preset_from, up_from, 46e-3); }, "the line sits at",
+                 "down move taken after the line came down");
+
+    RampRun high = run;
+    high.bus_high_at_start = true;
+    check_throws([&] { measure_ramp(ramp_wave(high), high.preset_from); }, "not at its starting rail",
+                 "bus left at VDD");
+
+    RampRun switched = run;
+    switched.down_switch = 20 * ns;
+    check_throws([&] { measure_ramp(ramp_wave(switched), switched.preset_from); }, "switched",
                  "down move switched");
+
+    RampRun stuck = run;
+    stuck.flag_stuck_low = true;
+    check_throws([&] { measure_ramp(ramp_wave(stuck), stuck.preset_from); }, "never rises again",
+                 "at_rail low to the preset");
+
+    // with dir already low the bus rests at VDD, so at_rail has nothing to fall for
+    check_throws([&] { measure_ramp(wave, 22.9e-3); }, "never falls", "preset after the bus is back");
+
+    std::vector<double> time, flat;
+    for (double t = 0; t <= 60e-3; t += 10e-6) {
+        time.push_back(t);
+        flat.push_back(0);
+    }
+    const meas::Waveform stillborn = waveform({"time", "v(g3)", "v(at_rail)", "v(xbank.bus)"},
+                                              {time, flat, std::vector<double>(time.size(), ramp_vdd), flat});
+    check_throws([&] { measure_ramp(stillborn, run.preset_from); }, "never crosses", "line that never moves");
+
+    const meas::Waveform no_bus = waveform({"time", "v(g3)", "v(at_rail)"}, {wave.columns[0], wave.columns[1],
+                                                                             wave.columns[2]});
+    check_throws([&] { measure_ramp(no_bus, run.preset_from); }, "no column 'v(xbank.bus)'", "bus column missing");
+    std::istringstream garbled("time v(g3) v(at_rail) v(xbank.bus)\n0 0 1.8 0\n1e-5 0 1,8 0\n");
+    check_throws([&] { meas::read_waveform(garbled, "ramp.txt"); }, "'1,8' is not a number", "garbled run");
 }
 
 // Thresholds from a ladder of levels
@@ -640,6 +789,8 @@ int main()
         {"window_samples", test_window_samples},
         {"ramp_time", test_ramp_time},
         {"slewed_ramp", test_slewed_ramp},
+        {"slewed_ramp_partial_preset", test_slewed_ramp_partial_preset},
+        {"slewed_ramp_errors", test_slewed_ramp_errors},
         {"threshold_ladder", test_threshold_ladder},
         {"check_parameters", test_check_parameters},
         {"check_parameter_files", test_check_parameter_files},

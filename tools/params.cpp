@@ -789,8 +789,11 @@ std::vector<WindowSample> window_samples(const meas::Waveform& wave, const std::
 
 // Ramp
 
-double ramp_time(const std::vector<double>& time, const std::vector<double>& value, double low, double high,
-                 double from)
+namespace {
+
+// Times of the 25% and 75% crossings of the first move after from
+std::pair<double, double> quarter_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                            double low, double high, double from)
 {
     check_columns(time, value, "value");
     if (!(high > low))
@@ -816,23 +819,123 @@ double ramp_time(const std::vector<double>& time, const std::vector<double>& val
         throw Error("the line never crosses " + text(level) + " V after " + text(after) + " s");
     };
     const double first = crossing(first_level, from);
-    const double second = crossing(second_level, first);
+    return {first, crossing(second_level, first)};
+}
+
+}  // namespace
+
+double ramp_time(const std::vector<double>& time, const std::vector<double>& value, double low, double high,
+                 double from)
+{
+    const auto [first, second] = quarter_crossings(time, value, low, high, from);
     return 2 * (second - first);
 }
 
-RampFigures slewed_ramp(const std::vector<double>& time, const std::vector<double>& value, double low, double high,
-                        double up_from, double down_from)
+double flag_return(const std::vector<double>& time, const std::vector<double>& flag, double threshold, double from,
+                   double until)
 {
-    RampFigures figures;
-    figures.up = ramp_time(time, value, low, high, up_from);
-    figures.down = ramp_time(time, value, low, high, down_from);
+    check_columns(time, flag, "at_rail");
+    meas::check_window(time, from, std::min(until, time.back()));
 
-    // A latch that missed its hand-over switches the next move within nanoseconds
+    // first moment at or after from with the flag low
+    double low_at = std::numeric_limits<double>::quiet_NaN();
+    if (value_at(time, flag, from) < threshold) {
+        low_at = from;
+    } else {
+        for (std::size_t k = 1; k < time.size() && time[k - 1] < until && std::isnan(low_at); ++k) {
+            if (time[k] <= from || !(flag[k] < threshold))
+                continue;
+            const double a = flag[k - 1];
+            const double b = flag[k];
+            const double t = a > threshold ? time[k - 1] + (threshold - a) * (time[k] - time[k - 1]) / (b - a)
+                                           : time[k - 1];
+            if (t < until)
+                low_at = std::max(t, from);
+        }
+    }
+    if (std::isnan(low_at))
+        throw Error("at_rail never falls between " + text(from) + " and " + text(std::min(until, time.back())) +
+                    " s");
+
+    for (std::size_t k = 1; k < time.size() && time[k - 1] < until; ++k) {
+        if (time[k] <= low_at)
+            continue;
+        const double a = flag[k - 1];
+        const double b = flag[k];
+        if (a < threshold && b >= threshold) {
+            const double t = time[k - 1] + (threshold - a) * (time[k] - time[k - 1]) / (b - a);
+            if (t >= low_at && t < until)
+                return t;
+        }
+    }
+    throw Error("at_rail never rises again after falling at " + text(low_at) + " s");
+}
+
+RampFigures slewed_ramp(const RampWaves& waves, double vdd, double up_from, double down_from, double preset_from)
+{
+    const std::vector<double>& time = waves.time;
+    check_columns(time, waves.line, "the line");
+    check_columns(time, waves.flag, "at_rail");
+    check_columns(time, waves.bus, "the bus");
+    if (!(vdd > 0))
+        throw Error("the supply must be positive");
+    if (!(up_from < preset_from && preset_from < down_from))
+        throw Error("the run must raise s for the up move, then drop dir, then raise s for the down move");
+
+    struct Move {
+        double time;
+        double delay;
+        double flag;
+    };
+    const auto measure = [&](double from, double until, bool rising) {
+        const char* name = rising ? "up" : "down";
+
+        // A line handed to a bus left at the other rail jumps as s rises
+        const double start_rail = rising ? 0 : vdd;
+        const double line = value_at(time, waves.line, from);
+        const double bus = value_at(time, waves.bus, from);
+        if (std::fabs(line - start_rail) > vdd / 2)
+            throw Error(std::string("the line sits at ") + text(line) + " V as the " + name + " move's s rises at " +
+                        text(from) + " s");
+        if (std::fabs(bus - start_rail) > bus_rail_tolerance * vdd)
+            throw Error(std::string("the bus sits at ") + text(bus) + " V as the " + name + " move's s rises at " +
+                        text(from) + " s, not at its starting rail");
+
+        const auto [first, second] = quarter_crossings(time, waves.line, 0, vdd, from);
+        Move move;
+        move.time = 2 * (second - first);
+        move.delay = first - from - 0.25 * move.time;
+        move.flag = flag_return(time, waves.flag, vdd / 2, from, until) - from;
+        return move;
+    };
+    const Move up = measure(up_from, preset_from, true);
+    const Move down = measure(down_from, time.back(), false);
+
+    RampFigures figures;
+    figures.up = up.time;
+    figures.down = down.time;
+    figures.delay_up = up.delay;
+    figures.delay_down = down.delay;
+    figures.flag_up = up.flag;
+    figures.flag_down = down.flag;
+
+    // A line that missed its hand-over switches the next move within nanoseconds
     for (double move : {figures.up, figures.down})
         if (move < 1e-6)
             throw Error("a move took " + text(move) + " s, so the line was switched, not slewed");
+
+    figures.preset = flag_return(time, waves.flag, vdd / 2, preset_from, down_from) - preset_from;
     figures.mean = (figures.up + figures.down) / 2;
+    figures.delay = (figures.delay_up + figures.delay_down) / 2;
+    figures.flag = (figures.flag_up + figures.flag_down) / 2;
     return figures;
+}
+
+RampFigures slewed_ramp(const meas::Waveform& wave, const std::string& line, const std::string& flag,
+                        const std::string& bus, double vdd, double up_from, double down_from, double preset_from)
+{
+    return slewed_ramp(RampWaves{wave.time(), wave.column(line), wave.column(flag), wave.column(bus)}, vdd, up_from,
+                       down_from, preset_from);
 }
 
 // Ladder
@@ -920,6 +1023,9 @@ const std::map<std::string, Layout>& layouts()
         {"vt_hi", {{K::positive}, false}},
         {"vt_lo", {{K::positive}, false}},
         {"ramp", {{K::positive}, false}},
+        {"ramp_delay", {{K::nonnegative}, false}},
+        {"ramp_flag", {{K::positive}, false}},
+        {"ramp_preset", {{K::positive}, false}},
         {"unit", {{K::number, K::number}, true}},
         {"ring", {{K::band, K::number, K::number, K::positive}, true}},
         {"ring_slow", {{K::band, K::number, K::number, K::positive}, true}},
@@ -1059,9 +1165,12 @@ const char* const help_text =
     "  params window FILE... --vdd V --from T [--refine N --offsets OUT]\n"
     "      tw from v(refo), v(fb), v(early) and v(late) over sweeps of phase errors,\n"
     "      or N phase errors (s) a side across each edge's bracket into OUT\n"
-    "  params ramp FILE COLUMN --vdd V --from T_UP T_DOWN\n"
-    "      ramp, the mean rail-to-rail time of a linear ramp through 25% and 75%\n"
-    "      of the moves that start after T_UP and after T_DOWN\n"
+    "  params ramp FILE LINE FLAG BUS --vdd V --from T_UP T_DOWN --preset T_DIR\n"
+    "      from the line, at_rail and bus columns of a run whose s rises at T_UP for an\n"
+    "      up move and at T_DOWN for a down move, with dir falling at T_DIR between them:\n"
+    "      ramp, the mean rail-to-rail time through 25% and 75% of the two moves,\n"
+    "      ramp_delay, the mean dead time from s to the linear move, ramp_flag, the mean\n"
+    "      time from s to at_rail back high, and ramp_preset, from T_DIR to at_rail back high\n"
     "  params thresholds VALUES... --vdd V [--refine N --levels OUT]\n"
     "      vt_hi and vt_lo from hi_level_K, hi_flag_K, lo_level_K and lo_flag_K\n"
     "      (K = 0, 1, ...) of every run, or N levels a side inside each bracket into OUT\n"
@@ -1446,14 +1555,18 @@ int run(int argc, char** argv)
     }
 
     if (command == "ramp") {
-        const Arguments arguments = parse(argc, argv, 2, {{"--vdd", 1}, {"--from", 2}});
+        const Arguments arguments = parse(argc, argv, 4, {{"--vdd", 1}, {"--from", 2}, {"--preset", 1}});
         const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
-        const std::vector<double>& line = wave.column(arguments.positional[1]);
-        const double vdd = arguments.number("--vdd");
-        const params::RampFigures ramp = params::slewed_ramp(wave.time(), line, 0, vdd, arguments.number("--from", 0),
-                                                            arguments.number("--from", 1));
-        std::cerr << "ramp: " << number_text(ramp.up) << " s up, " << number_text(ramp.down) << " s down\n";
+        const params::RampFigures ramp = params::slewed_ramp(
+            wave, arguments.positional[1], arguments.positional[2], arguments.positional[3], arguments.number("--vdd"),
+            arguments.number("--from", 0), arguments.number("--from", 1), arguments.number("--preset"));
+        std::cerr << "ramp: " << number_text(ramp.up) << " s up, " << number_text(ramp.down) << " s down, dead "
+                  << number_text(ramp.delay_up) << " and " << number_text(ramp.delay_down) << " s, flag "
+                  << number_text(ramp.flag_up) << " and " << number_text(ramp.flag_down) << " s after s\n";
         record("ramp", {number_text(ramp.mean)});
+        record("ramp_delay", {number_text(ramp.delay)});
+        record("ramp_flag", {number_text(ramp.flag)});
+        record("ramp_preset", {number_text(ramp.preset)});
         return 0;
     }
 

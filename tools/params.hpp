@@ -166,15 +166,39 @@ std::vector<WindowSample> window_samples(const meas::Waveform& wave, const std::
 double ramp_time(const std::vector<double>& time, const std::vector<double>& value, double low, double high,
                  double from);
 
-// An up move and a down move of one line, each slewed over more than 1 us
+// First rise of at_rail after it has been low at or after from, both before until
+double flag_return(const std::vector<double>& time, const std::vector<double>& flag, double threshold, double from,
+                   double until);
+
+// bank_driver run: the moving line, at_rail and the ramp bus
+struct RampWaves {
+    const std::vector<double>& time;
+    const std::vector<double>& line;
+    const std::vector<double>& flag;
+    const std::vector<double>& bus;
+};
+
+// The bus may sit this share of the supply from its starting rail as s rises
+constexpr double bus_rail_tolerance = 0.03;
+
+// An up move and a down move of one line, each slewed over more than 1 us, and the bus preset
+// between them. The dead time is taken back from the 25% crossing along the linear move.
 struct RampFigures {
     double up = 0;
     double down = 0;
     double mean = 0;
+    double delay_up = 0;
+    double delay_down = 0;
+    double delay = 0;
+    double flag_up = 0;
+    double flag_down = 0;
+    double flag = 0;
+    double preset = 0;
 };
 
-RampFigures slewed_ramp(const std::vector<double>& time, const std::vector<double>& value, double low, double high,
-                        double up_from, double down_from);
+RampFigures slewed_ramp(const RampWaves& waves, double vdd, double up_from, double down_from, double preset_from);
+RampFigures slewed_ramp(const meas::Waveform& wave, const std::string& line, const std::string& flag,
+                        const std::string& bus, double vdd, double up_from, double down_from, double preset_from);
 
 // Threshold from flags at a ladder of input levels, each flag set above (or below) the threshold,
 // as the levels on either side of the one change

@@ -107,7 +107,7 @@ logic: $(BIN)/logic_bench
 
 $(LOGIC_OBJ)/libVpll_ctrl.a: $(wildcard rtl/*.sv)
 	@mkdir -p $(LOGIC_OBJ)
-	verilator --cc --build --build-jobs 1 -O2 -Mdir $(LOGIC_OBJ) --top-module pll_ctrl rtl/*.sv
+	verilator --cc --build --build-jobs 1 -O2 --x-initial unique -Mdir $(LOGIC_OBJ) --top-module pll_ctrl rtl/*.sv
 
 $(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.a
 	@mkdir -p $(BIN)

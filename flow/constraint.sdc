@@ -43,6 +43,12 @@ set_input_delay -clock clk_ref -min 0.5 [get_ports {early late}]
 set_input_delay -clock clk_ref -max [expr {0.5 * $ref_period}] [get_ports {vi_hi vi_lo dout}]
 set_input_delay -clock clk_ref -min 0.5 [get_ports {vi_hi vi_lo dout}]
 
+# Ramp end flag
+# at_rail moves over milliseconds with no timing to the reference and only meets the first flop
+# of a two-flop synchronizer. We place its edge in the middle of the cycle, which times that flop
+# for setup and hold alike, and leave the edge's real place to the synchronizer.
+set_input_delay -clock clk_ref [expr {0.5 * $ref_period}] [get_ports at_rail]
+
 # Register port
 # The host drives and samples it on the same reference, and gets 30% of the period each way.
 set register_inputs [get_ports {addr[*] wdata[*] we}]
@@ -54,6 +60,6 @@ set_output_delay -clock clk_ref -min 0.0 [get_ports {rdata[*]}]
 # Analog controls
 # The blocks take these as levels, and each must settle in the first half of the reference
 # cycle, ahead of the next edge at the PFD and the comparators.
-set analog_outputs [get_ports {therm[*] slow icp_p[*] icp_i[*] nsel[*] en hold cal dac[*] dclk wclk lock lol}]
+set analog_outputs [get_ports {therm[*] slew[*] dir icp_p[*] icp_i[*] nsel[*] en hold cal dac[*] dclk wclk lock lol}]
 set_output_delay -clock clk_ref -max [expr {0.5 * $ref_period}] $analog_outputs
 set_output_delay -clock clk_ref -min 0.0 $analog_outputs

@@ -397,7 +397,10 @@ DriftFigures drift(const Params& params, int ratio, bool from_slow, const Contro
 {
     const RingTable& start = params.rings(from_slow ? params.ring_slow : params.ring_fast);
     const RingTable& end = params.rings(from_slow ? params.ring_fast : params.ring_slow);
-    params.positive("ramp");
+    for (const char* record : {"ramp", "ramp_flag", "ramp_preset"})
+        params.positive(record);
+    if (params.get("ramp_delay") < 0)
+        throw Error(params.source + ": 'ramp_delay' must not be negative");
     params.unit_curve();
 
     const double period = 1 / params.positive("fref");

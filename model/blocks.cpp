@@ -2,6 +2,7 @@
 #include "blocks.hpp"
 
 #include <algorithm>
+#include <bitset>
 
 namespace model {
 
@@ -215,74 +216,127 @@ void Divider::pop()
 
 // Bank driver
 
-BankDriver::BankDriver(double vdd, double ramp_time, const UnitCurve* curve)
-    : vdd_(vdd), ramp_time_(ramp_time), curve_(curve)
+namespace {
+
+constexpr double rail_tolerance = 1e-9;
+
+bool line_set(std::uint16_t bits, int line)
+{
+    return (bits >> line) & 1;
+}
+
+}  // namespace
+
+double BankDriver::Bus::arrival() const
+{
+    if (!(speed > 0) || from == target)
+        return start;
+    return start + std::fabs(target - from) / speed;
+}
+
+double BankDriver::Bus::value(double t) const
+{
+    if (t <= start || !(speed > 0))
+        return from;
+    const double swing = speed * (t - start);
+    return from < target ? std::min(from + swing, target) : std::max(from - swing, target);
+}
+
+bool BankDriver::Bus::moving(double t) const
+{
+    return speed > 0 && from != target && t >= start && t < arrival();
+}
+
+BankDriver::BankDriver(double vdd, const RampTiming& timing, const UnitCurve* curve)
+    : vdd_(vdd), timing_(timing), curve_(curve)
 {
 }
 
 void BankDriver::need_ramp() const
 {
-    if (curve_ == nullptr || curve_->empty() || !(ramp_time_ > 0))
-        throw Error("a slewed band step needs the 'ramp' and 'unit' records");
+    if (curve_ == nullptr || curve_->empty() || !(timing_.ramp > 0) || !(timing_.delay >= 0) ||
+        !(timing_.flag > 0) || !(timing_.preset > 0))
+        throw Error("a slewed band step needs the 'ramp', 'ramp_delay', 'ramp_flag', 'ramp_preset' and 'unit' records");
 }
 
-double BankDriver::gate(const Line& line, double t) const
+void BankDriver::move_bus(double t, double start, double target, double full_swing)
 {
-    if (!line.moving)
-        return line.on ? vdd_ : 0;
-    const double swing = vdd_ * (t - line.start_time) / ramp_time_;
-    return std::clamp(line.on ? line.start_gate + swing : line.start_gate - swing, 0.0, vdd_);
+    const double from = bus_.value(t);
+    bus_ = {from, start, vdd_ / full_swing, target};
 }
 
-double BankDriver::gate_rate(const Line& line) const
+void BankDriver::drive(std::uint16_t therm, std::uint16_t slew, bool dir, double t)
 {
-    return (line.on ? 1 : -1) * vdd_ / ramp_time_;
-}
+    slew &= 0x7fff;
+    if (slew)
+        need_ramp();
+    const bool was_slewing = slew_ != 0;
+    const bool slewing = slew != 0;
+    const double far_rail = dir ? vdd_ : 0;
+    const double start_rail = dir ? 0 : vdd_;
 
-void BankDriver::drive(std::uint16_t therm, bool slow, double t)
-{
-    for (int k = 0; k < static_cast<int>(lines_.size()); ++k) {
-        Line& line = lines_[k];
-        const bool on = (therm >> k) & 1;
-        if (!slow && line.moving)
-            line.moving = false;
-        if (on == line.on)
-            continue;
-        if (slow) {
-            need_ramp();
-            line.start_gate = gate(line, t);
-            line.start_time = t;
-            line.moving = true;
-        }
-        line.on = on;
+    if (slewing && !was_slewing) {
+        // The bus holds for the dead time, then ramps. The flag stays low from when it leaves
+        // until ramp_flag after s, and never rises before the bus is there.
+        move_bus(t, t + timing_.delay, far_rail, timing_.ramp);
+        ramping_ = bus_.from != bus_.target;
+        leave_at_ = bus_.start;
+        flag_at_ = std::max(t + timing_.flag, bus_.arrival());
+    } else if (slewing && dir != dir_) {
+        move_bus(t, std::max(t, bus_.start), far_rail, timing_.ramp);
+        flag_at_ = std::max(flag_at_, bus_.arrival());
+    } else if (!slewing && (was_slewing || dir != dir_)) {
+        // With no preset time on file the bus is taken at its rail at once. It can only matter to a
+        // later slewed step, and that stops on the missing record.
+        ramping_ = false;
+        if (timing_.preset > 0)
+            move_bus(t, t, start_rail, timing_.preset);
+        else
+            bus_ = {start_rail, t, 0, start_rail};
     }
-    units_on_ = static_cast<int>(std::count_if(lines_.begin(), lines_.end(), [](const Line& l) { return l.on; }));
-    moving_ = static_cast<int>(std::count_if(lines_.begin(), lines_.end(), [](const Line& l) { return l.moving; }));
+
+    therm_ = therm & 0x7fff;
+    slew_ = slew;
+    dir_ = dir;
+    units_on_ = static_cast<int>(std::bitset<15>(therm_).count());
 }
 
 void BankDriver::update(double t)
 {
-    for (Line& line : lines_) {
-        if (!line.moving)
-            continue;
-        const double rail = line.on ? vdd_ : 0;
-        const double end = line.start_time + std::fabs(rail - line.start_gate) / vdd_ * ramp_time_;
-        if (t >= end - 1e-15) {
-            line.moving = false;
-            --moving_;
-        }
-    }
+    if (bus_.speed > 0 && bus_.from != bus_.target && t >= bus_.arrival() - 1e-15)
+        bus_ = {bus_.target, t, 0, bus_.target};
+}
+
+double BankDriver::bus(double t) const
+{
+    return bus_.value(t);
+}
+
+bool BankDriver::at_rail(double t) const
+{
+    if (ramping_ && t >= leave_at_ && t < flag_at_)
+        return false;
+    const double v = bus_.value(t);
+    return v <= rail_tolerance || v >= vdd_ - rail_tolerance;
+}
+
+double BankDriver::gate(int line, double t) const
+{
+    if (line_set(slew_, line))
+        return bus_.value(t);
+    return line_set(therm_, line) ? vdd_ : 0;
 }
 
 double BankDriver::position(double t) const
 {
-    if (moving_ == 0)
+    if (slew_ == 0)
         return units_on_;
+    const double slewed = curve_->share(bus_.value(t));
     double position = 0;
-    for (const Line& line : lines_) {
-        if (line.moving)
-            position += curve_->share(gate(line, t));
-        else if (line.on)
+    for (int line = 0; line < 15; ++line) {
+        if (line_set(slew_, line))
+            position += slewed;
+        else if (line_set(therm_, line))
             position += 1;
     }
     return position;
@@ -290,39 +344,34 @@ double BankDriver::position(double t) const
 
 double BankDriver::rate(double t) const
 {
-    if (moving_ == 0)
+    if (slew_ == 0 || !bus_.moving(t))
         return 0;
-    double rate = 0;
-    for (const Line& line : lines_) {
-        if (!line.moving)
-            continue;
-        const double g = gate(line, t);
-        // slope on the side the gate is heading to, so a breakpoint starts the next piece
-        const double probe = g + (line.on ? 1e-9 : -1e-9);
-        rate += curve_->slope(probe) * gate_rate(line);
-    }
-    return rate;
+    const bool rising = bus_.target > bus_.from;
+    // slope on the side the bus is heading to, so a breakpoint starts the next piece
+    const double probe = bus_.value(t) + (rising ? 1e-9 : -1e-9);
+    const double lines = static_cast<double>(std::bitset<15>(slew_).count());
+    return lines * curve_->slope(probe) * (rising ? 1 : -1) * bus_.speed;
 }
 
 double BankDriver::next_event(double t) const
 {
-    double next = never;
-    if (moving_ == 0)
-        return next;
-    for (const Line& line : lines_) {
-        if (!line.moving)
-            continue;
-        const double g = gate(line, t);
-        const double rail = line.on ? vdd_ : 0;
-        double target = rail;
+    if (!(bus_.speed > 0) || bus_.from == bus_.target)
+        return never;
+    if (t < bus_.start)
+        return bus_.start;
+    const double arrival = bus_.arrival();
+    if (t >= arrival)
+        return never;
+    double next = arrival;
+    if (slew_ != 0) {
+        const double v = bus_.value(t);
+        const bool rising = bus_.target > bus_.from;
         for (double breakpoint : curve_->gates()) {
-            const double ahead = line.on ? breakpoint - g : g - breakpoint;
-            if (ahead > 1e-9 && std::fabs(breakpoint - g) < std::fabs(target - g))
-                target = breakpoint;
+            const double ahead = rising ? breakpoint - v : v - breakpoint;
+            const double before_target = rising ? bus_.target - breakpoint : breakpoint - bus_.target;
+            if (ahead > 1e-9 && before_target > 0)
+                next = std::min(next, t + ahead / bus_.speed);
         }
-        if (line.on ? target > rail : target < rail)
-            target = rail;
-        next = std::min(next, t + std::fabs(target - g) / vdd_ * ramp_time_);
     }
     return next;
 }
@@ -330,11 +379,6 @@ double BankDriver::next_event(double t) const
 int BankDriver::units_on() const
 {
     return units_on_;
-}
-
-bool BankDriver::moving() const
-{
-    return moving_ > 0;
 }
 
 }  // namespace model

@@ -259,39 +259,59 @@ public:
     bool dout = false;
 };
 
-// bank_driver: lines follow the thermometer code at once, or with slow set a
-// changed line ramps rail to rail and the unit comes in along its curve
+// Timing of bank_driver's shared ramp, NaN where the parameter file has no record
+struct RampTiming {
+    double ramp = 0;    // rail to rail once the bus moves
+    double delay = 0;   // from s to the bus leaving its rail
+    double flag = 0;    // from s to at_rail rising at the far rail
+    double preset = 0;  // rail to rail with no s set
+};
+
+// bank_driver: a line follows its t at once while its s is low, and the shared ramp bus while its
+// s is high. The bus rests at dir's starting rail with no s set and ramps to the far rail once an
+// s is set.
 class BankDriver {
 public:
-    BankDriver(double vdd, double ramp_time, const UnitCurve* curve);
+    BankDriver(double vdd, const RampTiming& timing, const UnitCurve* curve);
 
-    void drive(std::uint16_t therm, bool slow, double t);
+    // therm and slew hold t1 and s1 in bit 0, and line 0 of gate() is g1
+    void drive(std::uint16_t therm, std::uint16_t slew, bool dir, double t);
     void update(double t);
 
     double position(double t) const;
     double rate(double t) const;
     double next_event(double t) const;
+    double bus(double t) const;
+    bool at_rail(double t) const;
+    double gate(int line, double t) const;
     int units_on() const;
-    bool moving() const;
 
 private:
-    struct Line {
-        bool on = false;
-        bool moving = false;
-        double start_gate = 0;
-        double start_time = 0;
+    // Holds `from` until `start`, then moves at `speed` towards `target`
+    struct Bus {
+        double from = 0;
+        double start = 0;
+        double speed = 0;
+        double target = 0;
+        double arrival() const;
+        double value(double t) const;
+        bool moving(double t) const;
     };
 
-    double gate(const Line& line, double t) const;
-    double gate_rate(const Line& line) const;
     void need_ramp() const;
+    void move_bus(double t, double start, double target, double full_swing);
 
     double vdd_;
-    double ramp_time_;
+    RampTiming timing_;
     const UnitCurve* curve_;
-    std::array<Line, 15> lines_{};
+    std::uint16_t therm_ = 0;
+    std::uint16_t slew_ = 0;
+    bool dir_ = true;
+    Bus bus_;
+    bool ramping_ = false;
+    double leave_at_ = 0;
+    double flag_at_ = 0;
     int units_on_ = 0;
-    int moving_ = 0;
 };
 
 }  // namespace model

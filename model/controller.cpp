@@ -10,7 +10,7 @@ namespace {
 
 class RtlController : public Controller {
 public:
-    RtlController() : top_(&context_) {}
+    explicit RtlController(int seed) : top_(seeded(context_, seed)) {}
     ~RtlController() override { top_.final(); }
 
     const ControllerOutputs& eval(const ControllerInputs& in) override
@@ -23,13 +23,15 @@ public:
         top_.dout = in.dout;
         top_.vi_hi = in.vi_hi;
         top_.vi_lo = in.vi_lo;
+        top_.at_rail = in.at_rail;
         top_.addr = static_cast<CData>(in.addr);
         top_.wdata = static_cast<CData>(in.wdata);
         top_.we = in.we;
         top_.eval();
 
         out_.therm = top_.therm;
-        out_.slow = top_.slow;
+        out_.slew = top_.slew;
+        out_.dir = top_.dir;
         out_.icp_p = top_.icp_p;
         out_.icp_i = top_.icp_i;
         out_.nsel = top_.nsel;
@@ -46,6 +48,16 @@ public:
     }
 
 private:
+    // The model draws its initial state as it is built, so the context is set up first
+    static VerilatedContext* seeded(VerilatedContext& context, int seed)
+    {
+        if (seed != 0) {
+            context.randReset(2);
+            context.randSeed(seed);
+        }
+        return &context;
+    }
+
     VerilatedContext context_;
     Vpll_ctrl top_;
     ControllerOutputs out_;
@@ -55,7 +67,14 @@ private:
 
 std::unique_ptr<Controller> make_rtl_controller()
 {
-    return std::make_unique<RtlController>();
+    return std::make_unique<RtlController>(0);
+}
+
+std::unique_ptr<Controller> make_rtl_controller_random(int seed)
+{
+    if (seed == 0)
+        throw Error("a random start needs a seed other than 0");
+    return std::make_unique<RtlController>(seed);
 }
 
 }  // namespace model

@@ -14,6 +14,14 @@ std::uint16_t thermometer(int band)
     return static_cast<std::uint16_t>((1u << band) - 1);
 }
 
+RampTiming ramp_timing(const Params& params)
+{
+    const auto record = [&params](const char* name) {
+        return params.has(name) ? params.get(name) : std::numeric_limits<double>::quiet_NaN();
+    };
+    return {record("ramp"), record("ramp_delay"), record("ramp_flag"), record("ramp_preset")};
+}
+
 }  // namespace
 
 Loop::Loop(const Params& params, const RingTable& table, const FixedSettings& fixed, double first_edge)
@@ -27,8 +35,7 @@ Loop::Loop(const Params& params, const RingTable& table, const FixedSettings& fi
       vp_(params.positive("rp") + params.get("zmid"), params.positive("cp") + params.get("cvp"), vmid_),
       vi_(params.positive("ci") + params.get("cvi"), params.get("ileak_vi"), vmid_),
       ring_(params.rings(table)),
-      bank_(vdd_, params.has("ramp") ? params.get("ramp") : std::numeric_limits<double>::quiet_NaN(),
-            params.unit.empty() ? nullptr : &params.unit),
+      bank_(vdd_, ramp_timing(params), params.unit.empty() ? nullptr : &params.unit),
       lockwin_(0),
       window_(0, 0),
       monitor_(50, 0)
@@ -40,12 +47,13 @@ Loop::Loop(const Params& params, const RingTable& table, const FixedSettings& fi
     now_ = std::min(0.0, first_edge);
 
     outputs_.therm = thermometer(fixed.band);
-    outputs_.slow = false;
+    outputs_.slew = 0;
+    outputs_.dir = true;
     outputs_.icp_p = outputs_.icp_i = std::min(code_count - 1, fixed.icp_base + fixed.band);
     outputs_.nsel = fixed.ratio / 2 - 5;
     outputs_.en = fixed.enable;
     outputs_.hold = false;
-    bank_.drive(outputs_.therm, false, now_);
+    bank_.drive(outputs_.therm, outputs_.slew, outputs_.dir, now_);
     set_codes(outputs_.icp_p, outputs_.icp_i);
     rebuild();
 }
@@ -62,10 +70,11 @@ void Loop::attach(Controller& controller, double release_at, double duty_pct, do
     rebuild();
 }
 
-// Verilator starts every flop at 0 and runs an asynchronous reset branch
-// only on an edge. A reset that is still low from attach() therefore gets one
-// rising edge of each clock, which loads the reset values as the level-
-// sensitive reset of the silicon would. A reset pulled later needs no clock.
+// Verilator starts every flop at 0, or at random with a seed, and runs an
+// asynchronous reset branch only on an edge. A reset that is still low from
+// attach() therefore gets one rising edge of each clock, which loads the reset
+// values as the level-sensitive reset of the silicon would. A reset pulled
+// later needs no clock.
 void Loop::assert_reset(double release_at)
 {
     if (controller_ == nullptr)
@@ -82,6 +91,14 @@ void Loop::assert_reset(double release_at)
         }
     }
     release_at_ = release_at;
+    rebuild();
+}
+
+void Loop::preset_outputs(const ControllerOutputs& outputs)
+{
+    if (controller_ != nullptr)
+        throw Error("the plant's power-up outputs go in before a controller is attached");
+    apply(outputs);
     rebuild();
 }
 
@@ -323,6 +340,7 @@ void Loop::evaluate()
     inputs_.dout = monitor_.dout;
     inputs_.vi_hi = window_.high;
     inputs_.vi_lo = window_.low;
+    inputs_.at_rail = bank_.at_rail(now_);
     apply(controller_->eval(inputs_));
 }
 
@@ -330,9 +348,9 @@ void Loop::apply(const ControllerOutputs& next)
 {
     if (next.en != outputs_.en || next.hold != outputs_.hold)
         dirty_ = true;
-    if (next.therm != outputs_.therm || next.slow != outputs_.slow) {
+    if (next.therm != outputs_.therm || next.slew != outputs_.slew || next.dir != outputs_.dir) {
         dirty_ = true;
-        bank_.drive(next.therm, next.slow, now_);
+        bank_.drive(next.therm, next.slew, next.dir, now_);
         if (recorder && next.therm != outputs_.therm)
             recorder->band(now_, bank_.units_on());
     }

@@ -19,6 +19,7 @@ struct ControllerInputs {
     bool dout = false;
     bool vi_hi = false;
     bool vi_lo = false;
+    bool at_rail = true;
     int addr = 0;
     int wdata = 0;
     bool we = false;
@@ -26,7 +27,8 @@ struct ControllerInputs {
 
 struct ControllerOutputs {
     std::uint16_t therm = 0;  // t1 in bit 0
-    bool slow = false;
+    std::uint16_t slew = 0;   // s1 in bit 0
+    bool dir = true;
     int icp_p = 0;
     int icp_i = 0;
     int nsel = 3;
@@ -86,6 +88,9 @@ public:
     void write_register(int addr, int data);
     int read_register(int addr);
 
+    // Outputs that an unreset controller may leave on the plant at power-up, before attach()
+    void preset_outputs(const ControllerOutputs& outputs);
+
     void start_at(double t);
     void set_voltages(double vi, double vp);
     void drift(const RingTable& from, const RingTable& to, double start, double duration);
@@ -96,8 +101,10 @@ public:
     double frequency() const;
     double band_position() const { return bank_.position(now_); }
     int units_on() const { return bank_.units_on(); }
+    const BankDriver& bank() const { return bank_; }
     bool locked() const { return outputs_.lock; }
     const ControllerOutputs& outputs() const { return outputs_; }
+    int register_address() const { return inputs_.addr; }
 
     Reference reference;
     Divider divider;

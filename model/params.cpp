@@ -20,7 +20,7 @@ constexpr double ring_floor_hz = 10e6;
 
 const std::set<std::string> scalar_names = {
     "vdd", "temp", "fref", "vmid", "zmid", "rp", "cp", "cvp", "ci", "cvi", "t_reset",
-    "ileak_vi", "div_delay", "tw", "vt_hi", "vt_lo", "ramp",
+    "ileak_vi", "div_delay", "tw", "vt_hi", "vt_lo", "ramp", "ramp_delay", "ramp_flag", "ramp_preset",
 };
 
 std::string format(double value)

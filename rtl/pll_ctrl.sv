@@ -1,10 +1,14 @@
 // Controller of the rovringclock PLL. It takes the loop from reset through precharge, band search
-// and acquisition to lock, then tracks the band and runs the duty-cycle monitor, all on the
-// reference clock. Only the divided-clock counter and the reference watchdog run on fb. When
-// the reference stops, the watchdog drops en and LOCK and raises LOL by itself, and the
-// sequence starts again at precharge once the reference is back.
+// and acquisition to lock, then tracks the band with slewed one-unit steps and runs the duty-cycle
+// monitor, all on the reference clock. Only the divided-clock counter and the reference watchdog
+// run on fb. When the reference stops, the watchdog drops en and LOCK and raises LOL by itself, and
+// the sequence starts again at precharge once the reference is back.
 module pll_ctrl #(
-    parameter int TRACK_HOLDOFF_CYCLES = 1_000_000    // 20 ms
+    parameter int TRACK_HOLDOFF_CYCLES = 1_000_000,   // 20 ms from a step's decision to the next sample
+    parameter int PRESET_CYCLES        = 45_000,      // 0.9 ms of dir ahead of slew
+    parameter int HANDBACK_CYCLES      = 100_000,     // 2 ms from at_rail to the hand-back
+    parameter int RAMP_TIMEOUT_CYCLES  = 1_500_000,   // 30 ms of ramp without at_rail
+    parameter int SETTLE_CYCLES        = 50_000       // 1 ms from the hand-back to the next sample
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -14,12 +18,14 @@ module pll_ctrl #(
     input  logic        dout,
     input  logic        vi_hi,
     input  logic        vi_lo,
+    input  logic        at_rail,
     input  logic [3:0]  addr,
     input  logic [7:0]  wdata,
     input  logic        we,
     output logic [7:0]  rdata,
     output logic [15:1] therm,
-    output logic        slow,
+    output logic [15:1] slew,
+    output logic        dir,
     output logic [4:0]  icp_p,
     output logic [4:0]  icp_i,
     output logic [1:0]  nsel,
@@ -71,9 +77,12 @@ module pll_ctrl #(
     logic [4:0]  icp;
     logic        en_seq;
     logic        lock_seq;
+    logic        lock_next;
     logic        lock_lost;
+    logic        at_rail_sync;
     logic        step_up;
     logic        step_down;
+    logic [15:1] held;
     logic        at_limit;
     logic [4:0]  cal_code;
     logic [4:0]  duty_code;
@@ -125,6 +134,13 @@ module pll_ctrl #(
         .q    (ref_lost_sync)
     );
 
+    sync_bits #(.WIDTH(1)) rail_sync (
+        .clk  (clk_ref),
+        .rst_n(rst_ref_n),
+        .d    (at_rail),
+        .q    (at_rail_sync)
+    );
+
     always_comb begin
         for (int i = 0; i < 10; i++) begin
             fb_count[i] = ^(fb_gray_sync >> i);
@@ -159,6 +175,7 @@ module pll_ctrl #(
         .override_band(override_band),
         .step_up      (step_up),
         .step_down    (step_down),
+        .held         (held),
         .state_code   (state_code),
         .band         (band),
         .therm        (therm),
@@ -166,24 +183,33 @@ module pll_ctrl #(
         .nsel         (nsel),
         .en           (en_seq),
         .hold         (hold),
-        .slow         (slow),
         .lock         (lock_seq),
+        .lock_next    (lock_next),
         .lock_lost    (lock_lost)
     );
 
     band_tracker #(
-        .HOLDOFF_CYCLES(TRACK_HOLDOFF_CYCLES)
+        .HOLDOFF_CYCLES     (TRACK_HOLDOFF_CYCLES),
+        .PRESET_CYCLES      (PRESET_CYCLES),
+        .HANDBACK_CYCLES    (HANDBACK_CYCLES),
+        .RAMP_TIMEOUT_CYCLES(RAMP_TIMEOUT_CYCLES),
+        .SETTLE_CYCLES      (SETTLE_CYCLES)
     ) tracker (
         .clk       (clk_ref),
         .rst_n     (rst_ref_n),
         .locked    (lock_seq),
+        .lock_next (lock_next),
         .enable    (track_en),
         .band      (band),
         .vi_hi     (vi_hi),
         .vi_lo     (vi_lo),
+        .at_rail   (at_rail_sync),
         .wclk      (wclk),
         .step_up   (step_up),
         .step_down (step_down),
+        .held      (held),
+        .slew      (slew),
+        .dir       (dir),
         .at_limit  (at_limit)
     );
 

@@ -1,7 +1,8 @@
 // Start-up sequencer and lock detector. After reset or a restart we precharge the loop filter with
 // the pumps off, find the band by successive approximation on divided-clock counts, then enable
 // the pumps and assert LOCK after 32 in-window cycles. In lock we watch the lock window and the
-// frequency, fall back to acquisition on a loss of lock, and apply the tracker's band steps.
+// frequency, fall back to acquisition on a loss of lock, and apply the tracker's band steps with the
+// moving line's t held at its old level while bank_driver ramps it.
 module pll_sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,6 +17,7 @@ module pll_sequencer (
     input  logic [3:0]  override_band,
     input  logic        step_up,
     input  logic        step_down,
+    input  logic [15:1] held,
     output logic [2:0]  state_code,
     output logic [3:0]  band,
     output logic [15:1] therm,
@@ -23,8 +25,8 @@ module pll_sequencer (
     output logic [1:0]  nsel,
     output logic        en,
     output logic        hold,
-    output logic        slow,
     output logic        lock,
+    output logic        lock_next,
     output logic        lock_lost
 );
 
@@ -66,6 +68,7 @@ module pll_sequencer (
     logic [3:0] trial_kept;
     logic [5:0] icp_sum;
     logic [4:0] icp_target;
+    logic [15:1] held_next;
 
     function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
         return (a > b) ? a - b : b - a;
@@ -88,6 +91,8 @@ module pll_sequencer (
     assign icp_target = icp_sum[5] ? 5'd31 : icp_sum[4:0];
 
     assign state_code = state;
+    assign lock_next  = state_next == LOCKED;
+    assign held_next  = lock_next ? held : '0;
 
     // Next state
     always_comb begin
@@ -164,22 +169,21 @@ module pll_sequencer (
             end
 
             LOCKED: begin
-                if (step_down) begin
-                    band_next = band - 1'b1;
-                end else if (step_up) begin
-                    band_next = band + 1'b1;
-                end
-
                 if (timer == WindowLast) begin
                     timer_next       = '0;
                     count_start_next = fb_count;
                 end
 
+                // A step in the cycle that loses lock is dropped, as the tracker drops it too
                 if ((!in_window && bad_run == LossRunLast) ||
                     (timer == WindowLast && distance(measured, LockTarget) > LockSlack)) begin
                     timer_next = '0;
                     lock_lost  = 1'b1;
                     state_next = ACQUIRE;
+                end else if (step_down) begin
+                    band_next = band - 1'b1;
+                end else if (step_up) begin
+                    band_next = band + 1'b1;
                 end
             end
 
@@ -249,14 +253,12 @@ module pll_sequencer (
             nsel  <= 2'd3;
             hold  <= 1'b1;
             en    <= 1'b0;
-            slow  <= 1'b0;
             lock  <= 1'b0;
         end else begin
-            therm <= thermometer(band_next);
+            therm <= (thermometer(band_next) & ~held_next) | (therm & held_next);
             hold  <= state_next == PRECHARGE || state_next == SEARCH || state_next == PAIR;
             en    <= state_next == ACQUIRE || state_next == LOCKED;
-            slow  <= state_next == LOCKED;
-            lock  <= state_next == LOCKED;
+            lock  <= lock_next;
 
             if (state_next == PRECHARGE) begin
                 nsel <= n_select;

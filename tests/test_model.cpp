@@ -511,7 +511,7 @@ void test_vi_window_and_monitor()
 
 // Band steps and drift
 
-void test_slewed_unit()
+UnitCurve test_curve()
 {
     UnitCurve curve;
     curve.add(0, 0, "curve");
@@ -519,28 +519,81 @@ void test_slewed_unit()
     curve.add(1.2, 0.9, "curve");
     curve.add(1.8, 1, "curve");
     curve.finish();
-    BankDriver bank(1.8, 10e-3, &curve);
-    bank.drive(0x3, false, 0);
+    return curve;
+}
+
+// 10 ms rail to rail after 2 ms of dead time, flag 13 ms after s, preset 0.5 ms
+const RampTiming test_timing{10e-3, 2e-3, 13e-3, 0.5e-3};
+
+void test_slewed_unit()
+{
+    const UnitCurve curve = test_curve();
+    BankDriver bank(1.8, test_timing, &curve);
+    bank.drive(0x3, 0, true, 0);
     check_near(bank.position(0), 2, 0, "band 2 switched at once");
+    check(bank.at_rail(0) && bank.bus(0) == 0, "bus at rest at VSS with dir high");
 
-    // unit 3 ramps from 0 to 1.8 V over 10 ms
-    bank.drive(0x7, true, 1e-3);
-    check_near(bank.position(1e-3), 2, 1e-12, "start of the ramp");
-    check_near(bank.position(3e-3), 2.12, 1e-12, "gate at 0.36 V");
-    check_near(bank.position(6e-3), 2 + 0.2 + 0.7 * (0.9 - 0.6) / 0.6, 1e-12, "gate at 0.9 V");
-    check_near(bank.rate(6e-3), 0.7 / 0.6 * 180, 1e-9, "rate at 0.9 V");
-    check_near(bank.next_event(6e-3), 1e-3 + 10e-3 * 1.2 / 1.8, 1e-12, "next breakpoint");
-    bank.update(11e-3);
-    check(!bank.moving() && bank.units_on() == 3, "ramp ended");
-    check_near(bank.position(11e-3), 3, 0, "band 3 after the ramp");
+    // unit 3 up from 1 ms: the bus holds to 3 ms, then rises 0.18 V a millisecond
+    bank.drive(0x3, 0x4, true, 1e-3);
+    check_near(bank.position(1e-3), 2, 0, "start of the ramp");
+    check_near(bank.next_event(1e-3), 3e-3, 1e-15, "bus leaves after the dead time");
+    check(bank.at_rail(2.9e-3) && bank.rate(2.9e-3) == 0, "flag high and line still in the dead time");
+    check_near(bank.position(5e-3), 2.12, 1e-12, "gate at 0.36 V");
+    check(!bank.at_rail(5e-3), "flag low once the bus has left");
+    check_near(bank.position(8e-3), 2 + 0.2 + 0.7 * (0.9 - 0.6) / 0.6, 1e-12, "gate at 0.9 V");
+    check_near(bank.rate(8e-3), 0.7 / 0.6 * 180, 1e-9, "rate at 0.9 V");
+    check_near(bank.next_event(8e-3), 3e-3 + 10e-3 * 1.2 / 1.8, 1e-12, "next breakpoint");
+    check_near(bank.next_event(12e-3), 13e-3, 1e-12, "arrival at VDD");
+    bank.update(13e-3);
+    check_near(bank.position(13.5e-3), 3, 0, "band 3 at the far rail");
+    check(!bank.at_rail(13.9e-3) && bank.at_rail(14e-3), "flag rises 13 ms after s");
 
-    // a step down ramps the other way
-    bank.drive(0x3, true, 20e-3);
-    check_near(bank.position(25e-3), 2 + 0.2 + 0.7 * (0.9 - 0.6) / 0.6, 1e-12, "stepping down at 0.9 V");
-    check(bank.rate(25e-3) < 0, "stepping down lowers the position");
+    // t then s: the line stays where it is, and the bus presets back to VSS
+    bank.drive(0x7, 0x4, true, 16e-3);
+    check_near(bank.position(16e-3), 3, 0, "t moved under the ramp");
+    bank.drive(0x7, 0, true, 16.02e-3);
+    check_near(bank.position(16.02e-3), 3, 0, "hand-back without a jump");
+    check_near(bank.bus(16.27e-3), 0.9, 1e-12, "bus halfway back");
+    check(!bank.at_rail(16.27e-3) && bank.units_on() == 3, "flag low while the bus presets");
 
-    BankDriver bare(1.8, 10e-3, nullptr);
-    check_throws([&] { bare.drive(0x1, true, 0); }, "'ramp' and 'unit'", "slewed step without its curve");
+    // a second step up before the preset has finished takes the bus where it is
+    bank.drive(0x7, 0x8, true, 16.1e-3);
+    check_near(bank.position(16.1e-3), 3 + 0.9 + 0.1 * (1.8 - 1.8 * 0.08 / 0.5 - 1.2) / 0.6, 1e-12,
+               "line 4 jumps to the bus at 1.512 V");
+    bank.drive(0x7, 0, true, 16.2e-3);
+    bank.update(bank.next_event(16.2e-3));
+    check(bank.at_rail(17e-3) && bank.bus(17e-3) == 0, "bus back at VSS");
+
+    // dir low presets the bus to VDD, and a step down then starts at VDD
+    bank.drive(0x7, 0, false, 20e-3);
+    check_near(bank.bus(20.25e-3), 0.9, 1e-12, "preset halfway up");
+    check(!bank.at_rail(20.25e-3), "flag low while the preset moves");
+    bank.update(bank.next_event(20e-3));
+    check(bank.at_rail(20.5e-3) && bank.bus(20.5e-3) == 1.8, "preset done");
+    bank.drive(0x7, 0x4, false, 21e-3);
+    check_near(bank.position(21e-3), 3, 0, "no jump as the step down starts");
+    check_near(bank.position(28e-3), 2 + 0.2 + 0.7 * (0.9 - 0.6) / 0.6, 1e-12, "stepping down at 0.9 V");
+    check(bank.rate(28e-3) < 0, "stepping down lowers the position");
+
+    // two lines on the bus together
+    BankDriver pair(1.8, test_timing, &curve);
+    pair.drive(0, 0x3, true, 0);
+    check_near(pair.position(6e-3), 2 * (0.2 + 0.7 * 0.12 / 0.6), 1e-12, "both lines at 0.72 V");
+}
+
+void test_slewed_unit_needs_records()
+{
+    const UnitCurve curve = test_curve();
+    BankDriver bare(1.8, test_timing, nullptr);
+    check_throws([&] { bare.drive(0x1, 0x1, true, 0); }, "'unit' records", "slewed step without its curve");
+    const double nan = std::nan("");
+    for (RampTiming timing : {RampTiming{nan, 2e-3, 13e-3, 0.5e-3}, RampTiming{10e-3, nan, 13e-3, 0.5e-3},
+                              RampTiming{10e-3, 2e-3, nan, 0.5e-3}, RampTiming{10e-3, 2e-3, 13e-3, nan}}) {
+        BankDriver bank(1.8, timing, &curve);
+        bank.drive(0x3, 0, false, 0);
+        check_near(bank.position(0), 2, 0, "switched lines need no ramp records");
+        check_throws([&] { bank.drive(0x3, 0x4, false, 1e-3); }, "'ramp_preset'", "slewed step with a record missing");
+    }
 }
 
 void test_drift_blend()
@@ -727,6 +780,7 @@ int main()
         {"lock_window_flags", test_lock_window_flags},
         {"vi_window_and_monitor", test_vi_window_and_monitor},
         {"slewed_unit", test_slewed_unit},
+        {"slewed_unit_needs_records", test_slewed_unit_needs_records},
         {"drift_blend", test_drift_blend},
         {"extremes", test_extremes},
         {"jitter_ring_high_pass", test_jitter_ring_high_pass},

@@ -73,11 +73,22 @@ constexpr int monitor_first_decision = 1 + 50 + 2;
 constexpr int monitor_decision_cycles = 4;
 constexpr double monitor_step_pct = 0.8;
 
-// Tracking: 16 samples in a row, one every 16 cycles, and the first counts at once
+// Tracking: 16 samples in a row, one every 16 cycles, and the first counts at once. BAND is written
+// and slew rises a preset time after the decision.
 constexpr int tracking_decision = 15 * 16;
 constexpr int tracking_pipeline = 4;
-constexpr long ramp_cycles = 750000;  // the slewed line's 15 ms at most
 constexpr long holdoff_cycles = 1000000;
+constexpr long preset_cycles = 45000;
+constexpr long handback_cycles = 100000;
+constexpr long ramp_timeout_cycles = 1500000;
+constexpr long settle_cycles = 50000;
+constexpr int step_latency = tracking_decision + preset_cycles - 1;
+
+// at_rail reaches the tracker through two flops and is taken on the edge after
+constexpr int flag_sync_cycles = 3;
+
+// Initial state of the Verilated flops, a fixed draw
+constexpr int power_up_seed = 20271;
 
 // Watchdog: 4 quiet divided-clock cycles, counted after the 2-flop synchronizer and the edge
 // that registers the last count change
@@ -97,6 +108,29 @@ std::string text(const char* format, Args... args)
 int units(std::uint16_t therm)
 {
     return static_cast<int>(std::bitset<16>(therm).count());
+}
+
+std::uint16_t thermometer(int band)
+{
+    return static_cast<std::uint16_t>((1u << band) - 1);
+}
+
+// Line on the ramp, 1 to 15, or 0 with none
+int slewed_line(const ControllerOutputs& out)
+{
+    for (int line = 1; line <= 15; ++line)
+        if ((out.slew >> (line - 1)) & 1)
+            return line;
+    return 0;
+}
+
+// BAND as the outputs give it: the band of t, or with a line on the ramp the band it leads to
+int band_of(const ControllerOutputs& out)
+{
+    const int line = slewed_line(out);
+    if (line == 0)
+        return units(out.therm);
+    return out.dir ? line : line - 1;
 }
 
 // One output's value over time, kept as its changes
@@ -154,19 +188,30 @@ private:
     std::vector<int> values_;
 };
 
-// What the controller drives and what the plant does with it
+// What the controller drives and what the plant does with it, and the tracking protocol checked at
+// every evaluation once reset has been applied
 class Probe : public model::Recorder {
 public:
-    explicit Probe(const Loop& loop) : loop_(loop) {}
+    Probe(const Loop& loop, double vdd) : loop_(loop), vdd_(vdd) {}
 
     void outputs(double t, const ControllerOutputs& before, const ControllerOutputs& after) override
     {
-        if ((after.therm & (after.therm + 1)) != 0 || after.icp_p != after.icp_i) {
-            if (std::isnan(bad_code))
-                bad_code = t;
+        if (checking) {
+            if ((after.therm & (after.therm + 1)) != 0 || after.icp_p != after.icp_i) {
+                if (std::isnan(bad_code))
+                    bad_code = t;
+            }
+            check_protocol(t, before, after);
         }
-        band.record(t, units(after.therm));
-        slow.record(t, after.slow);
+        if (after.dir != before.dir)
+            dir_changed = t;
+        if (after.therm != before.therm)
+            therm_changed = t;
+
+        band.record(t, band_of(after));
+        therm.record(t, after.therm);
+        slew.record(t, after.slew);
+        dir.record(t, after.dir);
         icp.record(t, after.icp_p);
         nsel.record(t, after.nsel);
         en.record(t, after.en);
@@ -209,6 +254,32 @@ public:
         return largest;
     }
 
+    // Largest distance of the phase error from its mean over [mean_from, from), taken over [from, to]
+    double excursion(double mean_from, double from, double to) const
+    {
+        double sum = 0;
+        int count = 0;
+        for (std::size_t i = 0; i < pair_times.size(); ++i)
+            if (pair_times[i] >= mean_from && pair_times[i] < from) {
+                sum += pair_errors[i];
+                ++count;
+            }
+        if (count == 0)
+            return never;
+        double largest = 0;
+        for (std::size_t i = 0; i < pair_times.size(); ++i)
+            if (pair_times[i] >= from && pair_times[i] <= to)
+                largest = std::max(largest, std::fabs(pair_errors[i] - sum / count));
+        return largest;
+    }
+
+    void forget_edges()
+    {
+        feedbacks.clear();
+        pair_times.clear();
+        pair_errors.clear();
+    }
+
     double nearest_feedback(double t) const
     {
         double nearest = never;
@@ -238,15 +309,76 @@ public:
         return never;
     }
 
-    Trace band, slow, icp, nsel, en, hold, cal, dac, dclk, wclk, lock, lol;
+    Trace band, therm, slew, dir, icp, nsel, en, hold, cal, dac, dclk, wclk, lock, lol;
     std::vector<double> sample_times, sample_vi;
     std::vector<double> feedbacks, pair_times, pair_errors;
+    std::vector<double> rise_jumps;  // moving line's gate as slew rises, less its old rail
     double last_reference = never;
     double bad_code = std::nan("");
     bool log_edges = true;
+    bool checking = false;
+    double protocol_miss_at = std::nan("");
+    std::string protocol_miss;
 
 private:
+    void miss(double t, const std::string& what)
+    {
+        if (std::isnan(protocol_miss_at)) {
+            protocol_miss_at = t;
+            protocol_miss = what;
+        }
+    }
+
+    void check_protocol(double t, const ControllerOutputs& before, const ControllerOutputs& after)
+    {
+        const double period = loop_.reference.period;
+        const int line = slewed_line(after);
+        const int band_before = band_of(before);
+        const int band_after = band_of(after);
+
+        // The bench leaves the register port on BAND between its own accesses
+        if (loop_.register_address() == register_band && after.rdata != band_after)
+            miss(t, text("BAND reads %d with t 0x%04x, slew 0x%04x and dir %d", after.rdata, after.therm, after.slew,
+                         after.dir));
+        if (std::bitset<16>(after.slew).count() > 1)
+            miss(t, text("slew 0x%04x names more than one line", after.slew));
+        if (after.slew != 0 && (after.hold || (after.en && !after.lock)))
+            miss(t, text("line %d on the ramp in search or acquisition", line));
+        if (before.slew != 0 && after.slew != 0 && (after.dir != before.dir || after.slew != before.slew))
+            miss(t, "dir or the moving line changed with a line on the ramp");
+        if (line != 0) {
+            const std::uint16_t others = static_cast<std::uint16_t>(~(1u << (line - 1)));
+            if ((after.therm & others) != (thermometer(band_after) & others))
+                miss(t, text("t 0x%04x off BAND %d on a line other than the moving line %d", after.therm, band_after,
+                             line));
+        }
+
+        // A line goes to the ramp only from a bus resting at its own rail
+        if (before.slew == 0 && after.slew != 0) {
+            if (t - dir_changed < preset_cycles * period - 0.01 * period)
+                miss(t, text("slew rose %.0f cycles after dir changed", (t - dir_changed) / period));
+            if (band_after != band_before + (after.dir ? 1 : -1))
+                miss(t, text("line %d to the ramp with dir %d from BAND %d", line, after.dir, band_before));
+            const double rail = ((before.therm >> (line - 1)) & 1) ? vdd_ : 0;
+            const double gate = loop_.bank().gate(line - 1, t);
+            rise_jumps.push_back(gate - rail);
+            if (std::fabs(gate - rail) > 1e-3)
+                miss(t, text("line %d jumps from %.3f to %.3f V as slew rises", line, rail, gate));
+        }
+
+        // The line keeps its level through the hand-back: t a cycle ahead, or both at once as lock falls
+        if (before.slew != 0 && after.slew == 0) {
+            if (band_after != band_before)
+                miss(t, text("BAND moved from %d to %d as slew cleared", band_before, band_after));
+            if (after.lock && (after.therm != before.therm || std::fabs(t - period - therm_changed) > 0.01 * period))
+                miss(t, text("t moved %.2f cycles before slew cleared in lock", (t - therm_changed) / period));
+        }
+    }
+
     const Loop& loop_;
+    double vdd_;
+    double dir_changed = -never;
+    double therm_changed = -never;
 };
 
 struct Plant {
@@ -264,7 +396,20 @@ struct Plant {
     double duty_pct = 50;
     double offset_pct = 0;
     double first_edge = 0;  // one period unless given
+    double power_up = 0;    // plant time with every line on the ramp before the controller is attached
 };
+
+// Outputs of an unreset controller at power-up: every line on the ramp, dir high and t scattered
+ControllerOutputs unknown_outputs()
+{
+    ControllerOutputs out;
+    out.slew = 0x7fff;
+    out.dir = true;
+    out.therm = 0x5a96;
+    out.en = false;
+    out.hold = false;
+    return out;
+}
 
 Params with_ring(const Params& base, double scale)
 {
@@ -280,16 +425,25 @@ public:
         : params_(with_ring(base, plant.ring_scale)),
           base_ring_(base.ring),
           table_(&params_.ring),
-          controller_(model::make_rtl_controller()),
+          controller_(model::make_rtl_controller_random(power_up_seed)),
           loop_(params_, params_.ring, {plant.ratio, 0, icp_base_reset, false},
                 plant.first_edge > 0 ? plant.first_edge : 1 / base.positive("fref")),
-          probe(loop_),
+          probe(loop_, params_.positive("vdd")),
           period(loop_.reference.period),
           ratio(plant.ratio)
     {
         loop_.recorder = &probe;
+        if (plant.power_up > 0) {
+            loop_.preset_outputs(unknown_outputs());
+            loop_.run_until(plant.power_up);
+        }
         loop_.attach(*controller_, never, plant.duty_pct, plant.offset_pct);
-        reset(2.5 * period);
+        unreset = loop_.outputs();
+        if (plant.power_up > 0)
+            until(now() + 10 * us);
+        reset(now() + 2.5 * period);
+        loop_.read_register(register_band);
+        probe.checking = true;
     }
 
     Run(const Run&) = delete;
@@ -303,11 +457,19 @@ public:
     double vt_high() const { return params_.get("vt_hi"); }
     double vt_low() const { return params_.get("vt_lo"); }
     double window() const { return params_.get("tw"); }
+    double flag_time() const { return params_.get("ramp_flag"); }
     double target() const { return ratio / period; }
 
     void until(double t) { loop_.run_until(t); }
     void cycles(double count) { until(now() + count * period); }
-    int read(int addr) { return loop_.read_register(addr); }
+
+    // The port goes back to BAND after every access, so that the probe compares it with the bank throughout
+    int read(int addr)
+    {
+        const int value = loop_.read_register(addr);
+        loop_.read_register(register_band);
+        return value;
+    }
 
     // Pull rst_n low now and release it at release_at
     void reset(double release_at)
@@ -332,6 +494,7 @@ public:
         const double edge = edge_after(now());
         loop_.write_register(addr, data);
         until(edge + period / 2);
+        loop_.read_register(register_band);
         return edge;
     }
 
@@ -387,6 +550,7 @@ public:
     const int ratio;
     double release = 0;
     double edge_zero = 0;
+    ControllerOutputs unreset;
 };
 
 class Case {
@@ -455,7 +619,8 @@ void check_locked(Case& c, Run& run, double locked, int icp_base = icp_base_rese
     const ControllerOutputs& out = run.out();
     const int band = run.band();
     const int code = std::min(icp_top, icp_base + band);
-    c.check(out.lock && out.en && !out.hold && out.slow, "LOCK, en and slow high and hold low in lock");
+    c.check(out.lock && out.en && !out.hold && out.slew == 0,
+            "LOCK and en high, hold low and no line on the ramp in lock");
     c.check(out.nsel == run.ratio / 2 - 5, text("nsel %d for N = %d", out.nsel, run.ratio));
     c.check(out.icp_p == code && out.icp_i == code,
             text("pump codes %d and %d in band %d, expected %d", out.icp_p, out.icp_i, band, code));
@@ -478,6 +643,9 @@ void check_codes(Case& c, Run& run)
     c.check(std::isnan(run.probe.bad_code),
             text("therm a thermometer code and both pump codes equal throughout (first miss at %.3f us)",
                  run.probe.bad_code / us));
+    c.check(std::isnan(run.probe.protocol_miss_at),
+            text("tracking protocol kept at every evaluation (%s at %.3f ms)", run.probe.protocol_miss.c_str(),
+                 run.probe.protocol_miss_at / ms));
 }
 
 void check_status(Case& c, Run& run, int expected, const char* when)
@@ -570,10 +738,39 @@ double check_tracking_step(Case& c, Run& run, double after, int side)
     const int to = run.probe.band.at(step);
     c.check(to == from - side, text("band %d to %d with vi %s", from, to, side > 0 ? "high" : "low"));
     const double latency = cycles_between(run, sample, step);
-    c.check(latency >= tracking_decision && latency <= tracking_decision + tracking_pipeline,
-            text("band step %.0f cycles after the first sample beyond the threshold, expected %d to %d", latency,
-                 tracking_decision, tracking_decision + tracking_pipeline));
+    c.check(latency >= step_latency && latency <= step_latency + tracking_pipeline,
+            text("BAND written %.0f cycles after the first sample beyond the threshold, expected %d to %d", latency,
+                 step_latency, step_latency + tracking_pipeline));
+    c.check(run.probe.slew.next(step - run.period / 2) == step && slewed_line(run.loop().outputs()) != 0,
+            "slew rises as BAND is written");
     return step;
+}
+
+// A slewed step from the rise of slew to its hand-back. Returns the time slew cleared, never without.
+double check_ramp(Case& c, Run& run, double rise, const char* what)
+{
+    const double bound = rise + (ramp_timeout_cycles + 10) * run.period;
+    double cleared = run.probe.slew.next(rise, 0);
+    while (cleared == never && run.now() < bound) {
+        run.until(std::min(bound, run.now() + 1 * ms));
+        cleared = run.probe.slew.next(rise, 0);
+    }
+    if (!c.check(cleared != never, text("slew clears within 30 ms after the %s step", what)))
+        return never;
+    const double moved = run.probe.therm.next(rise);
+    const double flag = rise + run.flag_time();
+    const double handback = cycles_between(run, flag, moved) - handback_cycles;
+    c.check(handback >= 1 && handback <= flag_sync_cycles + 1,
+            text("t moves %.0f cycles after at_rail plus the 2 ms of hand-back on the %s step, expected 1 to %d",
+                 handback, what, flag_sync_cycles + 1));
+    c.check(near_cycles(run, moved, cleared, 1), text("slew clears %.2f cycles after t moves on the %s step",
+                                                      cycles_between(run, moved, cleared), what));
+    run.until(std::max(run.now(), cleared + run.period / 2));
+    const int band = run.band();
+    c.check(run.loop().units_on() == band && run.loop().band_position() == band,
+            text("bank at %.3f units with %d lines on after the %s step, BAND %d", run.loop().band_position(),
+                 run.loop().units_on(), what, band));
+    return cleared;
 }
 
 // Pump codes held at their acquisition value through a step and its ramp
@@ -826,13 +1023,17 @@ void tracking_both_ways(Case& c, const Params& params)
     if (down == never)
         return;
 
+    const double down_decision = down - preset_cycles * run.period;
+    if (check_ramp(c, run, down, "down") == never)
+        return;
+
     // ring back up while the first step holds off, so vi sits below VT_LO when sampling resumes
     const double fast_scale = run.scale_for(band - 1, run.vt_low() - margin);
-    run.until(down + 16 * ms);
     run.drift_ring(fast_scale, run.now(), 100 * us);
-    run.until(down + (holdoff_cycles + 2000) * run.period);
+    run.until(down_decision + (holdoff_cycles + preset_cycles + 2000) * run.period);
     check_pump_codes_held(c, run, down, code);
-    const std::vector<double> samples = run.probe.wclk.times(down, down + (holdoff_cycles - 1) * run.period, 1);
+    const std::vector<double> samples =
+        run.probe.wclk.times(down_decision, down_decision + (holdoff_cycles - 1) * run.period, 1);
     c.check(samples.empty(), text("%zu vi_window samples in the hold-off after a step", samples.size()));
     const double up = check_tracking_step(c, run, down + 16 * ms, -1);
     if (up == never)
@@ -841,7 +1042,8 @@ void tracking_both_ways(Case& c, const Params& params)
     c.check(after_holdoff >= tracking_decision && after_holdoff <= tracking_decision + 2 * 16 + tracking_pipeline,
             text("second step %.0f cycles after the hold-off", after_holdoff));
 
-    run.until(up + (ramp_cycles + 100) * run.period);
+    if (check_ramp(c, run, up, "up") == never)
+        return;
     check_pump_codes_held(c, run, up, code);
     run.probe.log_edges = true;
     const double end = run.now();
@@ -928,8 +1130,9 @@ void reset_in_sequence(Case& c, const Params& params)
     const double pulled = run.now();
     run.reset(pulled + 10 * run.period);
     const ControllerOutputs& out = run.out();
-    c.check(units(out.therm) == start_band && !out.slow && out.icp_p == 0 && out.icp_i == 0 && out.nsel == 3 &&
-                !out.en && out.hold && !out.cal && out.dac == 0 && !out.dclk && !out.wclk && !out.lock && !out.lol,
+    c.check(units(out.therm) == start_band && out.slew == 0 && out.dir && out.icp_p == 0 && out.icp_i == 0 &&
+                out.nsel == 3 && !out.en && out.hold && !out.cal && out.dac == 0 && !out.dclk && !out.wclk &&
+                !out.lock && !out.lol,
             "every output at its reset value as rst_n falls");
     c.check(run.read(register_n_select) == 3 && run.read(register_icp_base) == icp_base_reset &&
                 run.read(register_override) == 0 && run.read(register_control) == control_default &&
@@ -1014,7 +1217,11 @@ void lock_loss_in_ramp(Case& c, const Params& params)
     const double drop = run.probe.lock.next(jump, 0);
     if (!c.check(drop != never, "LOCK falls after an 8 ns jump in the ramp"))
         return;
-    c.check(run.probe.slow.next(jump, 0) == drop, "slow falls with LOCK");
+    c.check(run.probe.slew.next(jump) == drop && run.out().slew == 0, "slew clears as LOCK falls");
+    c.check(run.probe.therm.next(jump) == drop && run.out().therm == thermometer(run.probe.band.at(jump)),
+            text("t 0x%04x as LOCK falls, expected the thermometer code of BAND %d", run.out().therm,
+                 run.probe.band.at(jump)));
+    c.check(run.read(register_band) == run.band(), "BAND reads the band the bank holds");
     c.check(std::fabs(run.loop().band_position() - run.band()) < 1e-9,
             text("moving line at its rail after LOCK falls (bank at %.3f units, band %d)", run.loop().band_position(),
                  run.band()));
@@ -1023,8 +1230,8 @@ void lock_loss_in_ramp(Case& c, const Params& params)
     c.check(run.out().lol, "LOL set");
 
     const double relocked = run.wait_for_lock(drop, drop + 2 * lock_limit);
-    c.note(text("LOCK fell %.0f cycles after the jump with the bank at %.3f units; slow fell with it, so the line "
-                "snapped to band %d",
+    c.note(text("LOCK fell %.0f cycles after the jump with the bank at %.3f units; slew cleared with it and t took "
+                "BAND, so the line snapped to band %d",
                 cycles_between(run, jump, drop), position, run.band()));
     if (!c.check(relocked != never, "LOCK again after the snap"))
         return;
@@ -1039,6 +1246,255 @@ void lock_loss_in_ramp(Case& c, const Params& params)
     run.until(relocked + 2 * ms);
     c.check(run.probe.lock.changes(relocked, run.now()) == 0, "LOCK held for 2 ms after relock");
     c.check(run.probe.band.changes(step, run.now()) == 0, "no further band step");
+    check_codes(c, run);
+}
+
+// Loss of lock 5 ms into a slewed step up, relock, then two more steps up
+void lock_loss_then_steps(Case& c, const Params& params)
+{
+    Run run(params, Plant(16));
+    run.start();
+    const double locked = check_sequence(c, run, run.edge_zero, run.release);
+    if (locked == never)
+        return;
+    const int band = run.band();
+    if (!c.check(band + 3 <= 15, "a locked band with room for three steps up"))
+        return;
+    run.until(locked + 10 * us);
+    run.probe.log_edges = false;
+
+    // faster ring, so vi falls past VT_LO and the band steps up
+    const double margin = 0.1;
+    const double drift = run.now() + 10 * us;
+    run.drift_ring(run.scale_for(band, run.vt_low() - margin), drift, 100 * us);
+    run.until(drift + 2 * ms);
+    const double first = check_tracking_step(c, run, drift, -1);
+    if (first == never)
+        return;
+    const double decision = first - preset_cycles * run.period;
+
+    // the loss
+    run.until(first + 5 * ms + run.period / 2);
+    const double position = run.loop().band_position();
+    const double jump = run.now();
+    run.delay_reference(phase_jump);
+    run.until(jump + 10 * run.period);
+    const double drop = run.probe.lock.next(jump, 0);
+    if (!c.check(drop != never, "LOCK falls after an 8 ns jump in the ramp"))
+        return;
+    c.check(run.probe.slew.next(jump) == drop && run.out().slew == 0, "slew clears as LOCK falls");
+    c.check(run.probe.therm.next(jump) == drop && run.out().therm == thermometer(band + 1),
+            text("t 0x%04x as LOCK falls, expected the thermometer code of BAND %d", run.out().therm, band + 1));
+    c.check(run.read(register_band) == band + 1, text("BAND reads %d after the loss", run.read(register_band)));
+    c.check(run.loop().units_on() == band + 1 && run.loop().band_position() == band + 1,
+            text("bank at %.3f units with %d lines on after the loss, BAND %d", run.loop().band_position(),
+                 run.loop().units_on(), band + 1));
+    const double relocked = run.wait_for_lock(drop, drop + 2 * lock_limit);
+    if (!c.check(relocked != never, "LOCK again after the loss"))
+        return;
+    check_locked(c, run, relocked);
+
+    // ring faster again while the hold-off of the interrupted step runs, which no relock restarts
+    run.drift_ring(run.scale_for(band + 1, run.vt_low() - margin), first + 10 * ms, 100 * us);
+    run.until(decision + (holdoff_cycles + preset_cycles + 2000) * run.period);
+    const std::vector<double> early =
+        run.probe.wclk.times(decision, decision + (holdoff_cycles - 1) * run.period, 1);
+    c.check(early.empty(), text("%zu vi_window samples within 20 ms of the interrupted step's decision",
+                                early.size()));
+    const double second = check_tracking_step(c, run, first + 10 * ms, -1);
+    if (second == never)
+        return;
+    const double after_holdoff = cycles_between(run, first, second) - holdoff_cycles;
+    c.check(after_holdoff >= tracking_decision && after_holdoff <= tracking_decision + 2 * 16 + tracking_pipeline,
+            text("second step %.0f cycles after the interrupted step's hold-off", after_holdoff));
+    if (check_ramp(c, run, second, "second") == never)
+        return;
+
+    run.drift_ring(run.scale_for(band + 2, run.vt_low() - margin), run.now(), 100 * us);
+    run.until(second + (holdoff_cycles + 2000) * run.period);
+    const double third = check_tracking_step(c, run, second + 16 * ms, -1);
+    if (third == never)
+        return;
+    if (check_ramp(c, run, third, "third") == never)
+        return;
+
+    c.check(run.band() == band + 3 && run.read(register_band) == band + 3,
+            text("band %d at the end, %d at the start", run.band(), band));
+    c.check(run.probe.lock.changes(relocked, run.now()) == 0, "LOCK held from the relock through both steps");
+    c.note(text("bank at %.3f units at the loss, band %d to %d; steps %.0f and %.0f cycles after the decision "
+                "before them",
+                position, band, band + 3, cycles_between(run, decision, second),
+                cycles_between(run, second - preset_cycles * run.period, third)));
+    check_codes(c, run);
+}
+
+// Two slewed steps in one direction (side +1 has vi above VT_HI, so the band steps down), each from a
+// bus at its starting rail
+void tracking_same_direction(Case& c, const Params& params, int side)
+{
+    Run run(params, Plant(16));
+    run.start();
+    const double locked = check_sequence(c, run, run.edge_zero, run.release);
+    if (locked == never)
+        return;
+    const int band = run.band();
+    const int step = -side;
+    if (!c.check(band + 2 * step >= 0 && band + 2 * step <= 15, "a locked band with room for two steps"))
+        return;
+    run.until(locked + 10 * us);
+    run.probe.log_edges = false;
+
+    const double margin = 0.1;
+    const double level = side > 0 ? run.vt_high() + margin : run.vt_low() - margin;
+    const double limit = 25e-12;
+    double after = run.now() + 10 * us;
+    double decision = 0;
+    std::string figures;
+    for (int k = 0; k < 2; ++k) {
+        run.drift_ring(run.scale_for(band + k * step, level), after, 100 * us);
+        // no step can come within the preset time of the drift, or before the last step's hold-off is over
+        const double quiet = k == 0 ? after + 0.5 * ms : decision + holdoff_cycles * run.period;
+        run.until(quiet);
+        run.probe.log_edges = true;
+        run.until(quiet + (preset_cycles + 2000) * run.period);
+        const double rise = check_tracking_step(c, run, after, side);
+        if (rise == never)
+            return;
+        decision = rise - preset_cycles * run.period;
+        c.check(run.out().dir == (step > 0) && run.probe.dir.changes(rise - preset_cycles * run.period, rise) == 0,
+                text("dir %d and unchanged for the preset time before step %d", run.out().dir, k + 1));
+        const double cleared = check_ramp(c, run, rise, k == 0 ? "first" : "second");
+        if (cleared == never)
+            return;
+        run.until(cleared + 1 * ms);
+        const double excursion = run.probe.excursion(rise - 20 * us, rise, run.now());
+        c.check(excursion < limit, text("phase %.2f ps from its mean over step %d, limit %.0f ps", excursion / 1e-12,
+                                        k + 1, limit / 1e-12));
+        figures += text("%sstep %d %.2f ps", k ? ", " : "", k + 1, excursion / 1e-12);
+        run.probe.log_edges = false;
+        run.probe.forget_edges();
+        after = run.now();
+    }
+
+    const std::vector<double>& jumps = run.probe.rise_jumps;
+    c.check(jumps.size() == 2 && std::fabs(jumps[0]) < 1e-6 && std::fabs(jumps[1]) < 1e-6,
+            text("moving lines taken to the ramp at their own rails (%zu rises, first off by %.3f V, second by %.3f V)",
+                 jumps.size(), jumps.empty() ? 0.0 : jumps[0], jumps.size() < 2 ? 0.0 : jumps[1]));
+    c.check(run.band() == band + 2 * step, text("band %d at the end, %d at the start", run.band(), band));
+    c.check(run.probe.lock.changes(locked, run.now()) == 0, "LOCK held through both steps");
+    c.check(!(run.read(register_status) & status_lol), "LOL clear");
+    c.note(text("band %d to %d, phase excursion %s", band, band + 2 * step, figures.c_str()));
+    check_codes(c, run);
+}
+
+// at_rail that comes too late: the controller hands the line back 30 ms after slew rose
+void ramp_timeout(Case& c, const Params& params)
+{
+    Params late = params;
+    late.scalars["ramp_flag"] = 40 * ms;
+    Run run(late, Plant(16));
+    run.start();
+    const double locked = check_sequence(c, run, run.edge_zero, run.release);
+    if (locked == never)
+        return;
+    const int band = run.band();
+    run.until(locked + 10 * us);
+    run.probe.log_edges = false;
+    const double drift = run.now() + 10 * us;
+    run.drift_ring(run.scale_for(band, run.vt_low() - 0.1), drift, 100 * us);
+    run.until(drift + 2 * ms);
+    const double rise = check_tracking_step(c, run, drift, -1);
+    if (rise == never)
+        return;
+    run.until(rise + (ramp_timeout_cycles + 10) * run.period);
+    const double moved = run.probe.therm.next(rise);
+    const double cleared = run.probe.slew.next(rise, 0);
+    c.check(near_cycles(run, rise, moved, ramp_timeout_cycles),
+            text("t moves %.0f cycles after slew rises, expected %ld", cycles_between(run, rise, moved),
+                 ramp_timeout_cycles));
+    c.check(near_cycles(run, moved, cleared, 1), "slew clears a cycle after t moves");
+
+    // the hold-off is long over, so the settling time alone holds the next sample back
+    run.until(cleared + (settle_cycles + 100) * run.period);
+    const double sample = run.probe.wclk.next(cleared, 1);
+    c.check(sample != never && cycles_between(run, cleared, sample) >= settle_cycles &&
+                cycles_between(run, cleared, sample) <= settle_cycles + 17,
+            text("first sample %.0f cycles after slew clears, expected %ld to %ld", cycles_between(run, cleared, sample),
+                 settle_cycles, settle_cycles + 17));
+    c.check(run.loop().units_on() == band + 1 && run.loop().band_position() == band + 1,
+            text("bank at %.3f units after the hand-back, BAND %d", run.loop().band_position(), band + 1));
+    c.check(run.probe.lock.changes(locked, run.now()) == 0, "LOCK held");
+    check_codes(c, run);
+}
+
+// Tracking switched off by the register in the middle of a ramp: the ramp ends, no decision follows
+void tracking_off_in_ramp(Case& c, const Params& params)
+{
+    Run run(params, Plant(16));
+    run.start();
+    const double locked = check_sequence(c, run, run.edge_zero, run.release);
+    if (locked == never)
+        return;
+    const int band = run.band();
+    run.until(locked + 10 * us);
+    run.probe.log_edges = false;
+    const double margin = 0.1;
+    const double drift = run.now() + 10 * us;
+    run.drift_ring(run.scale_for(band, run.vt_low() - margin), drift, 100 * us);
+    run.until(drift + 2 * ms);
+    const double rise = check_tracking_step(c, run, drift, -1);
+    if (rise == never)
+        return;
+
+    run.until(rise + 2 * ms);
+    const double off = run.write(register_control, control_default & ~1);
+    if (check_ramp(c, run, rise, "interrupted") == never)
+        return;
+    run.drift_ring(run.scale_for(band + 1, run.vt_low() - margin), run.now(), 100 * us);
+    run.until(rise + 45 * ms);
+    c.check(run.probe.wclk.changes(off, run.now()) == 0, "no vi_window sample with tracking off");
+    c.check(run.band() == band + 1 && run.probe.band.changes(rise, run.now()) == 0,
+            text("band %d kept with tracking off", run.band()));
+
+    const double on = run.write(register_control, control_default);
+    run.until(on + (preset_cycles + 2000) * run.period);
+    const double next = check_tracking_step(c, run, on, -1);
+    if (next == never)
+        return;
+    c.check(cycles_between(run, on, next) <= 16 + step_latency + tracking_pipeline,
+            text("next step %.0f cycles after tracking is back on", cycles_between(run, on, next)));
+    c.check(run.probe.lock.changes(locked, run.now()) == 0, "LOCK held");
+    check_codes(c, run);
+}
+
+// Power-up with every line on the ramp and the controller's flops at random until reset
+void power_up_unknown(Case& c, const Params& params)
+{
+    Plant plant(16);
+    plant.power_up = 5 * ms;
+    plant.first_edge = 5.02 * ms;
+    Run run(params, plant);
+    const double reset = run.now();
+    const ControllerOutputs& out = run.out();
+    c.note(text("unreset controller drove slew 0x%04x, dir %d and t 0x%04x", run.unreset.slew, run.unreset.dir,
+                run.unreset.therm));
+    c.check(out.slew == 0 && out.dir && out.therm == thermometer(start_band),
+            text("slew 0x%04x, dir %d and t 0x%04x once reset is applied, expected 0, 1 and band %d", out.slew,
+                 out.dir, out.therm, start_band));
+    c.check(run.loop().band_position() == start_band && run.loop().units_on() == start_band,
+            text("bank at %.3f units with %d lines on as reset is applied", run.loop().band_position(),
+                 run.loop().units_on()));
+    c.check(run.read(register_band) == start_band, "BAND reads the start band");
+
+    run.start();
+    const double locked = check_sequence(c, run, run.edge_zero, run.edge_zero);
+    if (locked == never)
+        return;
+    check_locked(c, run, locked);
+    run.until(locked + 1 * ms);
+    c.check(run.probe.slew.changes(reset, run.now()) == 0, "no line on the ramp after reset");
+    c.check(run.loop().bank().at_rail(run.now()) && run.loop().bank().bus(run.now()) == 0,
+            "ramp bus back at rest at VSS");
     check_codes(c, run);
 }
 
@@ -1188,6 +1644,12 @@ int main(int argc, char** argv)
         {"tracking_band_limit", tracking_limit},
         {"reset_in_sequence", reset_in_sequence},
         {"lock_loss_in_ramp", lock_loss_in_ramp},
+        {"lock_loss_in_ramp_then_steps", lock_loss_then_steps},
+        {"tracking_two_steps_up", [](Case& c, const Params& p) { tracking_same_direction(c, p, -1); }},
+        {"tracking_two_steps_down", [](Case& c, const Params& p) { tracking_same_direction(c, p, +1); }},
+        {"ramp_timeout", ramp_timeout},
+        {"tracking_off_in_ramp", tracking_off_in_ramp},
+        {"power_up_unknown", power_up_unknown},
         {"phase_jump_in_lock", phase_jump_in_lock},
         {"acquisition_timeout", acquisition_timeout},
         {"override_restart", override_restart},

@@ -27,7 +27,8 @@ generate() {
     printf "# Test input written here for the loop model by params_generate.sh, numbers near the first transistor loop at %s\n", corner
     printf "corner %s\nvdd %.2f\ntemp %d\nfref 50e6\nvmid %.4f\nzmid %g\nrp %g\ncp %g\ncvp %g\nci %g\ncvi %g\n", \
       corner, vdd, temp, vmid, zmid, rp, cp, cvp, ci, cvi
-    printf "t_reset %g\nileak_vi %g\ndiv_delay %g\ntw %g\nramp %g\n", treset, ileak, divdelay, tw, ramp
+    printf "t_reset %g\nileak_vi %g\ndiv_delay %g\ntw %g\n", treset, ileak, divdelay, tw
+    printf "ramp %g\nramp_delay %g\nramp_flag %g\nramp_preset %g\n", ramp, rampdelay, rampflag, ramppreset
     # thresholds where vi has used 0.6 of a step of reach
     printf "vt_hi %.4f\nvt_lo %.4f\n", vmid + v0 * atanh(0.6 / a), vmid - v0 * atanh(0.6 / a)
     for (code = 0; code < 32; code++) printf "ip_up %d %.4e\n", code, code * ipup
@@ -48,11 +49,13 @@ generate() {
 }
 
 generate tt params_tt.txt -v vdd=1.8 -v temp=27 -v zmid=446 -v rp=30e3 -v cp=0.27e-12 -v cvp=0.12e-12 \
-  -v ci=7.2e-12 -v cvi=0.6e-12 -v treset=150e-12 -v ileak=0.3e-9 -v divdelay=1.2e-9 -v tw=1e-9 -v ramp=10e-3 \
+  -v ci=7.2e-12 -v cvi=0.6e-12 -v treset=150e-12 -v ileak=0.3e-9 -v divdelay=1.2e-9 -v tw=1e-9 \
+  -v ramp=9e-3 -v rampdelay=3.5e-3 -v rampflag=13.5e-3 -v ramppreset=0.3e-3 \
   -v ipup=15.625e-6 -v ipdn=15.5e-6 -v iiup=0.62e-6 -v iidn=0.615e-6 -v qp=0.375e-15 -v qi=0.005e-15 \
   -v k=6217e6 -v c0=5.87 -v a=1.0 -v v0=0.342 -v s=0.449 -v slow=0.855 -v fast=1.17
 
 generate ss params_ss.txt -v vdd=1.71 -v temp=125 -v zmid=959 -v rp=33e3 -v cp=0.29e-12 -v cvp=0.12e-12 \
-  -v ci=7.6e-12 -v cvi=0.6e-12 -v treset=300e-12 -v ileak=1.0e-9 -v divdelay=1.8e-9 -v tw=1.1e-9 -v ramp=12e-3 \
+  -v ci=7.6e-12 -v cvi=0.6e-12 -v treset=300e-12 -v ileak=1.0e-9 -v divdelay=1.8e-9 -v tw=1.1e-9 \
+  -v ramp=10.8e-3 -v rampdelay=4.2e-3 -v rampflag=16.2e-3 -v ramppreset=0.36e-3 \
   -v ipup=14.2e-6 -v ipdn=14.0e-6 -v iiup=0.56e-6 -v iidn=0.55e-6 -v qp=0.375e-15 -v qi=0.005e-15 \
   -v k=4268.7e6 -v c0=5.27 -v a=0.85 -v v0=0.326 -v s=0.40 -v slow=1 -v fast=1.37

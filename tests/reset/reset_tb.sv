@@ -3,7 +3,8 @@
 
 module reset_tb;
 
-    localparam int OutputBits = 48;
+    localparam int OutputBits = 63;
+    localparam int StartBand  = 8;
 
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b1;
@@ -13,13 +14,15 @@ module reset_tb;
     logic        dout = 1'b0;
     logic        vi_hi = 1'b0;
     logic        vi_lo = 1'b0;
+    logic        at_rail = 1'b1;
     logic [3:0]  addr = 4'd0;
     logic [7:0]  wdata = 8'd0;
     logic        we = 1'b0;
 
     logic [7:0]  rdata;
     logic [15:1] therm;
-    logic        slow;
+    logic [15:1] slew;
+    logic        dir;
     logic [4:0]  icp_p;
     logic [4:0]  icp_i;
     logic [1:0]  nsel;
@@ -46,12 +49,14 @@ module reset_tb;
         .dout   (dout),
         .vi_hi  (vi_hi),
         .vi_lo  (vi_lo),
+        .at_rail(at_rail),
         .addr   (addr),
         .wdata  (wdata),
         .we     (we),
         .rdata  (rdata),
         .therm  (therm),
-        .slow   (slow),
+        .slew   (slew),
+        .dir    (dir),
         .icp_p  (icp_p),
         .icp_i  (icp_i),
         .nsel   (nsel),
@@ -65,7 +70,7 @@ module reset_tb;
         .lol    (lol)
     );
 
-    assign outputs = {rdata, therm, slow, icp_p, icp_i, nsel, en, hold, cal, dac, dclk, wclk,
+    assign outputs = {rdata, therm, slew, dir, icp_p, icp_i, nsel, en, hold, cal, dac, dclk, wclk,
                       lock, lol};
 
     // Clocks: fb runs at an unrelated 38 MHz
@@ -97,8 +102,10 @@ module reset_tb;
         offset -= 5;
         if (offset < 5) return $sformatf("icp_p[%0d]", offset);
         offset -= 5;
-        if (offset < 1) return "slow";
+        if (offset < 1) return "dir";
         offset -= 1;
+        if (offset < 15) return $sformatf("slew[%0d]", offset + 1);
+        offset -= 15;
         if (offset < 15) return $sformatf("therm[%0d]", offset + 1);
         offset -= 15;
         return $sformatf("rdata[%0d]", offset);
@@ -138,7 +145,11 @@ module reset_tb;
         expect_bit(en, 1'b0, "en");
         expect_bit(hold, 1'b1, "hold");
         expect_bit(cal, 1'b0, "cal");
-        expect_bit(slow, 1'b0, "slow");
+        expect_bit(dir, 1'b1, "dir");
+        for (int k = 1; k <= 15; k++) begin
+            expect_bit(slew[k], 1'b0, $sformatf("slew[%0d]", k));
+            expect_bit(therm[k], k <= StartBand, $sformatf("therm[%0d]", k));
+        end
         expect_bit(wclk, 1'b0, "wclk");
         expect_bit(dclk, 1'b0, "dclk");
         expect_bit(lock, 1'b0, "lock");

@@ -39,9 +39,10 @@ The two clocks are asynchronous. Every crossing goes through Gray code and two-f
 |---|---|---|
 | early, late | 2.0, 0.5 ns | lockwin changes them only in the first 2 ns after the reference edge |
 | vi_hi, vi_lo, dout | 10, 0.5 ns | latched comparators, clocked by our wclk and dclk and read one reference cycle later |
+| at_rail | 10, 10 ns | bank_driver's ramp flag, a level with no timing to the reference that only a two-flop synchronizer reads, placed in the middle of the cycle |
 | addr, wdata, we | 6, 0.5 ns | the host drives the register port from the same reference and gets 30% of the period |
 | rdata | 6, 0 ns | output delay, the host samples on the next reference edge |
-| therm, slow, icp_p, icp_i, nsel, en, hold, cal, dac, dclk, wclk, lock, lol | 10, 0 ns | output delay, the analog blocks take them as levels that must settle in the first half of the cycle |
+| therm, slew, dir, icp_p, icp_i, nsel, en, hold, cal, dac, dclk, wclk, lock, lol | 10, 0 ns | output delay, the analog blocks take them as levels that must settle in the first half of the cycle |
 | rst_n | false path | it only clears the two reset synchronizers |
 
 Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 20 fF.

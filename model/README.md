@@ -12,11 +12,11 @@ Between events nothing switches, so the plant is advanced in closed form:
 - vi sees Ci in parallel with the ring's vi varactors (Cvi). It ramps at (I + ileak_vi)/(Ci + Cvi).
 - The ring frequency is linearised in vi and vp at the start of the segment, so f(t) = f0 + a t + b (1 − e^(−t/τ)), and the ring phase is its integral. The time at which the ring completes its next N cycles is found by Newton steps on that integral.
 
-The events are the reference edges, the divided-clock edges (the ring's count plus div_delay), the end of each PFD pulse pair (t_reset after the later of the two edges), lockwin's two sampling times, the controller's reset release, and the breakpoints of a slewing bank unit and of the drift. Sampling events and the ring's count change no current, so they leave the segment alone. Every other event re-reads the ring table and starts a new segment. A 200 ms drift (1e7 reference cycles) takes about 8 s on one core.
+The events are the reference edges, the divided-clock edges (the ring's count plus div_delay), the end of each PFD pulse pair (t_reset after the later of the two edges), lockwin's two sampling times, the controller's reset release, the start and end of each move of bank_driver's ramp bus with the slewed-unit curve's breakpoints in between, and the ends of the drift. Sampling events and the ring's count change no current, so they leave the segment alone. Every other event re-reads the ring table and starts a new segment. A 200 ms drift (1e7 reference cycles) takes about 14 s on one core.
 
-The controller sees clk_ref at every reference edge and fb at every divided-clock edge, in event order, and its outputs act at once on the plant. pll_ctrl acts only on rising edges, so each clock's falling edge is given together with the other clock's next rising edge.
+The controller sees clk_ref at every reference edge and fb at every divided-clock edge, in event order, and its outputs act at once on the plant. It reads at_rail as the bus stands at each evaluation, and its own two flops give the synchronizer's delay. pll_ctrl acts only on rising edges, so each clock's falling edge is given together with the other clock's next rising edge.
 
-The logic bench (`bench/logic/`) closes the same loop and changes the plant through a few hooks. A ring table can be scaled (`RingTable::scaled`), the reference's later edges can be moved by any time (`reference.first_edge`), which stops it for a gap or jumps its phase, rst_n can be pulled low at any moment (`Loop::assert_reset`), and a recorder sees every evaluation of the controller's outputs. Verilator starts every flop at 0 and runs an asynchronous reset only on an edge, so a reset pulled at power-up gives each clock one rising edge with rst_n low. That loads the reset values as the silicon's level-sensitive reset would, even with no reference yet.
+The logic bench (`bench/logic/`) closes the same loop and changes the plant through a few hooks. A ring table can be scaled (`RingTable::scaled`), the reference's later edges can be moved by any time (`reference.first_edge`), which stops it for a gap or jumps its phase, rst_n can be pulled low at any moment (`Loop::assert_reset`), and a recorder sees every evaluation of the controller's outputs. The plant can also be handed a set of controller outputs before the controller is attached (`Loop::preset_outputs`), which stands for what an unreset controller drives at power-up. The bench builds its own Verilated controller with `--x-initial unique` and starts every flop from a fixed random draw (`make_rtl_controller_random`), while `pllmodel` starts them at 0. Verilator runs an asynchronous reset only on an edge, so a reset pulled at power-up gives each clock one rising edge with rst_n low. That loads the reset values as the silicon's level-sensitive reset would, even with no reference yet.
 
 | Block | Model | Parameters |
 |---|---|---|
@@ -25,13 +25,13 @@ The logic bench (`bench/logic/`) closes the same loop and changes the plant thro
 | cp_prop, cp_int | up and down currents of the code in use. At the end of each pulse pair the charge qsw − (I_up − I_dn) t_reset is added, which makes a zero-error cycle leave exactly qsw. | ip_up, ip_dn, ii_up, ii_dn, qsw_p, qsw_i |
 | loopfilter, cp_bias | the vp and vi nodes above, vi held at vmid while hold is set | rp, cp, cvp, zmid, vmid, ci, cvi, ileak_vi |
 | ringosc | bilinear interpolation of the ring table in vi and vp, blended between neighbouring bands while a unit moves | ring (ring_slow, ring_fast for drift) |
-| bank_driver | with slow low a changed line switches at once. With slow high its gate ramps rail to rail in `ramp` and the unit takes effect along the slewed-unit curve. | ramp, unit |
+| bank_driver | a line whose s is low follows its t at once. A line whose s is high takes the voltage of a shared ramp bus, and its unit takes effect along the slewed-unit curve. The bus rests at dir's starting rail (VSS with dir high, VDD with dir low) and moves there from anywhere at VDD/`ramp_preset` while no s is set. Once an s is set it holds for `ramp_delay`, then moves to the far rail at VDD/`ramp`. at_rail is high while the bus sits at a rail, and low from when a ramp leaves its rail until `ramp_flag` after s rose (never before the bus arrives). A line whose s falls snaps to its t level. | ramp, ramp_delay, ramp_flag, ramp_preset, unit |
 | div2, div58 | a rising edge every N ring cycles, div_delay later | div_delay |
 | lockwin | late is taken at t_ref + tw (the divided clock has not arrived), early at t_fb + tw (the reference has not arrived), each held until its next sample | tw |
 | vi_window | hi and lo compare vi with the thresholds at each rising edge of wclk and hold | vt_hi, vt_lo |
 | monitor | dout = 1 when duty + offset > 37.6 % + 0.8 % k, with duty taken as 50 % while cal is set | duty and offset are options |
 
-A file needs only the records that the analysis at hand uses, and a record it uses and cannot find stops the run with an error. So does any line the reader cannot parse, a repeated record, and a ring grid with a missing point.
+A file needs only the records that the analysis at hand uses, and a record it uses and cannot find stops the run with an error. So does any line the reader cannot parse, a repeated record, and a ring grid with a missing point. A slewed band step needs all four ramp records and the unit curve, and the drift analysis looks for them before it starts. A file without ramp_preset can still switch dir, since with no s set the bus only matters to a later slewed step.
 
 ## Conventions
 
@@ -44,7 +44,7 @@ Phase error is t_fb − t_ref at the PFD inputs, so it is positive when the divi
 - The model and drift benches run the ring at every third band (0, 3, 6, 9, 12 and 15) and fill the bands between them linearly in period (`params fill`), because each unit adds the same capacitance. On the full tables of the drawn ring from a CI run of 2026-12-22 that still measured every band (extracted ring, every corner and both drift ends) the filled periods lay within 0.28% of the measured ones.
 - qsw_i is the charge of the pulses alone. The leakage on vi flows at all times, with the pumps on or off.
 - vi_window sees vi directly, without its 0.5 µs input filter, because vi moves over milliseconds while the band is tracked.
-- The slewed-unit curve measured for one unit stands for all of them, and the moving line is handed back to its driver exactly at the rail.
+- The slewed-unit curve measured for one unit stands for all of them. The bus moves linearly after a fixed dead time, the moving line follows it without the follower's offset, and at_rail has no 15 mV band, so a line handed back at the far rail moves by nothing at all.
 - In a drift run only the ring table moves with supply and temperature. The pumps, the filter and the thresholds stay at the corner's values.
 - The monitor plant has no filter dynamics and its comparator has no noise.
 
@@ -77,7 +77,7 @@ These figures come from the model alone, run on `tests/cases/params_tt.txt` and 
 | Same, closed form (MHz) | 2.56, 2.63 | 2.37, 2.66 |
 | Largest peaking (dB), model and closed form | 0.62, 0.65 | 0.53, 0.55 |
 | Lock time, longest over N (µs) | 14.07 | 14.25 |
-| Drift excursion, worst (ps) | 6.39 | 10.39 |
+| Drift excursion, worst (ps) | 9.96 | 11.74 |
 | LOCK drops in all drift runs | 0 | 0 |
 | 200 ps step at N = 16 from the locked point of `bandwidth`: peak (ps), settling (ns) | 14.4, 800 | 11.6, 700 |
 | settle_us_predicted at N = 16 | 1.22 | 1.12 |

@@ -916,8 +916,8 @@ measure_ramp() {
     level=0
     [ "$k" -le "$band" ] && level=1
     if [ "$k" = "$line" ]; then
-      lines+="vt$k ts$k 0 pwl(0 0 22m 0 22000.1u {vdd} 45m {vdd} 45000.1u 0)"$'\n'
-      lines+="vs$k ss$k 0 pwl(0 0 10u 0 10.1u {vdd} 22.001m {vdd} 22001.1u 0 23m 0 23000.1u {vdd} 45.001m {vdd} 45001.1u 0)"$'\n'
+      lines+="vt$k ts$k 0 pwl(0 0 22m 0 22000.1u {vdd} 45.5m {vdd} 45500.1u 0)"$'\n'
+      lines+="vs$k ss$k 0 pwl(0 0 10u 0 10.1u {vdd} 22.001m {vdd} 22001.1u 0 23.5m 0 23500.1u {vdd} 45.501m {vdd} 45501.1u 0)"$'\n'
       lines+="rs$k ss$k s$k 1k"$'\n'
     else
       lines+="vt$k ts$k 0 {vdd*$level}"$'\n'
@@ -935,8 +935,9 @@ measure_ramp() {
 * pump bias line from its own block
 xbias vdd 0 vbn vbp vcn vcp vmid cp_bias
 
-* logic outputs through 1 kohm: dir high until the line has moved up, then low for the move down
-vdir dirs 0 pwl(0 {vdd} 22.1m {vdd} 22100.1u 0)
+* logic outputs through 1 kohm: dir high until the line has moved up and the ramp is back at
+* vss, then low for the move down
+vdir dirs 0 pwl(0 {vdd} 22.6m {vdd} 22600.1u 0)
 rdir dirs dir 1k
 $lines
 xbank vdd 0$ports
@@ -955,7 +956,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(g$line) v(at_rail) v(xbank.bus)
-tran 1u 46m 0 50u
+tran 1u 46.5m 0 50u
 wrdata $blocks_dir/$name.txt v(g$line) v(at_rail) v(xbank.bus)
 .endc
 .end
@@ -963,7 +964,7 @@ EOF
   } >"$blocks_dir/$name.sp" || return 1
   blocks_run "$name" || return 1
   "$blocks_tool" ramp "$blocks_dir/$name.txt" "v(g$line)" "v(at_rail)" "v(xbank.bus)" --vdd "$blocks_vdd" \
-    --from 10e-6 23e-3 --preset 22.1e-3 >"$blocks_dir/$name.rec" || return 1
+    --from 10e-6 23.5e-3 --preset 22.6e-3 >"$blocks_dir/$name.rec" || return 1
   blocks_records "$blocks_dir/$name.rec"
 }
 

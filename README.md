@@ -12,17 +12,17 @@ ref ─► refbuf ─┬─► pfd ─┬─ up/dn ─► cp_prop ─► vp ─�
                │    │              cp_bias (vmid) ─┘   │                  │
                │    │                                  └─► vi_window ─► hi, lo
                │    └─ fb ◄─ div58 ◄─ div2 ◄──────────────── ringosc ─────┘
-               ├─► lockwin ◄─ up/dn                     g1..g15 ▲
-               └─► refl (logic clock)                bank_driver ◄─ t1..t15, slow
+               ├─► lockwin ◄─ up/dn                     g1..g15 ▲        at_rail
+               └─► refl (logic clock)                bank_driver ◄─ t1..t15, slew1..slew15, dir
 ```
 
-`spice/pll_core.spice` instantiates every block and the estimated wiring between them. Its ports are the reference pin, the clock to the logic, the feedback clock, the lock-window flags, the thermometer band lines t1 to t15 and slow, both pump codes, the divider select, en, hold, cal, the monitor's DAC code, clock and decision, vi_window's clock and flags, and the spine output. `rtl/pll_ctrl.sv` drives every one of these logic ports.
+`spice/pll_core.spice` instantiates every block and the estimated wiring between them. Its ports are the reference pin, the clock to the logic, the feedback clock, the lock-window flags, the thermometer band lines t1 to t15, the slew lines slew1 to slew15 with dir, and at_rail back to the logic, both pump codes, the divider select, en, hold, cal, the monitor's DAC code, clock and decision, vi_window's clock and flags, and the spine output. `rtl/pll_ctrl.sv` drives every one of these logic ports.
 
 ## Band tracking
 
 A band is first chosen by the search at start-up, but one band cannot hold lock from one end of the supply and temperature range to the other: on a fast die the ring slows by about 30% from 1.89 V and -40 C to 1.71 V and 125 C, far beyond what vi can take up. So the bank is a thermometer of 15 equal units per ring node, each switched by its own nfet_01v8 on gate line g1 to g15, and band b turns on units 1 to b. In lock, vi_window compares vi with two thresholds on every sixteenth reference edge. When vi stays beyond one of them, the controller moves the band by one, and bank_driver slews that one gate line from rail to rail over several milliseconds instead of switching it. The loop then follows a slow frequency ramp instead of a step.
 
-bank_driver switches every line within nanoseconds while slow is low (search and acquisition). With slow high, a line whose t input changes takes its drive from a shared ramp capacitor behind a unity-gain buffer, and goes back to its own driver when a comparator sees it within tens of millivolts of the far rail. vi_window takes vi through an RC of 0.8 us, evaluates for a few nanoseconds on the rising edge of its clock and holds its two flags until the next one. Its thresholds sit where vi has used 0.55 to 0.8 of a band step at every corner, so that one step always brings vi back inside both thresholds.
+bank_driver drives each gate line from its own t input through a transmission gate, so every line follows t within a nanosecond. The controller names the one line that moves: while its slew input is high, that line is passed the output of a follower behind a shared 22 pF ramp capacitor instead, and its t keeps the old level. The ramp capacitor rests at the rail that dir selects whenever no slew line is set (vss for dir high, so the next move goes up), charged from there by a 2.4 nA finger once a line is handed to it, and presets back within about 0.3 ms when the move ends or dir changes. at_rail is high while the follower's output sits within about 15 mV of either rail, so it falls as a ramp leaves its starting rail and rises again at the far one. No line remembers a level, so a line costs seven transistors and the block 148 in all, against 335 for the earlier driver, whose lines each held their old level in a latch. The bank_driver deck moves a line up and down at band 1 and band 14 and makes two moves in each direction in a row, at every corner and at -40 and 125 C on the slow and fast processes. vi_window takes vi through an RC of 0.8 us, evaluates for a few nanoseconds on the rising edge of its clock and holds its two flags until the next one. Its thresholds sit where vi has used 0.55 to 0.8 of a band step at every corner, so that one step always brings vi back inside both thresholds.
 
 ## Drawn oscillator core
 
@@ -36,7 +36,7 @@ The drawing carries about 41 fF of wiring on each ring node and 2.5 fF on each b
 
 The divided-clock count crosses into the reference domain as a 10-bit Gray code through two-flop synchronizers. The watchdog counts reference edges the other way, as a 4-bit Gray code, and when that count has not moved for 4 divided-clock edges it drops en and LOCK and sets LOL without waiting for the reference clock. Counting the synchronizer and the register stage, LOCK falls 7 divided-clock cycles after the last reference edge. When the reference is back, the sequence always restarts at precharge, so a loss during the band search or a reference that first arrives late never leaves a trial band or a partial count behind.
 
-In lock the controller tracks the band. It clocks vi_window on one reference edge in 16, and when 16 samples in a row find vi above VT_HI (or below VT_LO) it moves the band by one towards the faster (or slower) neighbour with slow set, so bank_driver slews that unit's gate line over several milliseconds. No sample is taken for 20 ms after a step. A step past band 0 or 15 is not made, and the at-limit status bit is set instead. The pump codes are ICP_BASE + band as acquisition starts and are held through tracking steps, because a code change in lock moves the static phase and the loop overshoots on the way (see the design failures). A loss of lock in the middle of a ramp drops slow, and the moving line snaps to its new state before acquisition starts again.
+In lock the controller tracks the band. It clocks vi_window on one reference edge in 16, and when 16 samples in a row find vi above VT_HI (or below VT_LO) it moves the band by one towards the faster (or slower) neighbour. It first sets dir for the direction of the move and waits 0.9 ms, so that the ramp is at its starting rail. It then writes BAND and sets the moving line's slew bit while that line's t keeps its old level. Once at_rail has been seen low and then high again, it waits 2 ms for the follower to settle on the rail, moves t to the new level and clears slew on the next reference edge, never on the same one. A ramp that has not finished after 30 ms is handed back anyway. No sample is taken until 20 ms after the decision and 1 ms after the hand-back, and that hold-off keeps running through a loss of lock. The bank is the thermometer code of BAND whenever no slew bit is set, which the logic bench checks at every evaluation of the controller. A step past band 0 or 15 is not made, and the at-limit status bit is set instead. The pump codes are ICP_BASE + band as acquisition starts and are held through tracking steps, because a code change in lock moves the static phase and the loop overshoots on the way (see the design failures). A loss of lock in the middle of a ramp clears slew and sets t to the thermometer code of BAND in the same cycle, so the moving line snaps to its new state before acquisition starts again.
 
 The monitor runs only in lock. It first asserts cal, which shorts the filter inputs to vmid, waits 50 cycles and steps the DAC code up from 0 with one comparator decision every 4 cycles until the comparator flips, which gives CAL_CODE. It then releases cal and repeats the sweep, each sweep giving DUTY_CODE, and the duty is 50% + 0.8% × (DUTY_CODE − CAL_CODE). A calibration that flips already at code 0 or never flips sets the calibration-failure bit and stops the monitor. A reading that flips at code 0 sets the below-range bit, and one that never flips sets the above-range bit.
 

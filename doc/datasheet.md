@@ -23,8 +23,8 @@ ref ─► refbuf ─┬─► pfd ─┬─ up/dn ─► cp_prop ─► vp ─�
                │    │              cp_bias (vmid) ─┘   │                  │
                │    │                                  └─► vi_window ─► hi, lo
                │    └─ fb ◄─ div58 ◄─ div2 ◄──────────────── ringosc ─────┘
-               ├─► lockwin ◄─ up/dn                     g1..g15 ▲
-               └─► refl (logic clock)                bank_driver ◄─ t1..t15, slow
+               ├─► lockwin ◄─ up/dn                     g1..g15 ▲        at_rail
+               └─► refl (logic clock)                bank_driver ◄─ t1..t15, slew1..slew15, dir
 ```
 
 ## Pins

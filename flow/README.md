@@ -24,7 +24,7 @@ The script fails when the flow stops, when a report is missing or when a figure 
 
 The flow repairs timing only at the corners it is given, so it gets both extremes as CORNERS = slow fast. The slow corner is sky130_fd_sc_hd__ss_100C_1v60 and the fast one sky130_fd_sc_hd__ff_n40C_1v95, both from the PDK. The kit has no hd Liberty at 125 °C, so the slow corner is 25 °C cooler than the project's ss corner, at a supply 0.11 V lower. The fast corner's 1.95 V is above the project's 1.89 V. Hold is repaired with a margin of 0.1 ns (HOLD_SLACK_MARGIN).
 
-The core is square at 40% utilisation with a placement density of 0.6, which gave a die of about 173 µm by 173 µm (29,900 µm²) and 48% utilisation after repair, and it routes clean in five router iterations. Both corners are timed with the flow's one OpenRCX extraction, at nominal wire RC. Synthesis reads the SystemVerilog through slang. The IR drop analysis of the final step is switched off and no GDS is streamed, to keep the run short.
+The core is square at 40% utilisation with a placement density of 0.6. With the named-line tracking the controller has 281 flip-flops, and the flow gave a die of about 191 µm by 191 µm (36,400 µm²) with 16,970 µm² of cells, 49% utilisation after repair, and it routes clean. Both corners are timed with the flow's one OpenRCX extraction, at nominal wire RC. Synthesis reads the SystemVerilog through slang. The IR drop analysis of the final step is switched off and no GDS is streamed, to keep the run short.
 
 ## Constraints
 
@@ -49,4 +49,4 @@ Inputs are driven by sky130_fd_sc_hd__buf_2 and outputs carry 20 fF.
 
 ## Run time
 
-One run of `make flow` on 2026-12-22 took 331 s of CPU (322 s user, 9 s system) on one thread. More than half of it is pin access, which the stock scripts compute twice (in global and in detailed routing), at 80 to 100 s each for about 150 distinct cell placements. Neither 25% utilisation, one site of cell padding nor the area-oriented synthesis script brought the run under 5 minutes.
+One run of `make flow` on 2026-12-22 took 331 s of CPU (322 s user, 9 s system) on one thread, before the named-line tracking. The flow bench on 2026-12-23, with it, took 1076 s (1061 s user, 15 s system) on a machine on which the same earlier design also took 900 to 1000 s, so most of the difference is the machine. More than half of it is pin access, which the stock scripts compute twice (in global and in detailed routing), at 80 to 100 s each for about 150 distinct cell placements. Neither 25% utilisation, one site of cell padding nor the area-oriented synthesis script brought the run under 5 minutes.

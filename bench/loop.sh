@@ -386,7 +386,9 @@ echo "ring at vi $vi V with vp at vmid: $f_vmid MHz, whole deck aimed at $target
 # vi drops about 10 mV as the ring starts and its varactors take their running charge, so
 # vi starts that much higher, while the vi window's filter starts where vi settles. A filter
 # left at the start level pulls vi over microseconds through its 0.8 us RC.
-awk '/^\.subckt vi_window /, /^\.ends/' "$netlist" | grep -q -w vif || {
+# awk reads the whole netlist: grep -q would stop early, and under pipefail the pipe's
+# broken write then reads as a missing node now and then.
+awk '/^\.subckt vi_window /, /^\.ends/ { if ($0 ~ /(^|[ \t])vif([ \t]|$)/) found = 1 } END { exit !found }' "$netlist" || {
   echo "vi_window has no input filter node vif for the preset" >&2; exit 1; }
 probe_save="v(xcore.ck) v(fb) v(xcore.refo) v(xcore.vi)"
 drop=0

@@ -161,7 +161,6 @@ The static phase row misses because the integral pump's short cascodes let their
 
 Beyond the pending list, these are known and written down here:
 
-- bank_driver has 335 transistors, and although it sits idle in the loop run, it takes about 43% of the loop deck's device-evaluation time (a 110 ns stretch of the tt deck with ngspice's rusage: 25.6 s of device loading with it and 14.5 s with its lines driven through resistors from the t inputs, the same 24,500 Newton iterations either way). An earlier 10 ns profile had put it at two thirds, but that run was mostly the operating point. ngspice's device bypass took a third off the deck's time but moved the ring's frequency by 0.8%, so it is not used. Each line must remember its old level until the hand-over, because the controller's ports give it no other source for that level, so a line costs about 18 transistors. A line select from the controller that carries the moving line's old level would bring bank_driver to about 130 transistors, at the cost of new pll_core ports.
 - The pump codes are held through tracking steps (design review D1), so after a drift across the whole range the loop gain sits up to five codes from ICP_BASE + band. For ff at N = 10 the model then gives 3.87 MHz and 0.61 dB at the slow end and 1.61 MHz and 1.14 dB at the fast end (`pllmodel bandwidth` on the drift bench's parameter file with the other end's ring table, ICP_BASE moved by the five steps), inside the limits but not at the nominal 2.2 MHz.
 - The integral pump's net switching charge is budgeted at 0.1 fC (design review R10). The loop bench read -0.35 fC at tt, so the budget is missed there, while the static phase row holds.
 - In the drift runs only the ring moves with supply and temperature. The pumps, the filter, Vmid and the window thresholds stay at the corner's values.

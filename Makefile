@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
+.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
 
 all: tools
 
@@ -116,7 +116,7 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.
 		$(LOGIC_OBJ)/libVpll_ctrl.a $(LOGIC_OBJ)/libverilated.a -pthread
 
 # unit and command-line tests of the measurements and the model, and the controller's lint
-test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices rtl-lint
+test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table rtl-lint
 
 unit: $(BIN)/test_meas
 	$(BIN)/test_meas
@@ -144,6 +144,10 @@ test-jitter-bench:
 # transistor counts, and bank_driver's budget of 180
 test-devices:
 	bash tests/test_devices.sh
+
+# the CPU table of a sign-off run, on a made-up run folder
+test-cpu-table:
+	bash tests/test_cpu_table.sh
 
 # whole sign-off, every bench at every corner
 signoff: tools layout

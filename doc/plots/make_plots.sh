@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
 # Generates doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the osc and loop
-# runs of a sign-off at tt, and doc/plots/phase_noise_ss.png from a jitter run at ss
+# runs of a sign-off at tt, and doc/plots/phase_noise_ss.png from the model bench at ss
 # (the run folders can be given as arguments).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 osc=${1:-$root/build/signoff/rovringclock/spec/osc/tt}
 loop=${2:-$root/build/signoff/rovringclock/spec/loop/tt}
-model=${3:-$root/build/signoff/rovringclock/spec/jitter/ss}
+model=${3:-$root/build/signoff/rovringclock/spec/model/ss}
 meas=$root/build/bin/loopmeas
 out=$root/doc/plots
 work=$(mktemp -d)

@@ -56,7 +56,7 @@ The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with r
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-22 at 23:00 (commit 10c193d, `.ci/run` on a clean clone), which simulated the extracted ring and the schematic of every other block:
+The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-23 at 10:14 (commit 873ba01, `.ci/run` on a clean clone with an empty HOME), which simulated the extracted ring and the schematic of every other block. It ended in SIGNOFF PASS for ringosc and SIGNOFF OPEN for rovringclock, with only pending rows failing.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -64,14 +64,41 @@ The datasheet (`doc/datasheet.md`) gives every row with its limit and its value 
 | Closed-loop bandwidth over N (MHz) | 1 to 4 | 1.84 to 1.90 | 1.80 to 1.85 | 2.09 to 2.21 | model, model bench |
 | Peaking, greatest over N (dB) | at most 2 | 0.94 | 0.68 | 1.11 | model, model bench |
 | Lock time from a cold start (us) | at most 20 | 13.8 | 13.4 | 13.5 | model, model bench |
-| Random jitter, 10 kHz to 25 MHz at 800 MHz (ps) | at most 12 at ss | 2.86 | 3.44 | 2.32 | estimate from ISF and device noise, model bench |
-| Static phase error in lock (ps) | at most 150 | 54.8 | 80.5 | 55.6 | extracted ring and schematic blocks, loop bench |
+| Random jitter, 10 kHz to 25 MHz at 800 MHz (ps) | at most 12 at ss | | 3.44 | | estimate from ISF and device noise, model bench |
+| Static phase error in lock (ps) | at most 150 | 54.0 | 80.5 | 55.7 | extracted ring and schematic blocks, loop bench |
 | Power at 800 MHz with the monitor running (mW) | at most 14 at tt | 9.92 | | | extracted ring and schematic blocks, loop bench |
 | Start-up from a 1 us supply ramp, antiphase share | at least 0.9 | 0.987 | 0.979 | 0.968 | extracted ring, osc bench |
-| Supply pushing at 800 MHz (MHz/V) | | 539 | 476 | 487 | extracted ring, osc bench |
-| Controller after the stock flow, setup and hold slack (ns) | at least 0 | 0.165, 0.114 | | | OpenROAD, worst of its slow and fast corners |
+| Controller after the stock flow, setup and hold slack (ns) | at least 0 | 0.188, 0.104 | | | OpenROAD, worst of its slow and fast corners |
 
-Two of these are not part of the sign-off run as it stands: the jitter estimate and the flow. With them the whole CI run took 188 core-minutes, over its 180, so they run as `make jitter` and `make flow` until the loop deck is made cheaper, and their rows are on the pending list with these figures. Without them the run of 2026-12-22 at 23:49 (commit 58ab749) ended in the same verdicts with every other figure unchanged, in 2030 s of wall time and 176 core-minutes, and the run of commit c77b775 (2026-12-23 at 00:31) gave the same values in 2105 s and 172 core-minutes. 1 mV rms of supply noise inside the loop bandwidth would add 56 to 68 ps of jitter (the model with the pushing above), so the ring needs a quiet supply.
+The jitter estimate now runs in the model bench at ss, where the limit is stated. At tt and ff it gave 2.86 and 2.32 ps in the run of 2026-12-22 on commit 10c193d (`make jitter CORNER=tt` runs it). The supply pushing at 800 MHz is 476 to 539 MHz/V (osc bench), so 1 mV rms of supply noise inside the loop bandwidth would add 56 to 68 ps of jitter (the model with that pushing), and the ring needs a quiet supply.
+
+## CPU time
+
+The run above took 4767 s of wall time and 24437 CPU seconds (407 core-minutes), against 10537 CPU seconds (176 core-minutes) for the run of 2026-12-22 on commit 58ab749, which had neither the flow nor the jitter estimate. The machine was slower on 2026-12-23: the monitor and offset benches, which did not change, took 2.6 times their CPU time of the earlier run, and the model bench on the unchanged tree of commit 294ecea took 395 s at tt against 154 s. Scaled by that ratio the run would come to about 9400 CPU seconds (157 core-minutes) on the earlier machine. That is an estimate. The 200 core-minutes that CI must stay under were not met as measured on this machine.
+
+CPU seconds of each bench at each corner in the run above, from the times that the command benches write for each ngspice run (`doc/cpu_table.sh`, samples and temperature points included):
+
+| Bench | tt | ss | ff | All |
+|---|---|---|---|---|
+| loop | 3164 | 2940 | 3406 | 9511 |
+| loop, main transistor run alone | 2588 | 2353 | 2859 | 7800 |
+| osc | 920 | 947 | 1095 | 2962 |
+| model (with the jitter estimate at ss) | 382 | 488 | 375 | 1244 |
+| drift | 873 | 660 | 647 | 2180 |
+| monitor (10 samples a corner) | 564 | 642 | 722 | 1928 |
+| offset (10 samples a corner and the fast-hot run) | 654 | 627 | 733 | 2013 |
+| planted faults' reruns | | | | 1214 |
+
+The block decks, the flow, the logic bench and the reset test write no times, and together with the build and the unit tests they took the other 3385 s. The flow bench alone took 1076 s on the same day (`signoff sim`), and the bank_driver deck 35 to 40 s a run at tt and ss, seven runs in the sign-off, against about 258 s a run for the deck of the earlier driver.
+
+The loop deck's CPU rate at tt was measured on 20 ns of the whole deck from the preset runs' start, with the earlier 335-transistor bank_driver and with the present 148-transistor one, one run after the other on 2026-12-23 (ngspice's rusage). Both took the same 856 time points and 3710 iterations.
+
+| bank_driver | Transient, s per simulated us | Operating point, s |
+|---|---|---|
+| 335 transistors, a latch a line | 1265 | 88 |
+| 148 transistors, by named line | 905 | 47 |
+
+The loop bench's projection from its 60 ns preset runs (cpu_rate_s_per_us, 1148 to 1510 in the run above) includes the operating point, so it reads high.
 
 ## How the loop was closed
 
@@ -105,7 +132,7 @@ Two commands set everything up in a fresh clone:
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: builds the measurement tools and runs the closed transistor loop at 800 MHz at typical (`CORNER=ss` or `ff` for the others) |
-| `make test` | builds the measurement tools and the model, runs their unit and command-line tests (the ISF tools, the jitter helpers, the flow's figures and the datasheet generator among them), and lints the controller with `verilator --lint-only -Wall` |
+| `make test` | builds the measurement tools and the model, runs their unit and command-line tests (the ISF tools, the jitter helpers, the flow's figures, the datasheet generator, the CPU table and the transistor count, which holds bank_driver to 180, among them), and lints the controller with `verilator --lint-only -Wall` |
 
 | Other target | What it runs |
 |---|---|
@@ -114,7 +141,7 @@ Two commands set everything up in a fresh clone:
 | `make osc CORNER=ss` | the oscillator bench |
 | `make model-bench CORNER=ff` | the block measurements and the loop model at N = 10 to 16 |
 | `make drift CORNER=tt` | the drift bench |
-| `make jitter CORNER=ss` | the model bench's block measurements with the ring's ISF and the blocks' noise, and the jitter estimate at N = 16 |
+| `make jitter CORNER=tt` | the model bench's block measurements with the ring's ISF and the blocks' noise, and the jitter estimate at N = 16, at any corner (the model bench itself adds it at ss) |
 | `make logic-bench`, `make reset` | the logic bench, and the reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, and its slack at the slow and fast corners |
 | `make crossings` | every block's deck at the crossings of supply, temperature and passives, into `doc/crossings.md` (about 11 minutes on two cores) |
@@ -130,10 +157,10 @@ CI (`.ci/run`) installs what it uses, runs `make test`, builds the model, the lo
 | Bench | What it runs |
 |---|---|
 | osc | one ngspice run per band with the ring's next stages, stepping vi and vp inside the vi window. Then the frequency against one slewed unit's gate in the band at 800 MHz, the band step and vi_window thresholds that give track_margin, a start-up from a 1 us supply ramp with no initial condition (the rails must run in antiphase at the band's frequency), and the supply pushing at 800 MHz. |
-| model | the block measurements at the corner (Vmid and its impedance, passives, pumps per code with their switch charge, leakage, PFD reset, lockwin window, vi_window thresholds, dividers' delay, varactor loads and the ring table), then the model at N = 10, 12, 14 and 16: bandwidth and peaking from a small phase modulation of the reference, each beside the closed-form L(s), and the lock time from a cold start with band search. It also takes the ring's ISF from charge kicks and its devices' noise from .noise at 24 points of the cycle, the noise currents into vp and vi and the reference receiver's edge noise, and integrates them through the loop into the jitter estimate at N = 16. The ring table is measured at every third band and filled in between, linearly in period. |
-| drift | the same measurements plus ring tables at 1.71 V and 125 C and at 1.89 V and -40 C with the corner's process, the slewed-unit curve and the ramp time. At every N the model locks at one end and drifts to the other over 200 ms, both ways. |
+| model | the block measurements at the corner (Vmid and its impedance, passives, pumps per code with their switch charge, leakage, PFD reset, lockwin window, vi_window thresholds, dividers' delay, varactor loads and the ring table), then the model at N = 10, 12, 14 and 16: bandwidth and peaking from a small phase modulation of the reference, each beside the closed-form L(s), and the lock time from a cold start with band search. It also takes the ring's ISF from charge kicks and its devices' noise from .noise at 24 points of the cycle, the noise currents into vp and vi and the reference receiver's edge noise, and integrates them through the loop into the jitter estimate at N = 16, at ss only, where the limit is stated. The ring table is measured at every third band and filled in between, linearly in period. |
+| drift | the same measurements plus ring tables at 1.71 V and 125 C and at 1.89 V and -40 C with the corner's process, the slewed-unit curve and bank_driver's ramp (its rail-to-rail time, the dead time before the line moves, the time to at_rail and the preset time). At every N the model locks at one end and drifts to the other over 200 ms, both ways. |
 | loop | the whole transistor deck at 800 MHz, started in lock and stepped 200 ps, and the model's run of the same step from block runs at the same corner |
-| logic | the Verilated controller around the model on a fixed plant (`tests/cases/params_tt.txt`), 24 self-checking cases; it has no corners, because only the logic is under test |
+| logic | the Verilated controller around the model on a fixed plant (`tests/cases/params_tt.txt`), 30 self-checking cases, with the tracking protocol checked at every evaluation of the controller; it has no corners, because only the logic is under test |
 | reset | every output of pll_ctrl after reset, in Icarus |
 | flow | pll_ctrl through the stock OpenROAD flow for sky130hd, timed after routing at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5% derate (`flow/README.md`) |
 | monitor | outbuf with its spine load, dcm_filter, dcm_dac and dcm_comp on one mismatch sample: calibration with cal set, then readings at 40, 50 and 60% at 800 MHz, at 40.4, 51 and 59.6% (between DAC codes) and at 40 and 60% at 500 MHz, and the same sample calibrated and read again with the comparator's pair skewed by a further 3 sigma. Ten samples a corner. |
@@ -147,13 +174,13 @@ The offset bench gives the static phase error that the loop would show with vi p
 
 The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a tenth sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
 
-The CPU time of every bench is in the datasheet. The model and drift benches measure the ring at every third band (0, 3, 6, 9, 12 and 15) and fill the bands between linearly in period, and the ring-only decks of the loop and osc benches run with KLU, which together took the whole run from 209 core-minutes (12568 CPU seconds) to 181 (10849) in two runs with the same circuits. Each bench's runs go one at a time, because the sign-off already gives each bench one core.
+The CPU time of every bench is in the CPU time section above and in the datasheet. The model and drift benches measure the ring at every third band (0, 3, 6, 9, 12 and 15) and fill the bands between linearly in period, and the ring-only decks of the loop and osc benches run with KLU, which together took the whole run from 209 core-minutes (12568 CPU seconds) to 181 (10849) in two runs with the same circuits. Each bench's runs go one at a time, because the sign-off already gives each bench one core.
 
 ## What is open
 
-`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the jitter estimate and the flow in the sign-off run (both built and met, left out for CPU), the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, and the static phase error with vi at the ends of its window.
+`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, the static phase error with vi at the ends of its window, the locked start of the loop's step and the keepers of the off bank plates.
 
-The CI budget is the next thing to fix. The loop bench takes about 40% of the run's CPU, and bank_driver's idle lines about 40% of the loop deck's device evaluations (see below), so the line-select redesign of bank_driver is the way to make room for the jitter estimate and the flow.
+The CI budget is not shown to hold. The run above took 407 core-minutes on a machine on which unchanged benches took 2.6 times their earlier CPU time, so its 157 core-minutes at the earlier speed are an estimate (see CPU time). The loop bench is 39% of the run, and in its main run each whole-deck operating point costs about 50 s of CPU at tt.
 
 The monitor misses at ss because the spine driver and the spine stretch the duty after the monitor's taps. Taps on replicas of the spine driver meet the row at every corner, but the full CI run with them moved the loop model's settling agreement at tt to 31.6%, so they are not in this tree yet (see the design failures).
 

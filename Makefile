@@ -154,9 +154,11 @@ signoff: tools layout
 	signoff run signoff/ringosc.toml
 	signoff run $(CONFIG)
 
-# closed transistor loop at one corner (the main job)
+# closed transistor loop at one corner (the main job); the bench's stages and the main run's
+# simulated time are printed as they come
 loop: tools layout
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	bash bench/follow.sh build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/$(CORNER)/command.log \
+	  signoff sim $(CONFIG) loop --corner $(CORNER)
 
 osc: tools layout
 	signoff sim $(CONFIG) osc --corner $(CORNER)

@@ -33,11 +33,29 @@ cd "$dir"
 : > cpu.txt
 : > blocks_cpu.txt
 
-# run NAME SIMULATED_NS: ngspice in batch mode, CPU time appended to cpu.txt
+# simulated_ns LOG: the last time point that ngspice reported in a batch log, in ns
+simulated_ns() {
+  tr '\r' '\n' < "$1" | awk '/Reference value/ { v = $NF } END { if (v == "") v = 0; printf "%.1f", v * 1e9 }'
+}
+
+# run NAME SIMULATED_NS [watch]: ngspice in batch mode, CPU time appended to cpu.txt; with
+# watch, the simulated time so far is printed every LOOP_PROGRESS_S seconds (60) while it runs
 run() {
-  local name=$1
-  /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1 || {
-    echo "ngspice failed on $name, see $dir/$name.log" >&2; exit 1; }
+  local name=$1 watcher="" status=0
+  if [ "${3:-}" = watch ]; then
+    (
+      while sleep "${LOOP_PROGRESS_S:-60}" < /dev/null > /dev/null 2>&1; do
+        echo "$name run: $(simulated_ns "$name.log" 2> /dev/null || echo 0) of $2 ns simulated"
+      done
+    ) &
+    watcher=$!
+  fi
+  /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
+  if [ -n "$watcher" ]; then
+    kill "$watcher" 2> /dev/null || true
+    wait "$watcher" 2> /dev/null || true
+  fi
+  [ "$status" = 0 ] || { echo "ngspice failed on $name, see $dir/$name.log" >&2; exit 1; }
   [ -s "$name.txt" ] || { echo "$name wrote no waveform" >&2; exit 1; }
   if grep -q -E "^(Error|ERROR)|[Ss]imulation interrupted|[Tt]imestep too small|singular matrix" "$name.log"; then
     echo "ngspice reported an error on $name, see $dir/$name.log" >&2; exit 1
@@ -287,6 +305,7 @@ within() { awk -v f="$1" -v t=$target_mhz 'BEGIN { d = (f - t) / t; exit !(d < 1
 
 # Vmid at the corner, under the loads it carries in the core
 
+echo "stage: block runs for vmid at $corner"
 blocks_setup
 measure_vmid > params.txt
 vmid=$(awk '$1 == "vmid" { print $2 }' params.txt)
@@ -295,6 +314,7 @@ vmid=$(awk '$1 == "vmid" { print $2 }' params.txt)
 # Band by the search rule: successive approximation at vmid, then the nearer of the final
 # band and its slower neighbour
 
+echo "stage: band search on the ring"
 band=0
 declare -A fmid
 for bit in 3 2 1 0; do
@@ -316,6 +336,7 @@ echo "band_vmid_mhz = ${fmid[$band]}"
 
 # Locked state from the block measurements at the loop's pump code
 
+echo "stage: block runs for the locked point at band $band"
 blocks_band=$band
 {
   measure_passives
@@ -329,6 +350,7 @@ vp_lock=$(figure vp_lock_v lockpoint_vmid.fig)
 # vi for 800 MHz on the ring with vp at its locked level, bracketed by the window ends:
 # secant steps from the last two runs, bisection whenever a step leaves the bracket
 
+echo "stage: vi for 800 MHz on the ring"
 lo=$vi_low
 hi=$vi_high
 f_lo=$(ring_mhz vi_lo $band $lo "$vp_lock")
@@ -390,6 +412,7 @@ echo "ring at vi $vi V with vp at vmid: $f_vmid MHz, whole deck aimed at $target
 # broken write then reads as a missing node now and then.
 awk '/^\.subckt vi_window /, /^\.ends/ { if ($0 ~ /(^|[ \t])vif([ \t]|$)/) found = 1 } END { exit !found }' "$netlist" || {
   echo "vi_window has no input filter node vif for the preset" >&2; exit 1; }
+echo "stage: preset runs of the whole deck"
 probe_save="v(xcore.ck) v(fb) v(xcore.refo) v(xcore.vi)"
 drop=0
 for iteration in 1 2 3 4 5 6; do
@@ -423,6 +446,7 @@ echo "cpu_rate_s_per_us = $rate"
 
 # The model's run of the same step, from block runs at the loop's band and code. Its
 # settling sets how long the transistor run lasts, with a tenth more for the model's error.
+echo "stage: block runs for the model's step"
 blocks_band=$band
 {
   echo "vdd $vdd"
@@ -469,7 +493,8 @@ while :; do
   stop=$(awk -v s="$stop" 'BEGIN { printf "%.1f", s + 0.5 }')
 done
 echo "projected_main_cpu_s = $(awk -v r="$rate" -v s="$stop" 'BEGIN { printf "%.0f", r * s / 1000 }')"
-run main "$stop"
+echo "stage: main run of $stop ns"
+run main "$stop" watch
 echo "cpu_main_s = $(awk '$1 == "main" { printf "%.0f", $3 + $4 }' cpu.txt)"
 
 # locked interval ahead of the step, then the step response

@@ -172,7 +172,7 @@ A second reading of the plan and the specification later raised three more cases
    * - B4
      - With the flow, the jitter estimate and a longer pre-step interval the whole CI came to about 214 core-minutes, and the bank driver alone would save only 450 to 600 s.
      - high
-     - Each change budgeted per bench in CPU seconds. bank_driver went from 335 to 148 transistors, and its own deck, which runs seven times and took about 258 s a run, takes 35 to 40 s with 50 us steps on its slow ramps. The whole loop deck's transient went from 1265 to 905 CPU s per simulated us at tt. The sign-off run of 873ba01 still took 407 core-minutes on a machine on which unchanged benches ran 2.6 times slower than before, so the 200 core-minute budget is not shown yet.
+     - Each change budgeted per bench in CPU seconds. bank_driver went from 335 to 148 transistors, and its own deck, which runs seven times and took about 258 s a run, takes 35 to 40 s with 50 us steps on its slow ramps. The whole loop deck's transient went from 1265 to 905 CPU s per simulated us at tt. The sign-off runs of 873ba01 and 3e1d77e still took 407 and 405 core-minutes on a machine on which unchanged benches ran 2.6 times slower than before, so the 200 core-minute budget is not shown yet. Device bypass (25% off the ring runs, but 0.6 to 9% off in measured block figures) and a kicked ring start (170 ppm off) were tried and left out; the ring-node and bank-plate presets cost about 6 s of every ring run's operating point and 29 s of every whole-deck one (design failures).
      - The README's CPU table from the last CI run, and tests/test_devices.sh, which holds bank_driver to 180 transistors.
    * - B5
      - A plate keeper to vdd would hold the off plate's mean near vdd, so the plate would peak 0.4 to 0.65 V above vdd and forward-bias the keeper's drain.

@@ -56,7 +56,7 @@ The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with r
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-23 at 10:14 (commit 873ba01, `.ci/run` on a clean clone with an empty HOME), which simulated the extracted ring and the schematic of every other block. It ended in SIGNOFF PASS for ringosc and SIGNOFF OPEN for rovringclock, with only pending rows failing.
+The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-23 at 17:52 (commit 3e1d77e, `.ci/run` on a clean clone with an empty HOME), which simulated the extracted ring and the schematic of every other block. It ended in SIGNOFF PASS for ringosc and SIGNOFF OPEN for rovringclock, with only pending rows failing.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -74,22 +74,24 @@ The jitter estimate now runs in the model bench at ss, where the limit is stated
 
 ## CPU time
 
-The run above took 4767 s of wall time and 24437 CPU seconds (407 core-minutes), against 10537 CPU seconds (176 core-minutes) for the run of 2026-12-22 on commit 58ab749, which had neither the flow nor the jitter estimate. The machine was slower on 2026-12-23: the monitor and offset benches, which did not change, took 2.6 times their CPU time of the earlier run, and the model bench on the unchanged tree of commit 294ecea took 395 s at tt against 154 s. Scaled by that ratio the run would come to about 9400 CPU seconds (157 core-minutes) on the earlier machine. That is an estimate. The 200 core-minutes that CI must stay under were not met as measured on this machine.
+The run above took 4652 s of wall time and 24304 CPU seconds (405 core-minutes), and the run of 873ba01 earlier that day 24437, against 10537 CPU seconds (176 core-minutes) for the run of 2026-12-22 on commit 58ab749, which had neither the flow nor the jitter estimate. The machine was slower on 2026-12-23, and not by a steady factor: the model bench at tt took 370 s alone on an idle machine against 154 s on 2026-12-22, and one 40 ns ring run of the loop bench took between 5.5 and 10 CPU seconds at different times of the afternoon on an otherwise idle machine. Scaled by the ratio of the unchanged benches the run would come to about 157 core-minutes at the earlier speed. That is an estimate. The 200 core-minutes that CI must stay under are not met as measured on this machine.
 
 CPU seconds of each bench at each corner in the run above, from the times that the command benches write for each ngspice run (`doc/cpu_table.sh`, samples and temperature points included):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 3164 | 2940 | 3406 | 9511 |
-| loop, main transistor run alone | 2588 | 2353 | 2859 | 7800 |
-| osc | 920 | 947 | 1095 | 2962 |
-| model (with the jitter estimate at ss) | 382 | 488 | 375 | 1244 |
-| drift | 873 | 660 | 647 | 2180 |
-| monitor (10 samples a corner) | 564 | 642 | 722 | 1928 |
-| offset (10 samples a corner and the fast-hot run) | 654 | 627 | 733 | 2013 |
-| planted faults' reruns | | | | 1214 |
+| loop | 3259 | 3072 | 3405 | 9736 |
+| loop, main transistor run alone | 2591 | 2396 | 2752 | 7739 |
+| osc | 1095 | 1030 | 1177 | 3302 |
+| model (with the jitter estimate at ss) | 370 | 553 | 408 | 1331 |
+| drift | 870 | 634 | 638 | 2141 |
+| monitor (10 samples a corner) | 608 | 586 | 661 | 1854 |
+| offset (10 samples a corner and the fast-hot run) | 531 | 525 | 604 | 1660 |
+| planted faults' reruns | | | | 1046 |
 
-The block decks, the flow, the logic bench and the reset test write no times, and together with the build and the unit tests they took the other 3385 s. The flow bench alone took 1076 s on the same day (`signoff sim`), and the bank_driver deck 35 to 40 s a run at tt and ss, seven runs in the sign-off, against about 258 s a run for the deck of the earlier driver.
+The block decks, the flow, the logic bench and the reset test write no times, and together with the build and the unit tests they took the other 3234 s. The flow's own logs give 922 s, of which 851 s is global and detailed routing and 482 s of that is pin access, which the stock flow runs once in each. The bank_driver deck takes 35 to 40 s a run at tt and ss, seven runs in the sign-off, against about 258 s a run for the deck of the earlier driver.
+
+Two savings were tried on 2026-12-23 and are not in the tree (design failures, "Verification"): ngspice's device bypass took about 25% off the ring and preset runs but moved the measured varactor, pump charge and band edges by 0.6 to 9% and left the offset bench without a figure on half its dies, and a ring started by a current kick instead of its node presets read 170 ppm off. The presets themselves are costly: every ring run spends about 6 of its 15 to 18 CPU seconds at tt finding its operating point (2832 Newton iterations with the six ring-node presets, 590 without), and every whole-deck operating point about 29 s on its 78 bank-plate presets, which held plates will make unnecessary.
 
 The loop deck's CPU rate at tt was measured on 20 ns of the whole deck from the preset runs' start, with the earlier 335-transistor bank_driver and with the present 148-transistor one, one run after the other on 2026-12-23 (ngspice's rusage). Both took the same 856 time points and 3710 iterations.
 
@@ -98,7 +100,7 @@ The loop deck's CPU rate at tt was measured on 20 ns of the whole deck from the 
 | 335 transistors, a latch a line | 1265 | 88 |
 | 148 transistors, by named line | 905 | 47 |
 
-The loop bench's projection from its 60 ns preset runs (cpu_rate_s_per_us, 1148 to 1510 in the run above) includes the operating point, so it reads high.
+The loop bench's projection from its 60 ns preset runs (cpu_rate_s_per_us, 1472 to 1864 in the run above) includes the operating point, so it reads high.
 
 ## How the loop was closed
 
@@ -131,7 +133,7 @@ Two commands set everything up in a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: builds the measurement tools and runs the closed transistor loop at 800 MHz at typical (`CORNER=ss` or `ff` for the others) |
+| `make loop` | the main job: builds the measurement tools and runs the closed transistor loop at 800 MHz at typical (`CORNER=ss` or `ff` for the others), printing each stage of the bench as it starts and the main run's simulated time every minute |
 | `make test` | builds the measurement tools and the model, runs their unit and command-line tests (the ISF tools, the jitter helpers, the flow's figures, the datasheet generator, the CPU table and the transistor count, which holds bank_driver to 180, among them), and lints the controller with `verilator --lint-only -Wall` |
 
 | Other target | What it runs |
@@ -180,7 +182,7 @@ The CPU time of every bench is in the CPU time section above and in the datashee
 
 `signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, the static phase error with vi at the ends of its window, the locked start of the loop's step and the keepers of the off bank plates.
 
-The CI budget is not shown to hold. The run above took 407 core-minutes on a machine on which unchanged benches took 2.6 times their earlier CPU time, so its 157 core-minutes at the earlier speed are an estimate (see CPU time). The loop bench is 39% of the run, and in its main run each whole-deck operating point costs about 50 s of CPU at tt.
+The CI budget is not shown to hold. The run above took 405 core-minutes on a machine on which unchanged benches took 2.6 times their earlier CPU time, so its 157 core-minutes at the earlier speed are an estimate (see CPU time). The loop bench is 40% of the run, and each whole-deck operating point costs about 50 s of CPU at tt, 29 s of it on the bank-plate presets.
 
 The monitor misses at ss because the spine driver and the spine stretch the duty after the monitor's taps. Taps on replicas of the spine driver meet the row at every corner, but the full CI run with them moved the loop model's settling agreement at tt to 31.6%, so they are not in this tree yet (see the design failures).
 

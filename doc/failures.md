@@ -32,7 +32,7 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Pump charge depended on the step control.** The default trtol let the steps across a 150 ps pump pulse grow until the charge per cycle was 0.6 fC off at tt. The charge runs of the model benches use trtol=1, which stays within 0.03 fC of a 2 ps grid.
 
-**Slow tail ahead of the step, first candidates.** In the sign-off run of 873ba01 at ss the loop's vi fell from 0.9166 to 0.9162 V over the 1.7 us after the step while vp rose from 0.8758 to 0.8786 V, so something keeps moving vi's lock point. The vi window's comparators were one candidate, since their kick reaches Ci through the 0.8 us input filter: a run of vi_window alone at ss (vi held at the locked 0.91641 V, clocked every 320 ns for 6 us, vif preset to vi) gave an average input current of -3 pA and left vif within 0.04 mV of vi, which would move the phase by well under 1 ps, so the kick is not the cause. The ring's own start is another: the loop bench's ring run of band 8 at vmid at tt, the same 40 ns deck read from 20 ns on as the runs that place vi, read 491.068 MHz from 20 to 40 ns but 490.967 to 490.972 MHz in every 20 ns window from 40 to 120 ns, 200 ppm lower, so the runs that place vi are read while the ring is still settling. Not mended yet: the locked start by closed-loop probes is to correct the preset for both.
+**Slow tail ahead of the step, first candidates.** In the sign-off run of 873ba01 at ss the loop's vi fell from 0.9166 to 0.9162 V over the 1.7 us after the step while vp rose from 0.8758 to 0.8786 V, so something keeps moving vi's lock point. The vi window's comparators were one candidate, since their kick reaches Ci through the 0.8 us input filter: a run of vi_window alone at ss (vi held at the locked 0.91641 V, clocked every 320 ns for 6 us, vif preset to vi) gave an average input current of -3 pA and left vif within 0.04 mV of vi, which would move the phase by well under 1 ps, so the kick is not the cause. The preset's frequency reading is another, and a large one. The ring's periods alternate with div2's load, 1247.3 and 1253.1 ps at ss in band 0 at the loop's vi and vp (a ring run of 400 ns) and 2032.5 and 2040.2 ps at tt in band 8 at vmid, so a frequency taken from the first and last edges of an odd number of periods is off by half the difference over the window. The loop bench reads the whole deck's preset runs from 30 to 60 ns, and in the sign-off run of 3e1d77e the last preset run held 23 periods there at every corner, which read 104 ppm high at tt, 107 ppm high at ss and 100 ppm low at ff against the mean of the 22 periods inside it, so each corner's preset sat about 0.01% from the frequency it aimed at, as much as the whole search tolerance. The ring runs of the band search and the vi search, read from 20 to 40 ns, carry the same error whenever that window holds an odd count (the band 8 run at tt read 491.068 MHz over the 8 periods from 20 to 40 ns, 490.967 MHz over the 9 periods of each later 20 ns window, and 491.064 to 491.077 MHz over 8 periods in every 20 ns window up to 120 ns). Not mended yet: the locked start by closed-loop probes is to correct the preset, and the frequency readings are to span an even number of periods.
 
 ## Band tracking
 
@@ -122,7 +122,7 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Device bypass to save CPU.** ngspice's device bypass (`option bypass=1`, a device whose terminal voltages moved less than the tolerances keeps its last evaluation) took about 25% off the ring runs and the whole deck's preset runs at tt, but it moved what the benches measure: the integral varactor came out 9% larger (0.956 against 0.876 pF), the integral pump's switching charge 8% larger, the fastest band 0.6% lower (1127.0 against 1133.6 MHz), the loop bench needed four preset runs instead of two, and the offset bench gave no figure on five of ten dies at tt (a vi leakage of -2.7 mA from one operating point, ngspice failing in the transient after it, and ring runs whose edge measurement found too few edges) (benches osc, model, drift, monitor, offset and loop at tt on the tree of 91f0993, one run each, on 2026-12-23). The benches keep full evaluation.
 
-**Operating points pay for every .ic.** ngspice applies each `.ic` node at every iteration of the transient's operating point by walking all nodes of the matrix, so the whole deck's operating point at tt took 50 s with the 78 bank-plate presets and 21 s without them, in the same 3257 iterations. The six ring-node presets make the plain Newton steps and dynamic gmin stepping fail, so every ring run at tt spends 2832 iterations (about 6 of its 15 to 18 CPU seconds) in true gmin stepping, against 590 without them. Starting the ring with a 50 ps current kick instead read the frequency 170 ppm off at 20 to 40 ns and still drifting by 40 ppm every 20 ns, because the bank plates' presets then no longer match the ring's phase, so the presets stay. Held bank plates would need no preset (one-off runs on the ring deck at band 8 and the whole deck at band 2, tt).
+**Operating points pay for every .ic.** ngspice applies each `.ic` node at every iteration of the transient's operating point by walking all nodes of the matrix, so the whole deck's operating point at tt took 50 s with the 78 bank-plate presets and 21 s without them, in the same 3257 iterations. The six ring-node presets make the plain Newton steps and dynamic gmin stepping fail, so every ring run at tt spends 2832 iterations (about 6 of its 15 to 18 CPU seconds) in true gmin stepping, against 590 without them. Starting the ring with a 50 ps current kick instead read the frequency 170 ppm low at 20 to 40 ns, still rising by 110 to 40 ppm in each 20 ns window up to 120 ns (means over 8 periods), because the bank plates' presets then no longer match the ring's phase, so the presets stay. Held bank plates would need no preset (one-off runs on the ring deck at band 8 and the whole deck at band 2, tt).
 
 **Crossing runs shared one folder.** The first crossings script named each run's configuration copy from variables assigned in the same `local` statement, which bash expands before assigning, so every run got the same name and the runs overwrote each other's folders. The names are now set in a statement of their own.
 

@@ -202,7 +202,7 @@ CPU seconds of one core, ngspice single-threaded, in the sign-off run of the tab
 | planted faults' reruns | | | | 1046 |
 | flow (OpenROAD's own logs; global and detailed routing 851 s, of which 482 s is pin access, run once in each) | | | | 922 |
 
-The run took 4652 s of wall time and 24304 CPU seconds (405 core-minutes), against 24437 CPU seconds for the run of 873ba01 earlier that day, on a tree that differs only in the loop bench's progress lines. The 200 core-minutes that CI must stay under are not met as measured on this machine. The machine was slow all day and its speed moved within the hour: the model bench at tt took 370 s alone on an idle machine (154 s on 2026-12-22 on the tree of 294ecea), and one ring run of the loop bench (band 8 at vmid, tt, 40 ns) took between 5.5 and 10 CPU seconds at different times on an otherwise idle machine. At the speed of 2026-12-22 the run would come to about 157 core-minutes, an estimate from the ratio of unchanged benches, not a measured run.
+The run took 4652 s of wall time and 24304 CPU seconds (405 core-minutes), against 24437 CPU seconds for the run of 873ba01 earlier that day, on a tree whose benches differ only in the loop bench's progress lines. The 200 core-minutes that CI must stay under are not met as measured on this machine. The machine was slow all day and its speed moved within the hour: the model bench at tt took 370 s alone on an idle machine (154 s on 2026-12-22 on the tree of 294ecea), and one ring run of the loop bench (band 8 at vmid, tt, 40 ns) took between 5.5 and 10 CPU seconds at different times on an otherwise idle machine. At the speed of 2026-12-22 the run would come to about 157 core-minutes, an estimate from the ratio of unchanged benches, not a measured run.
 
 Two savings were tried on 2026-12-23 and are not in the tree (design failures, "Verification"). ngspice's device bypass took about 25% off the ring and preset runs but moved the measured varactor, pump charge and band edges by 0.6 to 9% and broke the offset bench on half its dies. Every ring run spends 2832 Newton iterations, about 6 of its 15 to 18 CPU seconds at tt, finding an operating point with the ring's six node presets (590 without them), and every whole-deck operating point about 29 s on its 78 bank-plate presets. A ring started by a current kick instead read 170 ppm off, so the presets stay until the bank plates are held by keepers, which makes the plate presets unnecessary.
 

@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
+.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-nodeset signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
 
 all: tools
 
@@ -116,13 +116,17 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.
 		$(LOGIC_OBJ)/libVpll_ctrl.a $(LOGIC_OBJ)/libverilated.a -pthread
 
 # unit and command-line tests of the measurements and the model, and the controller's lint
-test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table rtl-lint
+test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-nodeset rtl-lint
 
 unit: $(BIN)/test_meas
 	$(BIN)/test_meas
 
 cli: $(BIN)/loopmeas
 	bash tests/test_cli.sh $(BIN)/loopmeas
+
+# the benches' operating points from a nodeset, on a resistor divider
+test-nodeset:
+	bash tests/test_nodeset.sh
 
 # the offset bench's zero search on a synthetic detector
 test-offset:

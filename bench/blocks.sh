@@ -58,6 +58,71 @@ blocks_run() {
 }
 blocks_errors='^[[:space:]]*(error|fatal)|simulation interrupted|timestep too small|singular matrix|failed!|aborted|no such vector|not found'
 
+# Operating points from a nodeset. A deck whose ring starts from node presets (.ic) sends
+# ngspice's operating point through gmin stepping: 3209 Newton iterations and 36 CPU s at tt
+# for the whole loop deck, and about 6 of the 10 to 15 s of a ring run. Started from the
+# operating point of an earlier deck of the same circuit, given as .nodeset, Newton takes 7
+# iterations and under a second to the same point (within 0.3 uV on every node of the loop
+# deck, 2026-12-23), and the ring's frequency came out the same to 6 digits from a nodeset
+# made in another band.
+#
+# blocks_nodeset FAMILY DECK: DECK (NAME.sp) includes the nodeset of FAMILY, less the nodes that
+# DECK presets. The first deck of a family makes it: a copy of the deck whose transient stops at
+# 0.1 ns with every vector saved (FAMILY_op.sp, its CPU in FAMILY_op.time and in
+# blocks_cpu.txt), of which the first row gives every node voltage.
+blocks_nodeset() {
+  local family=$1 deck=$2 dir values name
+  dir=$(dirname "$deck")
+  values=$dir/$family.op
+  name=$(basename "$deck" .sp)
+  if [ ! -s "$values" ]; then
+    awk -v data="$family"_op.txt '
+      /^\.control/ { control = 1 }
+      control && /^save / { print "save all"; next }
+      control && /^tran / { if (NF < 3) exit 1; $3 = "0.1n"; print
+                            print "set wr_singlescale"; print "set wr_vecnames"; print "wrdata " data " all"
+                            skip = 1; next }
+      skip && !/^\.endc/ { next }
+      /^\.endc/ { skip = 0 }
+      { print }' "$deck" >"$dir/${family}_op.sp" || {
+      echo "blocks: $deck has no transient to take an operating point from" >&2; return 1; }
+    grep -q "^wrdata ${family}_op.txt all" "$dir/${family}_op.sp" || {
+      echo "blocks: $deck has no transient to take an operating point from" >&2; return 1; }
+    if ! (cd "$dir" && /usr/bin/time -f "%U %S" -o "${family}_op.time" ngspice -b "${family}_op.sp" \
+        >"${family}_op.log" 2>&1); then
+      echo "blocks: ngspice failed on ${family}_op, see $dir/${family}_op.log" >&2
+      return 1
+    fi
+    if grep -q -i -E "$blocks_errors" "$dir/${family}_op.log"; then
+      echo "blocks: ngspice reported an error on ${family}_op, see $dir/${family}_op.log" >&2
+      return 1
+    fi
+    echo "${family}_op $(cat "$dir/${family}_op.time")" >>"$dir/blocks_cpu.txt"
+    # node voltages only: no branch current, device vector or internal node, and not the scale
+    awk 'NR == 1 { for (i = 1; i <= NF; i++) column[i] = $i; next }
+         NR == 2 { for (i = 2; i <= NF; i++) {
+                     n = tolower(column[i])
+                     if (n ~ /#|^m\.|^@|^i\(|^time$/) continue
+                     if ($i !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { bad = 1; exit 1 }
+                     print column[i], $i; count++ }
+                   exit }
+         END { if (bad || count == 0) exit 1 }' "$dir/${family}_op.txt" >"$values" || {
+      rm -f "$values"
+      echo "blocks: no node voltages in $dir/${family}_op.txt" >&2
+      return 1
+    }
+  fi
+  awk 'FNR == NR {
+         if (tolower($1) == ".ic")
+           for (i = 2; i <= NF; i++) { n = tolower($i); sub(/^v\(/, "", n); sub(/\)=.*/, "", n); preset[n] = 1 }
+         next }
+       !(tolower($1) in preset) { line = line " v(" $1 ")=" $2; if (++count % 8 == 0) { print ".nodeset" line; line = "" } }
+       END { if (line != "") print ".nodeset" line }' "$deck" "$values" >"$dir/$name.nodeset" || return 1
+  awk -v include=".include $dir/$name.nodeset" '/^\.control/ && !done { print include; done = 1 } { print }
+    END { exit !done }' "$deck" >"$deck.tmp" || { echo "blocks: $deck has no .control block" >&2; return 1; }
+  mv "$deck.tmp" "$deck"
+}
+
 # 'name = number' lines of a run's log into NAME.values
 blocks_values() {
   local name=$1
@@ -623,6 +688,7 @@ blocks_ring_table() {
     stop=$(awk '$1 == "stop" { print $3 }' <<<"$plan")
     [ -n "$step" ] && [ -n "$stop" ] || { echo "blocks: no plan for $name" >&2; return 1; }
     blocks_ring_deck "$name" "$header" "$band" "$blocks_dir/$name.schedule" "$step" "$stop" || return 1
+    blocks_nodeset "ringtable_$label" "$blocks_dir/$name.sp" || return 1
     blocks_run "$name" || return 1
     if [ "$name" = "param_${label}_pilot" ]; then
       "$blocks_tool" ring "$label" "$band" "$blocks_dir/$name.schedule" "$blocks_dir/$name.txt" \

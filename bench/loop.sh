@@ -134,6 +134,7 @@ EOF
 ring_mhz() {
   local name=$1
   ring_deck "$@"
+  blocks_nodeset ring "$dir/$name.sp" || exit 1
   run "$name" 40
   "$meas" freq "$name.txt" "v(ck)" --from 20e-9 --to 40e-9 > "$name.fig"
   figure freq_mhz "$name.fig"
@@ -418,6 +419,7 @@ drop=0
 for iteration in 1 2 3 4 5 6; do
   vi_start=$(awk -v v="$vi" -v d="$drop" 'BEGIN { printf "%.6f", v + d }')
   deck "preset$iteration" $band 1000 "$vi_start" "$vi" free "$(reference_pwl 5 60)" "0 0 1n 0" 60 "$probe_save"
+  blocks_nodeset core "$dir/preset$iteration.sp" || exit 1
   run "preset$iteration" 60
   "$meas" freq "preset$iteration.txt" "v(xcore.ck)" --from 30e-9 --to 60e-9 > "preset$iteration.fig"
   "$meas" average "preset$iteration.txt" "v(xcore.vi)" --from 30e-9 --to 60e-9 >> "preset$iteration.fig"
@@ -492,6 +494,7 @@ while :; do
   edge_near main.sp "$stop" || break
   stop=$(awk -v s="$stop" 'BEGIN { printf "%.1f", s + 0.5 }')
 done
+blocks_nodeset core "$dir/main.sp" || exit 1
 echo "projected_main_cpu_s = $(awk -v r="$rate" -v s="$stop" 'BEGIN { printf "%.0f", r * s / 1000 }')"
 echo "stage: main run of $stop ns"
 run main "$stop" watch

@@ -131,6 +131,7 @@ wrdata band$band.txt v(ck)
 .endc
 .end
 EOF
+  blocks_nodeset osc "$dir/band$band.sp"
 done
 
 seq -f "band%g" 0 15 | xargs -P "$jobs" -I{} bash -c 'simulate {}'
@@ -228,6 +229,7 @@ wrdata unit.txt v(ck)
 .end
 EOF
 } > unit.sp
+blocks_nodeset osc "$dir/unit.sp"
 simulate unit
 
 # each point over its last 32 ns; a point near the rails differs from its neighbour

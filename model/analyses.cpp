@@ -244,12 +244,14 @@ StepFigures step(const Params& params, const StepCase& step_case)
 
     StepFigures figures;
     figures.samples = meas::phase_errors(log.references, log.feedbacks, -period / 4, step_case.length);
-    figures.lock = meas::lock_figures(figures.samples);
+    figures.lock = meas::lock_figures(figures.samples, 20, step_case.settle_band, step_case.about);
 
-    // Shortest run, in whole cycles, whose last 20 cycles settle and agree
-    // between their halves within 2 ps, as the transistor run requires
+    // Shortest run, in whole cycles, that holds at least 32 cycles, ends 20 cycles inside
+    // the band, and whose last 20 cycles agree between their halves within 2 ps, as the
+    // transistor run requires
     const std::size_t window = 20;
     std::size_t count = static_cast<std::size_t>(std::lround(figures.lock.settling_time / period)) + 1 + window;
+    count = std::max<std::size_t>(count, 32);
     for (; count <= figures.samples.size(); ++count) {
         double first_half = 0;
         double second_half = 0;
@@ -261,10 +263,25 @@ StepFigures step(const Params& params, const StepCase& step_case)
         if (std::fabs(figures.window_halves) <= 2 * ps)
             break;
     }
-    if (count > figures.samples.size())
-        throw Error("the step has not settled within the run, lengthen it");
-    figures.settle_predicted = count * period;
+    // A run that ends before that leaves no length to plan with, which is not an error
+    // for a run that only mirrors a transistor run of a given length
+    figures.settle_predicted = count > figures.samples.size() ? 0 : count * period;
     return figures;
+}
+
+LoopModes loop_modes(const LoopGains& gains)
+{
+    if (!(gains.kp > 0 && gains.ki > 0))
+        throw Error("loop gains must be positive for the loop's time constants");
+    const double discriminant = gains.kp * gains.kp - 4 * gains.ki;
+    LoopModes modes;
+    if (discriminant <= 0) {
+        modes.slow = modes.fast = 2 / gains.kp;
+        return modes;
+    }
+    modes.slow = 2 / (gains.kp - std::sqrt(discriminant));
+    modes.fast = 2 / (gains.kp + std::sqrt(discriminant));
+    return modes;
 }
 
 // Cold start and drift

@@ -7,6 +7,7 @@
 #include "response.hpp"
 
 #include <functional>
+#include <limits>
 #include <memory>
 #include <vector>
 
@@ -64,14 +65,26 @@ struct StepCase {
     double vp = 0;
     double start_error = 0;
     double length = 20e-6;
+    double settle_band = 10e-12;                             // settling band about the level below
+    double about = std::numeric_limits<double>::quiet_NaN();  // NaN: the run's final mean
 };
 
 struct StepFigures {
     meas::LockFigures lock{};
     std::vector<meas::PhaseSample> samples;
-    double settle_predicted = 0;  // run length after the step that a transistor run needs
+    double settle_predicted = 0;  // run length after the step that a transistor run needs, 0 when
+                                  // the run ended before it
     double window_halves = 0;     // at that length
 };
+
+// Time constants of the closed loop's two poles, s^2 + kp s + ki = 0, from the
+// closed-form gains; both are 2 / kp when the poles are complex
+struct LoopModes {
+    double slow = 0;
+    double fast = 0;
+};
+
+LoopModes loop_modes(const LoopGains& gains);
 
 StepFigures step(const Params& params, const StepCase& step_case);
 

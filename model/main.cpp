@@ -21,7 +21,7 @@ const char* help_text =
     "\n"
     "  bandwidth PARAMS --n N [--icp-base B]\n"
     "  step PARAMS --n N --band B (--vi V --vp V --start-error PS | --step PS) [--length US] [--trace FILE]\n"
-    "       [--icp-base B]\n"
+    "       [--icp-base B] [--settle-band PS] [--about PS|lock]\n"
     "  lock PARAMS --n N [--duty PCT] [--offset PCT]\n"
     "  drift PARAMS --n N --from slow|fast [--trace FILE]\n"
     "  summary PARAMS          bandwidth and cold lock at N = 10, 12, 14, 16\n"
@@ -157,7 +157,7 @@ int run_step(int argc, char** argv)
 {
     const Arguments arguments(argc, argv,
                               {"--n", "--band", "--vi", "--vp", "--start-error", "--step", "--length", "--trace",
-                               "--icp-base"});
+                               "--icp-base", "--settle-band", "--about"});
     const Params params = load_params(arguments.params);
     StepCase step_case;
     step_case.ratio = arguments.ratio();
@@ -166,13 +166,18 @@ int run_step(int argc, char** argv)
         step_case.length = arguments.number("--length") / us;
     if (arguments.has("--icp-base"))
         step_case.icp_base = arguments.integer("--icp-base");
+    if (arguments.has("--settle-band")) {
+        step_case.settle_band = arguments.number("--settle-band") / ps;
+        if (!(step_case.settle_band > 0))
+            throw Usage("--settle-band must be a positive number of ps");
+    }
 
     // Either an explicit start, or a step away from the model's own locked point
     if (arguments.has("--step") == (arguments.has("--vi") || arguments.has("--vp") || arguments.has("--start-error")))
         throw Usage("give either --step or all of --vi, --vp and --start-error");
+    const LockedPoint point =
+        locked_point(params, params.rings(params.ring), step_case.ratio, step_case.band, step_case.icp_base);
     if (arguments.has("--step")) {
-        const LockedPoint point =
-            locked_point(params, params.rings(params.ring), step_case.ratio, step_case.band, step_case.icp_base);
         step_case.vi = point.vi;
         step_case.vp = point.vp;
         step_case.start_error = point.error + arguments.number("--step") / ps;
@@ -185,18 +190,38 @@ int run_step(int argc, char** argv)
         step_case.start_error = arguments.number("--start-error") / ps;
     }
 
+    // overshoot and settling about a given error, or the model's own locked point
+    if (arguments.has("--about")) {
+        if (arguments.text("--about") == "lock")
+            step_case.about = point.error;
+        else
+            step_case.about = arguments.number("--about") / ps;
+    }
+
     const StepFigures figures = step(params, step_case);
     if (arguments.has("--trace"))
         write_trace(arguments.text("--trace"), figures.samples);
     print("start_error_ps", figures.lock.start_error * ps);
     print("peak_error_ps", figures.lock.peak_error * ps);
     print("settling_ns", figures.lock.settling_time * 1e9);
+    print("settled_cycles", static_cast<double>(figures.lock.settled_cycles));
     print("static_phase_ps", figures.lock.static_phase * ps);
     print("lock_wander_ps", figures.lock.wander * ps);
     print("mean_phase_ps", figures.lock.mean_phase * ps);
-    print("settle_us_predicted", figures.settle_predicted * us);
-    print("window_halves_ps", figures.window_halves * ps);
+    // printed only where the run was long enough to give it
+    if (figures.settle_predicted > 0) {
+        print("settle_us_predicted", figures.settle_predicted * us);
+        print("window_halves_ps", figures.window_halves * ps);
+    }
     print("cycles", static_cast<double>(figures.lock.cycles));
+    // the loop's two modes at the locked point; in the slow one vi and the phase error
+    // move together as dvi/dt = ki' e, so vi's share is -ki' tau_slow per unit of error
+    const ClosedForm form = closed_form(params, params.rings(params.ring), step_case.band, step_case.icp_base, point);
+    const LoopModes modes = loop_modes(form.gains);
+    const double ki_vi = form.ii * params.positive("fref") / (params.positive("ci") + params.get("cvi"));
+    print("slow_tau_us", modes.slow * us);
+    print("fast_tau_us", modes.fast * us);
+    print("slow_vi_mv_per_ps", -ki_vi * modes.slow * 1e3 / ps);
     return 0;
 }
 

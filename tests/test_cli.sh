@@ -141,6 +141,23 @@ expect_failure freq_unknown_option "unknown option --window"
 run freq_bad_value freq "$clock" 'v(ck)' --from 0 --to 41x
 expect_failure freq_bad_value "'41x' is not a number"
 
+# periods alternating 1.2 and 1.3 ns: an odd count is biased either way, an even one is not
+alternating="$cases/alternating.txt"
+run freq_alternating_odd freq "$alternating" 'v(ck)' --from 0.5n --to 15n
+expect_figures freq_alternating_odd "freq_mhz 802.92 0.005"
+
+run freq_alternating_even freq "$alternating" 'v(ck)' --from 0.5n --to 15n --even
+expect_figures freq_alternating_even "freq_mhz 800 1e-6"
+
+run freq_alternating_odd_late freq "$alternating" 'v(ck)' --from 1.5n --to 14n
+expect_figures freq_alternating_odd_late "freq_mhz 796.46 0.005"
+
+run freq_alternating_even_late freq "$alternating" 'v(ck)' --from 1.5n --to 14n --even
+expect_figures freq_alternating_even_late "freq_mhz 800 1e-6"
+
+run freq_even_too_few freq "$alternating" 'v(ck)' --from 0.5n --to 2.5n --even
+expect_failure freq_even_too_few "after an even count"
+
 # edges
 run edges_rise edges "$clock" 'v(ck)'
 expect_lines edges_rise 10 "1 1e-9 1e-18" "2 5e-9 1e-18" "10 37e-9 1e-18"
@@ -157,26 +174,45 @@ expect_failure edges_none "no edges"
 # loop
 run loop_step loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --spur-last 16
 expect_figures loop_step "start_error_ps 200 1e-3" "peak_error_ps 21 1e-3" "settling_ns 100 1e-4" \
-    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" "ref_spur_dbc -44.036 0.05" \
+    "settled_cycles 20 0" "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" "ref_spur_dbc -44.036 0.05" \
     "spur_fref16_dbc -51.996 0.05" "power_mw 9 1e-5" "mean_phase_ps 30 1e-3" "cycles 26 0"
 
 run loop_from_last loop "$loop" "${loop_columns[@]}" --vdd 'v(vdd)' --fref 50meg --from 50n --last 10 \
     --spur-last 16
 expect_figures loop_from_last "start_error_ps 22 1e-3" "peak_error_ps 1.6 1e-3" "settling_ns 40 1e-4" \
-    "lock_wander_ps 0.6 1e-3" "static_phase_ps 30.4 1e-3" "window_halves_ps 0.8 1e-3" \
+    "settled_cycles 20 0" "lock_wander_ps 0.6 1e-3" "static_phase_ps 30.4 1e-3" "window_halves_ps 0.8 1e-3" \
     "ref_spur_dbc -44.036 0.05" "spur_fref16_dbc -51.996 0.05" "power_mw 8.75 1e-5" "mean_phase_ps 30.4 1e-3" \
     "cycles 23 0"
 
 run loop_supply loop "$loop" "${loop_columns[@]}" --vdd 1.7 --fref 50e6 --spur-last 16
 expect_figures loop_supply "start_error_ps 200 1e-3" "peak_error_ps 21 1e-3" "settling_ns 100 1e-4" \
-    "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" "ref_spur_dbc -44.036 0.05" \
+    "settled_cycles 20 0" "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" "ref_spur_dbc -44.036 0.05" \
     "spur_fref16_dbc -51.996 0.05" "power_mw 8.5 1e-5" "mean_phase_ps 30 1e-3" "cycles 26 0"
 
 # default windows: 20 periods for the phase figures and 32 for the spurs
 run loop_long loop "$cases/loop_long.txt" "${loop_columns[@]}" --vdd 1.8 --fref 50e6
 expect_figures loop_long "start_error_ps 200 1e-3" "peak_error_ps 22.5 1e-3" "settling_ns 120 1e-4" \
-    "lock_wander_ps 1.5 1e-3" "static_phase_ps 31.5 1e-3" "window_halves_ps 3 1e-3" "ref_spur_dbc -48.473 0.05" \
+    "settled_cycles 34 0" "lock_wander_ps 1.5 1e-3" "static_phase_ps 31.5 1e-3" "window_halves_ps 3 1e-3" "ref_spur_dbc -48.473 0.05" \
     "spur_fref16_dbc -45.974 0.05" "power_mw 9 1e-5" "mean_phase_ps 31.5 1e-3" "cycles 41 0"
+
+# overshoot and settling about a given level, 1 ps above the final mean, into 4 ps: the
+# overshoot grows by that picosecond and the last edge outside the band is index 6
+run loop_about loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --spur-last 16 --about 31 --band 4
+expect_figures loop_about "start_error_ps 200 1e-3" "peak_error_ps 22 1e-3" "settling_ns 120 1e-4" \
+    "settled_cycles 19 0" "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" \
+    "ref_spur_dbc -44.036 0.05" "spur_fref16_dbc -51.996 0.05" "power_mw 9 1e-5" "mean_phase_ps 30 1e-3" "cycles 26 0"
+
+# the same level below the mean: the overshoot shrinks, and index 6 is still the last outside 4 ps
+run loop_about_below loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --spur-last 16 --about 29 --band 4
+expect_figures loop_about_below "start_error_ps 200 1e-3" "peak_error_ps 20 1e-3" "settling_ns 120 1e-4" \
+    "settled_cycles 19 0" "lock_wander_ps 9 1e-3" "static_phase_ps 30 1e-3" "window_halves_ps 0.8 1e-3" \
+    "ref_spur_dbc -44.036 0.05" "spur_fref16_dbc -51.996 0.05" "power_mw 9 1e-5" "mean_phase_ps 30 1e-3" "cycles 26 0"
+
+run loop_bad_band loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --spur-last 16 --band -4
+expect_failure loop_bad_band "--band"
+
+run loop_bad_about loop "$loop" "${loop_columns[@]}" --vdd 1.8 --fref 50e6 --spur-last 16 --about x
+expect_failure loop_bad_about "'x' is not a number"
 
 run loop_short loop "$cases/loop_short.txt" "${loop_columns[@]}" --vdd 1.8 --fref 50e6
 expect_failure loop_short "need 33"
@@ -238,7 +274,13 @@ expect_failure opposite_missing_column "no column 'v(nothing)'"
 
 # window ahead of a step
 run window_long window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 590n
-expect_figures window_long "mean_phase_ps 32.7 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0"
+expect_figures window_long "mean_phase_ps 32.7 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0" "halves_ps -0.6 1e-3" \
+    "slope_ps_per_us 8.181818 1e-4"
+
+# a window that falls: the sign of the halves and of the slope turns
+run window_falling window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 590n --to 790n
+expect_figures window_falling "mean_phase_ps 30.3 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0" "halves_ps 0.6 1e-3" \
+    "slope_ps_per_us -8.181818 1e-4"
 
 run window_outside window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 900n
 expect_failure window_outside "outside the data"

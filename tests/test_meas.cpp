@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <limits>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -329,6 +330,20 @@ void test_phase_window()
     check_near(meas::first_paired_edge(reference, feedback, 50 * ns), 60 * ns, 0, "first paired edge after a start");
 }
 
+void test_frequency_even()
+{
+    // periods alternate 1.2 and 1.3 ns: 11 periods read high, 9 read low, even counts read 800 MHz
+    std::vector<double> edges{1 * ns};
+    for (int k = 1; k < 12; ++k)
+        edges.push_back(edges.back() + (k % 2 ? 1.2 : 1.3) * ns);
+    check_near(meas::frequency(edges, 0, 15 * ns), 11 / (13.7 * ns), 1e3, "odd count from a short period");
+    check_near(meas::frequency_even(edges, 0, 15 * ns), 800e6, 1e3, "even count from a short period");
+    check_near(meas::frequency(edges, 1.5 * ns, 14 * ns), 9 / (11.3 * ns), 1e3, "odd count from a long period");
+    check_near(meas::frequency_even(edges, 1.5 * ns, 14 * ns), 800e6, 1e3, "even count from a long period");
+    check_near(meas::frequency_even(edges, 0, 14 * ns), 800e6, 1e3, "count already even");
+    check_throws([&] { meas::frequency_even(edges, 0.5 * ns, 2.5 * ns); }, "after an even count", "one period");
+}
+
 // Lock figures
 
 std::vector<meas::PhaseSample> step_samples(const std::vector<double>& deviations_ps, double offset_ps, double sign)
@@ -404,6 +419,49 @@ void test_lock_band_and_window()
     check_throws([&] { meas::lock_figures(samples, 27); }, "26 phase errors", "too few errors");
     check_throws([&] { meas::lock_figures({}, 20); }, "0 phase errors", "no errors");
     check_throws([&] { meas::lock_figures(samples, 0); }, "at least one", "empty window");
+}
+
+void test_lock_about_level()
+{
+    const std::vector<meas::PhaseSample> samples = step_samples(step_response, 30, 1);
+    const meas::LockFigures above = meas::lock_figures(samples, 20, 4 * ps, 31 * ps);
+    check_near(above.about, 31 * ps, 1e-17, "level above the mean");
+    check_near(above.peak_error, 22 * ps, 1e-17, "overshoot about a level above the mean");
+    check_near(above.settling_time, 120 * ns, 1e-18, "settling into 4 ps about it");
+    check(above.settled_cycles == 19, "19 edges inside the band at the end");
+    check_near(above.mean_phase, 30 * ps, 1e-17, "final mean unchanged");
+
+    const meas::LockFigures below = meas::lock_figures(samples, 20, 4 * ps, 29 * ps);
+    check_near(below.peak_error, 20 * ps, 1e-17, "overshoot about a level below the mean");
+    check_near(below.settling_time, 120 * ns, 1e-18, "settling below");
+
+    // a step the other way round, and a run that never leaves the band
+    const meas::LockFigures negative = meas::lock_figures(step_samples(step_response, 30, -1), 20, 4 * ps, -31 * ps);
+    check_near(negative.peak_error, 22 * ps, 1e-17, "overshoot of a negative step");
+    check(negative.settled_cycles == 19, "settled edges of a negative step");
+    const meas::LockFigures flat = meas::lock_figures(step_samples(std::vector<double>(26, 1.0), 30, 1), 20, 4 * ps);
+    check_near(flat.settling_time, 0, 1e-18, "never outside");
+    check(flat.settled_cycles == 26, "every edge inside");
+
+    check_throws([&] { meas::lock_figures(samples, 20, 0); }, "band must be positive", "zero band");
+    check_throws([&] { meas::lock_figures(samples, 20, 4 * ps, std::numeric_limits<double>::infinity()); },
+                 "not finite", "infinite level");
+}
+
+void test_phase_slope()
+{
+    // 3 ps more every 20 ns cycle is 150 ps per us; the same falling turns the sign
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (int k = 0; k < 10; ++k) {
+        rising.push_back(3 * k);
+        falling.push_back(-3 * k);
+    }
+    check_near(meas::phase_slope(step_samples(rising, 30, 1)), 150 * ps / (1 * ns * 1000), 1e-12, "rising slope");
+    check_near(meas::phase_slope(step_samples(falling, 30, 1)), -150 * ps / (1 * ns * 1000), 1e-12, "falling slope");
+    check_near(meas::phase_slope(step_samples(std::vector<double>(5, 2.0), 30, 1)), 0, 1e-15, "flat");
+    check_throws([&] { meas::phase_slope(step_samples({1.0}, 30, 1)); }, "a slope needs two", "one error");
+    check_throws([&] { meas::phase_slope({{1 * ns, 0}, {1 * ns, 1 * ps}}); }, "all at one time", "one time");
 }
 
 void test_lock_window_halves()
@@ -973,6 +1031,7 @@ int main()
         {"edges_bad_input", test_edges_bad_input},
         {"frequency_clock", test_frequency_clock},
         {"frequency_window", test_frequency_window},
+        {"frequency_even", test_frequency_even},
         {"window_check", test_window_check},
         {"phase_sign", test_phase_sign},
         {"phase_nearest", test_phase_nearest},
@@ -985,6 +1044,8 @@ int main()
         {"lock_no_overshoot", test_lock_no_overshoot},
         {"lock_band_and_window", test_lock_band_and_window},
         {"lock_window_halves", test_lock_window_halves},
+        {"lock_about_level", test_lock_about_level},
+        {"phase_slope", test_phase_slope},
         {"spur_known", test_spur_known},
         {"spur_phase", test_spur_phase},
         {"spur_double", test_spur_double},

@@ -198,6 +198,51 @@ void test_step_sign()
     }
 }
 
+void test_step_about_lock()
+{
+    // Taken about the locked point, a tighter band settles later, and the planned run
+    // never holds fewer than 32 cycles
+    const Params params = parse(small_params());
+    const LockedPoint point = locked_point(params, params.ring, 16, 2, 6);
+    StepCase step_case;
+    step_case.band = 2;
+    step_case.vi = point.vi;
+    step_case.vp = point.vp;
+    step_case.start_error = point.error + 200 * ps;
+    step_case.length = 8e-6;
+    step_case.about = point.error;
+    step_case.settle_band = 10 * ps;
+    const StepFigures wide = step(params, step_case);
+    step_case.settle_band = 4 * ps;
+    const StepFigures tight = step(params, step_case);
+    check_near(wide.lock.about, point.error, 1e-18, "level is the locked error");
+    check(tight.lock.settling_time > wide.lock.settling_time, "4 ps settles after 10 ps");
+    check(tight.settle_predicted >= 32 * 20 * ns - 1e-15, "at least 32 cycles");
+    check(tight.settle_predicted >= tight.lock.settling_time + 20 * 20 * ns, "20 cycles inside after settling");
+    check(tight.lock.settled_cycles >= 20, "the run ends inside the band");
+}
+
+void test_loop_modes()
+{
+    // s^2 + 5e6 s + 4e12 = (s + 1e6)(s + 4e6)
+    LoopGains gains;
+    gains.kp = 5e6;
+    gains.ki = 4e12;
+    LoopModes modes = loop_modes(gains);
+    check_near(modes.slow, 1e-6, 1e-15, "slow time constant");
+    check_near(modes.fast, 0.25e-6, 1e-15, "fast time constant");
+
+    // complex poles decay as exp(-kp t / 2)
+    gains.kp = 1e6;
+    gains.ki = 1e12;
+    modes = loop_modes(gains);
+    check_near(modes.slow, 2e-6, 1e-15, "envelope, slow");
+    check_near(modes.fast, 2e-6, 1e-15, "envelope, fast");
+
+    gains.ki = 0;
+    check_throws([&] { loop_modes(gains); }, "must be positive", "no integral gain");
+}
+
 // Closed-loop response
 
 void test_closed_form_proportional()
@@ -764,6 +809,8 @@ int main()
         {"vp_relaxation", test_vp_relaxation},
         {"locked_point", test_locked_point},
         {"step_sign", test_step_sign},
+        {"step_about_lock", test_step_about_lock},
+        {"loop_modes", test_loop_modes},
         {"closed_form_proportional", test_closed_form_proportional},
         {"closed_form_second_order", test_closed_form_second_order},
         {"closed_form_delay_and_pole", test_closed_form_delay_and_pole},

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <set>
 #include <string>
@@ -20,8 +21,10 @@ const char* const help_text =
     "figure as 'name = number'. Columns are named exactly as in the header.\n"
     "Option values take SPICE scale suffixes (for example 2.5u or 50meg).\n"
     "\n"
-    "  loopmeas freq FILE COLUMN --from T0 --to T1 [--threshold V]\n"
-    "      freq_mhz from the rising edges between T0 and T1 (seconds)\n"
+    "  loopmeas freq FILE COLUMN --from T0 --to T1 [--threshold V] [--even]\n"
+    "      freq_mhz from the rising edges between T0 and T1 (seconds); with\n"
+    "      --even, from an even number of periods, the last edge left out when\n"
+    "      the count would be odd, for a clock whose periods alternate\n"
     "\n"
     "  loopmeas edges FILE COLUMN [--threshold V] [--fall]\n"
     "      edge times in seconds, one a line\n"
@@ -32,9 +35,10 @@ const char* const help_text =
     "\n"
     "  loopmeas loop FILE --ref COL --fb COL --out COL --supply COL --vdd V\n"
     "                --fref HZ [--threshold V] [--from T] [--last K] [--spur-last S]\n"
-    "      start_error_ps, peak_error_ps, settling_ns, lock_wander_ps,\n"
-    "      static_phase_ps, window_halves_ps, ref_spur_dbc, spur_fref16_dbc,\n"
-    "      power_mw, mean_phase_ps, cycles\n"
+    "                [--about PS] [--band PS]\n"
+    "      start_error_ps, peak_error_ps, settling_ns, settled_cycles,\n"
+    "      lock_wander_ps, static_phase_ps, window_halves_ps, ref_spur_dbc,\n"
+    "      spur_fref16_dbc, power_mw, mean_phase_ps, cycles\n"
     "      Phase error is t_fb - t_ref at each reference edge from T on (default:\n"
     "      the first reference edge with a feedback edge inside half a period)\n"
     "      up to half a period before the end of the data. The last K reference\n"
@@ -42,8 +46,11 @@ const char* const help_text =
     "      window_halves_ps is the difference between the mean errors of their\n"
     "      first and second halves. The last S periods (default 32, a multiple\n"
     "      of 16) give the spurs at fref and fref/16. Peak error is the\n"
-    "      overshoot about the final mean, and settling ends at the last edge\n"
-    "      more than 10 ps from it. --vdd takes a number in volts or a voltage\n"
+    "      overshoot about the error PS given by --about (default: the final\n"
+    "      mean), settling ends at the last edge more than the --band PS\n"
+    "      (default 10) from it, and settled_cycles counts the edges after that\n"
+    "      one. start_error_ps is the first error's magnitude about zero.\n"
+    "      --vdd takes a number in volts or a voltage\n"
     "      column. The supply column is the current of the supply source as\n"
     "      ngspice reports it (negative when the circuit draws power).\n"
     "\n"
@@ -55,8 +62,11 @@ const char* const help_text =
     "      opposite sides of V\n"
     "\n"
     "  loopmeas window FILE --ref COL --fb COL --from T0 --to T1 [--threshold V]\n"
-    "      mean_phase_ps, lock_wander_ps and cycles of the reference edges from\n"
-    "      T0 to T1, for the locked interval ahead of a step\n"
+    "      mean_phase_ps, lock_wander_ps, cycles, halves_ps (mean error of the\n"
+    "      first half of the edges less that of the second, the middle edge left\n"
+    "      out when the count is odd) and slope_ps_per_us (least-squares slope)\n"
+    "      of the reference edges from T0 to T1, for the locked interval ahead\n"
+    "      of a step\n"
     "\n"
     "  loopmeas lockpoint FILE --code C --fref HZ\n"
     "      static_phase_pred_ps, qi_zero_fc, qp_lock_fc, vmid_v and vp_lock_v from\n"
@@ -150,7 +160,7 @@ double threshold_for(const Arguments& arguments, const std::vector<double>& valu
 
 int run_freq(int argc, char** argv)
 {
-    const Arguments arguments = parse_arguments(argc, argv, 2, {"--from", "--to", "--threshold"}, {});
+    const Arguments arguments = parse_arguments(argc, argv, 2, {"--from", "--to", "--threshold"}, {"--even"});
     const double start = arguments.number("--from");
     const double stop = arguments.number("--to");
     const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
@@ -159,7 +169,9 @@ int run_freq(int argc, char** argv)
     meas::check_window(wave.time(), start, stop);
     const double threshold = threshold_for(arguments, values);
     const std::vector<double> edges = meas::edge_times(wave.time(), values, threshold, meas::Slope::rise);
-    print_figures({{"freq_mhz", meas::frequency(edges, start, stop) / 1e6}});
+    const double hz = arguments.switches.count("--even") ? meas::frequency_even(edges, start, stop)
+                                                         : meas::frequency(edges, start, stop);
+    print_figures({{"freq_mhz", hz / 1e6}});
     return 0;
 }
 
@@ -187,7 +199,8 @@ int run_loop(int argc, char** argv)
 {
     const Arguments arguments = parse_arguments(
         argc, argv, 1,
-        {"--ref", "--fb", "--out", "--supply", "--vdd", "--fref", "--threshold", "--from", "--last", "--spur-last"},
+        {"--ref", "--fb", "--out", "--supply", "--vdd", "--fref", "--threshold", "--from", "--last", "--spur-last",
+         "--about", "--band"},
         {});
     const double reference_hz = arguments.number("--fref");
     if (!(reference_hz > 0))
@@ -248,7 +261,19 @@ int run_loop(int argc, char** argv)
         throw meas::Error(std::to_string(samples.size()) + " reference edges, the final windows of " +
                           std::to_string(last) + " and " + std::to_string(spur_last) + " periods need " +
                           std::to_string(needed));
-    const meas::LockFigures lock = meas::lock_figures(samples, last);
+    double band = 10e-12;
+    if (arguments.has("--band")) {
+        band = arguments.number("--band") * 1e-12;
+        if (!(band > 0 && band < 1e-9))
+            throw Usage("--band must be a positive number of ps below 1000");
+    }
+    double about = std::numeric_limits<double>::quiet_NaN();
+    if (arguments.has("--about")) {
+        about = arguments.number("--about") * 1e-12;
+        if (!std::isfinite(about))
+            throw Usage("--about must be a number of ps");
+    }
+    const meas::LockFigures lock = meas::lock_figures(samples, last, band, about);
 
     // final windows
     const double window_start = samples[samples.size() - 1 - last].time;
@@ -266,6 +291,7 @@ int run_loop(int argc, char** argv)
         {"start_error_ps", std::fabs(lock.start_error) * 1e12},
         {"peak_error_ps", lock.peak_error * 1e12},
         {"settling_ns", lock.settling_time * 1e9},
+        {"settled_cycles", static_cast<double>(lock.settled_cycles)},
         {"lock_wander_ps", lock.wander * 1e12},
         {"static_phase_ps", lock.static_phase * 1e12},
         {"window_halves_ps", std::fabs(lock.window_halves) * 1e12},
@@ -351,6 +377,8 @@ int run_window(int argc, char** argv)
         {"mean_phase_ps", lock.mean_phase * 1e12},
         {"lock_wander_ps", lock.wander * 1e12},
         {"cycles", static_cast<double>(lock.cycles)},
+        {"halves_ps", lock.window_halves * 1e12},
+        {"slope_ps_per_us", meas::phase_slope(samples) * 1e6},
     });
     return 0;
 }

@@ -249,6 +249,17 @@ double frequency(const std::vector<double>& edges, double start, double stop)
     return (inside.size() - 1) / (inside.back() - inside.front());
 }
 
+double frequency_even(const std::vector<double>& edges, double start, double stop)
+{
+    std::vector<double> inside = edges_between(edges, start, stop);
+    if (inside.size() % 2 == 0 && !inside.empty())
+        inside.pop_back();
+    if (inside.size() < 3)
+        throw Error(std::to_string(inside.size()) +
+                    " rising edges inside the window after an even count, two periods need three");
+    return (inside.size() - 1) / (inside.back() - inside.front());
+}
+
 double mean_period(const std::vector<double>& edges)
 {
     if (edges.size() < 2)
@@ -309,7 +320,7 @@ double first_paired_edge(const std::vector<double>& reference, const std::vector
 
 // Lock figures
 
-LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t last, double band)
+LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t last, double band, double about)
 {
     if (last < 1)
         throw Error("the final window needs at least one reference edge");
@@ -343,22 +354,52 @@ LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t la
         figures.window_halves = (early - late) / half;
     }
 
-    // Overshoot is taken about the final mean rather than zero, because a
-    // static phase error would otherwise hide it.
-    const double direction = figures.start_error - figures.mean_phase;
+    // Overshoot is taken about the final mean, or the given level, rather than zero,
+    // because a static phase error would otherwise hide it.
+    if (!(band > 0))
+        throw Error("the settling band must be positive");
+    figures.about = std::isnan(about) ? figures.mean_phase : about;
+    if (!std::isfinite(figures.about))
+        throw Error("the level for overshoot and settling is not finite");
+    const double direction = figures.start_error - figures.about;
     for (const PhaseSample& sample : samples) {
-        const double deviation = sample.error - figures.mean_phase;
+        const double deviation = sample.error - figures.about;
         if (direction > 0)
             figures.peak_error = std::max(figures.peak_error, -deviation);
         else if (direction < 0)
             figures.peak_error = std::max(figures.peak_error, deviation);
     }
 
-    // settling
-    for (const PhaseSample& sample : samples)
-        if (std::fabs(sample.error - figures.mean_phase) > band)
-            figures.settling_time = sample.time - samples.front().time;
+    // settling, and the errors inside the band since the last one outside it
+    for (std::size_t i = 0; i < samples.size(); ++i)
+        if (std::fabs(samples[i].error - figures.about) > band) {
+            figures.settling_time = samples[i].time - samples.front().time;
+            figures.settled_cycles = samples.size() - 1 - i;
+        }
+    if (figures.settling_time == 0 && !(std::fabs(samples.front().error - figures.about) > band))
+        figures.settled_cycles = samples.size();
     return figures;
+}
+
+double phase_slope(const std::vector<PhaseSample>& samples)
+{
+    if (samples.size() < 2)
+        throw Error(std::to_string(samples.size()) + " phase errors, a slope needs two");
+    double mean_time = 0;
+    double mean_error = 0;
+    for (const PhaseSample& sample : samples) {
+        mean_time += sample.time / samples.size();
+        mean_error += sample.error / samples.size();
+    }
+    double spread = 0;
+    double product = 0;
+    for (const PhaseSample& sample : samples) {
+        spread += (sample.time - mean_time) * (sample.time - mean_time);
+        product += (sample.time - mean_time) * (sample.error - mean_error);
+    }
+    if (!(spread > 0))
+        throw Error("phase errors all at one time, no slope");
+    return product / spread;
 }
 
 // Spurs

@@ -3,6 +3,7 @@
 
 #include <cstddef>
 #include <istream>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -51,6 +52,10 @@ std::vector<double> edge_times(const std::vector<double>& time, const std::vecto
 std::vector<double> edges_between(const std::vector<double>& edges, double start, double stop);
 
 double frequency(const std::vector<double>& edges, double start, double stop);
+
+// The same from an even number of periods between the first edge in the window and the
+// last edge that keeps the count even, for a clock whose periods alternate in length
+double frequency_even(const std::vector<double>& edges, double start, double stop);
 double mean_period(const std::vector<double>& edges);
 
 // Phase error at each reference edge
@@ -74,10 +79,18 @@ struct LockFigures {
     double static_phase;
     double mean_phase;
     double window_halves;
+    double about;                // level that overshoot and settling are taken about
+    std::size_t settled_cycles;  // trailing errors within the band about that level
     std::size_t cycles;
 };
 
-LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t last = 20, double band = 10e-12);
+// Overshoot and settling are taken about the level 'about', or about the mean of the
+// final window when it is NaN
+LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t last = 20, double band = 10e-12,
+                         double about = std::numeric_limits<double>::quiet_NaN());
+
+// Least-squares slope of the phase errors against time (seconds per second)
+double phase_slope(const std::vector<PhaseSample>& samples);
 
 // Spurs from output edge times. The window must hold a whole number of periods
 // of every spur frequency, and the spurs are fitted together with the carrier.

@@ -109,6 +109,17 @@ void make_clock(const std::string& folder)
     write_table(folder + "/clock.txt", {full, half}, 41 * ns);
 }
 
+// Clock whose periods alternate between 1.2 and 1.3 ns, as a ring's do when one
+// node carries a divider: 12 rises from 1 ns, so 11 periods and 13.7 ns
+void make_alternating(const std::string& folder)
+{
+    std::vector<double> rises{1 * ns};
+    for (int k = 1; k < 12; ++k)
+        rises.push_back(rises.back() + (k % 2 ? 1.2 : 1.3) * ns);
+    Signal alternating = clock("v(ck)", pulses(rises, 0.6 * ns), 50 * ps, 1.8);
+    write_table(folder + "/alternating.txt", {alternating}, 16 * ns);
+}
+
 // 400 MHz output edges with sinusoidal time errors at 50 MHz and 3.125 MHz
 std::vector<std::pair<double, bool>> output_clock(double stop, double reference_ps, double slow_ps)
 {
@@ -249,6 +260,7 @@ int main(int argc, char** argv)
     }
     const std::string folder = argv[1];
     make_clock(folder);
+    make_alternating(folder);
     make_loop(folder);
     make_long_loop(folder);
     make_bands(folder);

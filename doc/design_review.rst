@@ -133,7 +133,7 @@ A second reading of the plan and the specification later raised three more cases
      - The loop bench stepped the reference after 16 preset cycles. The mean phase before the step sat 5 to 15 ps from the final static phase (49.5 against 54.8 ps at tt, 68.5 against 80.5 at ss, 40.9 against 55.6 at ff), and at ss it was still rising 0.5 ps every three cycles when the run ended, so the overshoot and settling were read on a slow tail.
      - high
      - The step is taken only from lock, reached by short closed-loop probes that extrapolate the slow mode and correct the preset, with the halves of the 20 pre-step cycles within 0.5 ps.
-     - Not built yet: the pending entry locked_start stands for the row loop_start_locked and the probes. model_peak stays pending with its three attempts.
+     - Not in this tree yet: the pending entry locked_start stands for the row loop_start_locked and the probes. The probes were built and run once at each corner (design failures, "Locked start by probes, and a lock point that moves"): the start was locked at ff, but at tt and ss the lock point itself drifted by 5 to 13 ps over 3 us, so the pre-step halves stayed at 0.70 and 1.09 ps. model_peak stays pending with its three attempts.
    * - L5
      - The flow and the jitter estimate met their rows in one full run but were left out of the sign-off run for CPU, so four rows were met but not run.
      - high
@@ -168,12 +168,12 @@ A second reading of the plan and the specification later raised three more cases
      - Overshoot and settling were read about the last cycles of the step's own tail, and a settling band of 10 ps sat on the overshoot itself, so identical loops could differ by 20 to 24%.
      - high
      - Read both about the pre-step mean of a locked start, the model about its own lock from a run of the same length, and settle into 4 ps.
-     - Not built yet: pending entry locked_start, with model_peak pending.
+     - Not in this tree yet: pending entry locked_start, with model_peak pending. loopmeas and the model now read overshoot and settling about a given level and into a given band (tests/test_meas.cpp, tests/test_cli.sh, tests/test_model.cpp), and the run of the probes read both about the pre-step mean into 4 ps.
    * - B4
      - With the flow, the jitter estimate and a longer pre-step interval the whole CI came to about 214 core-minutes, and the bank driver alone would save only 450 to 600 s.
      - high
-     - Each change budgeted per bench in CPU seconds. bank_driver went from 335 to 148 transistors, and its own deck, which runs seven times and took about 258 s a run, takes 35 to 40 s with 50 us steps on its slow ramps. The whole loop deck's transient went from 1265 to 905 CPU s per simulated us at tt. The sign-off runs of 873ba01 and 3e1d77e still took 407 and 405 core-minutes on a machine on which unchanged benches ran 2.6 times slower than before, so the 200 core-minute budget is not shown yet. Device bypass (25% off the ring runs, but 0.6 to 9% off in measured block figures) and a kicked ring start (170 ppm off) were tried and left out; the ring-node and bank-plate presets cost about 6 s of every ring run's operating point and 29 s of every whole-deck one (design failures).
-     - The README's CPU table from the last CI run, and tests/test_devices.sh, which holds bank_driver to 180 transistors.
+     - Each change budgeted per bench in CPU seconds. bank_driver went from 335 to 148 transistors, and its own deck, which runs seven times and took about 258 s a run, takes 35 to 40 s with 50 us steps on its slow ramps. The whole loop deck's transient went from 1265 to 905 CPU s per simulated us at tt. The sign-off runs of 873ba01 and 3e1d77e still took 407 and 405 core-minutes on a machine on which unchanged benches ran 2.6 times slower than before. Every ring and whole-loop run then took its operating point from a nodeset of an earlier run of the same circuit (about 6 s off each ring run and 36 s off each whole-deck run at tt), and the sign-off run of 1230198 took 178 core-minutes. Device bypass (25% off the ring runs, but 0.6 to 9% off in measured block figures) and a kicked ring start (170 ppm off) were tried and left out; the ring-node and bank-plate presets cost about 6 s of every ring run's operating point and 29 s of every whole-deck one (design failures).
+     - The README's CPU table from the last CI run (178 core-minutes for 1230198), tests/test_devices.sh, which holds bank_driver to 180 transistors, and tests/test_nodeset.sh for the nodesets.
    * - B5
      - A plate keeper to vdd would hold the off plate's mean near vdd, so the plate would peak 0.4 to 0.65 V above vdd and forward-bias the keeper's drain.
      - high

@@ -66,28 +66,32 @@ else
   fail nodeset_family "$(head -n 1 "$scratch/second.err")"
 fi
 
-# a deck without a transient, and one without a control block, must fail
+# refused NAME FAMILY FRAGMENT: blocks_nodeset must fail on NAME.sp with FRAGMENT in its message
+# and leave no point of FAMILY behind
+refused() {
+  if (cd "$scratch" && blocks_nodeset "$2" "$scratch/$1.sp") 2>"$scratch/$1.err"; then
+    fail "nodeset_$1" "the deck passed"
+  elif [ "$2" != divider ] && [ -s "$scratch/$2.op" ]; then
+    fail "nodeset_$1" "a point of $2 was left behind"
+  elif grep -q -- "$3" "$scratch/$1.err"; then
+    pass "nodeset_$1"
+  else
+    fail "nodeset_$1" "message: $(head -n 1 "$scratch/$1.err")"
+  fi
+}
+
+# a deck without a transient, one without a control block, and one that ngspice cannot run
 divider notran
 sed -i '/^tran /d' "$scratch/notran.sp"
-if (cd "$scratch" && blocks_nodeset other "$scratch/notran.sp") 2>"$scratch/notran.err"; then
-  fail nodeset_no_transient "a deck without a transient passed"
-elif grep -q "no transient" "$scratch/notran.err"; then pass nodeset_no_transient
-else fail nodeset_no_transient "message: $(head -n 1 "$scratch/notran.err")"; fi
+refused notran other "no transient"
 
 divider nocontrol
 sed -i '/^\.control/,/^\.endc/d' "$scratch/nocontrol.sp"
-if (cd "$scratch" && blocks_nodeset divider "$scratch/nocontrol.sp") 2>"$scratch/nocontrol.err"; then
-  fail nodeset_no_control "a deck without a control block passed"
-elif grep -q "no .control block" "$scratch/nocontrol.err"; then pass nodeset_no_control
-else fail nodeset_no_control "message: $(head -n 1 "$scratch/nocontrol.err")"; fi
+refused nocontrol divider "no .control block"
 
-# a deck that ngspice cannot run must fail, and leave no family point behind
 divider broken 0.3
 sed -i 's/^r3 a b 1k/x3 a b nosuchcell/' "$scratch/broken.sp"
-if (cd "$scratch" && blocks_nodeset broken "$scratch/broken.sp") 2>"$scratch/broken.err"; then
-  fail nodeset_broken "a deck that ngspice cannot run passed"
-elif [ ! -s "$scratch/broken.op" ] && grep -q "ngspice" "$scratch/broken.err"; then pass nodeset_broken
-else fail nodeset_broken "message: $(head -n 1 "$scratch/broken.err")"; fi
+refused broken broken "ngspice"
 
 [ "$failures" -eq 0 ] || { echo "$failures failed"; exit 1; }
 echo "all nodeset tests passed"

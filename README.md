@@ -56,16 +56,16 @@ The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with r
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-23 at 17:52 (commit 3e1d77e, `.ci/run` on a clean clone with an empty HOME), which simulated the extracted ring and the schematic of every other block. It ended in SIGNOFF PASS for ringosc and SIGNOFF OPEN for rovringclock, with only pending rows failing.
+The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-23 at 21:35 (commit 1230198, `.ci/run` on a clean clone with an empty HOME), which simulated the extracted ring and the schematic of every other block. It ended in SIGNOFF PASS for ringosc and SIGNOFF OPEN for rovringclock, with only pending rows failing.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Band set low and high ends (MHz) | at most 500, at least 800 | 308.3, 1133.6 | 223.6, 884.0 | 419.2, 1423.0 | extracted ring, osc bench |
+| Band set low and high ends (MHz) | at most 500, at least 800 | 308.3, 1133.6 | 223.6, 884.0 | 419.1, 1423.0 | extracted ring, osc bench |
 | Closed-loop bandwidth over N (MHz) | 1 to 4 | 1.84 to 1.90 | 1.80 to 1.85 | 2.09 to 2.21 | model, model bench |
 | Peaking, greatest over N (dB) | at most 2 | 0.94 | 0.68 | 1.11 | model, model bench |
 | Lock time from a cold start (us) | at most 20 | 13.8 | 13.4 | 13.5 | model, model bench |
 | Random jitter, 10 kHz to 25 MHz at 800 MHz (ps) | at most 12 at ss | | 3.44 | | estimate from ISF and device noise, model bench |
-| Static phase error in lock (ps) | at most 150 | 54.0 | 80.5 | 55.7 | extracted ring and schematic blocks, loop bench |
+| Static phase error in lock (ps) | at most 150 | 53.8 | 80.5 | 55.9 | extracted ring and schematic blocks, loop bench |
 | Power at 800 MHz with the monitor running (mW) | at most 14 at tt | 9.92 | | | extracted ring and schematic blocks, loop bench |
 | Start-up from a 1 us supply ramp, antiphase share | at least 0.9 | 0.987 | 0.979 | 0.968 | extracted ring, osc bench |
 | Controller after the stock flow, setup and hold slack (ns) | at least 0 | 0.188, 0.104 | | | OpenROAD, worst of its slow and fast corners |
@@ -74,24 +74,24 @@ The jitter estimate now runs in the model bench at ss, where the limit is stated
 
 ## CPU time
 
-The run above took 4652 s of wall time and 24304 CPU seconds (405 core-minutes), and the run of 873ba01 earlier that day 24437, against 10537 CPU seconds (176 core-minutes) for the run of 2026-12-22 on commit 58ab749, which had neither the flow nor the jitter estimate. The machine was slower on 2026-12-23, and not by a steady factor: the model bench at tt took 370 s alone on an idle machine against 154 s on 2026-12-22, and one 40 ns ring run of the loop bench took between 5.5 and 10 CPU seconds at different times of the afternoon on an otherwise idle machine. Scaled by the ratio of the unchanged benches the run would come to about 157 core-minutes at the earlier speed. That is an estimate. The 200 core-minutes that CI must stay under are not met as measured on this machine.
+The run above took 2079 s of wall time and 10708 CPU seconds (178 core-minutes) with the flow and the jitter estimate in it, under the 200 core-minutes that CI must stay under. The run of 3e1d77e earlier that day took 24304 CPU seconds (405 core-minutes) on a machine that ran unchanged benches about twice as slowly, so the two totals do not compare. What this tree saves is measured on the same machine, one bench at one corner each (2026-12-23 evening): the operating point of every ring and whole-loop run now starts from the operating point of an earlier run of the same circuit (`blocks_nodeset`, design failures "The operating point started from a nodeset"), which took the loop bench from 1733 to 1164 CPU s at tt and from 1614 to 1137 s at ss, a ring run of the loop bench from 8 to 15 s to 4 to 5 s, and a 60 ns whole-deck preset run from 69 to 81 s to 21 to 23 s. The monitor and offset benches, which have no such runs, took 0.51 to 0.56 of their CPU in the run of 3e1d77e, which is the machine's own difference. The loop's figures at ss came out the same as in the run of 3e1d77e, and at tt and ff they moved slightly (start error 247.4 to 246.7 ps and model_settling 15.9 to 18.6% at tt, model_peak 12.0 to 1.8% at ff), although the whole deck's operating point from the nodeset differs by at most 5.5 uV on any node from the one that ngspice finds alone (one comparison at tt).
 
 CPU seconds of each bench at each corner in the run above, from the times that the command benches write for each ngspice run (`doc/cpu_table.sh`, samples and temperature points included):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 3259 | 3072 | 3405 | 9736 |
-| loop, main transistor run alone | 2591 | 2396 | 2752 | 7739 |
-| osc | 1095 | 1030 | 1177 | 3302 |
-| model (with the jitter estimate at ss) | 370 | 553 | 408 | 1331 |
-| drift | 870 | 634 | 638 | 2141 |
-| monitor (10 samples a corner) | 608 | 586 | 661 | 1854 |
-| offset (10 samples a corner and the fast-hot run) | 531 | 525 | 604 | 1660 |
-| planted faults' reruns | | | | 1046 |
+| loop | 1164 | 1137 | 1319 | 3620 |
+| loop, main transistor run alone | 939 | 908 | 1090 | 2937 |
+| osc | 424 | 412 | 494 | 1329 |
+| model (with the jitter estimate at ss) | 173 | 242 | 190 | 605 |
+| drift | 386 | 281 | 299 | 966 |
+| monitor (10 samples a corner) | 284 | 315 | 443 | 1043 |
+| offset (10 samples a corner and the fast-hot run) | 261 | 299 | 288 | 849 |
+| planted faults' reruns | | | | 598 |
 
-The block decks, the flow, the logic bench and the reset test write no times, and together with the build and the unit tests they took the other 3234 s. The flow's own logs give 922 s, of which 851 s is global and detailed routing and 482 s of that is pin access, which the stock flow runs once in each. The bank_driver deck takes 35 to 40 s a run at tt and ss, seven runs in the sign-off, against about 258 s a run for the deck of the earlier driver.
+The block decks, the flow, the logic bench and the reset test write no times, and together with the build and the unit tests they took the other 1698 s. The bank_driver deck takes 35 to 40 s a run at tt and ss, seven runs in the sign-off, against about 258 s a run for the deck of the earlier driver.
 
-Two savings were tried on 2026-12-23 and are not in the tree (design failures, "Verification"): ngspice's device bypass took about 25% off the ring and preset runs but moved the measured varactor, pump charge and band edges by 0.6 to 9% and left the offset bench without a figure on half its dies, and a ring started by a current kick instead of its node presets read 170 ppm off. The presets themselves are costly: every ring run spends about 6 of its 15 to 18 CPU seconds at tt finding its operating point (2832 Newton iterations with the six ring-node presets, 590 without), and every whole-deck operating point about 29 s on its 78 bank-plate presets, which held plates will make unnecessary.
+Two savings were tried earlier on 2026-12-23 and are not in the tree (design failures, "Verification"): ngspice's device bypass took about 25% off the ring and preset runs but moved the measured varactor, pump charge and band edges by 0.6 to 9% and left the offset bench without a figure on half its dies, and a ring started by a current kick instead of its node presets read 170 ppm off.
 
 The loop deck's CPU rate at tt was measured on 20 ns of the whole deck from the preset runs' start, with the earlier 335-transistor bank_driver and with the present 148-transistor one, one run after the other on 2026-12-23 (ngspice's rusage). Both took the same 856 time points and 3710 iterations.
 
@@ -100,7 +100,7 @@ The loop deck's CPU rate at tt was measured on 20 ns of the whole deck from the 
 | 335 transistors, a latch a line | 1265 | 88 |
 | 148 transistors, by named line | 905 | 47 |
 
-The loop bench's projection from its 60 ns preset runs (cpu_rate_s_per_us, 1472 to 1864 in the run above) includes the operating point, so it reads high.
+The operating point in that table is now under a second from the nodeset, after one operating point per corner of about 37 s at tt. The loop bench's projection from its 60 ns preset runs (cpu_rate_s_per_us) includes the operating point, so it reads high.
 
 ## How the loop was closed
 
@@ -182,7 +182,7 @@ The CPU time of every bench is in the CPU time section above and in the datashee
 
 `signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, the static phase error with vi at the ends of its window, the locked start of the loop's step and the keepers of the off bank plates.
 
-The CI budget is not shown to hold. The run above took 405 core-minutes on a machine on which unchanged benches took 2.6 times their earlier CPU time, so its 157 core-minutes at the earlier speed are an estimate (see CPU time). The loop bench is 40% of the run, and each whole-deck operating point costs about 50 s of CPU at tt, 29 s of it on the bank-plate presets.
+The locked start of the loop's step is not in this tree. Closed-loop probes that correct the preset were built and run once at each corner: they reached lock at ff, but at tt and ss the loop's lock point itself drifts by 5 to 13 ps over 3 us, because the floating bank plates keep sinking and the ring's frequency with them, so the probes wait for the plate keepers (design failures, "Locked start by probes, and a lock point that moves").
 
 The monitor misses at ss because the spine driver and the spine stretch the duty after the monitor's taps. Taps on replicas of the spine driver meet the row at every corner, but the full CI run with them moved the loop model's settling agreement at tt to 31.6%, so they are not in this tree yet (see the design failures).
 

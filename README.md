@@ -182,7 +182,7 @@ The CPU time of every bench is in the CPU time section above and in the datashee
 
 `signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, the static phase error with vi at the ends of its window, the locked start of the loop's step and the keepers of the off bank plates.
 
-The locked start of the loop's step is not in this tree. Closed-loop probes that correct the preset were built and run once at each corner: they reached lock at ff, but at tt and ss the loop's lock point itself drifts by 5 to 13 ps over 3 us, because the floating bank plates keep sinking and the ring's frequency with them, so the probes wait for the plate keepers (design failures, "Locked start by probes, and a lock point that moves").
+The locked start of the loop's step is not in this tree. Closed-loop probes that correct the preset were built and run once at each corner: they reached lock at ff, but at tt and ss the loop's lock point itself drifts by 5 to 13 ps over 3 us. The floating bank plates, which keep sinking and take the ring's frequency with them, are the leading candidate, so the probes wait for the plate keepers (design failures, "Locked start by probes, and a lock point that moves").
 
 The monitor misses at ss because the spine driver and the spine stretch the duty after the monitor's taps. Taps on replicas of the spine driver meet the row at every corner, but the full CI run with them moved the loop model's settling agreement at tt to 31.6%, so they are not in this tree yet (see the design failures).
 

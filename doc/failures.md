@@ -34,7 +34,7 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Slow tail ahead of the step, first candidates.** In the sign-off run of 873ba01 at ss the loop's vi fell from 0.9166 to 0.9162 V over the 1.7 us after the step while vp rose from 0.8758 to 0.8786 V, so something keeps moving vi's lock point. The vi window's comparators were one candidate, since their kick reaches Ci through the 0.8 us input filter: a run of vi_window alone at ss (vi held at the locked 0.91641 V, clocked every 320 ns for 6 us, vif preset to vi) gave an average input current of -3 pA and left vif within 0.04 mV of vi, which would move the phase by well under 1 ps, so the kick is not the cause. The preset's frequency reading is another, and a large one. The ring's periods alternate with div2's load, 1247.3 and 1253.1 ps at ss in band 0 at the loop's vi and vp (a ring run of 400 ns) and 2032.5 and 2040.2 ps at tt in band 8 at vmid, so a frequency taken from the first and last edges of an odd number of periods is off by half the difference over the window. The loop bench reads the whole deck's preset runs from 30 to 60 ns, and in the sign-off run of 3e1d77e the last preset run held 23 periods there at every corner, which read 104 ppm high at tt, 107 ppm high at ss and 100 ppm low at ff against the mean of the 22 periods inside it, so each corner's preset sat about 0.01% from the frequency it aimed at, as much as the whole search tolerance. The ring runs of the band search and the vi search, read from 20 to 40 ns, carry the same error whenever that window holds an odd count (the band 8 run at tt read 491.068 MHz over the 8 periods from 20 to 40 ns, 490.967 MHz over the 9 periods of each later 20 ns window, and 491.064 to 491.077 MHz over 8 periods in every 20 ns window up to 120 ns). Not mended yet: the locked start by closed-loop probes is to correct the preset, and the frequency readings are to span an even number of periods.
 
-**Locked start by probes, and a lock point that moves.** The loop bench was given short closed-loop probes of the whole deck (2.5 of the model's fast time constants and 12 cycles more), each correcting the reference placement and vi's preset by the slow part of the phase error that its slope gives, b = -tau de/dt, grown back by exp(t/tau), with vi's share of the slow mode from the model's closed form. Read over an even number of ring periods, the preset runs landed within 0.002% at tt. The probes cut the slow part from -14.4 to -2.3 and then 0.02 ps at tt (three probes), from -24.2 to -1.2 ps at ss (two) and from -2.3 to -1.2 and then -0.3 ps at ff (three), so each probe's own 12 cycles were flat. At ff the main run then started locked (halves of the 20 pre-step cycles 0.19 ps), settled into 4 ps of the pre-step mean after 1380 ns and ended 1.6 ps below it, and the model agreed within 12.7% (peak) and 7.3% (settling). At tt and ss the main run's 20 cycles before the step still differed between their halves by 0.70 and 1.09 ps against the 0.5 ps the locked start requires, because the error, flat over cycles 17 to 28, rose again by 1.7 ps (tt) and 2.2 ps (ss) over the next ten. After the step it settled about 12 ps (tt) and 5 ps (ss) below the pre-step mean and then kept climbing, to 58.7 ps at tt and 94.7 ps at ss by the end of 3.6 and 3.9 us runs, 5 and 13 ps above the pre-step mean and still rising by 2 to 3 ps a microsecond. Read about the pre-step mean into 4 ps, the transistors therefore never settled (settling 2760 and 3100 ns with no cycle inside the band at the end), and the model's agreement came out at 37.5% and 37.0% (peak and settling, tt) and 150% and 34% (ss). The loop's lock point itself moves by about 13 ps over 3 us at ss and 5 ps at tt, far slower than the loop's slow mode (0.75 us at tt, 1.2 us at ss from the model), so no preset can hold the halves within 0.5 ps until that drift is gone. One more run of the ss main deck to 1.5 us, with the bias and plate nodes saved, sorts the candidates: the pumps' biases settle within 0.2 us (vcp from 496.0 to 498.3 mV, then within 0.02 mV; vcn, vbn and vbp alike), vmid and cp_bias's divider stay within 0.2 mV, but the off bank units' bottom plates sink by 1.5 to 2 mV a microsecond throughout (one plate from 766.7 to 763.8 mV over 1.5 us). With such plates the ring alone drifted by about 40 ppm a microsecond at ss (design review L8). To the loop that is a frequency ramp, which a type-2 loop follows with a phase lag of the ramp over Ki: 40 /s over 6.4e12 /s² is about 6 ps at ss (Ki = 1/(tau_slow tau_fast) from the model), and that lag changes as the plates' sinking rate changes, which is the size of the drift seen. Held plates come first, then the probes. The probes cost 850, 542 and 936 CPU s at tt, ss and ff, and with the longer main runs (3558, 3868 and 3068 ns) the loop bench took 2396, 2144 and 2441 CPU s, against 1733 and 1614 s at tt and ss for the same bench without probes that day (one run of each at each corner, 2026-12-23, extracted ring and schematic blocks). The probes are not in this tree, since they move model_settling past its limit at tt while the lock point drifts; they are kept on the branch locked-start-probes.
+**Locked start by probes, and a lock point that moves.** The loop bench was given short closed-loop probes of the whole deck (2.5 of the model's fast time constants and 12 cycles more), each correcting the reference placement and vi's preset by the slow part of the phase error that its slope gives, b = -tau de/dt, grown back by exp(t/tau), with vi's share of the slow mode from the model's closed form. Read over an even number of ring periods, the preset runs landed within 0.002% at tt. The probes cut the slow part from -14.4 to -2.3 and then 0.02 ps at tt (three probes), from -24.2 to -1.2 ps at ss (two) and from -2.3 to -1.2 and then -0.3 ps at ff (three), so each probe's own 12 cycles were flat. At ff the main run then started locked (halves of the 20 pre-step cycles 0.19 ps), settled into 4 ps of the pre-step mean after 1380 ns and ended 1.6 ps below it, and the model agreed within 12.7% (peak) and 7.3% (settling). At tt and ss the main run's 20 cycles before the step still differed between their halves by 0.70 and 1.09 ps against the 0.5 ps the locked start requires, because the error, flat over cycles 17 to 28, rose again by 1.7 ps (tt) and 2.2 ps (ss) over the next ten. After the step it settled about 12 ps (tt) and 5 ps (ss) below the pre-step mean and then kept climbing, to 58.7 ps at tt and 94.7 ps at ss by the end of 3.6 and 3.9 us runs, 5 and 13 ps above the pre-step mean and still rising by 2 to 3 ps a microsecond. Read about the pre-step mean into 4 ps, the transistors therefore never settled (settling 2760 and 3100 ns with no cycle inside the band at the end), and the model's agreement came out at 37.5% and 37.0% (peak and settling, tt) and 150% and 34% (ss). The loop's lock point itself moves by about 13 ps over 3 us at ss and 5 ps at tt, far slower than the loop's slow mode (0.75 us at tt, 1.2 us at ss from the model), so no preset can hold the halves within 0.5 ps until that drift is gone. One more run of the ss main deck to 1.5 us, with the bias and plate nodes saved, sorts the candidates: the pumps' biases settle within 0.2 us (vcp from 496.0 to 498.3 mV, then within 0.02 mV; vcn, vbn and vbp alike), vmid and cp_bias's divider stay within 0.2 mV, but the off bank units' bottom plates sink by 1.5 to 2 mV a microsecond throughout (one plate from 766.7 to 763.8 mV over 1.5 us). With such plates the ring alone drifted by about 40 ppm a microsecond at ss (design review L8). To the loop that is a frequency ramp, which a type-2 loop follows with a phase lag of the ramp over Ki: 40 /s over 6.4e12 /s² is about 6 ps at ss (Ki = 1/(tau_slow tau_fast) from the model), and that lag changes as the plates' sinking rate changes, which is the size of the drift seen. That makes the plates the leading candidate, not a proven cause. A run of the same ss and tt main decks with every off plate tied through 10 Mohm to 0.785 V did not settle it: holding the plates at that level moved the ring's frequency, so the preset no longer matched and the phase error drifted from 35 to 42 ps before the step and rose to 76.7 ps (ss) and 58.6 ps (tt) after it, the slow mode of a start off lock. The next run needs the plates held at their own running levels, or the keepers themselves, with the preset taken again. The probes cost 850, 542 and 936 CPU s at tt, ss and ff, and with the longer main runs (3558, 3868 and 3068 ns) the loop bench took 2396, 2144 and 2441 CPU s, against 1733 and 1614 s at tt and ss for the same bench without probes that day (one run of each at each corner, 2026-12-23, extracted ring and schematic blocks). The probes are not in this tree, since they move model_settling past its limit at tt while the lock point drifts; they are kept on the branch locked-start-probes.
 
 ## Band tracking
 

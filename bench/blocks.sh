@@ -44,8 +44,13 @@ blocks_setup() {
 
 # ngspice run NAME with its deck NAME.sp, CPU seconds into blocks_cpu.txt
 blocks_run() {
-  local name=$1 log=$blocks_dir/$1.log
-  if ! (cd "$blocks_dir" && /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" >"$name.log" 2>&1); then
+  blocks_run_in "$blocks_dir" "$1"
+}
+
+# the same in folder DIR
+blocks_run_in() {
+  local dir=$1 name=$2 log=$1/$2.log
+  if ! (cd "$dir" && /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" >"$name.log" 2>&1); then
     echo "blocks: ngspice failed on $name, see $log" >&2
     return 1
   fi
@@ -54,7 +59,7 @@ blocks_run() {
     grep -i -E "$blocks_errors" "$log" | head -3 >&2
     return 1
   fi
-  echo "$name $(cat "$blocks_dir/$name.time")" >>"$blocks_dir/blocks_cpu.txt"
+  echo "$name $(cat "$dir/$name.time")" >>"$dir/blocks_cpu.txt"
 }
 blocks_errors='^[[:space:]]*(error|fatal)|simulation interrupted|timestep too small|singular matrix|failed!|aborted|no such vector|not found'
 
@@ -62,9 +67,9 @@ blocks_errors='^[[:space:]]*(error|fatal)|simulation interrupted|timestep too sm
 # ngspice's operating point through gmin stepping: 3209 Newton iterations and 36 CPU s at tt
 # for the whole loop deck, and about 6 of the 10 to 15 s of a ring run. Started from the
 # operating point of an earlier deck of the same circuit, given as .nodeset, Newton takes 7
-# iterations and under a second to the same point (within 0.3 uV on every node of the loop
-# deck, 2026-12-23), and the ring's frequency came out the same to 6 digits from a nodeset
-# made in another band.
+# iterations and under a second to the same point (within 0.3 uV on every node when the
+# nodeset came from the same deck, 5.5 uV from a deck with other presets, 2026-12-23), and
+# the ring's frequency came out the same to 6 digits from a nodeset made in another band.
 #
 # blocks_nodeset FAMILY DECK: DECK (NAME.sp) includes the nodeset of FAMILY, less the nodes that
 # DECK presets. The first deck of a family makes it: a copy of the deck whose transient stops at
@@ -79,25 +84,15 @@ blocks_nodeset() {
     awk -v data="$family"_op.txt '
       /^\.control/ { control = 1 }
       control && /^save / { print "save all"; next }
-      control && /^tran / { if (NF < 3) exit 1; $3 = "0.1n"; print
-                            print "set wr_singlescale"; print "set wr_vecnames"; print "wrdata " data " all"
-                            skip = 1; next }
+      control && /^tran / && NF >= 3 { $3 = "0.1n"; print
+                                       print "set wr_singlescale"; print "set wr_vecnames"; print "wrdata " data " all"
+                                       skip = 1; next }
       skip && !/^\.endc/ { next }
       /^\.endc/ { skip = 0 }
-      { print }' "$deck" >"$dir/${family}_op.sp" || {
-      echo "blocks: $deck has no transient to take an operating point from" >&2; return 1; }
+      { print }' "$deck" >"$dir/${family}_op.sp"
     grep -q "^wrdata ${family}_op.txt all" "$dir/${family}_op.sp" || {
       echo "blocks: $deck has no transient to take an operating point from" >&2; return 1; }
-    if ! (cd "$dir" && /usr/bin/time -f "%U %S" -o "${family}_op.time" ngspice -b "${family}_op.sp" \
-        >"${family}_op.log" 2>&1); then
-      echo "blocks: ngspice failed on ${family}_op, see $dir/${family}_op.log" >&2
-      return 1
-    fi
-    if grep -q -i -E "$blocks_errors" "$dir/${family}_op.log"; then
-      echo "blocks: ngspice reported an error on ${family}_op, see $dir/${family}_op.log" >&2
-      return 1
-    fi
-    echo "${family}_op $(cat "$dir/${family}_op.time")" >>"$dir/blocks_cpu.txt"
+    blocks_run_in "$dir" "${family}_op" || return 1
     # node voltages only: no branch current, device vector or internal node, and not the scale
     awk 'NR == 1 { for (i = 1; i <= NF; i++) column[i] = $i; next }
          NR == 2 { for (i = 2; i <= NF; i++) {

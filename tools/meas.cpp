@@ -371,13 +371,12 @@ LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t la
     }
 
     // settling, and the errors inside the band since the last one outside it
+    figures.settled_cycles = samples.size();
     for (std::size_t i = 0; i < samples.size(); ++i)
         if (std::fabs(samples[i].error - figures.about) > band) {
             figures.settling_time = samples[i].time - samples.front().time;
             figures.settled_cycles = samples.size() - 1 - i;
         }
-    if (figures.settling_time == 0 && !(std::fabs(samples.front().error - figures.about) > band))
-        figures.settled_cycles = samples.size();
     return figures;
 }
 

@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-nodeset signoff loop osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
+.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-nodeset signoff loop loop-tau osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
 
 all: tools
 
@@ -162,6 +162,14 @@ signoff: tools layout
 # simulated time are printed as they come
 loop: tools layout
 	bash bench/follow.sh build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/$(CORNER)/command.log \
+	  signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the closed loop held at least 4 us after the step, with one exponential fitted to the
+# phase error from LOOP_FIT_FROM_US after it and the model's slow time constant beside it,
+# for example: make loop-tau CORNER=ss
+loop-tau: tools layout
+	LOOP_SETTLE_US=$${LOOP_SETTLE_US:-4} LOOP_FIT_FROM_US=$${LOOP_FIT_FROM_US:-1} \
+	  bash bench/follow.sh build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/$(CORNER)/command.log \
 	  signoff sim $(CONFIG) loop --corner $(CORNER)
 
 osc: tools layout

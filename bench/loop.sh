@@ -17,7 +17,7 @@ source "$root/bench/blocks.sh"
 fref=50e6
 target_mhz=800
 step_ps=200
-locked_cycles=${LOOP_LOCKED_CYCLES:-16}
+locked_cycles=${LOOP_LOCKED_CYCLES:-48}
 behavioural_ring=${LOOP_BEHAVIOURAL_RING:-0}
 
 # divider select for N = 16 and the pump codes ICP_BASE + band
@@ -446,8 +446,10 @@ echo "preset_mhz = $(awk -v f="$f" -v a="$target_full" -v t=$target_mhz 'BEGIN {
 rate=$(awk '$1 ~ /^preset/ { cpu += $3 + $4; sim += $2 } END { printf "%.1f", cpu / (sim / 1000) }' cpu.txt)
 echo "cpu_rate_s_per_us = $rate"
 
-# The model's run of the same step, from block runs at the loop's band and code. Its
-# settling sets how long the transistor run lasts, with a tenth more for the model's error.
+# The model's run of the same step, from block runs at the loop's band and code. It gives
+# the loop's two time constants and vi's share of each mode, which the probes use, and its
+# settling into 4 ps of its own lock sets how long the transistor run lasts after the step,
+# with a tenth more for the model's error.
 echo "stage: block runs for the model's step"
 blocks_band=$band
 {
@@ -460,16 +462,22 @@ blocks_band=$band
   measure_divider "$band"
 } > model_params.txt
 make -s -C "$root" build/bin/pllmodel >/dev/null
-"$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step $step_ps > model_plan.fig
+"$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step $step_ps --about lock --settle-band 4 \
+  > model_plan.fig
 settle_model_us=$(figure settle_us_predicted model_plan.fig)
+tau_slow_us=$(figure slow_tau_us model_plan.fig)
+tau_fast_us=$(figure fast_tau_us model_plan.fig)
+share_slow=$(figure slow_vi_mv_per_ps model_plan.fig)
+share_fast=$(figure fast_vi_mv_per_ps model_plan.fig)
 settle_us=${LOOP_SETTLE_US:-$(awk -v s="$settle_model_us" 'BEGIN { printf "%.3f", 1.1 * s }')}
 echo "settle_model_us = $settle_model_us"
 echo "settle_run_us = $settle_us"
+echo "model_tau_slow_us = $tau_slow_us"
+echo "model_tau_fast_us = $tau_fast_us"
 
-# Main run: the reference meets the divided clock at the predicted static phase for
-# locked_cycles periods, then every later edge comes 200 ps earlier. The source edge
-# leads the PFD input by the receiver's delay, measured on the last preset run, and the
-# divided-clock edge of that run is moved to what the locked vp makes of it.
+# The reference meets the divided clock at the predicted static phase to begin with. The
+# source edge leads the PFD input by the receiver's delay, measured on the last preset run,
+# and the divided-clock edge of that run is moved to what the locked vp makes of it.
 fb_edge=$("$meas" edges "$last.txt" "v(fb)" | awk '$1 > 15e-9 { print $1; exit }')
 [ -n "$fb_edge" ] || { echo "no divided-clock edge in $last" >&2; exit 1; }
 fb_edge=$(awk -v t="$fb_edge" -v f="$f" -v m=$target_mhz 'BEGIN { printf "%.6e", t * f / m }')
@@ -479,45 +487,119 @@ receiver_ns=$(awk -v t="$ref_edge" 'BEGIN { printf "%.6f", t * 1e9 - 5.05 }')
 echo "refbuf_delay_ps = $(awk -v d="$receiver_ns" 'BEGIN { printf "%.1f", d * 1000 }')"
 first_ns=$(awk -v t="$fb_edge" -v p="$phase_pred_ps" -v d="$receiver_ns" \
   'BEGIN { printf "%.4f", t * 1e9 - p / 1000 - d - 0.05 }')
-en_at=$(awk -v t="$first_ns" 'BEGIN { printf "%.4f", t - 10 }')
 
+# closed_deck NAME FIRST_NS STOP_NS STEPPED_FROM SAVE: the whole deck from the preset with the
+# reference's first edge at FIRST_NS, en rising 10 ns ahead of it, and the step from edge
+# STEPPED_FROM on; the stop is moved off any source corner
+closed_deck() {
+  local name=$1 first=$2 stop=$3 from=$4 save=$5 en
+  en=$(awk -v t="$first" 'BEGIN { printf "%.4f", t - 10 }')
+  while :; do
+    deck "$name" $band "$en" "$vi_start" "$vi" "$vp_lock" "$(reference_pwl "$first" "$stop" "$from")" \
+      "$(grid_pwl "$first" "$stop" "$from" "$receiver_ns")" "$stop" "$save"
+    edge_near "$name.sp" "$stop" || break
+    stop=$(awk -v s="$stop" 'BEGIN { printf "%.1f", s + 0.5 }')
+  done
+  blocks_nodeset core "$dir/$name.sp" || exit 1
+  echo "$stop"
+}
+
+# first_compared NAME FIRST_NS: the first reference edge at the PFD, in seconds
+first_compared() {
+  "$meas" edges "$1.txt" "v(xcore.refo)" | awk -v t="$2" '$1 > t * 1e-9 { print $1; found = 1; exit }
+    END { exit !found }' || { echo "no reference edge at the PFD in $1" >&2; exit 1; }
+}
+
+# Probes. A preset within 0.01% of the frequency is not lock: the slow mode works off tens
+# of picoseconds over microseconds. Each probe is a short closed-loop run of the whole deck
+# without the step, fitted with the model's two time constants (lock level and slow part
+# from a window that starts once the fast part is below 0.1 ps, fast part from the edges
+# ahead of it). The parts of the two modes at the first compared edge give the corrections:
+# vi by vi's share of each mode, and the reference by both parts, plus what the new vi does
+# to the divided clock's first edge. Probing stops once both parts are within 2 ps, which
+# leaves a tenth of that after the correction, or after LOOP_PROBES probes.
+echo "stage: probes"
+probe_limit=${LOOP_PROBES:-3}
+probe_save="v(xcore.refo) v(fb) v(xcore.vi)"
+expected_fast=50
+probes=0
+for probe in $(seq 1 "$probe_limit"); do
+  probes=$probe
+  length=$(awk -v tf="$tau_fast_us" -v a="$expected_fast" \
+    'BEGIN { printf "%.1f", 1000 * tf * log(a / 0.1) + 20 * 18 }')
+  stop=$(awk -v t="$first_ns" -v l="$length" 'BEGIN { printf "%.1f", t + l }')
+  stop=$(closed_deck "probe$probe" "$first_ns" "$stop" 1000000 "$probe_save")
+  echo "probe $probe: $stop ns, reference from $first_ns ns, vi from $vi_start V"
+  run "probe$probe" "$stop" watch
+  origin=$(first_compared "probe$probe" "$first_ns")
+  "$meas" relax "probe$probe.txt" --ref "v(xcore.refo)" --fb "v(fb)" --origin "$origin" \
+    --tau-slow "${tau_slow_us}u" --tau-fast "${tau_fast_us}u" > "probe$probe.fig"
+  sed "s/^/probe${probe}_/" "probe$probe.fig"
+  lock_ps=$(figure lock_ps "probe$probe.fig")
+  slow_ps=$(figure slow_ps "probe$probe.fig")
+  fast_ps=$(figure fast_ps "probe$probe.fig")
+  first_error=$(figure first_error_ps "probe$probe.fig")
+  read -r dvi shift_ps <<< "$(awk -v s="$slow_ps" -v f="$fast_ps" -v ss="$share_slow" -v sf="$share_fast" \
+    -v k="$slope" -v m=$target_mhz -v t0="$origin" -v e0="$first_error" 'BEGIN {
+      dvi = -(ss * s + sf * f) / 1000
+      fb = -(k * dvi / m) * (t0 * 1e12 + e0)
+      printf "%.7f %.3f", dvi, f + s + fb }')"
+  vi_start=$(awk -v v="$vi_start" -v d="$dvi" 'BEGIN { printf "%.7f", v + d }')
+  vi=$(awk -v v="$vi" -v d="$dvi" 'BEGIN { printf "%.7f", v + d }')
+  first_ns=$(awk -v t="$first_ns" -v d="$shift_ps" 'BEGIN { printf "%.4f", t + d / 1000 }')
+  echo "probe $probe correction: vi by $(awk -v d="$dvi" 'BEGIN { printf "%.4f", d * 1000 }') mV, reference by $shift_ps ps"
+  awk -v s="$slow_ps" -v f="$fast_ps" 'BEGIN { exit !(s < 2 && s > -2 && f < 2 && f > -2) }' && break
+  expected_fast=$(awk -v f="$fast_ps" 'BEGIN { a = (f < 0 ? -f : f) * 0.3; if (a < 2) a = 2; printf "%.3f", a }')
+done
+echo "probes = $probes"
+echo "cpu_probes_s = $(awk '$1 ~ /^probe/ { cpu += $3 + $4 } END { printf "%.0f", cpu }' cpu.txt)"
+
+# Main run: the corrected preset for locked_cycles periods, then every later edge comes
+# 200 ps earlier. The start counts as locked when the slow time constant times the slope
+# of a line through the last 40 cycles before the step is at most 1 ps.
 echo "vi_preset_v = $vi"
 echo "vi_start_v = $vi_start"
 echo "vp_preset_v = $vp_lock"
+[ "$locked_cycles" -ge 44 ] || { echo "the locked interval needs at least 44 cycles" >&2; exit 1; }
 step_ns=$(awk -v t="$first_ns" -v k=$locked_cycles -v s=$step_ps 'BEGIN { printf "%.4f", t + 20 * k - s / 1000 }')
-# settled plus 20 periods, and never fewer than the 32 periods of the spur window
-stop=$(awk -v t="$step_ns" -v s="$settle_us" 'BEGIN { x = s * 1000 + 20 * 20; if (x < 33 * 20) x = 33 * 20; printf "%.1f", t + x + 5 }')
+stop=$(awk -v t="$step_ns" -v s="$settle_us" 'BEGIN { x = s * 1000; if (x < 40 * 20) x = 40 * 20; printf "%.1f", t + x + 5 }')
 main_save="v(xcore.refo) v(fb) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vi)"
-while :; do
-  deck main $band "$en_at" "$vi_start" "$vi" "$vp_lock" "$(reference_pwl "$first_ns" "$stop" $locked_cycles)" \
-    "$(grid_pwl "$first_ns" "$stop" $locked_cycles "$receiver_ns")" "$stop" "$main_save"
-  edge_near main.sp "$stop" || break
-  stop=$(awk -v s="$stop" 'BEGIN { printf "%.1f", s + 0.5 }')
-done
-blocks_nodeset core "$dir/main.sp" || exit 1
+stop=$(closed_deck main "$first_ns" "$stop" "$locked_cycles" "$main_save")
 echo "projected_main_cpu_s = $(awk -v r="$rate" -v s="$stop" 'BEGIN { printf "%.0f", r * s / 1000 }')"
 echo "stage: main run of $stop ns"
 run main "$stop" watch
 echo "cpu_main_s = $(awk '$1 == "main" { printf "%.0f", $3 + $4 }' cpu.txt)"
 
-# locked interval ahead of the step, then the step response
-"$meas" window main.txt --ref "v(xcore.refo)" --fb "v(fb)" \
-  --from "$(awk -v t="$first_ns" -v k=$locked_cycles 'BEGIN { printf "%.4e", (t + 20 * k / 2 - 1) * 1e-9 }')" \
+# locked interval ahead of the step, then the step response about its mean, in a band of
+# 4 ps, or 6 ps where the locked wander exceeds 2 ps
+"$meas" window main.txt --ref "v(xcore.refo)" --fb "v(fb)" --tau "${tau_slow_us}u" \
+  --from "$(awk -v t="$step_ns" 'BEGIN { printf "%.4e", (t - 40 * 20 - 1) * 1e-9 }')" \
   --to "$(awk -v t="$step_ns" 'BEGIN { printf "%.4e", (t - 10) * 1e-9 }')" > locked.fig
 locked_phase=$(figure mean_phase_ps locked.fig)
+locked_wander=$(figure lock_wander_ps locked.fig)
 echo "locked_phase_ps = $locked_phase"
+echo "locked_wander_ps = $locked_wander"
+echo "start_distance_ps = $(figure lock_distance_ps locked.fig)"
+settle_band=$(awk -v w="$locked_wander" 'BEGIN { print (w > 2 ? 6 : 4) }')
+echo "settle_band_ps = $settle_band"
 "$meas" loop main.txt --ref "v(xcore.refo)" --fb "v(fb)" --out "v(clk_out)" \
-  --supply "i(vdd)" --vdd "$vdd" --fref $fref --from "$(awk -v t="$step_ns" 'BEGIN { printf "%.4e", (t - 1) * 1e-9 }')" \
-  > loop.fig
+  --supply "i(vdd)" --vdd "$vdd" --fref $fref --about "$locked_phase" --band "$settle_band" \
+  --from "$(awk -v t="$step_ns" 'BEGIN { printf "%.4e", (t - 1) * 1e-9 }')" > loop.fig
 cat loop.fig
+"$meas" window main.txt --ref "v(xcore.refo)" --fb "v(fb)" --tau "${tau_slow_us}u" \
+  --from "$(awk -v s="$stop" 'BEGIN { printf "%.4e", (s - 40 * 20 - 10) * 1e-9 }')" \
+  --to "$(awk -v s="$stop" 'BEGIN { printf "%.4e", (s - 10) * 1e-9 }')" > end.fig
+echo "end_distance_ps = $(figure lock_distance_ps end.fig)"
 
-# the model from its own locked point, stepped as far from lock as the transistors were
+# the model from its own locked point, stepped as far from lock as the transistors were, over
+# a run as long as theirs after the step
 start_error=$(figure start_error_ps loop.fig)
 peak=$(figure peak_error_ps loop.fig)
 settling=$(figure settling_ns loop.fig)
 step_seen=$(awk -v s="$start_error" -v l="$locked_phase" 'BEGIN { printf "%.3f", s - l }')
-"$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step "$step_seen" \
-  --trace model_trace.txt > model_step.fig
+length_us=$(awk -v s="$stop" -v t="$step_ns" 'BEGIN { printf "%.4f", (s - t) / 1000 }')
+"$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step "$step_seen" --about lock \
+  --settle-band "$settle_band" --length "$length_us" --trace model_trace.txt > model_step.fig
 model_peak=$(figure peak_error_ps model_step.fig)
 model_settling=$(figure settling_ns model_step.fig)
 echo "model_peak_ps = $model_peak"
@@ -528,6 +610,22 @@ awk -v m="$model_peak" -v t="$peak" -v ms="$model_settling" -v ts="$settling" '
     d = (m - t) / t; e = (ms - ts) / ts
     printf "model_peak_diff_pct = %.2f\nmodel_settling_diff_pct = %.2f\n", 100 * (d < 0 ? -d : d), 100 * (e < 0 ? -e : e)
   }'
+
+# The slow time constant of the run after the step, fitted with one exponential from where
+# the fast part has gone, beside the model's own run fitted alike; only a run held several
+# slow time constants (LOOP_SETTLE_US) fixes it
+if [ -n "${LOOP_FIT_FROM_US:-}" ]; then
+  "$meas" expfit main.txt --ref "v(xcore.refo)" --fb "v(fb)" \
+    --from "$(awk -v t="$step_ns" -v f="$LOOP_FIT_FROM_US" 'BEGIN { printf "%.4e", (t + 1000 * f - 1) * 1e-9 }')" \
+    > tau.fig
+  sed 's/^/fit_/' tau.fig
+  "$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step "$step_seen" --about lock \
+    --settle-band "$settle_band" --length "$length_us" --fit-from "$LOOP_FIT_FROM_US" > model_tau.fig
+  sed -n 's/^fit_/model_fit_/p' model_tau.fig
+  awk -v t="$(figure tau_us tau.fig)" -v m="$tau_slow_us" \
+    'BEGIN { printf "model_tau_diff_pct = %.2f\n", 100 * (m - t) / t }'
+fi
+
 blocks_cpu=$(awk '{ cpu += $2 + $3 } END { printf "%.0f", cpu }' blocks_cpu.txt)
 echo "cpu_blocks_s = $blocks_cpu"
 awk -v b="$blocks_cpu" '{ cpu += $3 + $4 } END { printf "cpu_total_s = %.0f\n", cpu + b }' cpu.txt

@@ -247,20 +247,18 @@ StepFigures step(const Params& params, const StepCase& step_case)
     figures.lock = meas::lock_figures(figures.samples, 20, step_case.settle_band, step_case.about);
 
     // Shortest run, in whole cycles, that holds at least 32 cycles, ends 20 cycles inside
-    // the band, and whose last 20 cycles agree between their halves within 2 ps, as the
-    // transistor run requires
-    const std::size_t window = 20;
-    std::size_t count = static_cast<std::size_t>(std::lround(figures.lock.settling_time / period)) + 1 + window;
-    count = std::max<std::size_t>(count, 32);
+    // the band, and whose last 40 cycles show a slow mode within 2 ps of its end (the slow
+    // time constant times their slope), as the transistor run requires
+    const LockedPoint point = locked_point(params, table, step_case.ratio, step_case.band, step_case.icp_base);
+    figures.tau_slow = loop_modes(closed_form(params, table, step_case.band, step_case.icp_base, point).gains).slow;
+    const std::size_t window = 40;
+    std::size_t count = static_cast<std::size_t>(std::lround(figures.lock.settling_time / period)) + 1 + 20;
+    count = std::max<std::size_t>(count, window);
     for (; count <= figures.samples.size(); ++count) {
-        double first_half = 0;
-        double second_half = 0;
-        for (std::size_t i = count - window; i < count - window / 2; ++i)
-            first_half += figures.samples[i].error / (window / 2);
-        for (std::size_t i = count - window / 2; i < count; ++i)
-            second_half += figures.samples[i].error / (window / 2);
-        figures.window_halves = second_half - first_half;
-        if (std::fabs(figures.window_halves) <= 2 * ps)
+        const std::vector<meas::PhaseSample> last(figures.samples.begin() + (count - window),
+                                                  figures.samples.begin() + count);
+        figures.end_distance = std::fabs(figures.tau_slow * meas::phase_slope(last));
+        if (figures.end_distance <= 2 * ps)
             break;
     }
     // A run that ends before that leaves no length to plan with, which is not an error

@@ -74,7 +74,8 @@ struct StepFigures {
     std::vector<meas::PhaseSample> samples;
     double settle_predicted = 0;  // run length after the step that a transistor run needs, 0 when
                                   // the run ended before it
-    double window_halves = 0;     // at that length
+    double end_distance = 0;      // at that length: slow time constant times the slope of the last 40 cycles
+    double tau_slow = 0;          // closed form at the locked point
 };
 
 // Time constants of the closed loop's two poles, s^2 + kp s + ki = 0, from the

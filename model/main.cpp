@@ -21,7 +21,7 @@ const char* help_text =
     "\n"
     "  bandwidth PARAMS --n N [--icp-base B]\n"
     "  step PARAMS --n N --band B (--vi V --vp V --start-error PS | --step PS) [--length US] [--trace FILE]\n"
-    "       [--icp-base B] [--settle-band PS] [--about PS|lock]\n"
+    "       [--icp-base B] [--settle-band PS] [--about PS|lock] [--fit-from US [--fit-to US]]\n"
     "  lock PARAMS --n N [--duty PCT] [--offset PCT]\n"
     "  drift PARAMS --n N --from slow|fast [--trace FILE]\n"
     "  summary PARAMS          bandwidth and cold lock at N = 10, 12, 14, 16\n"
@@ -157,7 +157,7 @@ int run_step(int argc, char** argv)
 {
     const Arguments arguments(argc, argv,
                               {"--n", "--band", "--vi", "--vp", "--start-error", "--step", "--length", "--trace",
-                               "--icp-base", "--settle-band", "--about"});
+                               "--icp-base", "--settle-band", "--about", "--fit-from", "--fit-to"});
     const Params params = load_params(arguments.params);
     StepCase step_case;
     step_case.ratio = arguments.ratio();
@@ -211,7 +211,7 @@ int run_step(int argc, char** argv)
     // printed only where the run was long enough to give it
     if (figures.settle_predicted > 0) {
         print("settle_us_predicted", figures.settle_predicted * us);
-        print("window_halves_ps", figures.window_halves * ps);
+        print("end_distance_ps", figures.end_distance * ps);
     }
     print("cycles", static_cast<double>(figures.lock.cycles));
     // the loop's two modes at the locked point; in the slow one vi and the phase error
@@ -222,6 +222,26 @@ int run_step(int argc, char** argv)
     print("slow_tau_us", modes.slow * us);
     print("fast_tau_us", modes.fast * us);
     print("slow_vi_mv_per_ps", -ki_vi * modes.slow * 1e3 / ps);
+    print("fast_vi_mv_per_ps", -ki_vi * modes.fast * 1e3 / ps);
+
+    // one exponential fitted to the run's own errors, as the transistors' are
+    if (arguments.has("--fit-from")) {
+        const double from = arguments.number("--fit-from") / us;
+        const double to = arguments.has("--fit-to") ? arguments.number("--fit-to") / us : step_case.length;
+        std::vector<meas::PhaseSample> window;
+        for (const meas::PhaseSample& sample : figures.samples)
+            if (sample.time >= from && sample.time <= to)
+                window.push_back(sample);
+        if (window.empty())
+            throw Usage("no phase errors between --fit-from and --fit-to");
+        const meas::ExponentialFit fit = meas::fit_exponential(window, window.front().time);
+        print("fit_tau_us", fit.tau * us);
+        print("fit_tau_low_us", fit.tau_low * us);
+        print("fit_tau_high_us", fit.tau_high * us);
+        print("fit_rms_ps", fit.rms * ps);
+    } else if (arguments.has("--fit-to")) {
+        throw Usage("--fit-to needs --fit-from");
+    }
     return 0;
 }
 

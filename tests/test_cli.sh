@@ -282,6 +282,51 @@ run window_falling window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --f
 expect_figures window_falling "mean_phase_ps 30.3 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0" "halves_ps 0.6 1e-3" \
     "slope_ps_per_us -8.181818 1e-4"
 
+# the slow mode's distance from lock: 1.2 us times 8.18 ps/us, rising or falling
+run window_distance window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 590n --tau 1.2u
+expect_figures window_distance "mean_phase_ps 32.7 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0" "halves_ps -0.6 1e-3" \
+    "slope_ps_per_us 8.181818 1e-4" "lock_distance_ps 9.818182 1e-4"
+run window_distance_falling window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 590n --to 790n --tau 1.2u
+expect_figures window_distance_falling "mean_phase_ps 30.3 1e-3" "lock_wander_ps 2.7 1e-3" "cycles 10 0" \
+    "halves_ps 0.6 1e-3" "slope_ps_per_us -8.181818 1e-4" "lock_distance_ps 9.818182 1e-4"
+run window_distance_bad window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 590n --tau -1u
+expect_failure window_distance_bad "--tau must be a positive time"
+
+# two modes with known time constants: 50 ps lock, 20 ps slow and 30 ps fast at the first edge
+relaxing=$cases/relaxing.txt
+run relax_known relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-slow 1.2u --tau-fast 0.12u
+expect_figures relax_known "lock_ps 50 0.05" "slow_ps 20 0.15" "fast_ps 30 0.3" "first_error_ps 100 1e-3" \
+    "fit_rms_ps 0 0.02" "window_start_us 0.7 1e-6" "window_cycles 115 0"
+
+# a slow time constant twice too long moves the level by picoseconds
+run relax_doubled relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-slow 2.4u --tau-fast 0.12u
+if [ "$status" -eq 0 ] && awk '$1 == "lock_ps" { d = $3 - 50; exit !(d > 2 || d < -2) }' "$scratch/relax_doubled.out"; then
+    pass relax_doubled
+else
+    fail relax_doubled "a doubled slow time constant left the level within 2 ps: $(tr '\n' ';' <"$scratch/relax_doubled.out")"
+fi
+
+run relax_swapped relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-slow 0.1u --tau-fast 0.12u
+expect_failure relax_swapped "the slow one the longer"
+
+run relax_short relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-slow 1.2u --tau-fast 0.6u --min-window 40
+expect_failure relax_short "falls below the limit only at"
+
+run relax_missing relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-fast 0.12u
+expect_failure relax_missing "missing option --tau-slow"
+
+# one exponential with its time constant free, from 1 us on
+run expfit_known expfit "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --from 1.01u --origin 2n
+if [ "$status" -eq 0 ] && awk '$1 == "tau_us" { t = $3 } $1 == "lock_ps" { l = $3 } $1 == "amplitude_ps" { a = $3 }
+      END { exit !(t > 1.194 && t < 1.206 && l > 49.9 && l < 50.1 && a > 19.8 && a < 20.2) }' "$scratch/expfit_known.out"; then
+    pass expfit_known
+else
+    fail expfit_known "expected 1.2 us, 50 ps and 20 ps: $(tr '\n' ';' <"$scratch/expfit_known.out")"
+fi
+
+run expfit_short expfit "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 0 --to 100n
+expect_failure expfit_short "needs 8"
+
 run window_outside window "$cases/loop_long.txt" --ref 'v(ref)' --fb 'v(fb)' --from 400n --to 900n
 expect_failure window_outside "outside the data"
 

@@ -464,6 +464,107 @@ void test_phase_slope()
     check_throws([&] { meas::phase_slope({{1 * ns, 0}, {1 * ns, 1 * ps}}); }, "all at one time", "one time");
 }
 
+// Two-mode relaxation towards 50 ps, edges every 20 ns from 20 ns on, time constants in us
+std::vector<meas::PhaseSample> relaxing(double slow_ps, double tau_slow_us, double fast_ps, double tau_fast_us,
+                                        double stop_us, double ripple_ps = 0)
+{
+    std::vector<meas::PhaseSample> samples;
+    for (int k = 1; k * 0.02 <= stop_us + 1e-9; ++k) {
+        const double t = k * 0.02;
+        const double ripple = (k % 2 ? 1 : -1) * ripple_ps * ((k * 7919) % 13) / 13.0;
+        samples.push_back({t * 1e-6, (50 + slow_ps * std::exp(-t / tau_slow_us) +
+                                      fast_ps * std::exp(-t / tau_fast_us) + ripple) * ps});
+    }
+    return samples;
+}
+
+void test_relaxation_known()
+{
+    const meas::Relaxation fit = meas::fit_relaxation(relaxing(20, 1.2, 30, 0.12, 3), 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10);
+    check_near(fit.level, 50 * ps, 0.05 * ps, "lock level");
+    check_near(fit.slow, 20 * ps, 0.15 * ps, "slow part at the origin");
+    check_near(fit.fast, 30 * ps, 0.3 * ps, "fast part at the origin");
+    // 30 ps falls to 0.1 ps after 0.12 us ln 300 = 0.684 us, so the window starts at the edge of 0.70 us
+    check_near(fit.window_start, 0.70e-6, 1e-12, "window start");
+    check(fit.window_count == 116, "window edges");
+    check_near(fit.rms, 0, 0.02 * ps, "residual");
+}
+
+void test_relaxation_signs()
+{
+    // slow and fast of opposite signs, and both negative
+    const meas::Relaxation opposite = meas::fit_relaxation(relaxing(-20, 1.2, 30, 0.12, 3), 0, 1.2e-6, 0.12e-6,
+                                                           0.1 * ps, 10);
+    check_near(opposite.slow, -20 * ps, 0.15 * ps, "negative slow part");
+    check_near(opposite.fast, 30 * ps, 0.3 * ps, "positive fast part");
+    const meas::Relaxation negative = meas::fit_relaxation(relaxing(-8, 0.75, -3, 0.09, 2), 0, 0.75e-6, 0.09e-6,
+                                                           0.1 * ps, 10);
+    check_near(negative.slow, -8 * ps, 0.15 * ps, "slow part, tt-like");
+    check_near(negative.fast, -3 * ps, 0.3 * ps, "negative fast part");
+    check_near(negative.level, 50 * ps, 0.05 * ps, "level, tt-like");
+}
+
+void test_relaxation_wrong_tau()
+{
+    // A slow time constant twice the true one leaves the slow part and the level visibly off
+    const meas::Relaxation fit = meas::fit_relaxation(relaxing(20, 1.2, 0, 0.12, 1.5), 0, 2.4e-6, 0.12e-6, 0.1 * ps, 10);
+    check(std::fabs(fit.slow - 20 * ps) > 2 * ps, "a doubled time constant changes the slow part");
+    check(std::fabs(fit.level - 50 * ps) > 2 * ps, "a doubled time constant changes the level");
+}
+
+void test_relaxation_bad_input()
+{
+    const auto samples = relaxing(20, 1.2, 30, 0.12, 3);
+    check_throws([&] { meas::fit_relaxation(relaxing(20, 1.2, 30, 0.12, 0.2), 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10); },
+                 "phase errors, a window", "too few edges");
+    check_throws([&] { meas::fit_relaxation(relaxing(20, 1.2, 3000, 0.12, 1), 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10); },
+                 "falls below the limit only at", "fast part never clears");
+    check_throws([&] { meas::fit_relaxation(samples, 0, 0.1e-6, 0.12e-6, 0.1 * ps, 10); }, "slow one the longer",
+                 "swapped time constants");
+    check_throws([&] { meas::fit_relaxation(samples, 0, 1.2e-6, 0.12e-6, 0, 10); }, "fast limit", "zero limit");
+    check_throws([&] { meas::fit_relaxation(samples, 1e-6, 1.2e-6, 0.12e-6, 0.1 * ps, 10); }, "origin",
+                 "origin after the first edge");
+    auto reversed = samples;
+    std::swap(reversed[3], reversed[4]);
+    check_throws([&] { meas::fit_relaxation(reversed, 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10); }, "out of time order",
+                 "edges out of order");
+    auto garbled = samples;
+    garbled[5].error = std::numeric_limits<double>::quiet_NaN();
+    check_throws([&] { meas::fit_relaxation(garbled, 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10); }, "not finite",
+                 "not a number");
+}
+
+void test_exponential_known()
+{
+    // from 0.8 us on, where a 0.12 us fast part of 30 ps has gone
+    auto samples = relaxing(20, 1.2, 30, 0.12, 4);
+    samples.erase(samples.begin(), samples.begin() + 40);
+    const meas::ExponentialFit fit = meas::fit_exponential(samples, 0);
+    check_near(fit.tau, 1.2e-6, 0.006e-6, "time constant");
+    check_near(fit.level, 50 * ps, 0.01 * ps, "level");
+    check_near(fit.amplitude, 20 * ps, 0.1 * ps, "amplitude at the origin");
+    check(fit.tau_low < fit.tau && fit.tau_high > fit.tau, "range brackets the time constant");
+    check(fit.tau_low > 1.1e-6 && fit.tau_high < 1.3e-6, "range of a clean fit stays narrow");
+
+    // twice as slow, and falling
+    auto doubled = relaxing(-20, 2.4, 0, 0.12, 6);
+    const meas::ExponentialFit slow = meas::fit_exponential(doubled, 0);
+    check_near(slow.tau, 2.4e-6, 0.012e-6, "doubled time constant");
+    check_near(slow.amplitude, -20 * ps, 0.05 * ps, "negative amplitude");
+}
+
+void test_exponential_short_window()
+{
+    // half a microsecond of a 1.2 us mode under 0.5 ps of ripple does not fix the time constant
+    check_throws([] { meas::fit_exponential(relaxing(20, 1.2, 0, 0.12, 0.5, 0.5), 0); }, "does not fix",
+                 "short noisy window");
+    check_throws([] { meas::fit_exponential(relaxing(20, 1.2, 0, 0.12, 0.1), 0); }, "needs 8", "too few edges");
+    std::vector<meas::PhaseSample> flat;
+    for (int k = 0; k < 50; ++k)
+        flat.push_back({k * 20 * ns, 5 * ps});
+    check_throws([&] { meas::fit_exponential(flat, 0); }, "", "no exponential in flat errors");
+}
+
 void test_lock_window_halves()
 {
     // The last 20 deviations of step_response sum to -4 ps in the first ten and +4 ps in the second
@@ -1046,6 +1147,12 @@ int main()
         {"lock_window_halves", test_lock_window_halves},
         {"lock_about_level", test_lock_about_level},
         {"phase_slope", test_phase_slope},
+        {"relaxation_known", test_relaxation_known},
+        {"relaxation_signs", test_relaxation_signs},
+        {"relaxation_wrong_tau", test_relaxation_wrong_tau},
+        {"relaxation_bad_input", test_relaxation_bad_input},
+        {"exponential_known", test_exponential_known},
+        {"exponential_short_window", test_exponential_short_window},
         {"spur_known", test_spur_known},
         {"spur_phase", test_spur_phase},
         {"spur_double", test_spur_double},

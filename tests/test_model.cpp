@@ -217,9 +217,16 @@ void test_step_about_lock()
     const StepFigures tight = step(params, step_case);
     check_near(wide.lock.about, point.error, 1e-18, "level is the locked error");
     check(tight.lock.settling_time > wide.lock.settling_time, "4 ps settles after 10 ps");
-    check(tight.settle_predicted >= 32 * 20 * ns - 1e-15, "at least 32 cycles");
+    check(tight.settle_predicted >= 40 * 20 * ns - 1e-15, "at least the 40 cycles of the end window");
     check(tight.settle_predicted >= tight.lock.settling_time + 20 * 20 * ns, "20 cycles inside after settling");
     check(tight.lock.settled_cycles >= 20, "the run ends inside the band");
+    check(tight.end_distance <= 2 * ps && tight.end_distance >= 0, "slow mode within 2 ps of its end");
+    check(tight.tau_slow > 0.1e-6 && tight.tau_slow < 10e-6, "slow time constant");
+
+    // The end window's distance is the slow time constant times the slope, checked by hand
+    const std::size_t count = static_cast<std::size_t>(std::lround(tight.settle_predicted / (20 * ns)));
+    const std::vector<meas::PhaseSample> last(tight.samples.begin() + (count - 40), tight.samples.begin() + count);
+    check_near(tight.end_distance, std::fabs(tight.tau_slow * meas::phase_slope(last)), 1e-18, "end distance");
 }
 
 void test_loop_modes()

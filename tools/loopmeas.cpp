@@ -62,11 +62,33 @@ const char* const help_text =
     "      opposite sides of V\n"
     "\n"
     "  loopmeas window FILE --ref COL --fb COL --from T0 --to T1 [--threshold V]\n"
+    "                  [--tau T]\n"
     "      mean_phase_ps, lock_wander_ps, cycles, halves_ps (mean error of the\n"
     "      first half of the edges less that of the second, the middle edge left\n"
     "      out when the count is odd) and slope_ps_per_us (least-squares slope)\n"
     "      of the reference edges from T0 to T1, for the locked interval ahead\n"
-    "      of a step\n"
+    "      of a step; with the loop's slow time constant T, lock_distance_ps,\n"
+    "      the magnitude of T times the slope, which is how far a slow mode\n"
+    "      moving at that slope still has to go\n"
+    "\n"
+    "  loopmeas relax FILE --ref COL --fb COL --origin T0 --tau-slow TS\n"
+    "                 --tau-fast TF [--fast-limit PS] [--min-window N] [--threshold V]\n"
+    "      lock_ps, slow_ps, fast_ps, first_error_ps, fit_rms_ps,\n"
+    "      window_start_us and window_cycles of a closed-loop run that relaxes\n"
+    "      towards lock along two modes of known time constants: phase error\n"
+    "      = lock + slow exp(-(t - T0)/TS) + fast exp(-(t - T0)/TF), from the\n"
+    "      first reference edge at or after T0 to half a period before the end.\n"
+    "      lock and slow come from a window that starts once the fast part is\n"
+    "      below PS (default 0.1) and holds at least N edges (default 10), and\n"
+    "      fast from the edges ahead of it less the first\n"
+    "\n"
+    "  loopmeas expfit FILE --ref COL --fb COL --from T0 [--to T1] [--origin T]\n"
+    "                  [--threshold V]\n"
+    "      tau_us, tau_low_us, tau_high_us, lock_ps, amplitude_ps, fit_rms_ps\n"
+    "      and cycles of one exponential with a free time constant fitted to the\n"
+    "      phase errors from T0 to T1 (default: half a period before the end);\n"
+    "      amplitude_ps is taken at T (default T0), and tau_low_us to tau_high_us\n"
+    "      spans the time constants whose residual is within 20% of the best\n"
     "\n"
     "  loopmeas lockpoint FILE --code C --fref HZ\n"
     "      static_phase_pred_ps, qi_zero_fc, qp_lock_fc, vmid_v and vp_lock_v from\n"
@@ -358,7 +380,7 @@ int run_opposite(int argc, char** argv)
 int run_window(int argc, char** argv)
 {
     const Arguments arguments =
-        parse_arguments(argc, argv, 1, {"--ref", "--fb", "--from", "--to", "--threshold"}, {});
+        parse_arguments(argc, argv, 1, {"--ref", "--fb", "--from", "--to", "--threshold", "--tau"}, {});
     const double start = arguments.number("--from");
     const double stop = arguments.number("--to");
     const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
@@ -373,12 +395,107 @@ int run_window(int argc, char** argv)
 
     const std::vector<meas::PhaseSample> samples = meas::phase_errors(reference_edges, feedback_edges, start, stop);
     const meas::LockFigures lock = meas::lock_figures(samples, samples.size());
-    print_figures({
+    const double slope = meas::phase_slope(samples);
+    Figures figures{
         {"mean_phase_ps", lock.mean_phase * 1e12},
         {"lock_wander_ps", lock.wander * 1e12},
         {"cycles", static_cast<double>(lock.cycles)},
         {"halves_ps", lock.window_halves * 1e12},
-        {"slope_ps_per_us", meas::phase_slope(samples) * 1e6},
+        {"slope_ps_per_us", slope * 1e6},
+    };
+    if (arguments.has("--tau")) {
+        const double tau = arguments.number("--tau");
+        if (!(tau > 0 && tau < 1e-3))
+            throw Usage("--tau must be a positive time below 1 ms");
+        figures.push_back({"lock_distance_ps", std::fabs(tau * slope) * 1e12});
+    }
+    print_figures(figures);
+    return 0;
+}
+
+// phase errors of a run from the first paired reference edge at or after start to half a
+// period before the end of the data
+std::vector<meas::PhaseSample> run_errors(const Arguments& arguments, const meas::Waveform& wave, double start,
+                                          double stop)
+{
+    const std::vector<double>& time = wave.time();
+    const std::vector<double>& reference = wave.column(arguments.text("--ref"));
+    const std::vector<double>& feedback = wave.column(arguments.text("--fb"));
+    const std::vector<double> reference_edges =
+        meas::edge_times(time, reference, threshold_for(arguments, reference), meas::Slope::rise);
+    const std::vector<double> feedback_edges =
+        meas::edge_times(time, feedback, threshold_for(arguments, feedback), meas::Slope::rise);
+    if (!(start >= time.front() && start < time.back()))
+        throw meas::Error("start " + format_number(start) + " s lies outside the data (" +
+                          format_number(time.front()) + " to " + format_number(time.back()) + " s)");
+    const double end = std::min(stop, time.back() - meas::mean_period(reference_edges) / 2);
+    const double first = meas::first_paired_edge(reference_edges, feedback_edges, start);
+    if (!(first < end))
+        throw meas::Error("no paired reference edge inside the window");
+    return meas::phase_errors(reference_edges, feedback_edges, first, end);
+}
+
+// relax
+
+int run_relax(int argc, char** argv)
+{
+    const Arguments arguments = parse_arguments(
+        argc, argv, 1,
+        {"--ref", "--fb", "--origin", "--tau-slow", "--tau-fast", "--fast-limit", "--min-window", "--threshold"}, {});
+    const double origin = arguments.number("--origin");
+    const double tau_slow = arguments.number("--tau-slow");
+    const double tau_fast = arguments.number("--tau-fast");
+    if (!(tau_fast > 0 && tau_slow > tau_fast && tau_slow < 1e-3))
+        throw Usage("--tau-slow and --tau-fast must be positive times below 1 ms, the slow one the longer");
+    double fast_limit = 0.1e-12;
+    if (arguments.has("--fast-limit")) {
+        fast_limit = arguments.number("--fast-limit") * 1e-12;
+        if (!(fast_limit > 0))
+            throw Usage("--fast-limit must be a positive number of ps");
+    }
+    std::size_t min_window = 10;
+    if (arguments.has("--min-window")) {
+        const double value = arguments.number("--min-window");
+        if (value != std::floor(value) || value < 3 || value > 1e6)
+            throw Usage("--min-window must be a whole number of at least 3");
+        min_window = static_cast<std::size_t>(value);
+    }
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<meas::PhaseSample> samples =
+        run_errors(arguments, wave, origin, std::numeric_limits<double>::infinity());
+    const meas::Relaxation fit = meas::fit_relaxation(samples, origin, tau_slow, tau_fast, fast_limit, min_window);
+    print_figures({
+        {"lock_ps", fit.level * 1e12},
+        {"slow_ps", fit.slow * 1e12},
+        {"fast_ps", fit.fast * 1e12},
+        {"first_error_ps", samples.front().error * 1e12},
+        {"fit_rms_ps", fit.rms * 1e12},
+        {"window_start_us", (fit.window_start - origin) * 1e6},
+        {"window_cycles", static_cast<double>(fit.window_count)},
+    });
+    return 0;
+}
+
+// expfit
+
+int run_expfit(int argc, char** argv)
+{
+    const Arguments arguments =
+        parse_arguments(argc, argv, 1, {"--ref", "--fb", "--from", "--to", "--origin", "--threshold"}, {});
+    const double start = arguments.number("--from");
+    const double stop = arguments.has("--to") ? arguments.number("--to") : std::numeric_limits<double>::infinity();
+    const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
+    const std::vector<meas::PhaseSample> samples = run_errors(arguments, wave, start, stop);
+    const double origin = arguments.has("--origin") ? arguments.number("--origin") : start;
+    const meas::ExponentialFit fit = meas::fit_exponential(samples, origin);
+    print_figures({
+        {"tau_us", fit.tau * 1e6},
+        {"tau_low_us", fit.tau_low * 1e6},
+        {"tau_high_us", fit.tau_high * 1e6},
+        {"lock_ps", fit.level * 1e12},
+        {"amplitude_ps", fit.amplitude * 1e12},
+        {"fit_rms_ps", fit.rms * 1e12},
+        {"cycles", static_cast<double>(fit.count)},
     });
     return 0;
 }
@@ -470,6 +587,10 @@ int main(int argc, char** argv)
             return run_opposite(argc, argv);
         if (command == "window")
             return run_window(argc, argv);
+        if (command == "relax")
+            return run_relax(argc, argv);
+        if (command == "expfit")
+            return run_expfit(argc, argv);
         if (command == "lockpoint")
             return run_lockpoint(argc, argv);
         throw Usage("unknown command '" + command + "'");

@@ -401,6 +401,189 @@ double phase_slope(const std::vector<PhaseSample>& samples)
     return product / spread;
 }
 
+// Exponential fits
+
+namespace {
+
+struct LineFit {
+    double offset;
+    double gain;
+    double rms;
+};
+
+// Least squares of the errors on offset + gain * exp(-(t - origin) / tau)
+LineFit fit_on_exponential(const std::vector<PhaseSample>& samples, std::size_t first, double origin, double tau)
+{
+    const std::size_t count = samples.size() - first;
+    double mean_basis = 0;
+    double mean_error = 0;
+    for (std::size_t i = first; i < samples.size(); ++i) {
+        mean_basis += std::exp(-(samples[i].time - origin) / tau) / count;
+        mean_error += samples[i].error / count;
+    }
+    double spread = 0;
+    double product = 0;
+    for (std::size_t i = first; i < samples.size(); ++i) {
+        const double basis = std::exp(-(samples[i].time - origin) / tau) - mean_basis;
+        spread += basis * basis;
+        product += basis * (samples[i].error - mean_error);
+    }
+    if (!(spread > 0))
+        throw Error("the exponential does not change over the window, no fit");
+    LineFit fit{};
+    fit.gain = product / spread;
+    fit.offset = mean_error - fit.gain * mean_basis;
+    double squares = 0;
+    for (std::size_t i = first; i < samples.size(); ++i) {
+        const double residual =
+            samples[i].error - fit.offset - fit.gain * std::exp(-(samples[i].time - origin) / tau);
+        squares += residual * residual;
+    }
+    fit.rms = std::sqrt(squares / count);
+    return fit;
+}
+
+void check_ordered(const std::vector<PhaseSample>& samples, double origin)
+{
+    for (std::size_t i = 0; i < samples.size(); ++i) {
+        if (!std::isfinite(samples[i].time) || !std::isfinite(samples[i].error))
+            throw Error("a phase error or its time is not finite");
+        if (i > 0 && !(samples[i].time > samples[i - 1].time))
+            throw Error("phase errors out of time order");
+    }
+    if (!std::isfinite(origin) || origin > samples.front().time)
+        throw Error("the origin must lie at or before the first phase error");
+}
+
+}  // namespace
+
+Relaxation fit_relaxation(const std::vector<PhaseSample>& samples, double origin, double tau_slow, double tau_fast,
+                          double fast_limit, std::size_t min_window)
+{
+    if (!(tau_fast > 0 && tau_slow > tau_fast))
+        throw Error("the time constants must be positive with the slow one the longer");
+    if (!(fast_limit > 0))
+        throw Error("the fast limit must be positive");
+    if (min_window < 3)
+        throw Error("the window needs at least three phase errors");
+    if (samples.size() < min_window + 3)
+        throw Error(std::to_string(samples.size()) + " phase errors, a window of " + std::to_string(min_window) +
+                    " and the fast part need " + std::to_string(min_window + 3));
+    check_ordered(samples, origin);
+
+    // A window over the last third to begin with, then one that starts where the
+    // fast part estimated from the edges ahead of it falls below the limit
+    std::size_t first = std::min(samples.size() - min_window, samples.size() * 2 / 3);
+    Relaxation result{};
+    for (int pass = 0; pass < 8; ++pass) {
+        const LineFit slow = fit_on_exponential(samples, first, origin, tau_slow);
+        double product = 0;
+        double spread = 0;
+        for (std::size_t i = 1; i < first; ++i) {
+            const double basis = std::exp(-(samples[i].time - origin) / tau_fast);
+            const double rest =
+                samples[i].error - slow.offset - slow.gain * std::exp(-(samples[i].time - origin) / tau_slow);
+            product += basis * rest;
+            spread += basis * basis;
+        }
+        if (!(spread > 0))
+            throw Error("no phase errors ahead of the window for the fast part");
+        result.level = slow.offset;
+        result.slow = slow.gain;
+        result.fast = product / spread;
+        result.rms = slow.rms;
+        result.window_start = samples[first].time;
+        result.window_count = samples.size() - first;
+
+        const double clear = std::fabs(result.fast) > fast_limit
+                                 ? origin + tau_fast * std::log(std::fabs(result.fast) / fast_limit)
+                                 : origin;
+        std::size_t wanted = 1;
+        while (wanted < samples.size() && samples[wanted].time < clear)
+            ++wanted;
+        if (samples.size() - wanted < min_window)
+            throw Error("the fast part falls below the limit only at " + format_time(clear) + ", which leaves " +
+                        std::to_string(samples.size() - std::min(wanted, samples.size())) +
+                        " phase errors, fewer than the window's " + std::to_string(min_window));
+        if (wanted == first)
+            return result;
+        first = wanted;
+    }
+    throw Error("the window's start did not settle");
+}
+
+ExponentialFit fit_exponential(const std::vector<PhaseSample>& samples, double origin)
+{
+    if (samples.size() < 8)
+        throw Error(std::to_string(samples.size()) + " phase errors, an exponential fit needs 8");
+    check_ordered(samples, origin);
+    const double span = samples.back().time - samples.front().time;
+
+    // Residual over a log grid of time constants from a hundredth of the span to ten
+    // spans, then a golden-section search between the best point's neighbours
+    constexpr int points = 241;
+    const double low = span / 100;
+    const double ratio = std::pow(1000.0, 1.0 / (points - 1));
+    std::vector<double> taus(points);
+    std::vector<double> residuals(points);
+    int best = 0;
+    for (int k = 0; k < points; ++k) {
+        taus[k] = low * std::pow(ratio, k);
+        residuals[k] = fit_on_exponential(samples, 0, origin, taus[k]).rms;
+        if (residuals[k] < residuals[best])
+            best = k;
+    }
+    if (best == 0 || best == points - 1)
+        throw Error("the best time constant lies at the end of the search, from " + format_time(low) + " to " +
+                    format_time(taus.back()) + ", so none fits");
+    double a = std::log(taus[best - 1]);
+    double b = std::log(taus[best + 1]);
+    const double golden = (std::sqrt(5.0) - 1) / 2;
+    for (int k = 0; k < 60; ++k) {
+        const double c = b - golden * (b - a);
+        const double d = a + golden * (b - a);
+        if (fit_on_exponential(samples, 0, origin, std::exp(c)).rms <
+            fit_on_exponential(samples, 0, origin, std::exp(d)).rms)
+            b = d;
+        else
+            a = c;
+    }
+    const double tau = std::exp((a + b) / 2);
+    const LineFit fit = fit_on_exponential(samples, 0, origin, tau);
+
+    ExponentialFit result{};
+    result.level = fit.offset;
+    result.amplitude = fit.gain;
+    result.tau = tau;
+    result.rms = fit.rms;
+    result.count = samples.size();
+
+    // range of time constants that fit almost as well: the first grid points beyond the
+    // bound on either side, then bisection towards the best
+    const double bound = std::max(1.2 * fit.rms, fit.rms + 5e-15);
+    if (residuals.front() <= bound || residuals.back() <= bound)
+        throw Error("time constants at the end of the search fit as well as the best, so the window does not fix one");
+    const auto edge = [&](double inside, double outside) {
+        for (int k = 0; k < 50; ++k) {
+            const double middle = std::sqrt(inside * outside);
+            if (fit_on_exponential(samples, 0, origin, middle).rms <= bound)
+                inside = middle;
+            else
+                outside = middle;
+        }
+        return inside;
+    };
+    int below = best;
+    while (residuals[below] <= bound)
+        --below;
+    int above = best;
+    while (residuals[above] <= bound)
+        ++above;
+    result.tau_low = edge(tau, taus[below]);
+    result.tau_high = edge(tau, taus[above]);
+    return result;
+}
+
 // Spurs
 
 namespace {

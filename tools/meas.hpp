@@ -92,6 +92,38 @@ LockFigures lock_figures(const std::vector<PhaseSample>& samples, std::size_t la
 // Least-squares slope of the phase errors against time (seconds per second)
 double phase_slope(const std::vector<PhaseSample>& samples);
 
+// Phase error relaxing to a level along the loop's two modes, e = level + slow
+// exp(-(t - origin)/tau_slow) + fast exp(-(t - origin)/tau_fast), with both time constants
+// given. Level and slow part come from a window that starts once the fast part has
+// fallen below fast_limit; the fast part is then taken from the edges ahead of it,
+// the first one left out.
+struct Relaxation {
+    double level;
+    double slow;  // at the origin
+    double fast;  // at the origin
+    double rms;   // residual over the window
+    double window_start;
+    std::size_t window_count;
+};
+
+Relaxation fit_relaxation(const std::vector<PhaseSample>& samples, double origin, double tau_slow, double tau_fast,
+                          double fast_limit, std::size_t min_window);
+
+// One exponential with its time constant free, e = level + amplitude exp(-(t - origin)/tau).
+// tau_low and tau_high bound the time constants whose residual lies within 20% (and at
+// least 5 fs) of the best, so a window too short to fix tau shows a wide range.
+struct ExponentialFit {
+    double level;
+    double amplitude;  // at the origin
+    double tau;
+    double tau_low;
+    double tau_high;
+    double rms;
+    std::size_t count;
+};
+
+ExponentialFit fit_exponential(const std::vector<PhaseSample>& samples, double origin);
+
 // Spurs from output edge times. The window must hold a whole number of periods
 // of every spur frequency, and the spurs are fitted together with the carrier.
 struct SpurFigures {

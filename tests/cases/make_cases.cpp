@@ -201,6 +201,25 @@ void make_long_loop(const std::string& folder)
     }
 }
 
+// A closed loop relaxing towards 50 ps along two modes from its first edge at 2 ns: 20 ps
+// slow (1.2 us) and 30 ps fast (0.12 us), 150 reference edges over 3 us
+void make_relaxing(const std::string& folder)
+{
+    const double period = 20 * ns;
+    const std::size_t count = 150;
+    std::vector<double> reference_rises;
+    std::vector<double> feedback_rises;
+    for (std::size_t k = 0; k < count; ++k) {
+        const double t = k * period;
+        reference_rises.push_back(2 * ns + t);
+        feedback_rises.push_back(reference_rises.back() +
+                                 (50 + 20 * std::exp(-t / 1.2e-6) + 30 * std::exp(-t / 0.12e-6)) * ps);
+    }
+    Signal reference = clock("v(ref)", pulses(reference_rises, 10 * ns), 100 * ps, 1.8);
+    Signal feedback = clock("v(fb)", pulses(feedback_rises, 10 * ns), 100 * ps, 1.8);
+    write_table(folder + "/relaxing.txt", {reference, feedback}, 2 * ns + count * period);
+}
+
 // Mid-band frequency 4050 / (4.5 + b) MHz, vi tuning 9% down and 11% up,
 // with vp points in band 2
 void make_bands(const std::string& folder)
@@ -263,6 +282,7 @@ int main(int argc, char** argv)
     make_alternating(folder);
     make_loop(folder);
     make_long_loop(folder);
+    make_relaxing(folder);
     make_bands(folder);
     make_faults(folder);
     return 0;

@@ -7,10 +7,10 @@ vdd vdd 0 {vdd}
 * complementary 45% taps, each from an inverter like the outbuf taps
 vmondrive mondrive 0 pulse(0 {vdd} 0 50p 50p {0.55*period-50p} {period})
 vmonbdrive monbdrive 0 pulse(0 {vdd} {0.55*period} 50p 50p {0.45*period-50p} {period})
-xnmon mon mondrive 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpmon mon mondrive vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xnmonb monb monbdrive 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpmonb monb monbdrive vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xnmon mon mondrive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmon mon mondrive vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xnmonb monb monbdrive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmonb monb monbdrive vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * cal from a logic inverter
 vcaldrive caldrive 0 {vdd*(1-calhigh)}

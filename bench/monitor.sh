@@ -43,7 +43,7 @@ beta=0.596
 share=0.348
 
 # 3 sigma of the input pair's threshold difference, from the kit's Pelgrom figure for nfet_01v8
-skew_v=$(awk 'BEGIN { w = 2; l = 0.5
+skew_v=$(awk 'BEGIN { w = 4; l = 1
   s = 3.356e-3 / sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
   printf "%.6f", 3 * sqrt(2) * s }')
 

@@ -49,11 +49,12 @@ xxn8 xn7 rn vss sky130_fd_pr__res_high_po w=0.35 l=73.5
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 2 x 0.5 um, 4.3 mV of threshold spread per device, which is 1.7 codes at 3 sigma for the pair.
-* The sums settle with a time constant of about 4 ns, and the gate charge is kept small so that
-* the kick, common to sp and sn, is gone well before the next code is decided.
-xinp dp sp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn dn sn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 x 1 um, 1.8 mV of threshold spread per device against 4.3 mV at 2 x 0.5 um. With the smaller
+* pair a comparator skewed by 3 sigma moved the calibration code by three, and 40% then flipped at
+* code 0, which the controller reports as below range. The larger gate triples the kick on fp and
+* fn, but it is common to sp and sn and gone before the next code is decided.
+xinp dp sp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn dn sn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative latch
 xlnp outn outp dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

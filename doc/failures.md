@@ -92,15 +92,17 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Same deck, different answer.** A diagnostic run without the kit's spinit gave -57 ps where the bench gave -207 ps, because ngbehavior=hsa changes how devices with nf are read. Every run folder gets the spinit.
 
-**No range left at 40% with a skewed comparator.** With the spine replicas in outbuf the monitor read the far end correctly, but a comparator pushed by 3 sigma moved the calibration code from 16 to 13, and 40% then flipped at code 0, which the controller reports as below range. The bench had counted that flip as a reading. It now counts it as out of range, as the controller does. A 4 um by 1 um input pair in dcm_comp instead of 2 um by 0.5 um halves the threshold spread and kept the skewed calibration within one code of the plain one (monitor bench at ss); it goes in with the replica taps.
+**No range left at 40% with a skewed comparator.** With the spine replicas in outbuf the monitor read the far end correctly, but a comparator pushed by 3 sigma moved the calibration code from 16 to 13, and 40% then flipped at code 0, which the controller reports as below range. The bench had counted that flip as a reading. It now counts it as out of range, as the controller does. A 4 um by 1 um input pair in dcm_comp instead of 2 um by 0.5 um halves the threshold spread and kept the skewed calibration within one code of the plain one (monitor bench at ss). It is in the tree together with the replica taps.
 
 **Calibration gave up on a flip at the window's edge.** The bench confirms the calibration code with the clock running over a window of codes. With two codes, a flip on the window's edge moved the window down and then up again on alternate passes until the pass limit, and two of ten samples at ss reported a failed calibration. The window is now four codes.
 
 ## Spine driver and monitor taps
 
-**Duty stretched after the taps at ss.** At ss and 800 MHz the spine driver and the spine (128 Ohm and 1.12 pF there) turn a 40 or 60% clock into 38.6 or 62.0% at the far end, while the monitor's taps sat ahead of the predriver and read 40.3 or 59.9%, so every sample at ss missed monitor_error (1.57 to 2.45%). A driver up to eight times stronger still left 0.4 to 0.5% of stretch, because the spine's own time constant sets it. Taps on two replicas of one driver finger, each driving a tenth of the spine (res_generic_po of ten times the resistance into a tenth of the capacitance), with the spine driver built from ten fingers of exactly the replica's width (a replica of another width was binned to other model parameters and tracked 0.4% worse), see the far end's stretch at every corner and meet monitor_error. The full CI run with them gave model_settling 31.6% at tt against 15.9% without, so they are not in this tree until that is understood, and monitor_error is pending.
+**Duty stretched after the taps at ss.** At ss and 800 MHz the spine driver and the spine (128 Ohm and 1.12 pF there) turn a 40 or 60% clock into 38.6 or 62.0% at the far end, while the monitor's taps sat ahead of the predriver and read 40.3 or 59.9%, so every sample at ss missed monitor_error (1.57 to 2.45%). A driver up to eight times stronger still left 0.4 to 0.5% of stretch, because the spine's own time constant sets it. Taps on two replicas of one driver finger, each driving a tenth of the spine (res_generic_po of ten times the resistance into a tenth of the capacitance), with the spine driver built from ten fingers of exactly the replica's width (a replica of another width was binned to other model parameters and tracked 0.4% worse), see the far end's stretch at every corner and meet monitor_error. The full CI run with them gave model_settling 31.6% at tt against 15.9% without, which kept them out of the tree for a while. They are back with the same sizes, and in the monitor bench of 2026-12-24 every sample met monitor_error (worst 1.19, 1.16 and 0.78% at tt, ss and ff, ten samples a corner). The loop bench has not been run with them yet, so we do not know whether model_settling holds with them.
 
 **Slow tap edges moved by the filter.** Single inverters on the slow replica ends gave a reading gain 5% high at ss, because the filter's load current moved their edges by an amount that depended on the duty. A second, sharp inverter stage now drives the filter.
+
+**Outbuf above its power budget.** At tt and 800 MHz the outbuf deck draws 2.217 mA (3.99 mW) with the replica taps against 1.823 mA (3.28 mW) with the old taps, while the power budget gives outbuf 3.5 mW. The replicas cost about 0.47 mW, because each one charges a tenth of the spine on every cycle. The taps on the slow replica ends cost 0.17 mW more and their drivers 0.08 mW (outbuf deck at tt on 2026-12-24, with each group left out in turn). The other stages take 3.27 mW together, about what the old outbuf drew. Nothing is changed for it yet, because the PLL as a whole stays far below its 14 mW limit (the last loop bench read 9.92 mW with the old taps), but the outbuf line of the budget no longer holds.
 
 ## Integral pump at the window ends
 

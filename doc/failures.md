@@ -104,9 +104,11 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 ## Integral pump at the window ends
 
-**Cascode sources followed vi.** The offset bench found 250 to 860 ps of static phase with vi at VDD - 0.4 V. The integral pump's 0.15 um gate-switched cascodes let their sources follow the output through the drain, and the shared vcp held the up cascode's source below vi at the top of the window, so every pulse first traded 0.7 to 1.4 fC with vi. Raising vcp in cp_bias alone left the source 74 mV low, and 0.3 um cascodes on a fixed bias starved the up current source at high codes (44% low at code 24 at ss). 0.5 um cascodes (2.6 um wide on the up side and 1.6 um on the down side, with their dummies alike), an up-cascode bias of their own from a copy of the current DAC at the pump's code into an hvt diode of 2.6 um by 1.3 um with 0.8 pF of MIM, and the up source 3.4% wider than its diode meet the static phase row at every corner (worst 88 ps at ss), but the loop bench at tt then missed the model's agreement, so that pump is kept apart until the cause is known.
+**Cascode sources followed vi.** The offset bench found 250 to 860 ps of static phase with vi at VDD - 0.4 V. The integral pump's 0.15 um gate-switched cascodes let their sources follow the output through the drain, and the shared vcp held the up cascode's source below vi at the top of the window, so every pulse first traded 0.7 to 1.4 fC with vi. Raising vcp in cp_bias alone left the source 74 mV low, and 0.3 um cascodes on a fixed bias starved the up current source at high codes (44% low at code 24 at ss). 0.5 um cascodes (2.6 um wide on the up side and 1.6 um on the down side, with their dummies alike), an up-cascode bias of their own from a copy of the current DAC at the pump's code into an hvt diode of 2.6 um by 1.3 um with 0.8 pF of MIM, and the up source 3.4% wider than its diode met the static phase row at every corner (worst 88 ps at ss) in a run outside the sign-off, but the loop bench at tt then missed the model's agreement (model_peak 29%, model_settling 59%). That pump is now in the tree, with the dummy switches below, and the loop bench has yet to run with it.
 
 **Dummy switches widened by DC reasoning.** Widening the dummy switches to match the DC drops made the transient 60 ps worse, because of the switches' own charge into the cascode sources.
+
+**Switching charge of the 0.5 um cascodes.** Built as above with minimum dummy switches, the pump left +0.20 fC a cycle on vi at tt (code 8), +0.09 fC at ss (code 6) and +0.32 fC at ff (code 11), with vi at vmid, against the 0.1 fC budget (switching charge runs of the PFD and both pumps at the offset bench's codes, 2026-12-24). At tt and code 10 the up cascode delivered 1.25 fC and the down cascode 0.99 fC a cycle, against 1.18 fC of current times reset overlap. Both up devices follow up itself, but the down dummy switch and gate-off device are driven by dnb, which the PFD's output inverter puts one stage ahead of dn, and the down current stopped 32 ps before dn fell while the up current stopped 24 ps after up fell. A 3 um up gate-off device removed only half of the excess, and a weaker down gate-off device almost none. A longer down dummy switch moves the charge strongly but could not hold ss and ff together on its own (-0.09 and +0.08 fC at 0.34 um), and widening the up dummy switch closes that gap. With the down switch 0.3 um long and the up switch 2 um wide the pump leaves +0.01, 0.00 and -0.01 fC at tt, ss and ff. A down switch of 1.2 um by 0.2 um balanced codes 7 to 14 as well and kept the up current 3% rather than 13% below the down current at code 24 at ss, but its charge grew to +0.6 fC at code 21 against +0.2 fC for the narrow switch, so the narrow one stays. The shortfall at code 24 comes from the DAC, whose bits sit near 0.1 V at ss behind the 0.5 um down cascode on the shared vcn (the 0.15 um pump was 11% short there).
 
 ## Phase noise and jitter
 

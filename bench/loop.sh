@@ -512,12 +512,13 @@ first_compared() {
 
 # Probes. A preset within 0.01% of the frequency is not lock: the slow mode works off tens
 # of picoseconds over microseconds. Each probe is a short closed-loop run of the whole deck
-# without the step, fitted with the model's two time constants (lock level and slow part
+# without the step, fitted with the model's two time constants: lock level and slow part
 # from a window that starts once the fast part is below 0.1 ps, fast part from the edges
-# ahead of it). The parts of the two modes at the first compared edge give the corrections:
-# vi by vi's share of each mode, and the reference by both parts, plus what the new vi does
-# to the divided clock's first edge. Probing stops once both parts are within 2 ps, which
-# leaves a tenth of that after the correction, or after LOOP_PROBES probes.
+# ahead of it less the first four, which carry vp's own transient. The parts of the two
+# modes at the first compared edge give the corrections: vi by vi's share of each mode,
+# and the reference by both parts, plus what the new vi does to the divided clock's first
+# edge. Probing stops once both parts are within 2 ps, which leaves a tenth of that after
+# the correction, or after LOOP_PROBES probes.
 echo "stage: probes"
 probe_limit=${LOOP_PROBES:-3}
 probe_save="v(xcore.refo) v(fb) v(xcore.vi)"
@@ -533,7 +534,7 @@ for probe in $(seq 1 "$probe_limit"); do
   run "probe$probe" "$stop" watch
   origin=$(first_compared "probe$probe" "$first_ns")
   "$meas" relax "probe$probe.txt" --ref "v(xcore.refo)" --fb "v(fb)" --origin "$origin" \
-    --tau-slow "${tau_slow_us}u" --tau-fast "${tau_fast_us}u" > "probe$probe.fig"
+    --tau-slow "${tau_slow_us}u" --tau-fast "${tau_fast_us}u" --skip 4 > "probe$probe.fig"
   sed "s/^/probe${probe}_/" "probe$probe.fig"
   lock_ps=$(figure lock_ps "probe$probe.fig")
   slow_ps=$(figure slow_ps "probe$probe.fig")
@@ -562,6 +563,7 @@ echo "vi_start_v = $vi_start"
 echo "vp_preset_v = $vp_lock"
 [ "$locked_cycles" -ge 44 ] || { echo "the locked interval needs at least 44 cycles" >&2; exit 1; }
 step_ns=$(awk -v t="$first_ns" -v k=$locked_cycles -v s=$step_ps 'BEGIN { printf "%.4f", t + 20 * k - s / 1000 }')
+echo "step_at_ns = $step_ns"
 stop=$(awk -v t="$step_ns" -v s="$settle_us" 'BEGIN { x = s * 1000; if (x < 40 * 20) x = 40 * 20; printf "%.1f", t + x + 5 }')
 main_save="v(xcore.refo) v(fb) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vi)"
 stop=$(closed_deck main "$first_ns" "$stop" "$locked_cycles" "$main_save")

@@ -306,6 +306,13 @@ else
     fail relax_doubled "a doubled slow time constant left the level within 2 ps: $(tr '\n' ';' <"$scratch/relax_doubled.out")"
 fi
 
+run relax_skip relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-slow 1.2u --tau-fast 0.12u --skip 4
+expect_figures relax_skip "lock_ps 50 0.05" "slow_ps 20 0.15" "fast_ps 30 0.3" "first_error_ps 100 1e-3" \
+    "fit_rms_ps 0 0.02" "window_start_us 0.7 1e-6" "window_cycles 115 0"
+
+run relax_skip_zero relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-slow 1.2u --tau-fast 0.12u --skip 0
+expect_failure relax_skip_zero "--skip must be a whole number of at least 1"
+
 run relax_swapped relax "$relaxing" --ref 'v(ref)' --fb 'v(fb)' --origin 2n --tau-slow 0.1u --tau-fast 0.12u
 expect_failure relax_swapped "the slow one the longer"
 

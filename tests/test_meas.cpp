@@ -504,6 +504,26 @@ void test_relaxation_signs()
     check_near(negative.level, 50 * ps, 0.05 * ps, "level, tt-like");
 }
 
+void test_relaxation_no_fast_part()
+{
+    // a start with no fast part, as after a good correction: the window starts at the fourth edge
+    const meas::Relaxation fit = meas::fit_relaxation(relaxing(-1, 1.2, 0, 0.12, 0.9), 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10);
+    check_near(fit.slow, -1 * ps, 1e-3 * ps, "small slow part");
+    check_near(fit.fast, 0, 1e-3 * ps, "no fast part");
+    check(fit.window_count == 42, "window from the fourth edge");
+
+    // a transient of a few cycles ahead of the two modes is left out with the skipped edges
+    auto kicked = relaxing(20, 1.2, 30, 0.12, 3);
+    for (std::size_t i = 0; i < 4; ++i)
+        kicked[i].error += 20 * ps * std::exp(-static_cast<double>(i) * 20e-9 / 25e-9);
+    const meas::Relaxation skipped = meas::fit_relaxation(kicked, 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10, 4);
+    check_near(skipped.fast, 30 * ps, 0.3 * ps, "fast part past a skipped transient");
+    const meas::Relaxation kept = meas::fit_relaxation(kicked, 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10, 1);
+    check(std::fabs(kept.fast - 30 * ps) > 0.5 * ps, "the same transient kept moves the fast part");
+    check_throws([&] { meas::fit_relaxation(kicked, 0, 1.2e-6, 0.12e-6, 0.1 * ps, 10, 0); }, "always left out",
+                 "no edge skipped");
+}
+
 void test_relaxation_wrong_tau()
 {
     // A slow time constant twice the true one leaves the slow part and the level visibly off
@@ -1149,6 +1169,7 @@ int main()
         {"phase_slope", test_phase_slope},
         {"relaxation_known", test_relaxation_known},
         {"relaxation_signs", test_relaxation_signs},
+        {"relaxation_no_fast_part", test_relaxation_no_fast_part},
         {"relaxation_wrong_tau", test_relaxation_wrong_tau},
         {"relaxation_bad_input", test_relaxation_bad_input},
         {"exponential_known", test_exponential_known},

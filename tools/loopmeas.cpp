@@ -72,7 +72,8 @@ const char* const help_text =
     "      moving at that slope still has to go\n"
     "\n"
     "  loopmeas relax FILE --ref COL --fb COL --origin T0 --tau-slow TS\n"
-    "                 --tau-fast TF [--fast-limit PS] [--min-window N] [--threshold V]\n"
+    "                 --tau-fast TF [--fast-limit PS] [--min-window N] [--skip K]\n"
+    "                 [--threshold V]\n"
     "      lock_ps, slow_ps, fast_ps, first_error_ps, fit_rms_ps,\n"
     "      window_start_us and window_cycles of a closed-loop run that relaxes\n"
     "      towards lock along two modes of known time constants: phase error\n"
@@ -80,7 +81,7 @@ const char* const help_text =
     "      first reference edge at or after T0 to half a period before the end.\n"
     "      lock and slow come from a window that starts once the fast part is\n"
     "      below PS (default 0.1) and holds at least N edges (default 10), and\n"
-    "      fast from the edges ahead of it less the first\n"
+    "      fast from the edges ahead of it less the first K (default 1)\n"
     "\n"
     "  loopmeas expfit FILE --ref COL --fb COL --from T0 [--to T1] [--origin T]\n"
     "                  [--threshold V]\n"
@@ -441,7 +442,9 @@ int run_relax(int argc, char** argv)
 {
     const Arguments arguments = parse_arguments(
         argc, argv, 1,
-        {"--ref", "--fb", "--origin", "--tau-slow", "--tau-fast", "--fast-limit", "--min-window", "--threshold"}, {});
+        {"--ref", "--fb", "--origin", "--tau-slow", "--tau-fast", "--fast-limit", "--min-window", "--skip",
+         "--threshold"},
+        {});
     const double origin = arguments.number("--origin");
     const double tau_slow = arguments.number("--tau-slow");
     const double tau_fast = arguments.number("--tau-fast");
@@ -460,10 +463,18 @@ int run_relax(int argc, char** argv)
             throw Usage("--min-window must be a whole number of at least 3");
         min_window = static_cast<std::size_t>(value);
     }
+    std::size_t skip = 1;
+    if (arguments.has("--skip")) {
+        const double value = arguments.number("--skip");
+        if (value != std::floor(value) || value < 1 || value > 1e6)
+            throw Usage("--skip must be a whole number of at least 1");
+        skip = static_cast<std::size_t>(value);
+    }
     const meas::Waveform wave = meas::load_waveform(arguments.positional[0]);
     const std::vector<meas::PhaseSample> samples =
         run_errors(arguments, wave, origin, std::numeric_limits<double>::infinity());
-    const meas::Relaxation fit = meas::fit_relaxation(samples, origin, tau_slow, tau_fast, fast_limit, min_window);
+    const meas::Relaxation fit =
+        meas::fit_relaxation(samples, origin, tau_slow, tau_fast, fast_limit, min_window, skip);
     print_figures({
         {"lock_ps", fit.level * 1e12},
         {"slow_ps", fit.slow * 1e12},

@@ -458,17 +458,19 @@ void check_ordered(const std::vector<PhaseSample>& samples, double origin)
 }  // namespace
 
 Relaxation fit_relaxation(const std::vector<PhaseSample>& samples, double origin, double tau_slow, double tau_fast,
-                          double fast_limit, std::size_t min_window)
+                          double fast_limit, std::size_t min_window, std::size_t skip)
 {
+    if (skip < 1)
+        throw Error("the first edge is always left out of the fast part");
     if (!(tau_fast > 0 && tau_slow > tau_fast))
         throw Error("the time constants must be positive with the slow one the longer");
     if (!(fast_limit > 0))
         throw Error("the fast limit must be positive");
     if (min_window < 3)
         throw Error("the window needs at least three phase errors");
-    if (samples.size() < min_window + 3)
+    if (samples.size() < min_window + skip + 2)
         throw Error(std::to_string(samples.size()) + " phase errors, a window of " + std::to_string(min_window) +
-                    " and the fast part need " + std::to_string(min_window + 3));
+                    " and the fast part need " + std::to_string(min_window + skip + 2));
     check_ordered(samples, origin);
 
     // A window over the last third to begin with, then one that starts where the
@@ -479,7 +481,7 @@ Relaxation fit_relaxation(const std::vector<PhaseSample>& samples, double origin
         const LineFit slow = fit_on_exponential(samples, first, origin, tau_slow);
         double product = 0;
         double spread = 0;
-        for (std::size_t i = 1; i < first; ++i) {
+        for (std::size_t i = skip; i < first; ++i) {
             const double basis = std::exp(-(samples[i].time - origin) / tau_fast);
             const double rest =
                 samples[i].error - slow.offset - slow.gain * std::exp(-(samples[i].time - origin) / tau_slow);
@@ -498,7 +500,8 @@ Relaxation fit_relaxation(const std::vector<PhaseSample>& samples, double origin
         const double clear = std::fabs(result.fast) > fast_limit
                                  ? origin + tau_fast * std::log(std::fabs(result.fast) / fast_limit)
                                  : origin;
-        std::size_t wanted = 1;
+        // two edges at least stay ahead of the window for the fast part
+        std::size_t wanted = skip + 2;
         while (wanted < samples.size() && samples[wanted].time < clear)
             ++wanted;
         if (samples.size() - wanted < min_window)

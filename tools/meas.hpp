@@ -95,8 +95,8 @@ double phase_slope(const std::vector<PhaseSample>& samples);
 // Phase error relaxing to a level along the loop's two modes, e = level + slow
 // exp(-(t - origin)/tau_slow) + fast exp(-(t - origin)/tau_fast), with both time constants
 // given. Level and slow part come from a window that starts once the fast part has
-// fallen below fast_limit; the fast part is then taken from the edges ahead of it,
-// the first one left out.
+// fallen below fast_limit; the fast part is then taken from the edges ahead of it, the
+// first skip edges left out, since vp's own pole adds a transient of a few cycles there.
 struct Relaxation {
     double level;
     double slow;  // at the origin
@@ -107,7 +107,7 @@ struct Relaxation {
 };
 
 Relaxation fit_relaxation(const std::vector<PhaseSample>& samples, double origin, double tau_slow, double tau_fast,
-                          double fast_limit, std::size_t min_window);
+                          double fast_limit, std::size_t min_window, std::size_t skip = 1);
 
 // One exponential with its time constant free, e = level + amplitude exp(-(t - origin)/tau).
 // tau_low and tau_high bound the time constants whose residual lies within 20% (and at

@@ -1,20 +1,23 @@
 #!/usr/bin/env bash
 # Generates doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the osc and loop
-# runs of a sign-off at tt, and doc/plots/phase_noise_ss.png from the model bench at ss
-# (the run folders can be given as arguments).
+# runs of a sign-off at tt, doc/plots/phase_noise_ss.png from the model bench at ss and
+# doc/plots/step_ss.png from the loop bench at ss (the run folders can be given as arguments).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 osc=${1:-$root/build/signoff/rovringclock/spec/osc/tt}
 loop=${2:-$root/build/signoff/rovringclock/spec/loop/tt}
 model=${3:-$root/build/signoff/rovringclock/spec/model/ss}
+loop_ss=${4:-$root/build/signoff/rovringclock/spec/loop/ss}
+run=${PLOT_RUN:-the last sign-off run}
 meas=$root/build/bin/loopmeas
 out=$root/doc/plots
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp" "$loop/model_trace.txt" "$model/jitter_spectrum.txt" \
-  "$model/command.log"; do
+for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp" "$loop/model_trace.txt" "$loop/command.log" \
+  "$model/jitter_spectrum.txt" "$model/command.log" "$loop_ss/main.txt" "$loop_ss/model_trace.txt" \
+  "$loop_ss/model_step.fig" "$loop_ss/command.log"; do
   [ -s "$file" ] || { echo "missing $file" >&2; exit 1; }
 done
 command -v gnuplot >/dev/null || { echo "gnuplot is missing" >&2; exit 1; }
@@ -44,15 +47,25 @@ first=$(awk '/^ven / { gsub(/n/, "", $6); print $6 * 1e-9 }' "$loop/main.sp")
 "$meas" phases "$loop/main.txt" --ref "v(xcore.refo)" --fb "v(fb)" --from "$first" > "$work/phase.dat"
 awk 'NR > 1 && NR % 50 == 0 { print $1, $6, $7 }' "$loop/main.txt" > "$work/control.dat"
 
-# the model's run starts at the stepped edge, 10 ns after en and 16 locked periods on
+# figure NAME FILE: the value of 'NAME = number' in a bench's log or figure file
+figure() {
+  awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2" || {
+    echo "no $1 in $2" >&2; exit 1; }
+}
+
+# the model's run starts at the stepped edge at the PFD
+step_edge() {
+  "$meas" edges "$1/main.txt" "v(xcore.refo)" | awk -v t="$(figure step_at_ns "$1/command.log")" \
+    '$1 > t * 1e-9 { print $1; found = 1; exit } END { exit !found }' || { echo "no stepped edge in $1" >&2; exit 1; }
+}
 stop=$(tail -n 1 "$loop/main.txt" | awk '{ print $1 }')
-awk -v t0="$first" -v stop="$stop" '!/^#/ && t0 + 330e-9 + $1 <= stop { print t0 + 330e-9 + $1, $2 }' \
+awk -v t0="$(step_edge "$loop")" -v stop="$stop" '!/^#/ && t0 + $1 <= stop { print t0 + $1, $2 }' \
   "$loop/model_trace.txt" > "$work/model.dat"
 
 gnuplot <<EOF
 set terminal pngcairo size 640,520 font ",10"
 set output "$out/lock_tt.png"
-set multiplot layout 2,1 title "800 MHz lock from a 200 ps reference step at tt (extracted ring, schematic blocks, loop bench)"
+set multiplot layout 2,1 title "800 MHz lock and a 200 ps reference step at tt, $run (extracted ring, schematic blocks, loop bench)"
 set grid
 set key off
 set ylabel "phase error (ps)"
@@ -94,4 +107,33 @@ set key bottom left
 set xrange [1e4:2.5e7]
 plot for [k=2:$sources] "$work/phase_noise.dat" using 1:k title columnhead(k) with lines lw 1.5
 EOF
-echo "wrote $out/tuning_tt.png, $out/lock_tt.png and $out/phase_noise_ss.png"
+# both step trajectories at ss, each about its own lock: the transistors' about the mean of
+# the 40 cycles before the step, the model's about its locked point
+step=$(step_edge "$loop_ss")
+"$meas" phases "$loop_ss/main.txt" --ref "v(xcore.refo)" --fb "v(fb)" --from "$step" |
+  awk -v t0="$step" -v lock="$(figure locked_phase_ps "$loop_ss/command.log")" \
+    '{ printf "%.6g %.4f\n", ($1 - t0) * 1e6, $2 - lock }' > "$work/step_transistors.dat"
+awk -v lock="$(figure locked_phase_ps "$loop_ss/model_step.fig")" '!/^#/ { printf "%.6g %.4f\n", $1 * 1e6, $2 - lock }' \
+  "$loop_ss/model_trace.txt" > "$work/step_model.dat"
+peak_diff=$(figure model_peak_diff_pct "$loop_ss/command.log")
+settling_diff=$(figure model_settling_diff_pct "$loop_ss/command.log")
+band=$(figure settle_band_ps "$loop_ss/command.log")
+
+gnuplot <<EOF
+set terminal pngcairo size 640,560 font ",10"
+set output "$out/step_ss.png"
+set multiplot layout 2,1 title "200 ps reference step at ss, $run\nmodel against transistors: peak \${peak_diff}%, settling \${settling_diff}% apart"
+set grid
+set xlabel "time after the step (us)"
+set ylabel "error about lock (ps)"
+set key top right
+plot "$work/step_transistors.dat" using 1:2 title "transistors (extracted ring, loop bench)" with linespoints pt 7 ps 0.4, \
+     "$work/step_model.dat" using 1:2 title "model" with lines lw 1.5
+set yrange [-30:30]
+set arrow from graph 0, first $band to graph 1, first $band nohead dt 2
+set arrow from graph 0, first -$band to graph 1, first -$band nohead dt 2
+plot "$work/step_transistors.dat" using 1:2 title "transistors, settling band dashed" with linespoints pt 7 ps 0.4, \
+     "$work/step_model.dat" using 1:2 title "model" with lines lw 1.5
+unset multiplot
+EOF
+echo "wrote $out/tuning_tt.png, $out/lock_tt.png, $out/phase_noise_ss.png and $out/step_ss.png"

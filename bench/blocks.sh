@@ -954,6 +954,9 @@ $copies
 set num_threads=1
 option klu
 option numdgt=12
+* The trapezoidal rule at its default truncation error decided some copies tens of mV
+* from the tap the wrong way round.
+option reltol=1e-4 trtol=1
 tran 50p 45n 0 100p
 $reads.endc
 .end

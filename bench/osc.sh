@@ -43,7 +43,8 @@ simulate() {
 export -f simulate
 
 # vi window thresholds at this corner: vi climbs through VT_HI and falls through VT_LO
-# slowly, and each threshold is the filtered vi at the first decision past it
+# slowly, and each threshold is vi one filter time constant ahead of the comparator's
+# filter node, midway between the last two decisions around the tap (as in the vi_window deck)
 cat > window.sp <<EOF
 * vi window thresholds at $corner
 .include $header
@@ -51,24 +52,35 @@ cat > window.sp <<EOF
 vdd vdd 0 {vdd}
 vmid mids 0 {vdd/2}
 rmid mids vmid 500
-vvi vis 0 pwl(0 {vdd/2} 6u {vdd/2} 34u {vdd/2+0.35} 86u {vdd/2-0.3})
+vvi vis 0 pwl(0 {vdd/2} 6u {vdd/2} 34u {vdd/2+0.35} 86u {vdd/2-0.3} 94u {vdd/2-0.3} 94.01u {vdd/2-0.28})
 rvi vis vi 10k
 xci vi 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 20n 320n)
+vclk clkp 0 pulse(0 {vdd} 100n 100p 100p 20n 320n)
+bclk clks 0 v = time < 90u ? v(clkp) : 0
 rclk clks clk 1k
 xw vdd 0 clk vi vmid hi lo vi_window
 chi hi 0 5f
 clo lo 0 5f
-.ic v(vi)={vdd/2} v(xw.vif)={vdd/2}
 .control
 set num_threads=1
 option klu
-tran 200p 86.1u 0 2n
+option reltol=1e-4 trtol=1
+tran 200p 100u 0 2n
 let half = v(vdd)[0]/2
+meas tran vif_start find v(xw.vif) at=94u
+meas tran vif_end find v(xw.vif) at=99.9u
+let target = vif_start + 0.632*(vif_end - vif_start)
+meas tran t_rc_hi when v(xw.vif)=target cross=1 from=94u
+meas tran vifl_start find v(xw.vifl) at=94u
+meas tran vifl_end find v(xw.vifl) at=99.9u
+let target = vifl_start + 0.632*(vifl_end - vifl_start)
+meas tran t_rc_lo when v(xw.vifl)=target cross=1 from=94u
+let rc_hi = t_rc_hi - 94u
+let rc_lo = t_rc_lo - 94u
 meas tran t_hi when v(hi)=\$&half rise=last from=6u to=34u
 meas tran t_lo when v(lo)=\$&half rise=last from=34u to=86u
-meas tran vt_hi find v(xw.vif) at=t_hi
-meas tran vt_lo find v(xw.vif) at=t_lo
+meas tran vt_hi find v(vi) at=t_hi-160n-rc_hi
+meas tran vt_lo find v(vi) at=t_lo-160n-rc_lo
 echo "window_vt_hi \$&vt_hi"
 echo "window_vt_lo \$&vt_lo"
 .endc

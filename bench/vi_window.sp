@@ -7,14 +7,17 @@ rmid mids vmid 500
 
 * vi on the integral capacitor, moved slowly by a pump-like source
 * It rests at vmid, climbs 0.35 V to cross VT_HI, falls 0.65 V to cross VT_LO,
-* and then jumps back to vmid for the filter time constant.
-vvi vis 0 pwl(0 {vdd/2} 6u {vdd/2} 34u {vdd/2+0.35} 86u {vdd/2-0.3} 94u {vdd/2-0.3} 94.01u {vdd/2})
+* and then steps up by 20 mV for the filter time constant. The step is kept small
+* because the followers' bias current would slew a larger one.
+vvi vis 0 pwl(0 {vdd/2} 6u {vdd/2} 34u {vdd/2+0.35} 86u {vdd/2-0.3} 94u {vdd/2-0.3} 94.01u {vdd/2-0.28})
 rvi vis vi 10k
 xci vi 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 vsense vi vin 0
 
 * window clock from the logic: one pulse every 16 reference cycles
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 20n 320n)
+* It stops at 90 us, between two pulses, so that no kick lands on the filter step.
+vclk clkp 0 pulse(0 {vdd} 100n 100p 100p 20n 320n)
+bclk clks 0 v = time < 90u ? v(clkp) : 0
 rclk clks clk 1k
 
 xw vdd 0 clk vin vmid hi lo vi_window
@@ -23,19 +26,38 @@ xw vdd 0 clk vin vmid hi lo vi_window
 chi hi 0 5f
 clo lo 0 5f
 
-.ic v(vi)={vdd/2} v(xw.vif)={vdd/2}
-
 .control
 set num_threads=1
 option rshunt=1e12
+* With the default truncation error the trapezoidal rule decided a few mV of input the
+* wrong way round, and the thresholds moved by up to 40 mV. These settings agree with
+* gear at 20 ps steps.
+option reltol=1e-4 trtol=1
 tran 200p 100u 0 2n
 let half = v(vdd)[0]/2
 
-* thresholds: vif at the first decision on the far side of each tap
+* filter time constants from the final step, with the clock stopped
+meas tran vif_start find v(xw.vif) at=94u
+meas tran vif_end find v(xw.vif) at=99.9u
+let target = vif_start + 0.632*(vif_end - vif_start)
+meas tran t_rc_hi when v(xw.vif)=target cross=1 from=94u
+meas tran vifl_start find v(xw.vifl) at=94u
+meas tran vifl_end find v(xw.vifl) at=99.9u
+let target = vifl_start + 0.632*(vifl_end - vifl_start)
+meas tran t_rc_lo when v(xw.vifl)=target cross=1 from=94u
+let rc_hi = t_rc_hi - 94u
+let rc_lo = t_rc_lo - 94u
+let rc_us = (rc_hi + rc_lo - abs(rc_hi - rc_lo))/2*1e6
+
+* thresholds in vi terms
+* Each comparator sees vi shifted up and filtered, so on the ramp its filter node
+* at time t stands for vi one filter time constant earlier. The threshold is read
+* half a clock period ahead of the first decision on the far side of the tap,
+* midway between the last two decisions.
 meas tran t_hi when v(hi)=half rise=last from=6u to=34u
 meas tran t_lo when v(lo)=half rise=last from=34u to=86u
-meas tran vt_hi_v find v(xw.vif) at=t_hi
-meas tran vt_lo_v find v(xw.vif) at=t_lo
+meas tran vt_hi_v find v(vi) at=t_hi-160n-rc_hi
+meas tran vt_lo_v find v(vi) at=t_lo-160n-rc_lo
 meas tran tap_hi_v avg v(xw.vthi) from=5u to=6u
 meas tran tap_lo_v avg v(xw.vtlo) from=5u to=6u
 meas tran vmid_v avg v(vmid) from=5u to=6u
@@ -61,13 +83,6 @@ let q_net_fc = (q_end - q_start)*1e15
 meas tran vi_ripple_max max v(vi) from=5.02u to=5.34u
 meas tran vi_ripple_min min v(vi) from=5.02u to=5.34u
 let vi_ripple_uv = (vi_ripple_max - vi_ripple_min)*1e6
-
-* filter time constant from the final step back to vmid
-meas tran vif_start find v(xw.vif) at=94u
-meas tran vif_end find v(xw.vif) at=99.9u
-let target = vif_start + 0.632*(vif_end - vif_start)
-meas tran t_rc when v(xw.vif)=target cross=1 from=94u
-let rc_us = (t_rc - 94u)*1e6
 
 meas tran idd avg i(vdd) from=5u to=6u
 let supply_ua = -idd*1e6

@@ -58,7 +58,19 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Pump codes changed in lock.** The controller first moved both pump codes to ICP_BASE + band at the end of each slewed ramp. The new code moves the static phase by the pumps' switching charge over the new current, 8 ps at tt for the step from code 8 to 7, and the loop overshot on the way there. The drift run at tt peaked at 24.4 ps against its 25 ps limit, nearly all of it in the 20 us after the code change (model, drift bench at tt, N = 16 from the fast end). With the codes held at their acquisition value through tracking steps the same run peaks at 6.3 ps. The ramp time had no part in it: 5.2, 10.4 and 20.8 ms gave the same figure.
 
-**Kickback of the window comparators on vi.** The comparators move a few fC at every decision. The vi_window input now has its own 0.8 us RC, whose capacitor takes the kick while the resistor passes only its average to Ci.
+**Kickback of the window comparators on vi.** The comparators move a few fC at every decision. The vi_window input was given its own 0.8 us RC, whose capacitor takes the kick while the resistor passes only its average to Ci.
+
+**Window filter in the loop's slow mode.** That RC hung 4 pF on Ci (7.2 pF) through about 200 kohm. The branch joined Ci in the loop's slow mode, which it slowed from about 1.1 to 1.47 us at ss, and at ss its own time constant split the slow mode in two, while the loop model carried neither (design review L14 and L17). Now four matched pfet followers, one for vi and one for the tap at each comparator input, drive their own RCs of about 790 kohm and 1 pF (0.92 us at ff to 1.95 us at ss with the followers' output resistance), so only two follower gates sit on vi. The charge that vi takes in a decision fell from 0.032 to 0.046 fC to about 0.0035 fC, and its ripple from about 5 uV to 0.5 uV (vi_window deck at tt, ss and ff, 2026-12-24).
+
+**Window decisions wrong under the trapezoidal rule.** The vi_window deck put the thresholds up to 23 mV beyond the taps (offset_hi_mv of 14.4, 4.9 and 23.1 mV at tt, ss and ff on f0e6d6e), and the cause was the simulator, not the comparator. Run alone while its input difference ramped slowly, the comparator decided inputs of up to 30 mV the wrong way round under trap with steps of at most 2 ns, and still with 100 ps. The same put VT_HI 13 mV below its tap in measure_vi_window at tt. With 50 ps steps, under gear with 20 ps steps, and under trap with reltol 1e-4 and trtol 1, the comparator switched within 0.4 mV of zero (tt). The window decks and measure_vi_window now run with reltol 1e-4 and trtol 1.
+
+**Thresholds read through the follower output.** With level-shifted filter nodes, the benches first took the filter node at the decision back to vi through the follower's own output on the ramp. That output sits below its DC level by the filter's charging current times the follower's output resistance, so the thresholds came out 9 mV beyond the taps at ss (vi_window deck at ss). The decks now read vi one measured filter time constant ahead of the comparator, half a clock period before the first decision on the far side of the tap. Every threshold then lies within 2.3 mV of its tap at tt, ss and ff, which is about the 2 mV that vi moves in half a clock period on the ramp.
+
+**Bias nfet at ss and 125 C.** The first follower bias put two nfet_01v8 of W = 0.42 um and L = 20 um in series, and at ss and 125 C about 10 uA went through them (operating point at ss). The kit's model of that device passes 0.88 mA at a gate of vdd/2 and a drain of 0.5 V there, against 0.28 uA at tt. Four devices of L = 8 um in series now give 0.07 to 0.25 uA a branch over the corners and temperatures.
+
+**Follower headroom at VT_HI when cold.** With followers of W = 4 um and L = 1 um, the VT_HI follower's source sat 52 mV below vdd at ss, -40 C and 1.71 V, so its current source was in triode and the follower's gain at the tap fell to 0.64 (operating point). At W = 16 um the current source keeps 93 mV and the gain is 0.88 there, and 0.97 at the sign-off corners.
+
+**Kick through the follower's gate.** Without a capacitor on the follower outputs, the share of the kick that passes the filter resistor during evaluation moved each follower's source by 0.7 mV, and the gates carried 0.013 fC into vi in a decision (vi_window deck at tt, followers of W = 4 um). About 0.45 pF on each follower output brought that to 0.0034 fC with the wider followers.
 
 ## Controller
 

@@ -142,12 +142,12 @@ ring_mhz() {
 
 # Whole deck
 
-# deck NAME BAND EN_AT_NS VI_START VI_SETTLED VP REFERENCE GRID STOP_NS SAVE: vi starts at
-# VI_START, the vi window's filter at VI_SETTLED; REFERENCE and GRID are PWL lists of the
-# reference source and of the time grid over the pump pulses; en rises at EN_AT_NS (never,
-# when beyond the stop)
+# deck NAME BAND EN_AT_NS VI_START VP REFERENCE GRID STOP_NS SAVE: vi starts at VI_START and
+# vi_window's followers and filters from the operating point; REFERENCE and GRID are PWL
+# lists of the reference source and of the time grid over the pump pulses; en rises at
+# EN_AT_NS (never, when beyond the stop)
 deck() {
-  local name=$1 band=$2 en_at=$3 vi=$4 vi_settled=$5 vp=$6 reference=$7 grid=$8 stop=$9 save=${10}
+  local name=$1 band=$2 en_at=$3 vi=$4 vp=$5 reference=$6 grid=$7 stop=$8 save=$9
   local code=$((icp_base + band)) codes="" i
   for i in 0 1 2 3 4; do
     codes+="vpp$i pps$i 0 {vdd*$(((code >> i) & 1))}"$'\n'"rpp$i pps$i pp$i 1k"$'\n'
@@ -226,7 +226,7 @@ vgrid grid 0 pwl($grid)
 rgrid grid 0 1k
 
 $(ring_start xcore.xring. "$band")
-.ic v(xcore.vi)=$vi v(xcore.xwindow.vif)=$vi_settled
+.ic v(xcore.vi)=$vi
 $vp_ic
 
 .control
@@ -407,18 +407,14 @@ echo "ring at vi $vi V with vp at vmid: $f_vmid MHz, whole deck aimed at $target
 # The same on the whole deck, which adds the real vmid, the pumps' leakage, the supply loads
 # and vp behind Rp; secant steps on the vi that each run settles at, from the ring's slope.
 # vi drops about 10 mV as the ring starts and its varactors take their running charge, so
-# vi starts that much higher, while the vi window's filter starts where vi settles. A filter
-# left at the start level pulls vi over microseconds through its 0.8 us RC.
-# awk reads the whole netlist: grep -q would stop early, and under pipefail the pipe's
-# broken write then reads as a missing node now and then.
-awk '/^\.subckt vi_window /, /^\.ends/ { if ($0 ~ /(^|[ \t])vif([ \t]|$)/) found = 1 } END { exit !found }' "$netlist" || {
-  echo "vi_window has no input filter node vif for the preset" >&2; exit 1; }
+# vi starts that much higher. vi_window's filters sit behind followers and start from the
+# operating point.
 echo "stage: preset runs of the whole deck"
-probe_save="v(xcore.ck) v(fb) v(xcore.refo) v(xcore.vi)"
+preset_save="v(xcore.ck) v(fb) v(xcore.refo) v(xcore.vi)"
 drop=0
 for iteration in 1 2 3 4 5 6; do
   vi_start=$(awk -v v="$vi" -v d="$drop" 'BEGIN { printf "%.6f", v + d }')
-  deck "preset$iteration" $band 1000 "$vi_start" "$vi" free "$(reference_pwl 5 60)" "0 0 1n 0" 60 "$probe_save"
+  deck "preset$iteration" $band 1000 "$vi_start" free "$(reference_pwl 5 60)" "0 0 1n 0" 60 "$preset_save"
   blocks_nodeset core "$dir/preset$iteration.sp" || exit 1
   run "preset$iteration" 60
   "$meas" freq "preset$iteration.txt" "v(xcore.ck)" --from 30e-9 --to 60e-9 > "preset$iteration.fig"
@@ -495,7 +491,7 @@ closed_deck() {
   local name=$1 first=$2 stop=$3 from=$4 save=$5 en
   en=$(awk -v t="$first" 'BEGIN { printf "%.4f", t - 10 }')
   while :; do
-    deck "$name" $band "$en" "$vi_start" "$vi" "$vp_lock" "$(reference_pwl "$first" "$stop" "$from")" \
+    deck "$name" $band "$en" "$vi_start" "$vp_lock" "$(reference_pwl "$first" "$stop" "$from")" \
       "$(grid_pwl "$first" "$stop" "$from" "$receiver_ns")" "$stop" "$save"
     edge_near "$name.sp" "$stop" || break
     stop=$(awk -v s="$stop" 'BEGIN { printf "%.1f", s + 0.5 }')

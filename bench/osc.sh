@@ -180,7 +180,7 @@ awk -v vm="$vmid" -v lo=$bottom -v hi="$top" '
 # thresholds in steps of reach, and the least margin after a step
 "$track" window track.txt --vmid "$vmid" --vt-hi "$vt_hi" --vt-lo "$vt_lo"
 
-# slewed unit: unit b + 1 of the band b at 800 MHz, its gate stepped from 0 to vdd at
+# slewed unit: unit b + 1 of the band b at 800 MHz, its gate stepped from vdd down to 0 at
 # vi = vp = vmid, in 0.1 V steps where the unit turns on and 50 mV from each rail where the
 # hand-over lands
 band_800=$(awk -v vm="$vmid" '$2 == vm && $3 == vm { mid[$1] = $4 }
@@ -190,16 +190,21 @@ band=$band_800
 unit=$((band + 1))
 gate_points=$(awk -v v="$vdd" 'BEGIN { printf "0 0.05 0.2 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4 %.4f %.4f %.4f",
   v - 0.2, v - 0.05, v }')
-# The bank plates start where they will run, but the ring's frequency still creeps by about
-# 130 ppm/us. So the gate goes up and back down, and each point is the mean of the two passes.
-sweep_points="$gate_points $(echo $gate_points | tr ' ' '\n' | tac | tail -n +2 | tr '\n' ' ')"
-text="0 0 30n 0"
+# One pass from the top. The unit starts on, so its plates start at ground, and wherever
+# the switch conducts they reach their level within a few ns at tt and within about 60 ns
+# at -40 C. Below about 0.4 V they keep the level of the last such point, which is where
+# they head from below as well. Going up from preset plates instead reads the points near
+# 0.4 V up to 200 ppm off while the plates sink from the preset, and a return pass does
+# not cancel that.
+sweep_points=$(echo $gate_points | tr ' ' '\n' | tac | tr '\n' ' ')
+text="0 $vdd 30n $vdd"
 t=30
 for g in $sweep_points; do
   text+=" $(awk -v t=$t 'BEGIN { print t + 0.5 }')n $g $((t + 40))n $g"
   t=$((t + 40))
 done
-unit_stop=$t
+# the last point is held 40 ns more to show how far the other units' plates still drift
+unit_stop=$((t + 40))
 {
   echo "* slewed unit $unit in band $band at $corner"
   echo ".include $header"
@@ -214,7 +219,7 @@ unit_stop=$t
   cat <<EOF
 xring vdd 0 vp vi $gates ck ckb ringosc
 $(blocks_ring_next_stages)
-$(blocks_ring_start xring. "$band")
+$(blocks_ring_start xring. "$unit")
 .control
 set num_threads=1
 option klu
@@ -232,22 +237,24 @@ EOF
 blocks_nodeset osc "$dir/unit.sp"
 simulate unit
 
-# each point over its last 32 ns; a point near the rails differs from its neighbour
-# by tens of ppm, so it needs some 25 cycles
-: > unit_passes.txt
+# each point over its last 32 ns, with an even count of periods, since the periods
+# alternate with div2's load and an odd count reads up to about 100 ppm off
+unit_freq() {
+  "$meas" freq unit.txt "v(ck)" --from "$(($1 + 8))e-9" --to "$(($1 + 40))e-9" --even |
+    awk -F' = ' '/^freq_mhz/ { print $2 }'
+}
+: > unit_sweep.txt
 t=30
 for g in $sweep_points; do
-  f=$("$meas" freq unit.txt "v(ck)" --from "$((t + 8))e-9" --to "$((t + 40))e-9" \
-      | awk -F' = ' '/^freq_mhz/ { print $2 }')
+  f=$(unit_freq $t)
   [ -n "$f" ] || { echo "no frequency for unit $unit at $g V" >&2; exit 1; }
-  echo "$g $f" >> unit_passes.txt
+  echo "$g $f" >> unit_sweep.txt
   t=$((t + 40))
 done
-awk '{ sum[$1] += $2; count[$1]++; if (!($1 in order)) { order[$1] = n++; gate[n - 1] = $1 } }
-  END { for (k = 0; k < n; k++) printf "%s %.6f\n", gate[k], sum[gate[k]] / count[gate[k]] }' \
-  unit_passes.txt > unit_curve.txt
-awk 'NR == 1 { first = $2 } { last = $2 } END { printf "unit_drift_ppm = %.1f\n", 1e6 * (last - first) / first }' \
-  unit_passes.txt
+tac unit_sweep.txt > unit_curve.txt
+f=$(unit_freq $t)
+[ -n "$f" ] || { echo "no frequency for unit $unit after the sweep" >&2; exit 1; }
+awk -v f="$f" 'NR == 1 { printf "unit_drift_ppm = %.1f\n", 1e6 * (f - $2) / $2 }' unit_curve.txt
 echo "unit_band = $band"
 "$track" unit unit_curve.txt --vdd "$vdd"
 

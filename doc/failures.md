@@ -10,6 +10,10 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **Not enough reach above vmid.** The standard-Vt varactor with its channel on vi only sees the falling edge while vi + Vt < VDD, and the body effect raises Vt as vi rises, so the tuning curve flattened above about 1.1 V. The reach towards the faster neighbour was 0.6 to 0.7 of a step against the 0.75 needed, while the reach downwards was 1.2 to 1.8 steps (full band sweep at tt, ss and ff, schematic). The varactors moved to nfet_01v8_lvt, whose lower threshold keeps the knee higher, and the integral varactor grew from 40 um to 54 um of width, which brought the upward reach to 0.82 to 1.0 steps.
 
+**Unit sweep read on its own transient.** The osc bench stepped the slewed unit's gate up from 0 V and back down, 40 ns a point, and took each point as the mean of the two passes. On the way up the unit's plates started from their presets, whose lowest point sits at 0 to 50 mV, while the switch holds it at about -90 mV once it leaks enough. At 0.4 V the plates had not got there after 250 ns, at 0.45 V they took about 120 ns, and the ring slowed by 200 ppm meanwhile, so the two passes differed by up to 180 ppm. The bench had taken that for a drift of the ring, but with the gate held at 0 V the same deck drifts by 2.4 ppm a microsecond at tt. Each reading also spanned whatever count of periods fell in its window, and with an odd count the alternation from div2's load put a point up to 90 ppm off (800.242 against 800.173 MHz at 0 V). The sweep now goes down once from VDD, so the unit's plates start at ground and reach their level at each point within a few ns at tt and within about 60 ns at -40 C, and below about 0.4 V they keep that level, which is where they head from below as well. Each point is read from 8 to 40 ns over an even count, which agrees within 4 ppm with holds of 120 ns at tt and at -40 C (20 ns a point was up to 6 ppm off). The old and new unit runs took 180 and 119 CPU s back to back at tt (one-off decks and osc bench runs at tt and at tt with -40 C, extracted ring, 2026-12-24).
+
+**The slewed unit speeds the ring up just before it turns on.** Read point by point with settled plates, the ring in band 2 at tt with vi and vp at vmid runs at 800.033 MHz with unit 3's gate at 0 V and 800.012 MHz at 0.45 V, then rises to 800.231 MHz at 0.65 V (+274 ppm) before the unit's capacitance takes over (799.579 MHz at 0.7 V, 724.855 MHz at 1.8 V). It is neither leakage nor the plates' level. At -40 C the rise is still +120 ppm (0.55 to 0.65 V), and with each plate's mean held at its running level by an ideal servo it grew to +630 ppm at 0.7 V. It is the switch's channel current near threshold. While the plate is high the short switch draws microamperes, and through the unit that current pulls its node down on every edge, which helps a falling edge more than it slows a rising one (at 0.65 V the falling delay fell by 0.38 ps and the rising one grew by 0.26 ps). A DC pull-down of 3 uA on every ring node speeds the ring by 104 ppm in the same way. The switch holds its plate only near ground, so the unit's load comes later than the pull. Drain-induced barrier lowering makes the short device's current at a high plate large against its conductance near ground, and the rise shrinks with the switch's length: +183 ppm at 0.18 um, +117 ppm at 0.2 um and none at 0.3 um (unit 3 alone at tt). Not mended, and the osc bench reads rises of 195, 434 and 94 ppm at tt, ss and ff. Attempts: (1) a 5 um wide switch still rose by 224 ppm, and that one wider unit alone slowed band 2 by 0.5%; (2) nfet_01v8_lvt rose by 565 ppm; (3) every switch at 0.3 um is monotonic at tt and ff and slows band 0 at ss by only 82 ppm, but still rises by 54 ppm at ss, and its on-resistance times the unit is 30.5 ps at ss against the tenth of a stage of 20.8 ps (17.4 ps now). Keeping that rule at 0.3 um needs 3.75 um of width, which slowed band 0 at ss by 5.0% (one-off decks of the extracted ring with the changed switches, tt unless named, 2026-12-24).
+
 ## Loop bring-up
 
 **Behavioural divider never toggled.** The behavioural div2 fed its flip-flop's data from the true output through an inverter of the complement, so D followed Q and the feedback clock stayed low. The behavioural loop drove vp to the rail within 100 ns (all-behavioural loop at tt). The data input now takes the complement directly.

@@ -17,7 +17,6 @@ source "$root/bench/blocks.sh"
 fref=50e6
 target_mhz=800
 step_ps=200
-locked_cycles=${LOOP_LOCKED_CYCLES:-48}
 behavioural_ring=${LOOP_BEHAVIOURAL_RING:-0}
 
 # divider select for N = 16 and the pump codes ICP_BASE + band
@@ -484,14 +483,25 @@ echo "refbuf_delay_ps = $(awk -v d="$receiver_ns" 'BEGIN { printf "%.1f", d * 10
 first_ns=$(awk -v t="$fb_edge" -v p="$phase_pred_ps" -v d="$receiver_ns" \
   'BEGIN { printf "%.4f", t * 1e9 - p / 1000 - d - 0.05 }')
 
+# vp is preset above its locked level by what it loses through Rp to vmid before the first
+# compared edge, while en is low and then no pulse has come yet, so that it reaches that edge
+# at its locked level. Preset at the locked level, it arrived 12 mV low at tt, and the ring
+# lagged by about 5 ps over the first cycle.
+vp_tau_ns=$(awk '$1 == "rp" { r = $2 } $1 == "zmid" { z = $2 } $1 == "cp" { c = $2 } $1 == "cvp" { v = $2 }
+  END { if (r == "" || z == "" || c == "" || v == "") exit 1; printf "%.4f", (r + z) * (c + v) * 1e9 }' model_params.txt) || {
+  echo "no rp, zmid, cp or cvp record for vp's time constant" >&2; exit 1; }
+echo "vp_tau_ns = $vp_tau_ns"
+
 # closed_deck NAME FIRST_NS STOP_NS STEPPED_FROM SAVE: the whole deck from the preset with the
 # reference's first edge at FIRST_NS, en rising 10 ns ahead of it, and the step from edge
 # STEPPED_FROM on; the stop is moved off any source corner
 closed_deck() {
-  local name=$1 first=$2 stop=$3 from=$4 save=$5 en
+  local name=$1 first=$2 stop=$3 from=$4 save=$5 en vp_start
   en=$(awk -v t="$first" 'BEGIN { printf "%.4f", t - 10 }')
+  vp_start=$(awk -v m="$vmid" -v l="$vp_lock" -v t="$first" -v d="$receiver_ns" -v tau="$vp_tau_ns" \
+    'BEGIN { printf "%.6f", m + (l - m) * exp((t + d) / tau) }')
   while :; do
-    deck "$name" $band "$en" "$vi_start" "$vp_lock" "$(reference_pwl "$first" "$stop" "$from")" \
+    deck "$name" $band "$en" "$vi_start" "$vp_start" "$(reference_pwl "$first" "$stop" "$from")" \
       "$(grid_pwl "$first" "$stop" "$from" "$receiver_ns")" "$stop" "$save"
     edge_near "$name.sp" "$stop" || break
     stop=$(awk -v s="$stop" 'BEGIN { printf "%.1f", s + 0.5 }')
@@ -510,11 +520,13 @@ first_compared() {
 # of picoseconds over microseconds. Each probe is a short closed-loop run of the whole deck
 # without the step, fitted with the model's two time constants: lock level and slow part
 # from a window that starts once the fast part is below 0.1 ps, fast part from the edges
-# ahead of it less the first four, which carry vp's own transient. The parts of the two
-# modes at the first compared edge give the corrections: vi by vi's share of each mode,
-# and the reference by both parts, plus what the new vi does to the divided clock's first
-# edge. Probing stops once both parts are within 2 ps, which leaves a tenth of that after
-# the correction, or after LOOP_PROBES probes.
+# ahead of it less the first four, which carry vp's own transient. The next start puts the
+# first compared edge at the lock level, plus what the new vi does to the divided clock's
+# first edge, and moves vi so that the slow part vanishes, vi's share of each mode from the
+# model. The fast part is left to die out ahead of the step, because its amplitude fitted
+# over a few cycles with the model's fast time constant proved a poor guide to the phase
+# (design failures). Probing stops once the slow part is within 2 ps, which leaves a tenth
+# of that after the correction, or after LOOP_PROBES probes.
 echo "stage: probes"
 probe_limit=${LOOP_PROBES:-3}
 probe_save="v(xcore.refo) v(fb) v(xcore.vi)"
@@ -536,27 +548,35 @@ for probe in $(seq 1 "$probe_limit"); do
   slow_ps=$(figure slow_ps "probe$probe.fig")
   fast_ps=$(figure fast_ps "probe$probe.fig")
   first_error=$(figure first_error_ps "probe$probe.fig")
-  read -r dvi shift_ps <<< "$(awk -v s="$slow_ps" -v f="$fast_ps" -v ss="$share_slow" -v sf="$share_fast" \
-    -v k="$slope" -v m=$target_mhz -v t0="$origin" -v e0="$first_error" 'BEGIN {
-      dvi = -(ss * s + sf * f) / 1000
+  read -r dvi shift_ps fast_next <<< "$(awk -v s="$slow_ps" -v f="$fast_ps" -v l="$lock_ps" -v e0="$first_error" \
+    -v ss="$share_slow" -v sf="$share_fast" -v k="$slope" -v m=$target_mhz -v t0="$origin" 'BEGIN {
+      de = l - e0
+      dvi = (sf * de - (ss - sf) * s) / 1000
       fb = -(k * dvi / m) * (t0 * 1e12 + e0)
-      printf "%.7f %.3f", dvi, f + s + fb }')"
+      printf "%.7f %.3f %.3f", dvi, e0 - l + fb, f + s + de }')"
   vi_start=$(awk -v v="$vi_start" -v d="$dvi" 'BEGIN { printf "%.7f", v + d }')
   vi=$(awk -v v="$vi" -v d="$dvi" 'BEGIN { printf "%.7f", v + d }')
   first_ns=$(awk -v t="$first_ns" -v d="$shift_ps" 'BEGIN { printf "%.4f", t + d / 1000 }')
-  echo "probe $probe correction: vi by $(awk -v d="$dvi" 'BEGIN { printf "%.4f", d * 1000 }') mV, reference by $shift_ps ps"
-  awk -v s="$slow_ps" -v f="$fast_ps" 'BEGIN { exit !(s < 2 && s > -2 && f < 2 && f > -2) }' && break
-  expected_fast=$(awk -v f="$fast_ps" 'BEGIN { a = (f < 0 ? -f : f) * 0.3; if (a < 2) a = 2; printf "%.3f", a }')
+  echo "probe $probe correction: vi by $(awk -v d="$dvi" 'BEGIN { printf "%.4f", d * 1000 }') mV, reference by $shift_ps ps, fast part left $fast_next ps"
+  awk -v s="$slow_ps" 'BEGIN { exit !(s < 2 && s > -2) }' && break
+  expected_fast=$(awk -v f="$fast_next" -v s="$slow_ps" \
+    'BEGIN { a = (f < 0 ? -f : f) + 0.3 * (s < 0 ? -s : s); if (a < 3) a = 3; printf "%.3f", a }')
 done
 echo "probes = $probes"
 echo "cpu_probes_s = $(awk '$1 ~ /^probe/ { cpu += $3 + $4 } END { printf "%.0f", cpu }' cpu.txt)"
 
 # Main run: the corrected preset for locked_cycles periods, then every later edge comes
 # 200 ps earlier. The start counts as locked when the slow time constant times the slope
-# of a line through the last 40 cycles before the step is at most 1 ps.
+# of a line through the last 40 cycles before the step is at most 1 ps, so the interval
+# ahead of the step also holds the cycles in which the fast part that the probes left
+# falls below 0.1 ps, and never fewer than four.
+clear_cycles=$(awk -v f="$fast_next" -v tf="$tau_fast_us" 'BEGIN { a = f < 0 ? -f : f
+  c = a > 0.1 ? 1000 * tf * log(a / 0.1) / 20 : 0; c = int(c) + (c > int(c)); if (c < 4) c = 4; print c }')
+locked_cycles=${LOOP_LOCKED_CYCLES:-$((40 + clear_cycles))}
+echo "locked_cycles = $locked_cycles"
 echo "vi_preset_v = $vi"
 echo "vi_start_v = $vi_start"
-echo "vp_preset_v = $vp_lock"
+echo "vp_lock_v = $vp_lock"
 [ "$locked_cycles" -ge 44 ] || { echo "the locked interval needs at least 44 cycles" >&2; exit 1; }
 step_ns=$(awk -v t="$first_ns" -v k=$locked_cycles -v s=$step_ps 'BEGIN { printf "%.4f", t + 20 * k - s / 1000 }')
 echo "step_at_ns = $step_ns"

@@ -508,7 +508,10 @@ Relaxation fit_relaxation(const std::vector<PhaseSample>& samples, double origin
             throw Error("the fast part falls below the limit only at " + format_time(clear) + ", which leaves " +
                         std::to_string(samples.size() - std::min(wanted, samples.size())) +
                         " phase errors, fewer than the window's " + std::to_string(min_window));
-        if (wanted == first)
+        // After the first guess the window only moves later, so that a fast part whose
+        // estimate swings with the window cannot keep it moving; a window that already
+        // starts past the clearing point stands.
+        if (wanted == first || (pass > 0 && wanted < first))
             return result;
         first = wanted;
     }

@@ -14,6 +14,17 @@ Each entry is a failure met while building the blocks and the loop, with its cau
 
 **The slewed unit speeds the ring up just before it turns on.** Read point by point with settled plates, the ring in band 2 at tt with vi and vp at vmid runs at 800.033 MHz with unit 3's gate at 0 V and 800.012 MHz at 0.45 V, then rises to 800.231 MHz at 0.65 V (+274 ppm) before the unit's capacitance takes over (799.579 MHz at 0.7 V, 724.855 MHz at 1.8 V). It is neither leakage nor the plates' level. At -40 C the rise is still +120 ppm (0.55 to 0.65 V), and with each plate's mean held at its running level by an ideal servo it grew to +630 ppm at 0.7 V. It is the switch's channel current near threshold. While the plate is high the short switch draws microamperes, and through the unit that current pulls its node down on every edge, which helps a falling edge more than it slows a rising one (at 0.65 V the falling delay fell by 0.38 ps and the rising one grew by 0.26 ps). A DC pull-down of 3 uA on every ring node speeds the ring by 104 ppm in the same way. The switch holds its plate only near ground, so the unit's load comes later than the pull. Drain-induced barrier lowering makes the short device's current at a high plate large against its conductance near ground, and the rise shrinks with the switch's length: +183 ppm at 0.18 um, +117 ppm at 0.2 um and none at 0.3 um (unit 3 alone at tt). Not mended, and the osc bench reads rises of 195, 434 and 94 ppm at tt, ss and ff. Attempts: (1) a 5 um wide switch still rose by 224 ppm, and that one wider unit alone slowed band 2 by 0.5%; (2) nfet_01v8_lvt rose by 565 ppm; (3) every switch at 0.3 um is monotonic at tt and ff and slows band 0 at ss by only 82 ppm, but still rises by 54 ppm at ss, and its on-resistance times the unit is 30.5 ps at ss against the tenth of a stage of 20.8 ps (17.4 ps now). Keeping that rule at 0.3 um needs 3.75 um of width, which slowed band 0 at ss by 5.0% (one-off decks of the extracted ring with the changed switches, tt unless named, 2026-12-24).
 
+**Plate keepers left out of this release.** The off bank units' bottom plates float, held only by their switches' leakage, and they were the leading candidate for the loop's moving lock point. Four runs of the loop bench at ss made for design review L14, with the main run stretched to 4.2 us and the schematic ring, read as the mean phase error in 0.4 us windows and fitted with one exponential after 1.6 us, ruled them out, and the integral pump's internal nodes with them:
+
+| Loop at ss | Rise from 1.8 to 4.2 us | Fitted time constant | Fit residual |
+|---|---|---|---|
+| as the tree then stood | 38.4 to 45.2 ps | 1.47 us towards 46.9 ps | 0.05 ps rms |
+| keeper on every bank plate | 57.2 to 65.3 ps | 1.80 us towards 68.4 ps | 0.06 ps rms |
+| ideal integral pump (bench/behaviour) | -0.4 to 7.4 ps | 1.44 us towards 9.3 ps | 0.09 ps rms |
+| vi_window's filter capacitor 4 pF to 0.4 pF, its resistor ten times longer | 36.5 to 45.1 ps | 1.11 us towards 46.3 ps | 0.06 ps rms |
+
+Every run relaxed along one exponential, with the keepers too, so what moved was the loop's own slow mode working off a preset that was not at lock, slowed by vi_window's filter (see "Locked start by probes" below). The keepers cost 3.2 to 4.7% of band 0 at ss, 120 of the 200 mV between the locked vi and VT_HI there, and a third more CPU per time point of every ring deck, and in short sweeps they removed only a sixth of the slewed unit's rise (design review L9 and L11 to L14, L18). They are not in the tree, and the ring keeps its floating plates with the costs that the plan records.
+
 ## Loop bring-up
 
 **Behavioural divider never toggled.** The behavioural div2 fed its flip-flop's data from the true output through an inverter of the complement, so D followed Q and the feedback clock stayed low. The behavioural loop drove vp to the rail within 100 ns (all-behavioural loop at tt). The data input now takes the complement directly.

@@ -379,7 +379,7 @@ slope=$(awk -v x1="$x1" -v y1="$y1" -v x2="$x2" -v y2="$y2" 'BEGIN { printf "%.6
 
 # The pumps' charge per cycle depends on where vi and vp sit, so it is measured again at
 # the levels just found, and vi follows the new vp on the ring
-blocks_hold_vi=$vi blocks_hold_vp=$vp_lock blocks_qsw_tag=_locked measure_qsw $code > qsw_locked.rec
+blocks_hold_vi=$vi blocks_hold_vp=$vp_lock blocks_qsw_tag=_locked blocks_qslope=1 measure_qsw $code > qsw_locked.rec
 { grep -v -E "^qsw_[pi] " params.txt; cat qsw_locked.rec; } > params_locked.txt
 "$meas" lockpoint params_locked.txt --code $code --fref $fref > lockpoint.fig
 cat lockpoint.fig
@@ -520,13 +520,11 @@ first_compared() {
 # of picoseconds over microseconds. Each probe is a short closed-loop run of the whole deck
 # without the step, fitted with the model's two time constants: lock level and slow part
 # from a window that starts once the fast part is below 0.1 ps, fast part from the edges
-# ahead of it less the first four, which carry vp's own transient. The next start puts the
-# first compared edge at the lock level, plus what the new vi does to the divided clock's
-# first edge, and moves vi so that the slow part vanishes, vi's share of each mode from the
-# model. The fast part is left to die out ahead of the step, because its amplitude fitted
-# over a few cycles with the model's fast time constant proved a poor guide to the phase
-# (design failures). Probing stops once the slow part is within 2 ps, which leaves a tenth
-# of that after the correction, or after LOOP_PROBES probes.
+# ahead of it less the first four, which carry vp's own transient. The parts of the two
+# modes at the first compared edge give the corrections: vi by vi's share of each mode,
+# and the reference by both parts, plus what the new vi does to the divided clock's first
+# edge. Probing stops once both parts are within 2 ps, which leaves a tenth of that after
+# the correction, or after LOOP_PROBES probes.
 echo "stage: probes"
 probe_limit=${LOOP_PROBES:-3}
 probe_save="v(xcore.refo) v(fb) v(xcore.vi)"
@@ -544,32 +542,32 @@ for probe in $(seq 1 "$probe_limit"); do
   "$meas" relax "probe$probe.txt" --ref "v(xcore.refo)" --fb "v(fb)" --origin "$origin" \
     --tau-slow "${tau_slow_us}u" --tau-fast "${tau_fast_us}u" --skip 4 > "probe$probe.fig"
   sed "s/^/probe${probe}_/" "probe$probe.fig"
-  lock_ps=$(figure lock_ps "probe$probe.fig")
   slow_ps=$(figure slow_ps "probe$probe.fig")
   fast_ps=$(figure fast_ps "probe$probe.fig")
   first_error=$(figure first_error_ps "probe$probe.fig")
-  read -r dvi shift_ps fast_next <<< "$(awk -v s="$slow_ps" -v f="$fast_ps" -v l="$lock_ps" -v e0="$first_error" \
-    -v ss="$share_slow" -v sf="$share_fast" -v k="$slope" -v m=$target_mhz -v t0="$origin" 'BEGIN {
-      de = l - e0
-      dvi = (sf * de - (ss - sf) * s) / 1000
+  read -r dvi shift_ps <<< "$(awk -v s="$slow_ps" -v f="$fast_ps" -v ss="$share_slow" -v sf="$share_fast" \
+    -v k="$slope" -v m=$target_mhz -v t0="$origin" -v e0="$first_error" 'BEGIN {
+      dvi = -(ss * s + sf * f) / 1000
       fb = -(k * dvi / m) * (t0 * 1e12 + e0)
-      printf "%.7f %.3f %.3f", dvi, e0 - l + fb, f + s + de }')"
+      printf "%.7f %.3f", dvi, f + s + fb }')"
   vi_start=$(awk -v v="$vi_start" -v d="$dvi" 'BEGIN { printf "%.7f", v + d }')
   vi=$(awk -v v="$vi" -v d="$dvi" 'BEGIN { printf "%.7f", v + d }')
   first_ns=$(awk -v t="$first_ns" -v d="$shift_ps" 'BEGIN { printf "%.4f", t + d / 1000 }')
-  echo "probe $probe correction: vi by $(awk -v d="$dvi" 'BEGIN { printf "%.4f", d * 1000 }') mV, reference by $shift_ps ps, fast part left $fast_next ps"
-  awk -v s="$slow_ps" 'BEGIN { exit !(s < 2 && s > -2) }' && break
-  expected_fast=$(awk -v f="$fast_next" -v s="$slow_ps" \
-    'BEGIN { a = (f < 0 ? -f : f) + 0.3 * (s < 0 ? -s : s); if (a < 3) a = 3; printf "%.3f", a }')
+  echo "probe $probe correction: vi by $(awk -v d="$dvi" 'BEGIN { printf "%.4f", d * 1000 }') mV, reference by $shift_ps ps"
+  awk -v s="$slow_ps" -v f="$fast_ps" 'BEGIN { exit !(s < 2 && s > -2 && f < 2 && f > -2) }' && break
+  expected_fast=$(awk -v f="$fast_ps" 'BEGIN { a = (f < 0 ? -f : f) * 0.3; if (a < 3) a = 3; printf "%.3f", a }')
 done
+# what the last correction is expected to leave of the fast part
+fast_next=$(awk -v f="$fast_ps" 'BEGIN { printf "%.3f", (f < 0 ? -f : f) * 0.3 }')
 echo "probes = $probes"
 echo "cpu_probes_s = $(awk '$1 ~ /^probe/ { cpu += $3 + $4 } END { printf "%.0f", cpu }' cpu.txt)"
 
 # Main run: the corrected preset for locked_cycles periods, then every later edge comes
 # 200 ps earlier. The start counts as locked when the slow time constant times the slope
 # of a line through the last 40 cycles before the step is at most 1 ps, so the interval
-# ahead of the step also holds the cycles in which the fast part that the probes left
-# falls below 0.1 ps, and never fewer than four.
+# ahead of the step also holds the cycles in which the fast part that the last correction
+# leaves (taken as three tenths of what it corrected) falls below 0.1 ps, and never fewer
+# than four.
 clear_cycles=$(awk -v f="$fast_next" -v tf="$tau_fast_us" 'BEGIN { a = f < 0 ? -f : f
   c = a > 0.1 ? 1000 * tf * log(a / 0.1) / 20 : 0; c = int(c) + (c > int(c)); if (c < 4) c = 4; print c }')
 locked_cycles=${LOOP_LOCKED_CYCLES:-$((40 + clear_cycles))}

@@ -374,7 +374,6 @@ blocks_pfd_pair() {
     $(awk -v n=$cycles -v o="$offset" 'BEGIN { for (k = 0; k < n; k++) printf "%.4f\n", 5 + 20 * k + o }') || return 1
   blocks_run "${name}_b" || return 1
   blocks_pfd_from=$from
-  blocks_pfd_offset=$offset
 }
 
 blocks_loop_code() {
@@ -383,13 +382,10 @@ blocks_loop_code() {
 }
 
 # Pump outputs are held at vmid, or at blocks_hold_vp and blocks_hold_vi where those are
-# set, and blocks_qsw_tag names the runs apart. With blocks_qslope set, a third run with the
-# divided clock 20 ps later gives the integral pump's charge per cycle against the phase
-# error (qslope_i), which came out 16% above its DC current at ss: the current that a
-# pulse of a few hundred ps carries is not yet the settled one.
+# set, and blocks_qsw_tag names the runs apart
 measure_qsw() {
   blocks_setup || return 1
-  local codes=("$@") code name runs
+  local codes=("$@") code name
   if [ ${#codes[@]} -eq 0 ]; then
     code=$(blocks_loop_code) || return 1
     codes=("$code")
@@ -397,16 +393,8 @@ measure_qsw() {
   for code in "${codes[@]}"; do
     name=param_qsw$code${blocks_qsw_tag:-}
     blocks_pfd_pair $name "$code" || return 1
-    runs=("$blocks_dir/${name}_a.txt" "$blocks_dir/${name}_b.txt")
-    if [ -n "${blocks_qslope:-}" ]; then
-      blocks_pfd_deck "${name}_c" "$code" 77 "$blocks_charge_accuracy" \
-        $(awk -v o="$blocks_pfd_offset" 'BEGIN { for (k = 0; k < 4; k++) printf "%.4f\n", 5 + 20 * k + o + 0.02 }') ||
-        return 1
-      blocks_run "${name}_c" || return 1
-      runs+=("$blocks_dir/${name}_c.txt")
-    fi
-    "$blocks_tool" qsw "$code" "${runs[@]}" --vdd "$blocks_vdd" --from $blocks_pfd_from >"$blocks_dir/$name.rec" ||
-      return 1
+    "$blocks_tool" qsw "$code" "$blocks_dir/${name}_a.txt" "$blocks_dir/${name}_b.txt" \
+      --vdd "$blocks_vdd" --from $blocks_pfd_from >"$blocks_dir/$name.rec" || return 1
     blocks_records "$blocks_dir/$name.rec" || return 1
   done
 }

@@ -135,7 +135,7 @@ ring_mhz() {
   ring_deck "$@"
   blocks_nodeset ring "$dir/$name.sp" || exit 1
   run "$name" 40
-  "$meas" freq "$name.txt" "v(ck)" --from 20e-9 --to 40e-9 > "$name.fig"
+  "$meas" freq "$name.txt" "v(ck)" --from 20e-9 --to 40e-9 --even > "$name.fig"
   figure freq_mhz "$name.fig"
 }
 
@@ -379,7 +379,7 @@ slope=$(awk -v x1="$x1" -v y1="$y1" -v x2="$x2" -v y2="$y2" 'BEGIN { printf "%.6
 
 # The pumps' charge per cycle depends on where vi and vp sit, so it is measured again at
 # the levels just found, and vi follows the new vp on the ring
-blocks_hold_vi=$vi blocks_hold_vp=$vp_lock blocks_qsw_tag=_locked blocks_qslope=1 measure_qsw $code > qsw_locked.rec
+blocks_hold_vi=$vi blocks_hold_vp=$vp_lock blocks_qsw_tag=_locked measure_qsw $code > qsw_locked.rec
 { grep -v -E "^qsw_[pi] " params.txt; cat qsw_locked.rec; } > params_locked.txt
 "$meas" lockpoint params_locked.txt --code $code --fref $fref > lockpoint.fig
 cat lockpoint.fig
@@ -416,7 +416,7 @@ for iteration in 1 2 3 4 5 6; do
   deck "preset$iteration" $band 1000 "$vi_start" free "$(reference_pwl 5 60)" "0 0 1n 0" 60 "$preset_save"
   blocks_nodeset core "$dir/preset$iteration.sp" || exit 1
   run "preset$iteration" 60
-  "$meas" freq "preset$iteration.txt" "v(xcore.ck)" --from 30e-9 --to 60e-9 > "preset$iteration.fig"
+  "$meas" freq "preset$iteration.txt" "v(xcore.ck)" --from 30e-9 --to 60e-9 --even > "preset$iteration.fig"
   "$meas" average "preset$iteration.txt" "v(xcore.vi)" --from 30e-9 --to 60e-9 >> "preset$iteration.fig"
   f=$(figure freq_mhz "preset$iteration.fig")
   vi_run=$(figure average "preset$iteration.fig")
@@ -523,24 +523,31 @@ first_compared() {
 # ahead of it less the first four, which carry vp's own transient. The parts of the two
 # modes at the first compared edge give the corrections: vi by vi's share of each mode,
 # and the reference by both parts, plus what the new vi does to the divided clock's first
-# edge. Probing stops once both parts are within 2 ps, which leaves a tenth of that after
-# the correction, or after LOOP_PROBES probes.
+# edge. Probing stops once the slow part is within 2 ps, which leaves about a quarter of
+# that after the correction at ss (design failures), or after LOOP_PROBES probes; the
+# fast part that is left dies out ahead of the step.
 echo "stage: probes"
 probe_limit=${LOOP_PROBES:-3}
 probe_save="v(xcore.refo) v(fb) v(xcore.vi)"
-expected_fast=50
+expected_fast=40
 probes=0
 for probe in $(seq 1 "$probe_limit"); do
   probes=$probe
   length=$(awk -v tf="$tau_fast_us" -v a="$expected_fast" \
-    'BEGIN { printf "%.1f", 1000 * tf * log(a / 0.1) + 20 * 18 }')
+    'BEGIN { printf "%.1f", 1000 * tf * log(a / 0.1) + 20 * 15 }')
   stop=$(awk -v t="$first_ns" -v l="$length" 'BEGIN { printf "%.1f", t + l }')
   stop=$(closed_deck "probe$probe" "$first_ns" "$stop" 1000000 "$probe_save")
   echo "probe $probe: $stop ns, reference from $first_ns ns, vi from $vi_start V"
   run "probe$probe" "$stop" watch
   origin=$(first_compared "probe$probe" "$first_ns")
-  "$meas" relax "probe$probe.txt" --ref "v(xcore.refo)" --fb "v(fb)" --origin "$origin" \
-    --tau-slow "${tau_slow_us}u" --tau-fast "${tau_fast_us}u" --skip 4 > "probe$probe.fig"
+  # A fast part larger than the probe's length allowed for leaves too short a window; the
+  # probe is then read with the fast part let down to 0.3 ps, and the next probe reads it again.
+  if ! "$meas" relax "probe$probe.txt" --ref "v(xcore.refo)" --fb "v(fb)" --origin "$origin" \
+      --tau-slow "${tau_slow_us}u" --tau-fast "${tau_fast_us}u" --skip 4 > "probe$probe.fig"; then
+    echo "probe $probe: window too short for a fast part below 0.1 ps, read down to 0.3 ps"
+    "$meas" relax "probe$probe.txt" --ref "v(xcore.refo)" --fb "v(fb)" --origin "$origin" \
+      --tau-slow "${tau_slow_us}u" --tau-fast "${tau_fast_us}u" --skip 4 --fast-limit 0.3 > "probe$probe.fig"
+  fi
   sed "s/^/probe${probe}_/" "probe$probe.fig"
   slow_ps=$(figure slow_ps "probe$probe.fig")
   fast_ps=$(figure fast_ps "probe$probe.fig")
@@ -554,7 +561,7 @@ for probe in $(seq 1 "$probe_limit"); do
   vi=$(awk -v v="$vi" -v d="$dvi" 'BEGIN { printf "%.7f", v + d }')
   first_ns=$(awk -v t="$first_ns" -v d="$shift_ps" 'BEGIN { printf "%.4f", t + d / 1000 }')
   echo "probe $probe correction: vi by $(awk -v d="$dvi" 'BEGIN { printf "%.4f", d * 1000 }') mV, reference by $shift_ps ps"
-  awk -v s="$slow_ps" -v f="$fast_ps" 'BEGIN { exit !(s < 2 && s > -2 && f < 2 && f > -2) }' && break
+  awk -v s="$slow_ps" 'BEGIN { exit !(s < 2 && s > -2) }' && break
   expected_fast=$(awk -v f="$fast_ps" 'BEGIN { a = (f < 0 ? -f : f) * 0.3; if (a < 3) a = 3; printf "%.3f", a }')
 done
 # what the last correction is expected to leave of the fast part
@@ -638,7 +645,7 @@ if [ -n "${LOOP_FIT_FROM_US:-}" ]; then
   "$root/build/bin/pllmodel" step model_params.txt --n 16 --band $band --step "$step_seen" --about lock \
     --settle-band "$settle_band" --length "$length_us" --fit-from "$LOOP_FIT_FROM_US" > model_tau.fig
   sed -n 's/^fit_/model_fit_/p' model_tau.fig
-  awk -v t="$(figure tau_us tau.fig)" -v m="$tau_slow_us" \
+  awk -v t="$(figure tau_us tau.fig)" -v m="$(figure fit_tau_us model_tau.fig)" \
     'BEGIN { printf "model_tau_diff_pct = %.2f\n", 100 * (m - t) / t }'
 fi
 

@@ -82,12 +82,8 @@ fi
 launch pumps measure_pumps
 launch passives measure_passives
 launch vmid measure_vmid
-# the integral pump's charge slope at the ends of the codes in use, 6 and 21
 for code in $qsw_codes; do
-  case $code in
-    6 | 21) blocks_qslope=1 launch qsw$code measure_qsw "$code" ;;
-    *) launch qsw$code measure_qsw "$code" ;;
-  esac
+  launch qsw$code measure_qsw "$code"
 done
 launch vi_window measure_vi_window
 if [ "$noise" = 1 ]; then

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding with its failing case, its severity, the fix that went into the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the entry that stands for it on the pending list.
 
-A second reading of the plan and the specification later raised three more cases (C1 to C3). Each was checked with the shortest simulation that could show it, where a block to simulate existed. The answer to C1, band tracking after lock, went through the same kind of review together with a reading of the first transistor loop and its waveforms, which raised T1 to T5 and L1 to L3. D1 was found while building band tracking, by the drift bench. A third reading ran the landed tree from a fresh clone (L4 to L8), and the change that answers L4 and L5, a locked start for the loop's step and a bank_driver by named line, went through the same review (B1 to B4), as did the plate keeper of L8 (B5 and B6).
+A second reading of the plan and the specification later raised three more cases (C1 to C3). Each was checked with the shortest simulation that could show it, where a block to simulate existed. The answer to C1, band tracking after lock, went through the same kind of review together with a reading of the first transistor loop and its waveforms, which raised T1 to T5 and L1 to L3. D1 was found while building band tracking, by the drift bench. A third reading ran the landed tree from a fresh clone (L4 to L8), and the change that answers L4 and L5, a locked start for the loop's step and a bank_driver by named line, went through the same review (B1 to B4), as did the plate keeper of L8 (B5 and B6). A fourth reading took in the bank driver by named line, a whole sign-off run and the moving lock point (L9 and L10), then the keeper change (L11 to L14) and the answer to L14 (L15 to L18).
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ A second reading of the plan and the specification later raised three more cases
      - The loop bench stepped the reference after 16 preset cycles. The mean phase before the step sat 5 to 15 ps from the final static phase (49.5 against 54.8 ps at tt, 68.5 against 80.5 at ss, 40.9 against 55.6 at ff), and at ss it was still rising 0.5 ps every three cycles when the run ended, so the overshoot and settling were read on a slow tail.
      - high
      - The step is taken only from lock, reached by short closed-loop probes that extrapolate the slow mode and correct the preset, with the halves of the 20 pre-step cycles within 0.5 ps.
-     - Not in this tree yet: the pending entry locked_start stands for the row loop_start_locked and the probes. The probes were built and run once at each corner (design failures, "Locked start by probes, and a lock point that moves"): the start was locked at ff, but at tt and ss the lock point itself drifted by 5 to 13 ps over 3 us, so the pre-step halves stayed at 0.70 and 1.09 ps. model_peak stays pending with its three attempts.
+     - loop bench: rows loop_start_locked (the start's extrapolated distance from lock, at most 1 ps, which replaced the halves after L16) and loop_settled, with model_peak and model_settling, at every corner; doc/plots/step_ss.png shows both trajectories at ss. The lock point that seemed to move was the loop's own slow mode (L14), and the probes now take it from the model's time constants.
    * - L5
      - The flow and the jitter estimate met their rows in one full run but were left out of the sign-off run for CPU, so four rows were met but not run.
      - high
@@ -153,7 +153,7 @@ A second reading of the plan and the specification later raised three more cases
      - The off units' bottom plates float. The drawn ring at ss in band 0 fell by 118 ppm over 3 us while sampled plates sank 1.3 mV a microsecond, so every ring figure is taken on a transient.
      - high
      - A keeper on every off plate to the unit's own ring node (B5), and the ring redrawn.
-     - Not built yet: pending entry plate_keepers, and unit_monotonic stays pending.
+     - Keepers were built, measured and left out (L9, L11 to L14): the ring keeps its floating plates. The osc bench reads the slewed unit's curve with settled plates, and unit_monotonic stays pending with three attempts (L18). The loop's probes and long runs showed that the plates do not move its lock point (L14).
    * - B1
      - Two tracking steps in the same direction: the first leaves the shared ramp at the far rail, and the second line would be handed to it and jump rail to rail in under a microsecond, a 5 to 17% frequency step that sets LOL.
      - high
@@ -168,7 +168,7 @@ A second reading of the plan and the specification later raised three more cases
      - Overshoot and settling were read about the last cycles of the step's own tail, and a settling band of 10 ps sat on the overshoot itself, so identical loops could differ by 20 to 24%.
      - high
      - Read both about the pre-step mean of a locked start, the model about its own lock from a run of the same length, and settle into 4 ps.
-     - Not in this tree yet: pending entry locked_start, with model_peak pending. loopmeas and the model now read overshoot and settling about a given level and into a given band (tests/test_meas.cpp, tests/test_cli.sh, tests/test_model.cpp), and the run of the probes read both about the pre-step mean into 4 ps.
+     - loop bench: model_peak and model_settling at every corner, read about the pre-step mean of a locked start into 4 ps (6 ps where the locked wander exceeds 2 ps), the model about its own lock over a run as long as the transistors' after the step (tests/test_meas.cpp, tests/test_cli.sh, tests/test_model.cpp for the readings).
    * - B4
      - With the flow, the jitter estimate and a longer pre-step interval the whole CI came to about 214 core-minutes, and the bank driver alone would save only 450 to 600 s.
      - high
@@ -178,9 +178,59 @@ A second reading of the plan and the specification later raised three more cases
      - A plate keeper to vdd would hold the off plate's mean near vdd, so the plate would peak 0.4 to 0.65 V above vdd and forward-bias the keeper's drain.
      - high
      - The keeper returns to the unit's own ring node, so the plate rides between about 0.11 vdd and vdd.
-     - Not built yet: pending entry plate_keepers, for the osc bench's row on the highest plate voltage.
+     - No keeper in this release (L14), so no plate is held at a rail.
    * - B6
      - Ninety keepers that switch every cycle add at least 27 CPU s per simulated us to every deck that holds the ring.
      - high
      - Measure them on a ring-only run and a stretch of the loop deck, and land them only with a named saving of that size.
-     - Not built yet: pending entry plate_keepers.
+     - No keeper in this release (L14).
+   * - L9
+     - A keeper's gate capacitance sits between its ring node and the unit's line while it conducts, so fifteen keepers load every node: 0.42 um by 1 um keepers took band 0 at ss from 800.5 to 717.8 MHz, 0.42 um by 0.15 um ones to 777.0 MHz.
+     - high
+     - Keepers at or near minimum size, every band row measured again; then keepers left out of this release (L14).
+     - No keeper in the tree; the band rows stand on the ring with floating plates (osc bench, every corner).
+   * - L10
+     - Probes (540 to 940 CPU s a corner) and keepers (a third more CPU per ring time point) together put the whole run near 215 to 230 core-minutes against 200.
+     - medium
+     - Keepers left out; the probes budgeted per corner with the savings named.
+     - The README's CPU table and the CI's CPU total at the landing.
+   * - L11
+     - A keeper gated by the slewed line bent the unit curve: +1364 ppm at tt in band 2, 424 ppm of it before the switch conducted. An nfet clamp gated by the complementary node slowed the ring by 16.8%.
+     - high
+     - A fixed-bias keeper was the candidate; keepers are left out (L14).
+     - unit_monotonic, pending with three attempts (L18).
+   * - L12
+     - The keeper's cost was measured without junction areas: with them, keepers slowed band 0 at ss by 4.73%, leaving 80 mV between the locked vi and VT_HI instead of 200 mV.
+     - medium
+     - Keepers left out (L14).
+     - band_high and track_margin on the ring without keepers (osc bench).
+   * - L13
+     - Keepers cost about a third more CPU per time point of every ring deck (214.6 against 284.3 s for the same 120,008 points).
+     - medium
+     - Keepers left out (L14). The osc bench's unit sweep was rebuilt anyway: one pass down from VDD, 40 ns a point read over even period counts (20 ns a point was up to 6 ppm off), a third less CPU.
+     - The README's CPU table.
+   * - L14
+     - Four long loop runs at ss (as built, keepers on every plate, an ideal integral pump, vi_window's filter cut to 0.4 pF) all relaxed along one exponential of 1.11 to 1.80 us, so the moving lock point was the loop's own slow mode from a preset off lock, slowed by vi_window's 4 pF on Ci, while the model's slow pole was 1.21 us.
+     - high
+     - vi_window behind matched followers, so only gates sit on vi (L17); keepers left out; the model's slow modes checked against long transistor runs (make loop-tau), and the probes take their time constants from the model.
+     - make loop-tau at tt, ss and ff, recorded in the design failures ("The model's slow time constant against the transistors'"), and loop_start_locked at every corner.
+   * - L15
+     - A one-exponential fit over a probe of about 0.5 us does not fix the time constant: 10 ps of slow error fits within 0.02 ps with a time constant twice too long.
+     - high
+     - Probes fit only the lock level and the slow part, with the model's two time constants, from a window that starts once the fast part is below 0.1 ps (loopmeas relax); the time constant is fitted only in the long runs (loopmeas expfit, which reports the range of time constants that fit and refuses a window that fixes none).
+     - tests/test_meas.cpp and tests/test_cli.sh (known two-mode relaxations, a wrong time constant, a short noisy window), the make loop-tau records and loop_start_locked.
+   * - L16
+     - Halves of 20 pre-step cycles within 0.5 ps admit a start 3 to 4.5 ps from lock, and halves within 2 ps at the end admit 11 to 18 ps.
+     - high
+     - loop_start_locked and loop_settled read the slow time constant times the slope of a line through 40 cycles, at most 1 ps before the step and 2 ps at the end; the model plans the run's length by the same reading.
+     - loop bench rows loop_start_locked and loop_settled at every corner; tests of window --tau in tests/test_cli.sh and of the planned length in tests/test_model.cpp.
+   * - L17
+     - A filter capacitor of a tenth of Ci still has an RC of 0.8 to 1.7 us at ss, which splits the slow mode in two.
+     - medium
+     - vi and both thresholds each through a matched pfet follower and its own RC, so only two follower gates sit on vi (about 3.5 uA for the block at tt).
+     - vi_window deck rows window_rc and window_eval, track_margin (osc bench), spur_window_clock (loop bench) and the drift rows, every corner.
+   * - L18
+     - unit_monotonic reads 0 at every corner with floating plates, and a fixed-bias keeper removed only a sixth of the rise, so the plan had no fix.
+     - medium
+     - The cause was found with settled sweeps, a cold sweep and one with the plates held: the short switch's channel current near threshold pulls its node down on every edge. Three attempts are recorded; the row stays pending with 195, 434 and 94 ppm of rise at tt, ss and ff.
+     - unit_monotonic at every corner (osc bench), pending.

@@ -93,18 +93,6 @@ void CodeTable::add(int code, double value, const std::string& where)
     values_[code] = value;
 }
 
-bool CodeTable::has(int code) const
-{
-    return code >= 0 && code < code_count && values_[code].has_value();
-}
-
-void CodeTable::scale(int code, double factor)
-{
-    if (!has(code))
-        throw Error(origin + name + " has no row for code " + std::to_string(code));
-    *values_[code] *= factor;
-}
-
 bool CodeTable::empty() const
 {
     return std::none_of(values_.begin(), values_.end(), [](const auto& v) { return v.has_value(); });
@@ -349,14 +337,12 @@ Params read_params(std::istream& input, const std::string& source)
     params.ii_dn.name = "ii_dn";
     params.qsw_p.name = "qsw_p";
     params.qsw_i.name = "qsw_i";
-    params.qslope_i.name = "qslope_i";
     params.ring.name = "ring";
     params.ring_slow.name = "ring_slow";
     params.ring_fast.name = "ring_fast";
     const std::map<std::string, CodeTable*> code_tables = {
         {"ip_up", &params.ip_up}, {"ip_dn", &params.ip_dn}, {"ii_up", &params.ii_up},
         {"ii_dn", &params.ii_dn}, {"qsw_p", &params.qsw_p}, {"qsw_i", &params.qsw_i},
-        {"qslope_i", &params.qslope_i},
     };
     const std::map<std::string, RingTable*> ring_tables = {
         {"ring", &params.ring}, {"ring_slow", &params.ring_slow}, {"ring_fast", &params.ring_fast},
@@ -433,39 +419,7 @@ Params read_params(std::istream& input, const std::string& source)
     } catch (const Error& error) {
         throw Error(source + ": " + error.what());
     }
-    apply_charge_slope(params);
     return params;
-}
-
-// The integral pump's charge per cycle against the phase error, where it was measured,
-// is the loop's integral gain rather than the DC current, because a pulse of a few hundred
-// ps ends before the current has settled. Its ratio to the mean DC current at the
-// measured codes scales both currents at every code, linearly between those codes.
-void apply_charge_slope(Params& params)
-{
-    if (params.qslope_i.empty())
-        return;
-    CodeTable ratio;
-    ratio.name = "qslope_i over ii";
-    ratio.origin = params.source + ": ";
-    for (int code = 0; code < code_count; ++code) {
-        if (!params.qslope_i.has(code))
-            continue;
-        if (!params.ii_up.has(code) || !params.ii_dn.has(code))
-            throw Error(params.source + ": qslope_i at code " + std::to_string(code) + " has no ii_up and ii_dn rows");
-        const double mean = 0.5 * (params.ii_up.at(code) + params.ii_dn.at(code));
-        const double value = params.qslope_i.at(code) / mean;
-        if (!(value > 0.5 && value < 2))
-            throw Error(params.source + ": qslope_i at code " + std::to_string(code) + " is " + format(value) +
-                        " times the DC current, outside 0.5 to 2");
-        ratio.add(code, value, params.source);
-    }
-    for (int code = 0; code < code_count; ++code) {
-        if (params.ii_up.has(code))
-            params.ii_up.scale(code, ratio.interpolated(code));
-        if (params.ii_dn.has(code))
-            params.ii_dn.scale(code, ratio.interpolated(code));
-    }
 }
 
 Params load_params(const std::string& path)

@@ -31,9 +31,6 @@ public:
     // Linear in code between the rows given, ends held beyond them
     double interpolated(int code) const;
 
-    bool has(int code) const;
-    void scale(int code, double factor);
-
     std::string name;
     std::string origin;  // file, for messages
 
@@ -106,7 +103,7 @@ public:
     std::string source;
     std::string corner;
 
-    CodeTable ip_up, ip_dn, ii_up, ii_dn, qsw_p, qsw_i, qslope_i;
+    CodeTable ip_up, ip_dn, ii_up, ii_dn, qsw_p, qsw_i;
     RingTable ring, ring_slow, ring_fast;
     UnitCurve unit;
 
@@ -123,9 +120,6 @@ public:
 };
 
 Params read_params(std::istream& input, const std::string& source);
-
-// Scales the integral pump's currents by its measured charge slope (qslope_i rows), if any
-void apply_charge_slope(Params& params);
 Params load_params(const std::string& path);
 
 }  // namespace model

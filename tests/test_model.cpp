@@ -229,25 +229,6 @@ void test_step_about_lock()
     check_near(tight.end_distance, std::fabs(tight.tau_slow * meas::phase_slope(last)), 1e-18, "end distance");
 }
 
-void test_charge_slope()
-{
-    // 4.8 uA of slope on a mean of 4 uA at code 8 and 9.9 on 9 at code 20: 1.2 and 1.1, linear between
-    const std::string rows = "ii_up 6 3e-6\nii_dn 6 3e-6\nii_up 8 5e-6\nii_dn 8 3e-6\nii_up 14 6e-6\nii_dn 14 6e-6\n"
-                             "ii_up 20 9e-6\nii_dn 20 9e-6\nii_up 24 10e-6\nii_dn 24 10e-6\n";
-    const Params scaled = parse(rows + "qslope_i 8 4.8e-6\nqslope_i 20 9.9e-6\n");
-    check_near(scaled.ii_up.at(8), 6e-6, 1e-15, "up current at a measured code");
-    check_near(scaled.ii_dn.at(8), 3.6e-6, 1e-15, "down current at a measured code");
-    check_near(scaled.ii_up.at(6), 3.6e-6, 1e-15, "held below the first measured code");
-    check_near(scaled.ii_up.at(14), 6e-6 * 1.15, 1e-15, "halfway between the measured codes");
-    check_near(scaled.ii_up.at(24), 11e-6, 1e-15, "held above the last measured code");
-    const Params plain = parse(rows);
-    check_near(plain.ii_up.at(8), 5e-6, 1e-18, "no slope rows, no scaling");
-
-    check_throws([&] { parse(rows + "qslope_i 10 5e-6\n"); }, "no ii_up and ii_dn rows", "slope without currents");
-    check_throws([&] { parse(rows + "qslope_i 8 12e-6\n"); }, "outside 0.5 to 2", "three times the current");
-    check_throws([&] { parse(rows + "qslope_i 8 1e-6\n"); }, "outside 0.5 to 2", "a quarter of the current");
-}
-
 void test_loop_modes()
 {
     // s^2 + 5e6 s + 4e12 = (s + 1e6)(s + 4e6)
@@ -836,7 +817,6 @@ int main()
         {"locked_point", test_locked_point},
         {"step_sign", test_step_sign},
         {"step_about_lock", test_step_about_lock},
-        {"charge_slope", test_charge_slope},
         {"loop_modes", test_loop_modes},
         {"closed_form_proportional", test_closed_form_proportional},
         {"closed_form_second_order", test_closed_form_second_order},

@@ -164,12 +164,6 @@ void test_zero_phase()
     check_near(params::at_zero_phase(10 * ps, 3 * fc, -10 * ps, 1 * fc), 2 * fc, 1e-6 * fc, "runs swapped");
     check_near(params::at_zero_phase(20 * ps, 5 * fc, 10 * ps, 4 * fc), 3 * fc, 1e-6 * fc, "extrapolated");
     check_throws([] { params::at_zero_phase(1 * ps, 1 * fc, 1 * ps, 2 * fc); }, "same phase", "equal phases");
-
-    // 0.1 fC more for 20 ps more error is 5 uA, whichever run comes first; falling charge turns the sign
-    check_near(params::charge_slope(0, 1 * fc, 20 * ps, 1.1 * fc), 5e-6, 1e-12, "slope");
-    check_near(params::charge_slope(20 * ps, 1.1 * fc, 0, 1 * fc), 5e-6, 1e-12, "slope, runs swapped");
-    check_near(params::charge_slope(0, 1 * fc, 20 * ps, 0.9 * fc), -5e-6, 1e-12, "falling slope");
-    check_throws([] { params::charge_slope(3 * ps, 1 * fc, 3 * ps, 2 * fc); }, "same phase", "equal phases, slope");
 }
 
 // Capacitance from a step

@@ -221,14 +221,9 @@ PfdFigures pfd_figures(const meas::Waveform& wave, const PfdColumns& columns, do
 
 double at_zero_phase(double phase_a, double value_a, double phase_b, double value_b)
 {
-    return value_b - phase_b * charge_slope(phase_a, value_a, phase_b, value_b);
-}
-
-double charge_slope(double phase_a, double value_a, double phase_b, double value_b)
-{
     if (!(std::fabs(phase_b - phase_a) > 1e-15))
         throw Error("the two runs have the same phase error, no line through them");
-    return (value_b - value_a) / (phase_b - phase_a);
+    return value_b - phase_b * (value_b - value_a) / (phase_b - phase_a);
 }
 
 // Capacitance from a step
@@ -1022,7 +1017,6 @@ const std::map<std::string, Layout>& layouts()
         {"ii_dn", {{K::code, K::number}, true}},
         {"qsw_p", {{K::code, K::number}, true}},
         {"qsw_i", {{K::code, K::number}, true}},
-        {"qslope_i", {{K::code, K::positive}, true}},
         {"ileak_vi", {{K::number}, false}},
         {"div_delay", {{K::positive}, false}},
         {"tw", {{K::positive}, false}},
@@ -1140,10 +1134,8 @@ const char* const help_text =
     "      checks a parameter file and prints it unchanged\n"
     "  params pfd FILE --vdd V --from T [--period T]\n"
     "      phase_s, charge_p_c, charge_i_c, overlap_s of one PFD run, per cycle\n"
-    "  params qsw CODE FILE_A FILE_B [FILE_C] --vdd V --from T [--period T]\n"
-    "      qsw_p and qsw_i at CODE, from two runs read at zero phase error; with\n"
-    "      a third run at another phase error, qslope_i, the integral pump's charge\n"
-    "      per cycle against the phase error between the second and third runs\n"
+    "  params qsw CODE FILE_A FILE_B --vdd V --from T [--period T]\n"
+    "      qsw_p and qsw_i at CODE, from two runs read at zero phase error\n"
     "  params reset FILE_A FILE_B --vdd V --from T [--period T]\n"
     "      t_reset, the up and dn overlap read at zero phase error\n"
     "  params passives VALUES\n"
@@ -1316,17 +1308,12 @@ int run(int argc, char** argv)
     }
 
     if (command == "qsw") {
-        const bool sloped = argc > 5 && std::string(argv[5]).compare(0, 2, "--") != 0;
-        const Arguments arguments = parse(argc, argv, sloped ? 4 : 3, pfd_options);
+        const Arguments arguments = parse(argc, argv, 3, pfd_options);
         const int code = code_argument(arguments.positional[0]);
         const params::PfdFigures a = pfd_run(arguments.positional[1], arguments);
         const params::PfdFigures b = pfd_run(arguments.positional[2], arguments);
         record("qsw_p", {std::to_string(code), number_text(params::at_zero_phase(a.phase, a.charge_p, b.phase, b.charge_p))});
         record("qsw_i", {std::to_string(code), number_text(params::at_zero_phase(a.phase, a.charge_i, b.phase, b.charge_i))});
-        if (sloped) {
-            const params::PfdFigures c = pfd_run(arguments.positional[3], arguments);
-            record("qslope_i", {std::to_string(code), number_text(params::charge_slope(b.phase, b.charge_i, c.phase, c.charge_i))});
-        }
         return 0;
     }
 

@@ -50,9 +50,6 @@ PfdFigures pfd_figures(const meas::Waveform& wave, const PfdColumns& columns, do
 // Straight line through two runs, read at zero phase error
 double at_zero_phase(double phase_a, double value_a, double phase_b, double value_b);
 
-// Slope of the same line: a pump's charge per cycle against the phase error
-double charge_slope(double phase_a, double value_a, double phase_b, double value_b);
-
 // Capacitance from the charge that a small step draws, averaged over whole clock periods
 struct StepFigures {
     double charge = 0;

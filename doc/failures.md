@@ -47,9 +47,25 @@ Every run relaxed along one exponential, with the keepers too, so what moved was
 
 **Pump charge depended on the step control.** The default trtol let the steps across a 150 ps pump pulse grow until the charge per cycle was 0.6 fC off at tt. The charge runs of the model benches use trtol=1, which stays within 0.03 fC of a 2 ps grid.
 
-**Slow tail ahead of the step, first candidates.** In the sign-off run of 873ba01 at ss the loop's vi fell from 0.9166 to 0.9162 V over the 1.7 us after the step while vp rose from 0.8758 to 0.8786 V, so something keeps moving vi's lock point. The vi window's comparators were one candidate, since their kick reaches Ci through the 0.8 us input filter: a run of vi_window alone at ss (vi held at the locked 0.91641 V, clocked every 320 ns for 6 us, vif preset to vi) gave an average input current of -3 pA and left vif within 0.04 mV of vi, which would move the phase by well under 1 ps, so the kick is not the cause. The preset's frequency reading is another, and a large one. The ring's periods alternate with div2's load, 1247.3 and 1253.1 ps at ss in band 0 at the loop's vi and vp (a ring run of 400 ns) and 2032.5 and 2040.2 ps at tt in band 8 at vmid, so a frequency taken from the first and last edges of an odd number of periods is off by half the difference over the window. The loop bench reads the whole deck's preset runs from 30 to 60 ns, and in the sign-off run of 3e1d77e the last preset run held 23 periods there at every corner, which read 104 ppm high at tt, 107 ppm high at ss and 100 ppm low at ff against the mean of the 22 periods inside it, so each corner's preset sat about 0.01% from the frequency it aimed at, as much as the whole search tolerance. The ring runs of the band search and the vi search, read from 20 to 40 ns, carry the same error whenever that window holds an odd count (the band 8 run at tt read 491.068 MHz over the 8 periods from 20 to 40 ns, 490.967 MHz over the 9 periods of each later 20 ns window, and 491.064 to 491.077 MHz over 8 periods in every 20 ns window up to 120 ns). Not mended yet: the locked start by closed-loop probes is to correct the preset, and the frequency readings are to span an even number of periods.
+**Slow tail ahead of the step, first candidates.** In the sign-off run of 873ba01 at ss the loop's vi fell from 0.9166 to 0.9162 V over the 1.7 us after the step while vp rose from 0.8758 to 0.8786 V, so something keeps moving vi's lock point. The vi window's comparators were one candidate, since their kick reaches Ci through the 0.8 us input filter: a run of vi_window alone at ss (vi held at the locked 0.91641 V, clocked every 320 ns for 6 us, vif preset to vi) gave an average input current of -3 pA and left vif within 0.04 mV of vi, which would move the phase by well under 1 ps, so the kick is not the cause. The preset's frequency reading is another, and a large one. The ring's periods alternate with div2's load, 1247.3 and 1253.1 ps at ss in band 0 at the loop's vi and vp (a ring run of 400 ns) and 2032.5 and 2040.2 ps at tt in band 8 at vmid, so a frequency taken from the first and last edges of an odd number of periods is off by half the difference over the window. The loop bench reads the whole deck's preset runs from 30 to 60 ns, and in the sign-off run of 3e1d77e the last preset run held 23 periods there at every corner, which read 104 ppm high at tt, 107 ppm high at ss and 100 ppm low at ff against the mean of the 22 periods inside it, so each corner's preset sat about 0.01% from the frequency it aimed at, as much as the whole search tolerance. The ring runs of the band search and the vi search, read from 20 to 40 ns, carry the same error whenever that window holds an odd count (the band 8 run at tt read 491.068 MHz over the 8 periods from 20 to 40 ns, 490.967 MHz over the 9 periods of each later 20 ns window, and 491.064 to 491.077 MHz over 8 periods in every 20 ns window up to 120 ns). The loop bench now reads its ring and preset runs over an even number of periods, and the probes (below) correct what the preset leaves.
 
-**Locked start by probes, and a lock point that moves.** The loop bench was given short closed-loop probes of the whole deck (2.5 of the model's fast time constants and 12 cycles more), each correcting the reference placement and vi's preset by the slow part of the phase error that its slope gives, b = -tau de/dt, grown back by exp(t/tau), with vi's share of the slow mode from the model's closed form. Read over an even number of ring periods, the preset runs landed within 0.002% at tt. The probes cut the slow part from -14.4 to -2.3 and then 0.02 ps at tt (three probes), from -24.2 to -1.2 ps at ss (two) and from -2.3 to -1.2 and then -0.3 ps at ff (three), so each probe's own 12 cycles were flat. At ff the main run then started locked (halves of the 20 pre-step cycles 0.19 ps), settled into 4 ps of the pre-step mean after 1380 ns and ended 1.6 ps below it, and the model agreed within 12.7% (peak) and 7.3% (settling). At tt and ss the main run's 20 cycles before the step still differed between their halves by 0.70 and 1.09 ps against the 0.5 ps the locked start requires, because the error, flat over cycles 17 to 28, rose again by 1.7 ps (tt) and 2.2 ps (ss) over the next ten. After the step it settled about 12 ps (tt) and 5 ps (ss) below the pre-step mean and then kept climbing, to 58.7 ps at tt and 94.7 ps at ss by the end of 3.6 and 3.9 us runs, 5 and 13 ps above the pre-step mean and still rising by 2 to 3 ps a microsecond. Read about the pre-step mean into 4 ps, the transistors therefore never settled (settling 2760 and 3100 ns with no cycle inside the band at the end), and the model's agreement came out at 37.5% and 37.0% (peak and settling, tt) and 150% and 34% (ss). The loop's lock point itself moves by about 13 ps over 3 us at ss and 5 ps at tt, far slower than the loop's slow mode (0.75 us at tt, 1.2 us at ss from the model), so no preset can hold the halves within 0.5 ps until that drift is gone. One more run of the ss main deck to 1.5 us, with the bias and plate nodes saved, sorts the candidates: the pumps' biases settle within 0.2 us (vcp from 496.0 to 498.3 mV, then within 0.02 mV; vcn, vbn and vbp alike), vmid and cp_bias's divider stay within 0.2 mV, but the off bank units' bottom plates sink by 1.5 to 2 mV a microsecond throughout (one plate from 766.7 to 763.8 mV over 1.5 us). With such plates the ring alone drifted by about 40 ppm a microsecond at ss (design review L8). To the loop that is a frequency ramp, which a type-2 loop follows with a phase lag of the ramp over Ki: 40 /s over 6.4e12 /s² is about 6 ps at ss (Ki = 1/(tau_slow tau_fast) from the model), and that lag changes as the plates' sinking rate changes, which is the size of the drift seen. That makes the plates the leading candidate, not a proven cause. A run of the same ss and tt main decks with every off plate tied through 10 Mohm to 0.785 V did not settle it: holding the plates at that level moved the ring's frequency, so the preset no longer matched and the phase error drifted from 35 to 42 ps before the step and rose to 76.7 ps (ss) and 58.6 ps (tt) after it, the slow mode of a start off lock. The next run needs the plates held at their own running levels, or the keepers themselves, with the preset taken again. The probes cost 850, 542 and 936 CPU s at tt, ss and ff, and with the longer main runs (3558, 3868 and 3068 ns) the loop bench took 2396, 2144 and 2441 CPU s, against 1733 and 1614 s at tt and ss for the same bench without probes that day (one run of each at each corner, 2026-12-23, extracted ring and schematic blocks). The probes are not in this tree, since they move model_settling past its limit at tt while the lock point drifts; they are kept on the branch locked-start-probes.
+**Locked start by probes, and a lock point that moves.** The first probes (2026-12-23) corrected the reference placement and vi's preset by the slow part that each probe's slope gave, b = -tau de/dt, with tau from the model's closed form. They locked at ff (halves of the 20 pre-step cycles 0.19 ps, model within 12.7% and 7.3%), but at tt and ss the phase kept rising after the step by 5 to 13 ps over 3 us, so the transistors never settled into 4 ps of the pre-step mean and the model's agreement came out at 37.5% and 37.0% (tt) and 150% and 34% (ss). The floating bank plates were then the leading candidate. Four long runs at ss ruled them out (see "Plate keepers left out of this release" above): what moved was the loop's own slow mode working off a preset that was not at lock, and it relaxed along one exponential of 1.47 us while the model's slow pole was 1.21 us, because vi_window's 4 pF filter hung on Ci and the model had no such branch (see "Window filter in the loop's slow mode" below). A correction scaled by the model's tau left a quarter to a third of the error, and the probe, judging its residual by the same tau, read it as gone.
+
+**Probes fitted with the model's two modes.** With vi_window behind followers the loop bench now probes as the plan describes. Each probe is a closed-loop run of the whole deck without the step, about 1.2 us for the first and 0.8 to 1 us after, fitted with the model's slow and fast time constants (loopmeas relax): lock level and slow part from a window that starts once the fast part is below 0.1 ps, the fast part from the edges ahead of it. The corrections follow from the modes: vi by vi's share of each, the reference by both parts, plus what the new vi does to the divided clock before the first compared edge. On the tree with the old vi_window filter the probes at ss went from a slow part of -34 ps to -7 ps and then failed, because the model's tau was 20% long there (2026-12-24). With the followers, the runs of make loop-tau started locked at tt and ss (start distances 0.31 and 0.22 ps after three probes each).
+
+**The probe's fast part read on vp's own transient.** The first compared cycles carry a transient of vp's own pole (about 15 ns) on top of the loop's fast mode, and fitting the fast part from the second edge on put its clearing time late: at ff the second probe found the fast part below 0.1 ps only at 0.76 us, which left nine cycles for the window, and the bench stopped (loop bench at ff, 2026-12-24). The fast part is now fitted from the fifth edge on. A probe whose fast part was already gone then found no edges ahead of the window at ss, and the window's start swung back and forth at ff between two estimates of the fast part, so two edges always stay ahead of the window and after its first guess the window only moves later.
+
+**vp lost 12 mV before the first compared edge.** vp is preset to its locked level at t = 0, but with en low and then no pulse until the first compared edge, about 17 ns later, it relaxes through Rp towards vmid, arrives about 12 mV low at tt and makes the ring lag by about 5 ps over the first cycle (probe runs at tt). The fast part that the probes then fitted was mostly that kick, and its correction moved the reference by 8.5 ps, which started a slow part of 2 ps (make loop-tau at tt). vp is now preset above its level by what it loses until the first compared edge, from the filter's own time constant, and the first probe's fast part at ss fell from 50 to 18 ps.
+
+**Reference placed by the measured first error.** Putting the first compared edge at the fitted lock level and moving vi only to cancel the slow part, instead of correcting both modal parts, overshot at ff: the slow part went from -51 to +25 and then +16 ps over three probes, with the fast part at -36 and -42 ps (make loop-tau at ff, 2026-12-24). At ff the two time constants lie only a factor of three apart, and the slow part extrapolated back to the first edge through the fast one is least certain there. The bench corrects both parts again.
+
+**Stop and resume to reuse a probe.** A probe that is already locked could have been continued into the main run with ngspice's `stop when` and `resume`. A 700 ns run of the whole deck at tt stopped at 300 ns and resumed came out up to 0.93 ps from the same run straight through, from the first cycle after the stop on (one-off runs, 2026-12-24), more than the 1 ps that the locked start allows, so each run goes straight through.
+
+**The model's slow time constant against the transistors'.** make loop-tau holds the loop 4 us after the step and fits one exponential to the phase error from 1 us after it, and the model's run of the same step alike (2026-12-24, extracted ring and schematic blocks, vi_window behind its followers). At ss the transistors relax with 0.908 us (0.879 to 0.939 us fit as well) against the model's 1.223 us, 35% long. At ff they give 0.477 us against 0.460 us, but the range that fits is 0.335 to 0.708 us, since that run's start was 1.5 ps from lock and the wander there is about 1 ps. At tt the fit gave 0.481 us against 0.787 us with a range of 0.36 to 0.66 us, and a two-exponential fit of a later run at tt (free level) gave 0.63 us against the model's 0.77 us over the same window, so at tt the transistors' slow mode is fixed only to about 20%. The model's slow time constant is therefore not within 10% of the transistors' at ss, and the probes still take theirs from it. That costs probes: a correction scaled by a time constant 35% long leaves about a quarter of the slow part at ss, so ss needs a third probe. Attempts so far:
+(1) The integral pump's charge slope. The pumps' charge per cycle against the phase error, read from PFD and pump runs with vi and vp held at their locked levels at phase errors from -40 to +40 ps, is above the DC current, 16% for the integral pump at ss (3.54 against 3.06 uA at code 6, 8.96 against 7.67 uA at code 16) and 30% at tt (6.72 against 5.18 uA at code 8), while the PFD's pulses widen by exactly the phase error: a pulse of a few hundred picoseconds ends before the current has settled. Scaling the model's integral currents by that slope brought the slow time constant at ss to 1.04 us and the overshoot from 12.9 to 14.5 ps (transistors 15.5 ps), but at tt the settling time fell to 1520 ns against the transistors' 1960 ns (22.5% off, against 11.2% without the slope), so the slope is not in the model.
+(2) Both pumps' slopes. The proportional pump delivers 25% above its DC current into a held vp and 16% into its own Rp and Cp. With that as well the model's fast mode came out at 0.08 us at ss against the transistors' 0.105 us, and its slow mode at 1.33 us, further off.
+(3) The ring's gains at the locked point. The ring table holds each of its 21 points per band for about 5 ns, and at ss in band 0 it reads 0.8% below steady ring runs at the same levels (772.6 against 779.1 MHz at vi = vp = 0.855 V) with a vp slope 14% steeper (47.9 against 41.9 MHz/V), so the model locks at vi = 0.941 V where the transistors lock at 0.917 V. With the steady points in place of the table's the model's slow mode at ss came out at 0.85 us with the integral slope and 1.03 us with both slopes (offline model runs on the parameters of make loop-tau at ss). Holding every point for 25 ns would add about 500 CPU s to each table, and the tables run in the model, drift and loop benches at every corner, so the table is unchanged.
+
 
 ## Band tracking
 

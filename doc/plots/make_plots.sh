@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Generates doc/plots/tuning_tt.png and doc/plots/lock_tt.png from the osc and loop
 # runs of a sign-off at tt, doc/plots/phase_noise_ss.png from the model bench at ss and
-# doc/plots/step_ss.png from the loop bench at ss (the run folders can be given as arguments).
+# doc/plots/step_ss.png and doc/plots/step_ff.png from the loop bench at ss and ff (the run
+# folders can be given as arguments).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -9,6 +10,7 @@ osc=${1:-$root/build/signoff/rovringclock/spec/osc/tt}
 loop=${2:-$root/build/signoff/rovringclock/spec/loop/tt}
 model=${3:-$root/build/signoff/rovringclock/spec/model/ss}
 loop_ss=${4:-$root/build/signoff/rovringclock/spec/loop/ss}
+loop_ff=${5:-$root/build/signoff/rovringclock/spec/loop/ff}
 run=${PLOT_RUN:-the last sign-off run}
 meas=$root/build/bin/loopmeas
 out=$root/doc/plots
@@ -17,7 +19,8 @@ trap 'rm -rf "$work"' EXIT
 
 for file in "$osc/table.txt" "$loop/main.txt" "$loop/main.sp" "$loop/model_trace.txt" "$loop/command.log" \
   "$model/jitter_spectrum.txt" "$model/command.log" "$loop_ss/main.txt" "$loop_ss/model_trace.txt" \
-  "$loop_ss/model_step.fig" "$loop_ss/command.log"; do
+  "$loop_ss/model_step.fig" "$loop_ss/command.log" "$loop_ff/main.txt" "$loop_ff/model_trace.txt" \
+  "$loop_ff/model_step.fig" "$loop_ff/command.log"; do
   [ -s "$file" ] || { echo "missing $file" >&2; exit 1; }
 done
 command -v gnuplot >/dev/null || { echo "gnuplot is missing" >&2; exit 1; }
@@ -107,22 +110,24 @@ set key bottom left
 set xrange [1e4:2.5e7]
 plot for [k=2:$sources] "$work/phase_noise.dat" using 1:k title columnhead(k) with lines lw 1.5
 EOF
-# both step trajectories at ss, each about its own lock: the transistors' about the mean of
-# the 40 cycles before the step, the model's about its locked point
-step=$(step_edge "$loop_ss")
-"$meas" phases "$loop_ss/main.txt" --ref "v(xcore.refo)" --fb "v(fb)" --from "$step" |
-  awk -v t0="$step" -v lock="$(figure locked_phase_ps "$loop_ss/command.log")" \
-    '{ printf "%.6g %.4f\n", ($1 - t0) * 1e6, $2 - lock }' > "$work/step_transistors.dat"
-awk -v lock="$(figure locked_phase_ps "$loop_ss/model_step.fig")" '!/^#/ { printf "%.6g %.4f\n", $1 * 1e6, $2 - lock }' \
-  "$loop_ss/model_trace.txt" > "$work/step_model.dat"
-peak_diff=$(figure model_peak_diff_pct "$loop_ss/command.log")
-settling_diff=$(figure model_settling_diff_pct "$loop_ss/command.log")
-band=$(figure settle_band_ps "$loop_ss/command.log")
-
-gnuplot <<EOF
+# both step trajectories of one corner, each about its own lock: the transistors' about the
+# mean of the 40 cycles before the step, the model's about its locked point
+# step_plot CORNER LOOP_FOLDER: writes doc/plots/step_CORNER.png
+step_plot() {
+  local corner=$1 folder=$2 step peak_diff settling_diff band
+  step=$(step_edge "$folder")
+  "$meas" phases "$folder/main.txt" --ref "v(xcore.refo)" --fb "v(fb)" --from "$step" |
+    awk -v t0="$step" -v lock="$(figure locked_phase_ps "$folder/command.log")" \
+      '{ printf "%.6g %.4f\n", ($1 - t0) * 1e6, $2 - lock }' > "$work/step_transistors.dat"
+  awk -v lock="$(figure locked_phase_ps "$folder/model_step.fig")" '!/^#/ { printf "%.6g %.4f\n", $1 * 1e6, $2 - lock }' \
+    "$folder/model_trace.txt" > "$work/step_model.dat"
+  peak_diff=$(figure model_peak_diff_pct "$folder/command.log")
+  settling_diff=$(figure model_settling_diff_pct "$folder/command.log")
+  band=$(figure settle_band_ps "$folder/command.log")
+  gnuplot <<EOF2
 set terminal pngcairo size 640,560 font ",10"
-set output "$out/step_ss.png"
-set multiplot layout 2,1 title "200 ps reference step at ss, $run\nmodel against transistors: peak \${peak_diff}%, settling \${settling_diff}% apart"
+set output "$out/step_$corner.png"
+set multiplot layout 2,1 title "200 ps reference step at $corner, $run\nmodel against transistors: peak ${peak_diff}%, settling ${settling_diff}% apart"
 set grid
 set xlabel "time after the step (us)"
 set ylabel "error about lock (ps)"
@@ -135,5 +140,8 @@ set arrow from graph 0, first -$band to graph 1, first -$band nohead dt 2
 plot "$work/step_transistors.dat" using 1:2 title "transistors, settling band dashed" with linespoints pt 7 ps 0.4, \
      "$work/step_model.dat" using 1:2 title "model" with lines lw 1.5
 unset multiplot
-EOF
-echo "wrote $out/tuning_tt.png, $out/lock_tt.png, $out/phase_noise_ss.png and $out/step_ss.png"
+EOF2
+}
+step_plot ss "$loop_ss"
+step_plot ff "$loop_ff"
+echo "wrote $out/tuning_tt.png, $out/lock_tt.png, $out/phase_noise_ss.png, $out/step_ss.png and $out/step_ff.png"

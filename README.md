@@ -22,7 +22,7 @@ ref ─► refbuf ─┬─► pfd ─┬─ up/dn ─► cp_prop ─► vp ─�
 
 A band is first chosen by the search at start-up, but one band cannot hold lock from one end of the supply and temperature range to the other: on a fast die the ring slows by about 30% from 1.89 V and -40 C to 1.71 V and 125 C, far beyond what vi can take up. So the bank is a thermometer of 15 equal units per ring node, each switched by its own nfet_01v8 on gate line g1 to g15, and band b turns on units 1 to b. In lock, vi_window compares vi with two thresholds on every sixteenth reference edge. When vi stays beyond one of them, the controller moves the band by one, and bank_driver slews that one gate line from rail to rail over several milliseconds instead of switching it. The loop then follows a slow frequency ramp instead of a step.
 
-bank_driver drives each gate line from its own t input through a transmission gate, so every line follows t within a nanosecond. The controller names the one line that moves: while its slew input is high, that line is passed the output of a follower behind a shared 22 pF ramp capacitor instead, and its t keeps the old level. The ramp capacitor rests at the rail that dir selects whenever no slew line is set (vss for dir high, so the next move goes up), charged from there by a 2.4 nA finger once a line is handed to it, and presets back within about 0.3 ms when the move ends or dir changes. at_rail is high while the follower's output sits within about 15 mV of either rail, so it falls as a ramp leaves its starting rail and rises again at the far one. No line remembers a level, so a line costs seven transistors and the block 148 in all, against 335 for the earlier driver, whose lines each held their old level in a latch. The bank_driver deck moves a line up and down at band 1 and band 14 and makes two moves in each direction in a row, at every corner and at -40 and 125 C on the slow and fast processes. vi_window takes vi through an RC of 0.8 us, evaluates for a few nanoseconds on the rising edge of its clock and holds its two flags until the next one. Its thresholds sit where vi has used 0.55 to 0.8 of a band step at every corner, so that one step always brings vi back inside both thresholds.
+bank_driver drives each gate line from its own t input through a transmission gate, so every line follows t within a nanosecond. The controller names the one line that moves: while its slew input is high, that line is passed the output of a follower behind a shared 22 pF ramp capacitor instead, and its t keeps the old level. The ramp capacitor rests at the rail that dir selects whenever no slew line is set (vss for dir high, so the next move goes up), charged from there by a 2.4 nA finger once a line is handed to it, and presets back within about 0.3 ms when the move ends or dir changes. at_rail is high while the follower's output sits within about 15 mV of either rail, so it falls as a ramp leaves its starting rail and rises again at the far one. No line remembers a level, so a line costs seven transistors and the block 148 in all, against 335 for the earlier driver, whose lines each held their old level in a latch. The bank_driver deck moves a line up and down at band 1 and band 14 and makes two moves in each direction in a row, at every corner and at -40 and 125 C on the slow and fast processes. vi_window takes vi and both thresholds through matched pfet followers, each with its own RC of 0.9 to 2 us, so that only two follower gates sit on vi and the filters stay out of the loop's slow mode. It evaluates for a few nanoseconds on the rising edge of its clock and holds its two flags until the next one. Its thresholds sit where vi has used 0.55 to 0.8 of a band step at every corner, so that one step always brings vi back inside both thresholds.
 
 ## Drawn oscillator core
 
@@ -148,6 +148,7 @@ Two commands set everything up in a fresh clone:
 | `make flow` | the controller through the stock OpenROAD flow, and its slack at the slow and fast corners |
 | `make crossings` | every block's deck at the crossings of supply, temperature and passives, into `doc/crossings.md` (about 11 minutes on two cores) |
 | `make bench BENCH=cp_int CORNER=ff` | one block deck |
+| `make loop-tau CORNER=ss` | the loop bench held 4 us after the step (LOOP_SETTLE_US), with the slow time constant fitted from 1 us after it (LOOP_FIT_FROM_US) beside the model's; about an hour a corner on one core |
 | `make loop-behaviour BEHAVIOURAL="cp_int pfd"` | the loop with those blocks replaced by the stand-ins in `bench/behaviour/` |
 | `make plots` | `doc/plots/` from the last sign-off run |
 | `doc/datasheet.py RUN` | the figures table of `doc/datasheet.md` from the last sign-off run |
@@ -161,7 +162,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, builds the model, the lo
 | osc | one ngspice run per band with the ring's next stages, stepping vi and vp inside the vi window. Then the frequency against one slewed unit's gate in the band at 800 MHz, the band step and vi_window thresholds that give track_margin, a start-up from a 1 us supply ramp with no initial condition (the rails must run in antiphase at the band's frequency), and the supply pushing at 800 MHz. |
 | model | the block measurements at the corner (Vmid and its impedance, passives, pumps per code with their switch charge, leakage, PFD reset, lockwin window, vi_window thresholds, dividers' delay, varactor loads and the ring table), then the model at N = 10, 12, 14 and 16: bandwidth and peaking from a small phase modulation of the reference, each beside the closed-form L(s), and the lock time from a cold start with band search. It also takes the ring's ISF from charge kicks and its devices' noise from .noise at 24 points of the cycle, the noise currents into vp and vi and the reference receiver's edge noise, and integrates them through the loop into the jitter estimate at N = 16, at ss only, where the limit is stated. The ring table is measured at every third band and filled in between, linearly in period. |
 | drift | the same measurements plus ring tables at 1.71 V and 125 C and at 1.89 V and -40 C with the corner's process, the slewed-unit curve and bank_driver's ramp (its rail-to-rail time, the dead time before the line moves, the time to at_rail and the preset time). At every N the model locks at one end and drifts to the other over 200 ms, both ways. |
-| loop | the whole transistor deck at 800 MHz, started in lock and stepped 200 ps, and the model's run of the same step from block runs at the same corner |
+| loop | the whole transistor deck at 800 MHz, brought to lock by short closed-loop probes and stepped 200 ps, and the model's run of the same step from block runs at the same corner |
 | logic | the Verilated controller around the model on a fixed plant (`tests/cases/params_tt.txt`), 30 self-checking cases, with the tracking protocol checked at every evaluation of the controller; it has no corners, because only the logic is under test |
 | reset | every output of pll_ctrl after reset, in Icarus |
 | flow | pll_ctrl through the stock OpenROAD flow for sky130hd, timed after routing at ss 100 C 1.60 V and ff -40 C 1.95 V with a 5% derate (`flow/README.md`) |
@@ -174,25 +175,30 @@ The monitor bench follows the controller's rule exactly. Each reading sweeps the
 
 The offset bench gives the static phase error that the loop would show with vi parked at either end of its window, for example at band 0 or 15 where tracking cannot step further. Short passes of four reference cycles read the charge onto vi at three offsets 80 ps apart, and the zero is interpolated or the next pass is centred on it. A 20 ps breakpoint grid over the pump pulses keeps the charge per cycle steady to 0.05 fC.
 
-The loop bench starts the loop in lock, so that the start is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock, presets vp and vi to their locked values, and starts the reference at the predicted static phase for 16 cycles before the step. The model then runs the same step from block runs at the same band and code, and its settling time plus a tenth sets the length of the transistor run, which ends 20 reference cycles after that. The static phase, wander and spur count only when the mean phase error of the first and second halves of the last 20 cycles agree within 2 ps (loop_settled). The reference spur and the fref/16 spur of vi_window's sampling come from the output edge times over the last 32 reference cycles.
+The loop bench steps the loop from lock, so that the step response is a clean 200 ps phase step. It picks the band by the search rule at vi = vmid and finds the vi that gives 800 MHz within 0.01%, first on the ring with its next stages and then on the whole deck, each read over an even number of ring periods. With the pumps on, the locked vp is not vmid, because the proportional pump leaves its switching charge in vp every cycle. So the bench measures both pumps' charge per cycle at the levels where the loop will lock and presets vp and vi from it, vp a little higher so that it reaches its locked level at the first compared edge. Such a preset is still tens of picoseconds of slow mode from lock. The bench therefore runs up to three short closed-loop probes of the whole deck, each fitted with the model's two time constants (`loopmeas relax`): the lock level and the slow part from a window that starts once the fast part is below 0.1 ps, and the fast part from the cycles ahead of it. The two parts at the first compared edge give the next preset of vi and of the reference, and probing stops once the slow part is within 2 ps. The main run then holds the corrected preset for at least 44 cycles, enough for the fast part to die out and leave 40 cycles ahead of the step, and steps every later reference edge 200 ps earlier. The model runs the same step from block runs at the same band and code, and the shortest run in which it settles into 4 ps of its own lock, 20 cycles inside, with its slow part within 2 ps at the end, plus a tenth sets how long the transistor run lasts after the step.
+
+The start counts as locked when the model's slow time constant times the slope of a line through the last 40 cycles before the step, which is how far a slow mode moving at that slope still has to go, is at most 1 ps (loop_start_locked), and the end of the run is read the same way (loop_settled, at most 2 ps). Overshoot and settling are read about the mean of those 40 pre-step cycles, into 4 ps, or 6 ps where the locked wander exceeds 2 ps, and the model's about its own lock over a run as long as the transistors' after the step. The static phase, wander and power come from the last 20 reference cycles, and the reference spur and the fref/16 spur of vi_window's sampling from the output edge times over the last 32. `make loop-tau CORNER=ss` runs the same bench held 4 us after the step and prints one exponential fitted to the phase error from 1 us after it beside the model's run fitted alike.
 
 The CPU time of every bench is in the CPU time section above and in the datasheet. The model and drift benches measure the ring at every third band (0, 3, 6, 9, 12 and 15) and fill the bands between linearly in period, and the ring-only decks of the loop and osc benches run with KLU, which together took the whole run from 209 core-minutes (12568 CPU seconds) to 181 (10849) in two runs with the same circuits. Each bench's runs go one at a time, because the sign-off already gives each bench one core.
 
 ## What is open
 
-`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, the model's overshoot agreement at ss, the monitor's error at ss, the static phase error with vi at the ends of its window, the locked start of the loop's step and the keepers of the off bank plates.
+`signoff/pending` is the list of every row not met and every part not built yet, with the reason. In short: the PFD and divider noise in the jitter estimate, lockwin at two crossings of the ranges and the dcm_comp deck at one (`doc/crossings.md`), the slewed unit's monotonic curve, and the model's settling agreement at ff.
 
-The locked start of the loop's step is not in this tree. Closed-loop probes that correct the preset were built and run once at each corner: they reached lock at ff, but at tt and ss the loop's lock point itself drifts by 5 to 13 ps over 3 us. The floating bank plates, which keep sinking and take the ring's frequency with them, are the leading candidate, so the probes wait for the plate keepers (design failures, "Locked start by probes, and a lock point that moves").
+The slewed unit's curve rises by 94 to 434 ppm just before the unit turns on. The cause is the short switch's channel current near threshold, which pulls its ring node down on every edge while the plate is high, and three attempts at a switch that avoids it are recorded in the design failures.
 
-The monitor misses at ss because the spine driver and the spine stretch the duty after the monitor's taps. Taps on replicas of the spine driver meet the row at every corner, but the full CI run with them moved the loop model's settling agreement at tt to 31.6%, so they are not in this tree yet (see the design failures).
+The model's settling agreement misses at ff: on a locked start the model settles in 1340 ns and the transistors in 1680 ns, 20.24% apart against at most 20%, while tt and ss agree within 4.4 and 2.0%. The transistors' slow tail lies 2 to 3.5 ps below the model's, and they settle 1.2 ps below the mean of the 40 cycles before the step, because the locked interval at ff itself stepped by about 1.4 ps (the step plots at ss and ff in the datasheet, and the design failures). The row is pending with the attempts so far.
 
-The static phase row misses because the integral pump's short cascodes let their sources follow vi, so at the top of the window each pulse first takes charge out of vi. A pump with 0.5 um cascodes and a local up-cascode bias that follows the code meets the row at every corner (worst 88 ps at ss on the offset bench), but it is not in this tree, because the loop bench at tt then moved the model's agreement (overshoot 29%, settling 59%) and the cause is not known yet. Its sizes are in the design failures.
+The model's slow time constant is not yet within 10% of the transistors' at ss: fitted over the same window after the step, the transistors relax with 0.91 us and the model with 1.22 us (make loop-tau at ss). The probes take their time constants from the model all the same, and each corrects what the one before left: in the sign-off run of 2026-12-24 they took three probes at tt and ff and two at ss. The attempts so far, the integral pump's charge slope and the ring's gains at the locked point, are in the design failures ("The model's slow time constant against the transistors'").
+
+The whole CI run takes about 258 core-minutes, over the 200 it may take; the loop bench alone takes about 8800 CPU seconds. Its floor with the present probes is about 5.6 us of whole-deck time a corner at 0.31 to 0.53 CPU s per ns (design failures, "CPU of the loop bench").
 
 Beyond the pending list, these are known and written down here:
 
 - The pump codes are held through tracking steps (design review D1), so after a drift across the whole range the loop gain sits up to five codes from ICP_BASE + band. For ff at N = 10 the model then gives 3.87 MHz and 0.61 dB at the slow end and 1.61 MHz and 1.14 dB at the fast end (`pllmodel bandwidth` on the drift bench's parameter file with the other end's ring table, ICP_BASE moved by the five steps), inside the limits but not at the nominal 2.2 MHz.
-- The integral pump's net switching charge is budgeted at 0.1 fC (design review R10). The loop bench read -0.35 fC at tt, so the budget is missed there, while the static phase row holds.
+- The ring table of the model benches holds each point for about 5 ns, and at ss in band 0 it reads 0.8% below steady ring runs with a vp slope 14% steeper (design failures).
 - In the drift runs only the ring moves with supply and temperature. The pumps, the filter, Vmid and the window thresholds stay at the corner's values.
+- The loop, ring and osc decks load the spine with l = 4.15 um of res_generic_po and a 22.3 um MIM square (about 103 Ohm and 1.01 pF), the outbuf and monitor decks with 4.033 um and 22.21 um (100 Ohm and 1.00 pF).
 
 ## Documents
 

@@ -66,6 +66,8 @@ Every run relaxed along one exponential, with the keepers too, so what moved was
 (2) Both pumps' slopes. The proportional pump delivers 25% above its DC current into a held vp and 16% into its own Rp and Cp. With that as well the model's fast mode came out at 0.08 us at ss against the transistors' 0.105 us, and its slow mode at 1.33 us, further off.
 (3) The ring's gains at the locked point. The ring table holds each of its 21 points per band for about 5 ns, and at ss in band 0 it reads 0.8% below steady ring runs at the same levels (772.6 against 779.1 MHz at vi = vp = 0.855 V) with a vp slope 14% steeper (47.9 against 41.9 MHz/V), so the model locks at vi = 0.941 V where the transistors lock at 0.917 V. With the steady points in place of the table's the model's slow mode at ss came out at 0.85 us with the integral slope and 1.03 us with both slopes (offline model runs on the parameters of make loop-tau at ss). Holding every point for 25 ns would add about 500 CPU s to each table, and the tables run in the model, drift and loop benches at every corner, so the table is unchanged.
 
+**The model's settling at ff on a locked start.** The sign-off runs of 2026-12-24 (two runs of the same tree, the same figures to the last digit) gave model_settling 4.40, 1.98 and 20.24% at tt, ss and ff, so ff misses by one reference cycle: the model settles into 4 ps in 1340 ns, the transistors in 1680 ns. Read cycle by cycle (loop bench at ff, the model's trace beside the transistors' phase errors), the transistors undershoot to 23.8 ps against the model's 21.8 ps, their slow tail lies 2 to 3.5 ps below the model's from 0.6 to 1.6 us after the step (at 1.26 us: -7.9 against -4.4 ps), and they end 1.2 ps below the mean of the 40 cycles before the step, about which the band is read. That mean is itself off: the locked interval at ff held about 5.5 ps until 0.69 us and about 4.2 ps after 0.71 us, with dips 16 cycles apart (locked wander 1.74 ps at ff against 0.54 and 0.16 ps at tt and ss), and vp's 5 ns means moved by about 0.3 mV at the same time, while vi stayed within 0.02 mV. What steps there is not found yet. Offline, on that run's block parameters, the model settles in 1240 ns with its integral currents 15% up (overshoot 24.0 ps) and in 1360 ns with its proportional currents 15% up (overshoot 17.9 ps, 25% off), so neither pump gain alone closes the gap. The row is pending with these and the three attempts above.
+
 
 ## Band tracking
 
@@ -178,3 +180,5 @@ Every run relaxed along one exponential, with the keepers too, so what moved was
 **Crossing runs shared one folder.** The first crossings script named each run's configuration copy from variables assigned in the same `local` statement, which bash expands before assigning, so every run got the same name and the runs overwrote each other's folders. The names are now set in a statement of their own.
 
 **ringosc deck too short at the slow crossings.** Its 60 ns run holds 40 edges only above 667 MHz, and band 2 runs at 614 MHz at ss, -40 C and 1.71 V, so the deck measured nothing there (make crossings). It now runs for 82 ns.
+
+**CPU of the loop bench.** The CI run of 2026-12-24 took 258 core-minutes, over the 200 allowed, and the loop bench took 8841 CPU s of them (2881, 2886 and 3074 s at tt, ss and ff): probes 1191, 912 and 1411 s, main runs 1460, 1752 and 1376 s. The whole deck costs about 6.3 ms a time point, and the 25 ps largest step sets most of the points (8114 in 150 ns at tt, an average step of 18.5 ps). Per nanosecond it took 0.37 s in the main runs but up to 0.53 s in the first probes, which run while the other benches fill the machine; the same 150 ns deck took 0.34 s/ns on an idle machine. Tried on that 150 ns deck at tt (one-off runs, 2026-12-24): without the three monitor blocks 12% less, without them and outbuf 16% less, but the monitor and the output buffer are part of the loop that the bench judges; trtol = 3 with a 40 ps step 59% more, trtol = 1 with 50 or 100 ps 92% and 148% more (run three at a time beside the 25 ps deck). Device bypass, which moved the measured figures before (above), ran this deck alone in 62 s against 51 to 55 s for the deck without it run beside others, no saving. The bench's floor as it stands is about 5.6 us of whole-deck time a corner (two probes of about 0.8 us, 1 us before the step and 2.3 to 3.7 us after it, as long as the slow mode takes to come within 2 ps), about 2100 CPU s a corner at the idle rate, so the 200 core-minutes need either fewer probes (a first preset within 2 ps of lock) or a slow mode that dies out sooner after the step. Neither is in this tree.

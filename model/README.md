@@ -53,7 +53,7 @@ Phase error is t_fb − t_ref at the PFD inputs, so it is positive when the divi
 | Command | Run | Figures |
 |---|---|---|
 | `pllmodel bandwidth PARAMS --n N [--icp-base B]` | band by the search rule at vi = vp = vmid, started at its locked point, 40 µs to settle, then a 10 ps phase modulation of the reference from 20 kHz to 20 MHz (12 points a decade, refined at the peak and at −3 dB) | band, bw_mhz, peaking_db, bw_closed_mhz, peaking_closed_db, gain_kp_per_s, gain_ki_per_s2, zeta, fp_mhz, ring_kp_per_v, ring_ki_per_v, static_phase_ps |
-| `pllmodel step PARAMS --n N --band B (--vi V --vp V --start-error PS \| --step PS) [--length US] [--trace FILE] [--icp-base B] [--settle-band PS] [--about PS\|lock]` | fixed band, pumps on, vi and vp preset, first reference edge at the given phase error, 20 µs unless given. With --step the run starts from the model's own locked point, with the reference moved that far earlier. Overshoot and settling are taken about the mean of the last 20 cycles, or about the error that --about gives (`lock`: the model's own locked point), and settling is into ±10 ps unless --settle-band gives another band. The trace holds the phase error at every reference edge. | start_error_ps, peak_error_ps, settling_ns, settled_cycles, static_phase_ps, lock_wander_ps, mean_phase_ps, settle_us_predicted and window_halves_ps (where the run is long enough to give them), cycles, slow_tau_us, fast_tau_us, slow_vi_mv_per_ps |
+| `pllmodel step PARAMS --n N --band B (--vi V --vp V --start-error PS \| --step PS) [--length US] [--trace FILE] [--icp-base B] [--settle-band PS] [--about PS\|lock] [--fit-from US [--fit-to US]]` | fixed band, pumps on, vi and vp preset, first reference edge at the given phase error, 20 µs unless given. With --step the run starts from the model's own locked point, with the reference moved that far earlier. Overshoot and settling are taken about the mean of the last 20 cycles, or about the error that --about gives (`lock`: the model's own locked point), and settling is into ±10 ps unless --settle-band gives another band. The trace holds the phase error at every reference edge. With --fit-from, one exponential is fitted to the errors from that time after the step on, as loopmeas expfit does for the transistors. | start_error_ps, peak_error_ps, settling_ns, settled_cycles, static_phase_ps, lock_wander_ps, mean_phase_ps, settle_us_predicted and end_distance_ps (where the run is long enough to give them), cycles, slow_tau_us, fast_tau_us, slow_vi_mv_per_ps, fast_vi_mv_per_ps, and with --fit-from fit_tau_us, fit_tau_low_us, fit_tau_high_us and fit_rms_ps |
 | `pllmodel lock PARAMS --n N [--duty PCT] [--offset PCT]` | controller from reset with vi and vp at vmid, N written during precharge, then 20 µs in lock | lock_time_us, band, lock_drops, monitor_cal_code, monitor_duty_code, monitor_duty_pct |
 | `pllmodel drift PARAMS --n N --from slow\|fast [--trace FILE]` | cold lock on ring_slow (or ring_fast), 100 µs, then the ring moves linearly to the other table over 200 ms, then 40 ms more. The trace holds the phase error at one reference edge in 500 and at every edge that moved it by over 1 ps. | drift_excursion_ps, drift_lock_drops, drift_steps, drift_band_start, drift_band_end, drift_band_limit, drift_locked_at_end |
 | `pllmodel summary PARAMS` | bandwidth and cold lock at N = 10, 12, 14, 16 | per-case figures, then bw_min_mhz, bw_max_mhz, peaking_max_db, lock_time_max_us, lock_drops and the closed-form bw_closed_min_mhz, bw_closed_max_mhz, peaking_closed_max_db |
@@ -62,9 +62,9 @@ Phase error is t_fb − t_ref at the PFD inputs, so it is positive when the divi
 
 The closed-form figures come from L(s) = [Kp/(1 + s/ωp) + Ki/s] e^(−sT/2)/s with Kp = Ip (Rp + zmid) kp fref, Ki = Ii ki fref/(Ci + Cvi) and ωp = 1/((Rp + zmid)(Cp + Cvp)). Ip and Ii are the means of the up and down currents at the code, and kp and ki are (1/f) ∂f/∂vp and (1/f) ∂f/∂vi from the ring table at the locked point. The model's sampled loop comes out about 10% below the closed form in bandwidth. The tests check the model against the same loop worked out in z, which it matches within 0.1%, so the difference belongs to the continuous approximation.
 
-The step figures use the definitions of `tools/loopmeas`, through the same `lock_figures` code. settle_us_predicted is the shortest run after the step, in whole reference cycles and never under 32, whose last 20 cycles come after the last excursion beyond the settling band and whose two halves agree within 2 ps. That is the length the transistor loop run needs. It is not printed when the run ends before that length.
+The step figures use the definitions of `tools/loopmeas`, through the same `lock_figures` code. settle_us_predicted is the shortest run after the step, in whole reference cycles and never under 40, whose last 20 cycles come after the last excursion beyond the settling band and whose last 40 cycles show a slow mode within 2 ps of its end: the slow time constant times the slope of a line through them (end_distance_ps). That is the length the transistor loop run needs. It is not printed when the run ends before that length.
 
-slow_tau_us and fast_tau_us are the time constants of the closed form's two poles at the locked point, the roots of s² + Kp s + Ki (both 2/Kp where the roots are complex). In the slow mode vi and the phase error e move together, and since dvi/dt = Ii fref e/(Ci + Cvi), vi's part is slow_vi_mv_per_ps = −Ii fref τslow/(Ci + Cvi) per picosecond of e. The loop bench uses the three to correct its preset from short probes.
+slow_tau_us and fast_tau_us are the time constants of the closed form's two poles at the locked point, the roots of s² + Kp s + Ki (both 2/Kp where the roots are complex). In the slow mode vi and the phase error e move together, and since dvi/dt = Ii fref e/(Ci + Cvi), vi's part is slow_vi_mv_per_ps = −Ii fref τslow/(Ci + Cvi) per picosecond of e, and fast_vi_mv_per_ps is the same with τfast. The loop bench uses the four to correct its preset from short probes. The model carries no branch of vi_window, whose followers put only two gates on vi (about 20 fF of the 8.2 pF there).
 
 In a drift run, drift_excursion_ps is the largest distance of the phase error from its running mean, where the mean starts 20 µs before the drift and every sample counts only while LOCK is set. drift_steps counts band changes after the first lock, and drift_band_limit reports whether the controller's band-limit status bit was set at any of its readings, taken every millisecond.
 
@@ -81,8 +81,8 @@ These figures come from the model alone, run on `tests/cases/params_tt.txt` and 
 | Lock time, longest over N (µs) | 14.07 | 14.25 |
 | Drift excursion, worst (ps) | 9.96 | 11.74 |
 | LOCK drops in all drift runs | 0 | 0 |
-| 200 ps step at N = 16 from the locked point of `bandwidth`: peak (ps), settling (ns) | 14.4, 800 | 11.6, 700 |
-| settle_us_predicted at N = 16 | 1.22 | 1.12 |
+| 200 ps step at N = 16 from the model's locked point (`pllmodel step --step 200`): peak (ps), settling into 10 ps (ns) | 13.9, 780 | 10.9, 620 |
+| settle_us_predicted at N = 16, with its end distance (ps) | 2.62, 1.98 | 1.04, 1.52 |
 
 `pllmodel summary` took 61 s of one core for each file. At tt with N = 12 the controller keeps band 4 where the search rule on the table gives band 5, because the two bands sit 0.3% apart in distance from 600 MHz, well inside the count's 0.8% resolution.
 

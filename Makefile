@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIG := signoff/rovringclock.toml
 BIN := build/bin
 
-.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-nodeset signoff loop loop-tau osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
+.PHONY: all tools test unit cli test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-monitor-table test-nodeset signoff loop loop-tau osc model-bench drift jitter logic-bench bench loop-behaviour crossings plots clean
 
 all: tools
 
@@ -116,7 +116,7 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) $(MODEL_HEADERS) $(LOGIC_OBJ)/libVpll_ctrl.
 		$(LOGIC_OBJ)/libVpll_ctrl.a $(LOGIC_OBJ)/libverilated.a -pthread
 
 # unit and command-line tests of the measurements and the model, and the controller's lint
-test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-nodeset rtl-lint
+test: unit cli test-params test-track test-isf test-model test-offset test-monitor test-datasheet test-flow test-jitter-bench test-devices test-cpu-table test-monitor-table test-nodeset rtl-lint
 
 unit: $(BIN)/test_meas
 	$(BIN)/test_meas
@@ -152,6 +152,10 @@ test-devices:
 # the CPU table of a sign-off run, on a made-up run folder
 test-cpu-table:
 	bash tests/test_cpu_table.sh
+
+# the datasheet's monitor table of a sign-off run, on made-up run folders
+test-monitor-table:
+	bash tests/test_monitor_table.sh
 
 # whole sign-off, every bench at every corner
 signoff: tools layout

@@ -56,40 +56,39 @@ The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with r
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-23 at 21:35 (commit 1230198, `.ci/run` on a clean clone with an empty HOME), which simulated the extracted ring and the schematic of every other block. It ended in SIGNOFF PASS for ringosc and SIGNOFF OPEN for rovringclock, with only pending rows failing.
+The datasheet (`doc/datasheet.md`) gives every row with its limit and its value at each corner. These are the main figures of the full sign-off run of 2026-12-24 at 13:59 (commit 7da639c, `.ci/run` on a clean clone with an empty HOME), which simulated the extracted ring and the schematic of every other block. It ended in SIGNOFF PASS for ringosc and SIGNOFF OPEN for rovringclock, with only pending rows failing.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Band set low and high ends (MHz) | at most 500, at least 800 | 308.3, 1133.6 | 223.6, 884.0 | 419.1, 1423.0 | extracted ring, osc bench |
-| Closed-loop bandwidth over N (MHz) | 1 to 4 | 1.84 to 1.90 | 1.80 to 1.85 | 2.09 to 2.21 | model, model bench |
-| Peaking, greatest over N (dB) | at most 2 | 0.94 | 0.68 | 1.11 | model, model bench |
-| Lock time from a cold start (us) | at most 20 | 13.8 | 13.4 | 13.5 | model, model bench |
-| Random jitter, 10 kHz to 25 MHz at 800 MHz (ps) | at most 12 at ss | | 3.44 | | estimate from ISF and device noise, model bench |
-| Static phase error in lock (ps) | at most 150 | 53.8 | 80.5 | 55.9 | extracted ring and schematic blocks, loop bench |
-| Power at 800 MHz with the monitor running (mW) | at most 14 at tt | 9.92 | | | extracted ring and schematic blocks, loop bench |
-| Start-up from a 1 us supply ramp, antiphase share | at least 0.9 | 0.987 | 0.979 | 0.968 | extracted ring, osc bench |
+| Band set low and high ends (MHz) | at most 500, at least 800 | 308.3, 1134 | 223.6, 884 | 419.2, 1423 | extracted ring, osc bench |
+| Closed-loop bandwidth over N (MHz) | 1 to 4 | 1.84 to 1.92 | 1.81 to 1.85 | 2.09 to 2.23 | model, model bench |
+| Peaking, greatest over N (dB) | at most 2 | 0.92 | 0.68 | 1.10 | model, model bench |
+| Lock time from a cold start (us) | at most 20 | 13.9 | 13.4 | 13.5 | model, model bench |
+| Random jitter, 10 kHz to 25 MHz at 800 MHz (ps) | at most 12 at ss | | 3.39 | | estimate from ISF and device noise, model bench |
+| Static phase error in lock (ps) | at most 150 | 3.5 | 50.5 | 3.8 | extracted ring and schematic blocks, loop bench |
+| Power at 800 MHz with the monitor running (mW) | at most 14 at tt | 10.63 | | | extracted ring and schematic blocks, loop bench |
+| Start-up from a 1 us supply ramp, antiphase share | at least 0.9 | 0.987 | 0.978 | 0.968 | extracted ring, osc bench |
 | Controller after the stock flow, setup and hold slack (ns) | at least 0 | 0.188, 0.104 | | | OpenROAD, worst of its slow and fast corners |
 
 The jitter estimate now runs in the model bench at ss, where the limit is stated. At tt and ff it gave 2.86 and 2.32 ps in the run of 2026-12-22 on commit 10c193d (`make jitter CORNER=tt` runs it). The supply pushing at 800 MHz is 476 to 539 MHz/V (osc bench), so 1 mV rms of supply noise inside the loop bandwidth would add 56 to 68 ps of jitter (the model with that pushing), and the ring needs a quiet supply.
 
 ## CPU time
 
-The run above took 2079 s of wall time and 10708 CPU seconds (178 core-minutes) with the flow and the jitter estimate in it, under the 200 core-minutes that CI must stay under. The run of 3e1d77e earlier that day took 24304 CPU seconds (405 core-minutes) on a machine that ran unchanged benches about twice as slowly, so the two totals do not compare. What this tree saves is measured on the same machine, one bench at one corner each (2026-12-23 evening): the operating point of every ring and whole-loop run now starts from the operating point of an earlier run of the same circuit (`blocks_nodeset`, design failures "The operating point started from a nodeset"), which took the loop bench from 1733 to 1164 CPU s at tt and from 1614 to 1137 s at ss, a ring run of the loop bench from 8 to 15 s to 4 to 5 s, and a 60 ns whole-deck preset run from 69 to 81 s to 21 to 23 s. The monitor and offset benches, which have no such runs, took 0.51 to 0.56 of their CPU in the run of 3e1d77e, which is the machine's own difference. The loop's figures at ss came out the same as in the run of 3e1d77e, and at tt and ff they moved slightly (start error 247.4 to 246.7 ps and model_settling 15.9 to 18.6% at tt, model_peak 12.0 to 1.8% at ff), although the whole deck's operating point from the nodeset differs by at most 5.5 uV on any node from the one that ngspice finds alone (one comparison at tt).
+The run above took 3841 s of wall time and 14681 CPU seconds (245 core-minutes), over the 200 core-minutes that CI may take. The loop bench's locked start (probes, then a main run that holds 40 locked cycles before the step and runs until the slow mode is within 2 ps) took it from 3620 CPU s in the run of 1230198 on 2026-12-23 to 8780 s; its floor and what was tried are in the design failures ("CPU of the loop bench"). Probes a corner and their CPU in this run: tt 3 probes, 900 s; ss 2 probes, 603 s; ff 3 probes, 1170 s; main runs 1729, 2043 and 1726 s.
 
 CPU seconds of each bench at each corner in the run above, from the times that the command benches write for each ngspice run (`doc/cpu_table.sh`, samples and temperature points included):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 1164 | 1137 | 1319 | 3620 |
-| loop, main transistor run alone | 939 | 908 | 1090 | 2937 |
-| osc | 424 | 412 | 494 | 1329 |
-| model (with the jitter estimate at ss) | 173 | 242 | 190 | 605 |
-| drift | 386 | 281 | 299 | 966 |
-| monitor (10 samples a corner) | 284 | 315 | 443 | 1043 |
-| offset (10 samples a corner and the fast-hot run) | 261 | 299 | 288 | 849 |
-| planted faults' reruns | | | | 598 |
+| drift | 350 | 267 | 268 | 884 |
+| loop | 2829 | 2844 | 3107 | 8780 |
+| model | 155 | 217 | 170 | 542 |
+| monitor | 292 | 279 | 331 | 902 |
+| offset | 124 | 114 | 166 | 404 |
+| osc | 324 | 305 | 369 | 998 |
+| planted faults' reruns | | | | 720 |
 
-The block decks, the flow, the logic bench and the reset test write no times, and together with the build and the unit tests they took the other 1698 s. The bank_driver deck takes 35 to 40 s a run at tt and ss, seven runs in the sign-off, against about 258 s a run for the deck of the earlier driver.
+The block decks, the flow, the logic bench and the reset test write no times, and together with the build and the unit tests they took the other 1451 s. The bank_driver deck takes 35 to 40 s a run at tt and ss, seven runs in the sign-off, against about 258 s a run for the deck of the earlier driver.
 
 Two savings were tried earlier on 2026-12-23 and are not in the tree (design failures, "Verification"): ngspice's device bypass took about 25% off the ring and preset runs but moved the measured varactor, pump charge and band edges by 0.6 to 9% and left the offset bench without a figure on half its dies, and a ring started by a current kick instead of its node presets read 170 ppm off.
 
@@ -189,7 +188,7 @@ The slewed unit's curve rises by 94 to 434 ppm just before the unit turns on. Th
 
 The model's settling agreement misses at ff: on a locked start the model settles in 1340 ns and the transistors in 1680 ns, 20.24% apart against at most 20%, while tt and ss agree within 4.4 and 2.0%. The transistors' slow tail lies 2 to 3.5 ps below the model's, and they settle 1.2 ps below the mean of the 40 cycles before the step, because the locked interval at ff itself stepped by about 1.4 ps (the step plots at ss and ff in the datasheet, and the design failures). The row is pending with the attempts so far.
 
-The model's slow time constant is not yet within 10% of the transistors' at ss: fitted over the same window after the step, the transistors relax with 0.91 us and the model with 1.22 us (make loop-tau at ss). The probes take their time constants from the model all the same, and each corrects what the one before left: in the sign-off run of 2026-12-24 they took three probes at tt and ff and two at ss. The attempts so far, the integral pump's charge slope and the ring's gains at the locked point, are in the design failures ("The model's slow time constant against the transistors'").
+The model's slow time constant is not yet within 10% of the transistors' at ss: fitted over the same window after the step, the transistors relax with 0.91 us and the model with 1.22 us (make loop-tau at ss). The probes take their time constants from the model all the same, and each corrects what the one before left: in the sign-off run of 2026-12-24 on 7da639c they took three probes at tt and ff and two at ss. The attempts so far, the integral pump's charge slope and the ring's gains at the locked point, are in the design failures ("The model's slow time constant against the transistors'").
 
 The whole CI run takes about 258 core-minutes, over the 200 it may take; the loop bench alone takes about 8800 CPU seconds. Its floor with the present probes is about 5.6 us of whole-deck time a corner at 0.31 to 0.53 CPU s per ns (design failures, "CPU of the loop bench").
 

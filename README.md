@@ -190,7 +190,7 @@ The model's settling agreement misses at ff: on a locked start the model settles
 
 The model's slow time constant is not yet within 10% of the transistors' at ss: fitted over the same window after the step, the transistors relax with 0.91 us and the model with 1.22 us (make loop-tau at ss). The probes take their time constants from the model all the same, and each corrects what the one before left: in the sign-off run of 2026-12-24 on 7da639c they took three probes at tt and ff and two at ss. The attempts so far, the integral pump's charge slope and the ring's gains at the locked point, are in the design failures ("The model's slow time constant against the transistors'").
 
-The whole CI run takes about 258 core-minutes, over the 200 it may take; the loop bench alone takes about 8800 CPU seconds. Its floor with the present probes is about 5.6 us of whole-deck time a corner at 0.31 to 0.53 CPU s per ns (design failures, "CPU of the loop bench").
+The whole CI run took 245 core-minutes on 7da639c, over the 200 it may take; the loop bench alone took 8780 CPU seconds. Its floor with the present probes is about 5.6 us of whole-deck time a corner at 0.31 to 0.53 CPU s per ns (design failures, "CPU of the loop bench").
 
 Beyond the pending list, these are known and written down here:
 

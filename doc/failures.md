@@ -181,4 +181,4 @@ Every run relaxed along one exponential, with the keepers too, so what moved was
 
 **ringosc deck too short at the slow crossings.** Its 60 ns run holds 40 edges only above 667 MHz, and band 2 runs at 614 MHz at ss, -40 C and 1.71 V, so the deck measured nothing there (make crossings). It now runs for 82 ns.
 
-**CPU of the loop bench.** The CI run of 2026-12-24 took 258 core-minutes, over the 200 allowed, and the loop bench took 8841 CPU s of them (2881, 2886 and 3074 s at tt, ss and ff): probes 1191, 912 and 1411 s, main runs 1460, 1752 and 1376 s. The whole deck costs about 6.3 ms a time point, and the 25 ps largest step sets most of the points (8114 in 150 ns at tt, an average step of 18.5 ps). Per nanosecond it took 0.37 s in the main runs but up to 0.53 s in the first probes, which run while the other benches fill the machine; the same 150 ns deck took 0.34 s/ns on an idle machine. Tried on that 150 ns deck at tt (one-off runs, 2026-12-24): without the three monitor blocks 12% less, without them and outbuf 16% less, but the monitor and the output buffer are part of the loop that the bench judges; trtol = 3 with a 40 ps step 59% more, trtol = 1 with 50 or 100 ps 92% and 148% more (run three at a time beside the 25 ps deck). Device bypass, which moved the measured figures before (above), ran this deck alone in 62 s against 51 to 55 s for the deck without it run beside others, no saving. The bench's floor as it stands is about 5.6 us of whole-deck time a corner (two probes of about 0.8 us, 1 us before the step and 2.3 to 3.7 us after it, as long as the slow mode takes to come within 2 ps), about 2100 CPU s a corner at the idle rate, so the 200 core-minutes need either fewer probes (a first preset within 2 ps of lock) or a slow mode that dies out sooner after the step. Neither is in this tree.
+**CPU of the loop bench.** The CI run of 2026-12-24 on 089fff0 took 258 core-minutes (245 on 7da639c with the same circuits and benches), over the 200 allowed, and the loop bench took 8841 CPU s of them (2881, 2886 and 3074 s at tt, ss and ff): probes 1191, 912 and 1411 s, main runs 1460, 1752 and 1376 s. The whole deck costs about 6.3 ms a time point, and the 25 ps largest step sets most of the points (8114 in 150 ns at tt, an average step of 18.5 ps). Per nanosecond it took 0.37 s in the main runs but up to 0.53 s in the first probes, which run while the other benches fill the machine; the same 150 ns deck took 0.34 s/ns on an idle machine. Tried on that 150 ns deck at tt (one-off runs, 2026-12-24): without the three monitor blocks 12% less, without them and outbuf 16% less, but the monitor and the output buffer are part of the loop that the bench judges; trtol = 3 with a 40 ps step 59% more, trtol = 1 with 50 or 100 ps 92% and 148% more (run three at a time beside the 25 ps deck). Device bypass, which moved the measured figures before (above), ran this deck alone in 62 s against 51 to 55 s for the deck without it run beside others, no saving. The bench's floor as it stands is about 5.6 us of whole-deck time a corner (two probes of about 0.8 us, 1 us before the step and 2.3 to 3.7 us after it, as long as the slow mode takes to come within 2 ps), about 2100 CPU s a corner at the idle rate, so the 200 core-minutes need either fewer probes (a first preset within 2 ps of lock) or a slow mode that dies out sooner after the step. Neither is in this tree.

@@ -40,11 +40,17 @@ In lock the controller tracks the band. It clocks vi_window on one reference edg
 
 The monitor runs only in lock. It first asserts cal, which shorts the filter inputs to vmid, waits 50 cycles and steps the DAC code up from 0 with one comparator decision every 4 cycles until the comparator flips, which gives CAL_CODE. It then releases cal and repeats the sweep, each sweep giving DUTY_CODE, and the duty is 50% + 0.8% × (DUTY_CODE − CAL_CODE). A calibration that flips already at code 0 or never flips sets the calibration-failure bit and stops the monitor. A reading that flips at code 0 sets the below-range bit, and one that never flips sets the above-range bit.
 
-The register port is clocked by the reference (addr[3:0], wdata[7:0], we, with rdata[7:0] combinational).
+The register port is clocked by the reference.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rst_n | input | asynchronous reset, low active. The register port takes writes from the third reference edge after rst_n rises. |
+| addr[3:0], wdata[7:0], we | input | register port, clocked by the reference |
+| rdata[7:0] | output | register read data, combinational |
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
-| 0x0 | NSEL | [1:0] | 3 | RW | N = 2 × (NSEL + 5), taken at the start of precharge |
+| 0x0 | NSEL | [1:0] | 3 | RW | N = 2 × (NSEL + 5), taken on every cycle of precharge (the first 50 reference cycles after reset or a restart) |
 | 0x1 | ICP_BASE | [4:0] | 6 | RW | pump codes ICP_BASE + band, saturating at 31 |
 | 0x2 | OVERRIDE | [4] enable, [3:0] band | 0 | RW | search skipped, this band used |
 | 0x3 | CONTROL | [0] tracking enable, [1] monitor enable, [2] restart | 0x03 | RW | restart is write-only and clears itself |

@@ -36,7 +36,7 @@ The analog core (`spice/pll_core.spice`) and the controller (`rtl/pll_ctrl.sv`) 
 | vdd, vss | supply | 1.8 V supply of the core and the ring |
 | ref | input | 50 MHz reference |
 | clk_out | output | 500 to 800 MHz into the spine |
-| rst_n | input | asynchronous reset, low active, released on the reference clock |
+| rst_n | input | asynchronous reset, low active. The register port takes writes from the third reference edge after rst_n rises. |
 | addr[3:0], wdata[7:0], we | input | register port, clocked by the reference |
 | rdata[7:0] | output | register read data, combinational |
 | lock, lol | output | lock indication and loss of lock |
@@ -45,7 +45,7 @@ The analog core (`spice/pll_core.spice`) and the controller (`rtl/pll_ctrl.sv`) 
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
-| 0x0 | NSEL | [1:0] | 3 | RW | N = 2 × (NSEL + 5), taken at the start of precharge |
+| 0x0 | NSEL | [1:0] | 3 | RW | N = 2 × (NSEL + 5), taken on every cycle of precharge (the first 50 reference cycles after reset or a restart) |
 | 0x1 | ICP_BASE | [4:0] | 6 | RW | pump codes ICP_BASE + band, saturating at 31 |
 | 0x2 | OVERRIDE | [4] enable, [3:0] band | 0 | RW | search skipped, this band used |
 | 0x3 | CONTROL | [0] tracking enable, [1] monitor enable, [2] restart | 0x03 | RW | restart is write-only and clears itself |

@@ -40,7 +40,7 @@ In lock the controller tracks the band. It clocks vi_window on one reference edg
 
 The monitor runs only in lock. It first asserts cal, which shorts the filter inputs to vmid, waits 50 cycles and steps the DAC code up from 0 with one comparator decision every 4 cycles until the comparator flips, which gives CAL_CODE. It then releases cal and repeats the sweep, each sweep giving DUTY_CODE, and the duty is 50% + 0.8% × (DUTY_CODE − CAL_CODE). A calibration that flips already at code 0 or never flips sets the calibration-failure bit and stops the monitor. A reading that flips at code 0 sets the below-range bit, and one that never flips sets the above-range bit.
 
-The register port is clocked by the reference.
+The register port's pins and registers:
 
 | Pin | Direction | Description |
 |---|---|---|
